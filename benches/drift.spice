@@ -1,0 +1,40 @@
+* BOWTI drift: output currents against temperature, -40 to 85 C
+
+* --- includes ---
+* signoff adds the models, .temp, .option seed, .param vdd and the leaf cells
+.include spice/bowti.spice
+.include benches/load.spice
+.include benches/running.spice
+
+* --- sources ---
+Vdd vdd 0 DC {vdd}
+* en held high by its driver on the supply
+Ren vdd en 2k
+
+* --- device under test ---
+Xdut vdd 0 en out0 out1 out2 out3 bowti
+
+* output sense and loads
+Vs0 out0 ld0 0
+Vs1 out1 ld1 0
+Vs2 out2 ld2 0
+Vs3 out3 ld3 0
+Xl0 ld0 vdd 0 load
+Xl1 ld1 vdd 0 load
+Xl2 ld2 vdd 0 load
+Xl3 ld3 vdd 0 load
+
+* --- saved ---
+.save i(vs0) i(vs1) i(vs2) i(vs3)
+
+.control
+dc temp -40 85 5
+let i0 = i(vs0)
+let i1 = i(vs1)
+let i2 = i(vs2)
+let i3 = i(vs3)
+set wr_singlescale
+set wr_vecnames
+wrdata drift.txt i0 i1 i2 i3
+.endc
+.end

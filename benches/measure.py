@@ -1,0 +1,483 @@
+#!/usr/bin/env python3
+"""Figures of one BOWTI bench from the files its ngspice deck wrote."""
+
+import argparse
+import math
+import os
+import sys
+
+import numpy as np
+
+OUTPUTS = ("i0", "i1", "i2", "i3")
+STATES = ("vdd", "vss", "zero")
+BAND = (5e-6, 20e-6)
+UA = US = 1e-6
+NA = 1e-9
+PA = 1e-12
+SETTLE = 0.01
+
+
+class DataError(Exception):
+    """The data cannot give a figure."""
+
+
+# Reading wrdata tables
+
+def parse(path):
+    """Header names and rows of numbers of one wrdata file."""
+    name = os.path.basename(path)
+    if not os.path.isfile(path):
+        raise DataError(f"{name}: missing file")
+    header, rows = None, []
+    with open(path, encoding="ascii", errors="replace") as handle:
+        for number, line in enumerate(handle, 1):
+            fields = line.split()
+            if not fields:
+                continue
+            if header is None:
+                header = [field.lower() for field in fields]
+                if all(is_number(field) for field in header):
+                    raise DataError(f"{name}: no header line (is wr_vecnames set?)")
+                continue
+            if len(fields) != len(header):
+                raise DataError(f"{name}:{number}: {len(fields)} fields where the header names {len(header)}")
+            try:
+                rows.append([float(field) for field in fields])
+            except ValueError:
+                raise DataError(f"{name}:{number}: not a number in {line.strip()[:80]!r}") from None
+    if header is None:
+        raise DataError(f"{name}: empty file")
+    data = np.array(rows, dtype=float).reshape(len(rows), len(header))
+    bad = ~np.isfinite(data).all(axis=1)
+    if bad.any():
+        raise DataError(f"{name}: NaN or infinite value in data row {int(np.argmax(bad)) + 1}")
+    return header, data
+
+
+def is_number(text):
+    try:
+        float(text)
+    except ValueError:
+        return False
+    return True
+
+
+def columns(path, header, data, names):
+    """Columns by header name; two adjacent columns of one name are a complex vector."""
+    found = {}
+    for name in names:
+        places = [k for k, label in enumerate(header) if label == name]
+        if not places:
+            raise DataError(f"{os.path.basename(path)}: missing column {name!r} (header: {' '.join(header)})")
+        if len(places) == 1:
+            found[name] = data[:, places[0]]
+        elif len(places) == 2 and places[1] == places[0] + 1:
+            found[name] = data[:, places[0]] + 1j * data[:, places[1]]
+        else:
+            raise DataError(f"{os.path.basename(path)}: column {name!r} appears {len(places)} times "
+                            "(is wr_singlescale set?)")
+    return found
+
+
+def read_table(path, names, scale):
+    """Scale (ascending) and named columns of a swept table."""
+    header, data = parse(path)
+    name = os.path.basename(path)
+    if header[0] != scale:
+        raise DataError(f"{name}: scale is {header[0]!r}, expected {scale!r}")
+    found = columns(path, header, data, names)
+    if len(data) < 2:
+        raise DataError(f"{name}: {len(data)} data rows, needs at least 2")
+    x = data[:, 0]
+    steps = np.diff(x)
+    if scale != "time" and np.all(steps <= 0) and x[-1] < x[0]:
+        x = x[::-1]
+        found = {key: value[::-1] for key, value in found.items()}
+    elif not (np.all(steps >= 0) and x[-1] > x[0]):
+        raise DataError(f"{name}: scale {scale!r} is not monotonic (row {int(np.argmax(steps < 0)) + 2})")
+    return x, found
+
+
+def read_point(path, names):
+    """Named values of the last row of an operating-point table."""
+    header, data = parse(path)
+    if len(data) < 1:
+        raise DataError(f"{os.path.basename(path)}: no data rows")
+    found = columns(path, header, data, names)
+    return [float(np.real(found[name][-1])) for name in names]
+
+
+# Arithmetic on traces
+
+def covers(x, low, high, what):
+    """Fail unless the scale spans low..high."""
+    slack = 1e-9 * (x[-1] - x[0])
+    if x[0] > low + slack or x[-1] < high - slack:
+        raise DataError(f"{what} runs {x[0]:g}..{x[-1]:g}, must cover {low:g}..{high:g}")
+
+
+def at(x, y, point, what):
+    """Linear interpolation inside the scale."""
+    covers(x, point, point, what)
+    return float(np.interp(point, x, y))
+
+
+def loglog_at(x, y, point, what):
+    """Magnitude at point, interpolated on log-log axes between the two nearest samples."""
+    covers(x, point, point, what)
+    if x[0] <= 0:
+        raise DataError(f"{what}: frequency {x[0]:g} is not positive")
+    high = min(max(int(np.searchsorted(x, point)), 1), len(x) - 1)
+    low = high - 1
+    magnitude = np.abs(y[[low, high]])
+    if np.any(magnitude <= 0):
+        raise DataError(f"{what}: zero magnitude beside {point:g}")
+    if x[high] == x[low]:
+        return float(magnitude[1])
+    share = (math.log(point) - math.log(x[low])) / (math.log(x[high]) - math.log(x[low]))
+    share = min(max(share, 0.0), 1.0)
+    return float(math.exp((1 - share) * math.log(magnitude[0]) + share * math.log(magnitude[1])))
+
+
+def segment(x, y, low, high):
+    """Samples strictly inside low..high with interpolated end points."""
+    inside = (x > low) & (x < high)
+    xs = np.concatenate(([low], x[inside], [high]))
+    ys = np.concatenate(([np.interp(low, x, y)], y[inside], [np.interp(high, x, y)]))
+    return xs, ys
+
+
+def mean_over(x, y, low, high):
+    """Time-weighted (trapezoid) mean over low..high."""
+    xs, ys = segment(x, y, low, high)
+    return float(np.sum(np.diff(xs) * (ys[1:] + ys[:-1])) / 2 / (high - low))
+
+
+def deviation(x, y, low, high, centre):
+    """Largest distance from centre over low..high."""
+    return float(np.max(np.abs(segment(x, y, low, high)[1] - centre)))
+
+
+def last(t, span, what):
+    """Start of the trace's last span; fail if the trace is shorter."""
+    if t[-1] - t[0] < span:
+        raise DataError(f"{what} lasts {(t[-1] - t[0]) / US:g} us, needs {span / US:g} us")
+    return t[-1] - span
+
+
+def crossing(t, v, level, rising):
+    """First time after t = 0 where v crosses level in the given direction, or None."""
+    before, after = v[:-1], v[1:]
+    if rising:
+        places = np.nonzero((before < level) & (after >= level))[0]
+    else:
+        places = np.nonzero((before > level) & (after <= level))[0]
+    for k in places:
+        time = t[k] + (level - v[k]) / (v[k + 1] - v[k]) * (t[k + 1] - t[k])
+        if time > 0:
+            return float(time)
+    return None
+
+
+def settling(t, y, start, final):
+    """Time from start to the last exit from the band final*(1 +- 1%)."""
+    xs, ys = segment(t, y, start, t[-1])
+    band = SETTLE * abs(final)
+    outside = np.nonzero(np.abs(ys - final) > band)[0]
+    if not len(outside):
+        return 0.0
+    k = int(outside[-1])
+    # Still outside at the end of the trace: the whole trace counts, a failure.
+    if k == len(xs) - 1:
+        return float(xs[-1] - start)
+    edge = final + math.copysign(band, ys[k] - final)
+    share = (edge - ys[k]) / (ys[k + 1] - ys[k])
+    return float(xs[k] + share * (xs[k + 1] - xs[k]) - start)
+
+
+def supply():
+    """Supply volts from SIGNOFF_VDD."""
+    text = os.environ.get("SIGNOFF_VDD", "")
+    try:
+        vdd = float(text)
+    except ValueError:
+        raise DataError(f"SIGNOFF_VDD is {text!r}, not a voltage") from None
+    if not math.isfinite(vdd) or vdd <= 0:
+        raise DataError(f"SIGNOFF_VDD is {text!r}, not a positive voltage")
+    return vdd
+
+
+# Running-state guard
+
+def outside(values, where):
+    """Reason why an output lies outside 5..20 uA, or None."""
+    for name, value in zip(OUTPUTS, values):
+        if not BAND[0] <= value <= BAND[1]:
+            return f"{name} = {value / UA:.4g} uA {where}, outside 5..20 uA"
+    return None
+
+
+def outside_sweep(x, found, unit):
+    """Reason why an output leaves 5..20 uA somewhere on the sweep, or None."""
+    for k, point in enumerate(x):
+        reason = outside([found[name][k] for name in OUTPUTS], f"at {point:g} {unit}")
+        if reason:
+            return reason
+    return None
+
+
+def figures(name, values, unit=1.0):
+    return [f"{name} = {value / unit:.6g}" for value in values]
+
+
+def halted(lines, reason):
+    return lines + [f"guard: not running ({reason})"], 1
+
+
+# Benches
+
+def bench_op(folder):
+    t, found = read_table(os.path.join(folder, "op.txt"), OUTPUTS + ("idd", "iinj"), "time")
+    start = last(t, 1 * US, "op.txt")
+    iout = [mean_over(t, found[name], start, t[-1]) for name in OUTPUTS]
+    lines = figures("iout_ua", iout, UA)
+    reason = outside(iout, "over the last 1 us")
+    if reason:
+        return halted(lines, reason)
+    idd = mean_over(t, found["idd"], start, t[-1])
+    if idd <= 0:
+        raise DataError(f"op.txt: idd = {idd / UA:g} uA; the supply current drawn is positive as named")
+    iinj = abs(mean_over(t, found["iinj"], start, t[-1]))
+    return lines + figures("idd_ua", [idd], UA) + figures("iinj_ua", [iinj], UA), 0
+
+
+def bench_drift(folder):
+    x, found = read_table(os.path.join(folder, "drift.txt"), OUTPUTS, "temp-sweep")
+    covers(x, -40.0, 85.0, "drift.txt temperature sweep")
+    iout = [at(x, found[name], 27.0, "drift.txt") for name in OUTPUTS]
+    lines = figures("iout_ua", iout, UA)
+    reason = outside_sweep(x, found, "C")
+    if reason:
+        return halted(lines, reason)
+    drift = []
+    for name, typical in zip(OUTPUTS, iout):
+        # The box spans -40..85 C even where the sweep runs wider.
+        span = segment(x, found[name], -40.0, 85.0)[1]
+        drift.append(1e6 * (span.max() - span.min()) / (typical * 125.0))
+    return lines + figures("tc_ppm", drift), 0
+
+
+def bench_wake(folder):
+    vdd = supply()
+    t, found = read_table(os.path.join(folder, "wake.txt"), ("ven",) + OUTPUTS, "time")
+    edge = crossing(t, found["ven"], 0.5 * vdd, rising=True)
+    if edge is None:
+        raise DataError(f"wake.txt: ven never rises through {0.5 * vdd:g} V")
+    settled = edge + 20 * US
+    if t[-1] < settled:
+        raise DataError(f"wake.txt ends {(t[-1] - edge) / US:g} us after the enable edge, needs 20 us")
+    final = [float(np.interp(settled, t, found[name])) for name in OUTPUTS]
+    lines = figures("iout_ua", final, UA)
+    reason = outside(final, "20 us after the enable edge")
+    if reason:
+        return halted(lines, reason)
+    wake = [settling(t, found[name], edge, value) for name, value in zip(OUTPUTS, final)]
+    return lines + figures("t_wake_us", wake, US), 0
+
+
+def bench_sleep(folder):
+    vdd = supply()
+    t, found = read_table(os.path.join(folder, "sleep.txt"), ("ven",) + OUTPUTS + ("idd",), "time")
+    fall = crossing(t, found["ven"], 0.5 * vdd, rising=False)
+    if fall is None:
+        raise DataError(f"sleep.txt: ven never falls through {0.5 * vdd:g} V")
+    if fall - t[0] < 1 * US:
+        raise DataError("sleep.txt: less than 1 us awake before ven falls")
+    if t[-1] - fall < 2 * US:
+        raise DataError(f"sleep.txt ends {(t[-1] - fall) / US:g} us after ven falls, needs 2 us")
+    awake = [mean_over(t, found[name], fall - 1 * US, fall) for name in OUTPUTS]
+    lines = figures("iout_ua", awake, UA)
+    reason = outside(awake, "over the 1 us before ven falls")
+    if reason:
+        return halted(lines, reason)
+    idd = mean_over(t, found["idd"], t[-1] - 2 * US, t[-1])
+    # a pA below zero is solver noise; more is a sign error in the deck
+    if idd < -PA:
+        raise DataError(f"sleep.txt: idd = {idd / NA:g} nA; the supply current drawn is positive as named")
+    return lines + figures("idd_na", [idd], NA), 0
+
+
+def bench_psens(folder):
+    x, found = read_table(os.path.join(folder, "psens.txt"), OUTPUTS, "v-sweep")
+    covers(x, 1.62, 1.98, "psens.txt supply sweep")
+    iout = [at(x, found[name], 1.8, "psens.txt") for name in OUTPUTS]
+    lines = figures("iout_ua", iout, UA)
+    reason = outside_sweep(x, found, "V")
+    if reason:
+        return halted(lines, reason)
+    sensitivity = []
+    for name, typical in zip(OUTPUTS, iout):
+        change = at(x, found[name], 1.98, "psens.txt") - at(x, found[name], 1.62, "psens.txt")
+        sensitivity.append(100 * abs(change) / (typical * 0.36))
+    return lines + figures("pct_per_v", sensitivity), 0
+
+
+def bench_noise(folder):
+    iout = read_point(os.path.join(folder, "noise_op.txt"), OUTPUTS)
+    densities = ("n0", "n1", "n2", "n3")
+    f, found = read_table(os.path.join(folder, "noise.txt"), densities, "frequency")
+    lines = figures("iout_ua", iout, UA)
+    reason = outside(iout, "at the noise operating point")
+    if reason:
+        return halted(lines, reason)
+    noise = [loglog_at(f, found[name], 1e5, "noise.txt") for name in densities]
+    return lines + figures("in_pa", noise, PA), 0
+
+
+def bench_psrr(folder):
+    iout = read_point(os.path.join(folder, "psrr_op.txt"), OUTPUTS)
+    responses = ("a0", "a1", "a2", "a3")
+    f, found = read_table(os.path.join(folder, "psrr.txt"), responses, "frequency")
+    lines = figures("iout_ua", iout, UA)
+    reason = outside(iout, "at the psrr operating point")
+    if reason:
+        return halted(lines, reason)
+    rejection = [-20 * math.log10(loglog_at(f, found[name], 1e6, "psrr.txt") / typical)
+                 for name, typical in zip(responses, iout)]
+    return lines + figures("psrr_db", rejection), 0
+
+
+def return_ratio(tv, ti):
+    """Middlebrook's combination of the voltage and current return ratios."""
+    return (tv * ti - 1) / (tv + ti + 2)
+
+
+def gain_margins(f, ratio):
+    """(frequency, -20 log10 |T|) at each point where T is real and negative."""
+    phase = np.degrees(np.unwrap(np.angle(ratio)))
+    level = np.log10(np.abs(ratio))
+    found = []
+    # a positive-feedback loop starts at T(0) = -T0
+    if abs(abs(math.degrees(np.angle(ratio[0]))) - 180) <= 2:
+        found.append((float(f[0]), -20 * float(level[0])))
+    for k in range(len(f) - 1):
+        a, b = phase[k], phase[k + 1]
+        if a == b:
+            continue
+        low, high = min(a, b), max(a, b)
+        for turn in range(math.ceil((low - 180) / 360), math.floor((high - 180) / 360) + 1):
+            share = (180 + 360 * turn - a) / (b - a)
+            if 0 < share <= 1:
+                frequency = 10 ** ((1 - share) * math.log10(f[k]) + share * math.log10(f[k + 1]))
+                found.append((float(frequency), -20 * float((1 - share) * level[k] + share * level[k + 1])))
+    return found
+
+
+def phase_margins(f, ratio):
+    """(frequency, 180 + arg T) at each point where |T| falls through 1."""
+    phase = np.degrees(np.unwrap(np.angle(ratio)))
+    level = np.log10(np.abs(ratio))
+    found = []
+    for k in np.nonzero((level[:-1] >= 0) & (level[1:] < 0))[0]:
+        share = -level[k] / (level[k + 1] - level[k])
+        frequency = 10 ** ((1 - share) * math.log10(f[k]) + share * math.log10(f[k + 1]))
+        found.append((float(frequency), 180 + float((1 - share) * phase[k] + share * phase[k + 1])))
+    return found
+
+
+def bench_stab(folder):
+    iout = read_point(os.path.join(folder, "stab_op.txt"), OUTPUTS)
+    f, found = read_table(os.path.join(folder, "stab.txt"), ("tv", "ti"), "frequency")
+    if f[0] <= 0:
+        raise DataError(f"stab.txt: frequency {f[0]:g} is not positive")
+    with np.errstate(divide="ignore", invalid="ignore"):
+        ratio = return_ratio(np.asarray(found["tv"], complex), np.asarray(found["ti"], complex))
+    bad = ~np.isfinite(ratio) | (ratio == 0)
+    if bad.any():
+        raise DataError(f"stab.txt: return ratio is zero or not finite at {f[int(np.argmax(bad))]:g} Hz")
+    lines = figures("iout_ua", iout, UA)
+    reason = outside(iout, "at the stability operating point")
+    if reason:
+        return halted(lines, reason)
+    gains = gain_margins(f, ratio)
+    phases = phase_margins(f, ratio)
+    if gains:
+        lines += figures("gain_margin_db", [min(margin for _, margin in gains)])
+    if phases:
+        lines += figures("pm_deg", [min(margin for _, margin in phases)])
+    if not gains:
+        return lines + ["note: no phase crossover"], 1
+    return lines, 0
+
+
+def final_state(t, found, settle, what):
+    """Mean over the last 1 us and whether every output held within 1% of it over the last settle."""
+    start = last(t, max(settle, 1 * US), what)
+    final = [mean_over(t, found[name], t[-1] - 1 * US, t[-1]) for name in OUTPUTS]
+    held = all(deviation(t, found[name], start, t[-1], value) <= SETTLE * abs(value)
+               for name, value in zip(OUTPUTS, final))
+    return final, held
+
+
+def bench_startup(folder):
+    runs = {}
+    for state in STATES:
+        path = os.path.join(folder, f"su_{state}.txt")
+        t, found = read_table(path, OUTPUTS, "time")
+        runs[state] = final_state(t, found, 5 * US, os.path.basename(path))
+    mean = np.mean([runs[state][0] for state in STATES], axis=0)
+    lines = figures("iout_ua", runs["zero"][0], UA)
+    for state in STATES:
+        final, held = runs[state]
+        agree = all(mean[k] > 0 and abs(final[k] - runs[other][0][k]) <= SETTLE * mean[k]
+                    for other in STATES if other != state for k in range(len(OUTPUTS)))
+        started = held and agree and outside(final, "") is None
+        lines.append(f"started = {int(started)}")
+    return lines, 0
+
+
+def bench_mismatch(folder):
+    t, found = read_table(os.path.join(folder, "mismatch.txt"), OUTPUTS, "time")
+    final, held = final_state(t, found, 2 * US, "mismatch.txt")
+    started = held and outside(final, "") is None
+    lines = figures("iout_ua", final, UA) + [f"started = {int(started)}"]
+    if started:
+        i0, i1, i2, i3 = final
+        lines += figures("d01_pct", [200 * (i0 - i1) / (i0 + i1)])
+        lines += figures("d23_pct", [200 * (i2 - i3) / (i2 + i3)])
+    return lines, 0
+
+
+BENCHES = {
+    "op": bench_op,
+    "drift": bench_drift,
+    "wake": bench_wake,
+    "sleep": bench_sleep,
+    "psens": bench_psens,
+    "noise": bench_noise,
+    "psrr": bench_psrr,
+    "stab": bench_stab,
+    "startup": bench_startup,
+    "mismatch": bench_mismatch,
+}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Print the figures of one BOWTI bench.")
+    parser.add_argument("bench", choices=BENCHES)
+    parser.add_argument("--dir", help="run folder, instead of SIGNOFF_DIR")
+    args = parser.parse_args(argv)
+    folder = args.dir or os.environ.get("SIGNOFF_DIR")
+    try:
+        if not folder:
+            raise DataError("no run folder: set SIGNOFF_DIR or pass --dir")
+        lines, status = BENCHES[args.bench](folder)
+    except DataError as error:
+        print(f"measure {args.bench}: {error}", file=sys.stderr)
+        return 2
+    print("\n".join(lines))
+    return status
+
+
+if __name__ == "__main__":
+    sys.exit(main())

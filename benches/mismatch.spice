@@ -1,0 +1,47 @@
+* BOWTI mismatch: output currents of one mismatch sample after power-up and enable
+
+* --- includes ---
+* signoff adds the models (mismatch on), .temp, .option seed, .param vdd and the leaf cells
+.include spice/bowti.spice
+.include benches/load.spice
+
+* --- options ---
+.option method=gear
+
+* --- parameters ---
+.param tramp=1u ton=5u tedge=1n
+
+* --- sources ---
+Vdd vdd 0 PWL(0 0 {tramp} {vdd})
+* en driver: low through the supply ramp, rises at ton
+Ven en_drv 0 PWL(0 0 {ton} 0 {ton+tedge} {vdd})
+Ren en_drv en 2k
+
+* --- device under test ---
+Xdut vdd 0 en out0 out1 out2 out3 bowti
+
+* output sense and loads
+Vs0 out0 ld0 0
+Vs1 out1 ld1 0
+Vs2 out2 ld2 0
+Vs3 out3 ld3 0
+Xl0 ld0 vdd 0 load
+Xl1 ld1 vdd 0 load
+Xl2 ld2 vdd 0 load
+Xl3 ld3 vdd 0 load
+
+* --- saved ---
+.save v(en_drv) i(vs0) i(vs1) i(vs2) i(vs3)
+
+.control
+tran 10n 25u 0 20n
+let ven = v(en_drv)
+let i0 = i(vs0)
+let i1 = i(vs1)
+let i2 = i(vs2)
+let i3 = i(vs3)
+set wr_singlescale
+set wr_vecnames
+wrdata mismatch.txt ven i0 i1 i2 i3
+.endc
+.end

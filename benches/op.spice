@@ -1,0 +1,50 @@
+* BOWTI op: output, supply and injector currents after power-up
+
+* --- includes ---
+* signoff adds the models, .temp, .option seed, .param vdd and the leaf cells
+.include spice/bowti.spice
+.include benches/load.spice
+
+* --- options ---
+.option method=gear
+
+* --- parameters ---
+.param tramp=1u
+
+* --- sources ---
+Vdd vdd 0 PWL(0 0 {tramp} {vdd})
+* dut supply sense; Vdd also feeds the loads' copy devices
+Vsdd vdd vdut 0
+* en follows the supply
+Ven en_drv 0 PWL(0 0 {tramp} {vdd})
+Ren en_drv en 2k
+
+* --- device under test ---
+Xdut vdut 0 en out0 out1 out2 out3 bowti
+
+* output sense and loads
+Vs0 out0 ld0 0
+Vs1 out1 ld1 0
+Vs2 out2 ld2 0
+Vs3 out3 ld3 0
+Xl0 ld0 vdd 0 load
+Xl1 ld1 vdd 0 load
+Xl2 ld2 vdd 0 load
+Xl3 ld3 vdd 0 load
+
+* --- saved ---
+.save i(vs0) i(vs1) i(vs2) i(vs3) i(vsdd) @m.xdut.xcas.xminj.msky130_fd_pr__nfet_01v8[id]
+
+.control
+tran 10n 40u 0 20n
+let i0 = i(vs0)
+let i1 = i(vs1)
+let i2 = i(vs2)
+let i3 = i(vs3)
+let idd = i(vsdd)
+let iinj = @m.xdut.xcas.xminj.msky130_fd_pr__nfet_01v8[id]
+set wr_singlescale
+set wr_vecnames
+wrdata op.txt i0 i1 i2 i3 idd iinj
+.endc
+.end

@@ -1,0 +1,80 @@
+* BOWTI startup: three transients from forced internal states, supply and en already up
+
+* --- includes ---
+* signoff adds the models, .temp, .option seed, .param vdd and the leaf cells
+.include spice/bowti.spice
+.include benches/load.spice
+
+* --- options ---
+.option method=gear
+
+* --- parameters ---
+* run state: 1 puts a class of nets at vdd, 0 at vss
+.param hi=1 lo=1
+
+* --- sources ---
+Vdd vdd 0 DC {vdd}
+Ven en_drv 0 DC {vdd}
+Ren en_drv en 2k
+
+* --- device under test ---
+Xdut vdd 0 en out0 out1 out2 out3 bowti
+
+* output sense and loads
+Vs0 out0 ld0 0
+Vs1 out1 ld1 0
+Vs2 out2 ld2 0
+Vs3 out3 ld3 0
+Xl0 ld0 vdd 0 load
+Xl1 ld1 vdd 0 load
+Xl2 ld2 vdd 0 load
+Xl3 ld3 vdd 0 load
+
+* --- initial states ---
+* uic starts every node not listed at 0 V: the supply and en are listed, so they are up at t = 0
+.ic v(vdd)={vdd} v(en_drv)={vdd} v(en)={vdd}
+* INTERNAL NETS: every internal net of the top, once, by its level in the zero-current state
+* (.if would pick one block per run, but breaks the sky130 models in ngspice)
+* high: PMOS gate nets, cascode and mirror gates
+.ic v(xdut.vbp)={hi*vdd} v(xdut.vcp)={hi*vdd} v(xdut.iref)={hi*vdd} v(xdut.xcor.vpc)={hi*vdd}
+* low: NMOS gate nets
+.ic v(xdut.v1)={lo*vdd} v(xdut.vg)={lo*vdd} v(xdut.xcor.vnd)={lo*vdd} v(xdut.xcas.nsd)={lo*vdd}
+
+* --- saved ---
+.save i(vs0) i(vs1) i(vs2) i(vs3)
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* run vdd: every internal net at vdd
+tran 10n 40u 0 20n uic
+let i0 = i(vs0)
+let i1 = i(vs1)
+let i2 = i(vs2)
+let i3 = i(vs3)
+wrdata su_vdd.txt i0 i1 i2 i3
+
+* run vss: every internal net at vss
+alterparam hi=0
+alterparam lo=0
+reset
+tran 10n 40u 0 20n uic
+let i0 = i(vs0)
+let i1 = i(vs1)
+let i2 = i(vs2)
+let i3 = i(vs3)
+wrdata su_vss.txt i0 i1 i2 i3
+
+* run zero: high nets at vdd, low nets at vss
+alterparam hi=1
+alterparam lo=0
+reset
+tran 10n 40u 0 20n uic
+let i0 = i(vs0)
+let i1 = i(vs1)
+let i2 = i(vs2)
+let i3 = i(vs3)
+wrdata su_zero.txt i0 i1 i2 i3
+.endc
+.end

@@ -1,0 +1,48 @@
+* BOWTI wake: output currents after the enable edge, supply already up
+
+* --- includes ---
+* signoff adds the models, .temp, .option seed, .param vdd and the leaf cells
+.include spice/bowti.spice
+.include benches/load.spice
+
+* --- options ---
+.option method=gear
+
+* --- parameters ---
+.param ton=10u tedge=1n
+
+* --- sources ---
+Vdd vdd 0 DC {vdd}
+* en driver: asleep from the start, rises at ton
+Ven en_drv 0 PWL(0 0 {ton} 0 {ton+tedge} {vdd})
+Ren en_drv en 2k
+
+* --- device under test ---
+Xdut vdd 0 en out0 out1 out2 out3 bowti
+
+* output sense and loads
+Vs0 out0 ld0 0
+Vs1 out1 ld1 0
+Vs2 out2 ld2 0
+Vs3 out3 ld3 0
+Xl0 ld0 vdd 0 load
+Xl1 ld1 vdd 0 load
+Xl2 ld2 vdd 0 load
+Xl3 ld3 vdd 0 load
+
+* --- saved ---
+.save v(en_drv) i(vs0) i(vs1) i(vs2) i(vs3)
+
+.control
+tran 10n 40u 0 10n
+* ven is the driver's edge ahead of the 2k: the en pin's own RC delay counts as wake time
+let ven = v(en_drv)
+let i0 = i(vs0)
+let i1 = i(vs1)
+let i2 = i(vs2)
+let i3 = i(vs3)
+set wr_singlescale
+set wr_vecnames
+wrdata wake.txt ven i0 i1 i2 i3
+.endc
+.end

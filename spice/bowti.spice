@@ -1,0 +1,31 @@
+* BOWTI top: the six leaves joined, with inter-block wire-load estimates
+
+.subckt bowti vdd vss en iout0 iout1 iout2 iout3
+
+* enable buffer
+Xbuf vdd vss en ena enb bowti_enbuf
+
+* self-biased loop: the vbp branch closes through the Widlar device, v1 through the ZTC diode
+Xwid vdd vss v1 vbp vcp vg ena enb bowti_widlar
+Xztc vdd vss vbp vcp v1 enb bowti_ztc
+
+* cascode bias and start-up injector
+Xcas vdd vss v1 vbp vcp ena enb bowti_casbias
+
+* correction stage, sinks iref from the distribution mirror
+Xcor vdd vss v1 vg vcp iref ena enb bowti_corr
+
+* distribution mirror
+Xout vdd vss iref vcp ena enb iout0 iout1 iout2 iout3 bowti_outmir
+
+* inter-block wires
+* vbp, v1 and vcp run across four blocks; ena and enb reach every block
+Cw_vbp vbp vss 30f
+Cw_v1 v1 vss 40f
+Cw_vg vg vss 20f
+Cw_vcp vcp vss 50f
+Cw_iref iref vss 20f
+Cw_ena ena vss 60f
+Cw_enb enb vss 60f
+
+.ends bowti

@@ -1,0 +1,474 @@
+"""Known answers and failures of benches/measure.py."""
+
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT / "benches"))
+import measure  # noqa: E402
+
+RUN = (10.0e-6, 10.2e-6, 9.8e-6, 10.1e-6)
+DEAD = (1e-12, 0.0, -1e-12, 2e-12)
+US = 1e-6
+
+
+def write(path, names, columns):
+    """A table in the layout of ngspice wrdata with wr_singlescale and wr_vecnames."""
+    head, body = [], []
+    for name, column in zip(names, columns):
+        column = np.asarray(column)
+        head += [name, name] if np.iscomplexobj(column) else [name]
+        body += [column.real, column.imag] if np.iscomplexobj(column) else [column]
+    lines = ["".join(f" {name:<15}" for name in head)]
+    lines += ["".join(f"{value: .8e} " for value in row) for row in np.column_stack(body)]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def run(bench, folder, vdd="1.8"):
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    environment["SIGNOFF_VDD"] = vdd
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "measure.py"), bench, "--dir", str(folder)],
+                            capture_output=True, text=True, env=environment, cwd=ROOT)
+    return result
+
+
+def figures(result, name):
+    return [float(line.split("=")[1]) for line in result.stdout.splitlines() if line.split("=")[0].strip() == name]
+
+
+def settle(t, edge, final, tau, overshoot=False):
+    """Exponential approach to final from zero (or from 5% above) after edge."""
+    gap = np.exp(-np.clip(t - edge, 0, None) / tau)
+    if overshoot:
+        return np.where(t < edge, 0.0, final * (1 + 0.05 * gap))
+    return np.where(t < edge, 0.0, final * (1 - gap))
+
+
+# Case writers: each makes a running case unless told otherwise
+
+def case_op(folder, currents=RUN):
+    t = np.linspace(0, 10 * US, 401)
+    # a 10% tilt over the last 1 us tells the mean from the last sample
+    tilt = 0.2 * (np.clip(t, 9 * US, None) - 9.5 * US) / US
+    outputs = [i * (1 - np.exp(-t / (0.3 * US)) + tilt) for i in currents]
+    write(folder / "op.txt", ("time", "i0", "i1", "i2", "i3", "idd", "iinj"),
+          [t, *outputs, np.full_like(t, 100e-6), -0.5e-6 - 3e-6 * np.exp(-t / (0.2 * US))])
+
+
+def case_drift(folder, currents=RUN, slopes=(50e-6, -100e-6, 200e-6, -400e-6)):
+    x = np.arange(-40.0, 86.0, 1.0)
+    write(folder / "drift.txt", ("temp-sweep", "i0", "i1", "i2", "i3"),
+          [x] + [i * (1 + a * (x - 27)) for i, a in zip(currents, slopes)])
+
+
+TAUS = (0.1 * US, 0.2 * US, 0.3 * US, 0.4 * US)
+EDGE = 1.005 * US
+
+
+def case_wake(folder, currents=RUN, edge=EDGE, stop=25 * US):
+    t = np.arange(0, stop + 1e-12, 5e-9)
+    ven = np.clip((t - (edge - 5e-9)) / 10e-9, 0, 1) * 1.8
+    outputs = [settle(t, edge, i, tau, overshoot=k == 3) for k, (i, tau) in enumerate(zip(currents, TAUS))]
+    write(folder / "wake.txt", ("time", "ven", "i0", "i1", "i2", "i3"), [t, ven, *outputs])
+
+
+def case_sleep(folder, currents=RUN, stop=10 * US):
+    quiet = stop - 2 * US
+    # the last 2 us are sampled densely near the end and ramp 20..60 nA: the time-weighted mean is 40 nA
+    t = np.concatenate((np.linspace(0, quiet, 161), quiet + 2 * US * np.sqrt(np.linspace(0, 1, 50))[1:]))
+    ven = np.clip(1.8 - (t - 5 * US) / 10e-9 * 1.8, 0, 1.8)
+    outputs = [np.where(t < 5.5 * US, i, i * 1e-4) for i in currents]
+    idd = np.where(t < 5 * US, 100e-6, np.where(t < quiet, 1e-6, 20e-9 + 40e-9 * (t - quiet) / (2 * US)))
+    write(folder / "sleep.txt", ("time", "ven", "i0", "i1", "i2", "i3", "idd"), [t, ven, *outputs, idd])
+
+
+def case_psens(folder, currents=RUN, slopes=(0.01, -0.02, 0.03, -0.04), low=1.5):
+    v = np.linspace(low, 2.1, 61)
+    write(folder / "psens.txt", ("v-sweep", "i0", "i1", "i2", "i3"),
+          [v] + [i * (1 + s * (v - 1.8)) for i, s in zip(currents, slopes)])
+
+
+def case_point(path, currents):
+    write(path, ("v-sweep", "i0", "i1", "i2", "i3"), [[0.0, 1.8], *[[0.0, i] for i in currents]])
+
+
+NOISE = (1e-12, 2e-12, 3e-12, 4e-12)
+
+
+def case_noise(folder, currents=RUN):
+    case_point(folder / "noise_op.txt", currents)
+    f = np.logspace(1.05, 7.05, 61)  # 100 kHz lies between samples
+    write(folder / "noise.txt", ("frequency", "n0", "n1", "n2", "n3"), [f] + [n * np.sqrt(1e5 / f) for n in NOISE])
+
+
+REJECTION = (1e-2, 1e-3, 3e-3, 1e-1)
+
+
+def case_psrr(folder, currents=RUN):
+    case_point(folder / "psrr_op.txt", currents)
+    f = np.logspace(3.03, 9.03, 61)
+    write(folder / "psrr.txt", ("frequency", "a0", "a1", "a2", "a3"),
+          [f] + [i * g * 1j * f / 1e6 for i, g in zip(currents, REJECTION)])
+
+
+def case_stab(folder, ratio=None, currents=RUN):
+    """stab.txt from a return ratio T, written as tv = ti = 2T + 1 (which the combination maps back to T)."""
+    f = np.logspace(0, 8, 401)
+    if ratio is None:
+        ratio = poles(-0.5, (1e4, 1e6))
+    t = ratio(f)
+    case_point(folder / "stab_op.txt", currents)
+    write(folder / "stab.txt", ("frequency", "tv", "ti"), [f, 2 * t + 1, 2 * t + 1])
+
+
+def poles(gain, corners):
+    return lambda f: gain / np.prod([1 + 1j * f / p for p in corners], axis=0)
+
+
+def case_startup(folder, currents=RUN, bad=None, dead=()):
+    t = np.linspace(0, 20 * US, 801)
+    for state, tau in zip(measure.STATES, (1 * US, 2 * US, 0.5 * US)):
+        if state in dead:
+            outputs = [np.full_like(t, 1e-12) for _ in currents]
+        else:
+            outputs = [settle(t, 0.0, i, tau) for i in currents]
+        if state == bad:
+            # rings 3% at 15 us and is quiet over the last 1 us: final fine, not held over 5 us
+            outputs = [o * (1 + 0.03 * np.exp(-((t - 15 * US) / (0.5 * US)) ** 2)) for o in outputs]
+        write(folder / f"su_{state}.txt", ("time", "i0", "i1", "i2", "i3"), [t, *outputs])
+
+
+def case_mismatch(folder, currents=(10.1e-6, 9.9e-6, 9.8e-6, 10.2e-6), ring=False):
+    t = np.linspace(0, 20 * US, 801)
+    ven = np.where(t < 5 * US, 0.0, 1.62)
+    outputs = [settle(t, 5 * US, i, 0.5 * US) for i in currents]
+    if ring:
+        outputs[2] = outputs[2] * (1 + 0.03 * np.exp(-((t - 18.5 * US) / (0.2 * US)) ** 2))
+    write(folder / "mismatch.txt", ("time", "ven", "i0", "i1", "i2", "i3"), [t, ven, *outputs])
+
+
+BENCHES = {
+    "op": (case_op, "op.txt", "i2", "idd_ua"),
+    "drift": (case_drift, "drift.txt", "i2", "tc_ppm"),
+    "wake": (case_wake, "wake.txt", "ven", "t_wake_us"),
+    "sleep": (case_sleep, "sleep.txt", "idd", "idd_na"),
+    "psens": (case_psens, "psens.txt", "i2", "pct_per_v"),
+    "noise": (case_noise, "noise.txt", "n2", "in_pa"),
+    "psrr": (case_psrr, "psrr.txt", "a2", "psrr_db"),
+    "stab": (case_stab, "stab.txt", "ti", "gain_margin_db"),
+    "startup": (case_startup, "su_vss.txt", "i2", "started"),
+    "mismatch": (case_mismatch, "mismatch.txt", "i2", "started"),
+}
+
+
+def drop(path, name):
+    rows = [line.split() for line in path.read_text().splitlines()]
+    keep = [k for k, label in enumerate(rows[0]) if label != name]
+    path.write_text("\n".join(" ".join(row[k] for k in keep) for row in rows) + "\n")
+
+
+def spoil(path, text):
+    lines = path.read_text().splitlines()
+    lines[len(lines) // 2] = text(lines[len(lines) // 2])
+    path.write_text("\n".join(lines) + "\n")
+
+
+# Every bench: running, dead, broken
+
+@pytest.mark.parametrize("bench", BENCHES)
+def test_running_prints_four_currents(bench, tmp_path):
+    BENCHES[bench][0](tmp_path)
+    result = run(bench, tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert len(figures(result, "iout_ua")) == 4
+    assert figures(result, BENCHES[bench][3])
+    assert "guard" not in result.stdout
+
+
+@pytest.mark.parametrize("bench", ["op", "drift", "wake", "psens", "noise", "psrr", "stab", "sleep"])
+def test_dead_fails_guard(bench, tmp_path):
+    BENCHES[bench][0](tmp_path, currents=DEAD)
+    result = run(bench, tmp_path)
+    assert result.returncode == 1, result.stderr
+    assert "guard: not running" in result.stdout
+    lines = result.stdout.splitlines()
+    assert [line.split("=")[0].strip() for line in lines[:-1]] == ["iout_ua"] * 4
+    assert lines[-1].startswith("guard: not running")
+
+
+@pytest.mark.parametrize("bench", ["startup", "mismatch"])
+def test_dead_does_not_start(bench, tmp_path):
+    BENCHES[bench][0](tmp_path, currents=DEAD)
+    result = run(bench, tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures(result, "started") == ([0.0] * 3 if bench == "startup" else [0.0])
+    assert not figures(result, "d01_pct")
+
+
+@pytest.mark.parametrize("bench", BENCHES)
+@pytest.mark.parametrize("damage", ["missing file", "missing column", "garbled", "short line", "nan"])
+def test_broken_data_fails(bench, damage, tmp_path):
+    write_case, main, column, _ = BENCHES[bench]
+    write_case(tmp_path)
+    path = tmp_path / main
+    if damage == "missing file":
+        path.unlink()
+    elif damage == "missing column":
+        drop(path, column)
+    elif damage == "garbled":
+        spoil(path, lambda line: line.replace("e", "x", 1))
+    elif damage == "short line":
+        spoil(path, lambda line: line.rsplit(None, 1)[0])
+    else:
+        spoil(path, lambda line: " ".join(line.split()[:-1] + ["nan"]))
+    result = run(bench, tmp_path)
+    assert result.returncode == 2
+    assert result.stdout == ""
+    assert result.stderr.strip()
+
+
+# Reading
+
+def test_reader_takes_complex_pairs_and_names(tmp_path):
+    write(tmp_path / "t.txt", ("frequency", "a0", "i0"), [[1.0, 2.0], [1 + 2j, 3 - 4j], [5.0, 6.0]])
+    header, data = measure.parse(tmp_path / "t.txt")
+    found = measure.columns("t.txt", header, data, ("i0", "a0"))
+    assert header == ["frequency", "a0", "a0", "i0"]
+    assert list(found["a0"]) == [1 + 2j, 3 - 4j] and list(found["i0"]) == [5.0, 6.0]
+
+
+def test_committed_ngspice_layout():
+    result = run("psrr", CASES / "psrr_tt")
+    assert result.returncode == 0, result.stderr
+    assert figures(result, "iout_ua") == pytest.approx([10.0, 10.5, 9.5, 10.0])
+    assert figures(result, "psrr_db") == pytest.approx([40.0, 60.0, 20.0, 46.0206], abs=1e-3)
+
+
+def test_committed_dead_op():
+    result = run("op", CASES / "op_dead")
+    assert result.returncode == 1 and "guard: not running" in result.stdout
+
+
+def test_scale_must_be_monotonic(tmp_path):
+    case_op(tmp_path)
+    lines = (tmp_path / "op.txt").read_text().splitlines()
+    lines[100], lines[101] = lines[101], lines[100]
+    (tmp_path / "op.txt").write_text("\n".join(lines) + "\n")
+    result = run("op", tmp_path)
+    assert result.returncode == 2 and "monotonic" in result.stderr
+
+
+def test_too_few_rows(tmp_path):
+    case_op(tmp_path)
+    lines = (tmp_path / "op.txt").read_text().splitlines()
+    (tmp_path / "op.txt").write_text("\n".join(lines[:2]) + "\n")
+    assert run("op", tmp_path).returncode == 2
+
+
+def test_run_folder_from_environment(tmp_path):
+    case_op(tmp_path)
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="1.8")
+    result = subprocess.run([sys.executable, "benches/measure.py", "op"], capture_output=True, text=True,
+                            env=environment, cwd=ROOT)
+    assert result.returncode == 0 and len(figures(result, "iout_ua")) == 4
+
+
+# Known answers
+
+def test_op_means_the_last_microsecond(tmp_path):
+    case_op(tmp_path)
+    result = run("op", tmp_path)
+    assert figures(result, "iout_ua") == pytest.approx([i / US for i in RUN], rel=1e-6)
+    assert figures(result, "idd_ua") == pytest.approx([100.0], rel=1e-6)
+    assert figures(result, "iinj_ua") == pytest.approx([0.5], rel=1e-6)
+
+
+def test_drift_box_of_linear_and_parabolic(tmp_path):
+    case_drift(tmp_path)
+    result = run("drift", tmp_path)
+    assert figures(result, "tc_ppm") == pytest.approx([50, 100, 200, 400], rel=1e-6)
+    x = np.arange(-40.0, 86.0, 1.0)
+    write(tmp_path / "drift.txt", ("temp-sweep", "i0", "i1", "i2", "i3"),
+          [x[::-1]] + [i * (1 + 1e-6 * (x[::-1] - 27) ** 2) for i in RUN])
+    assert figures(run("drift", tmp_path), "tc_ppm") == pytest.approx([1e6 * 1e-6 * 67 ** 2 / 125] * 4, rel=1e-6)
+
+
+def test_drift_needs_full_range(tmp_path):
+    x = np.arange(-40.0, 81.0, 1.0)
+    write(tmp_path / "drift.txt", ("temp-sweep", "i0", "i1", "i2", "i3"), [x] + [np.full_like(x, i) for i in RUN])
+    assert run("drift", tmp_path).returncode == 2
+
+
+def test_drift_guard_holds_at_every_point(tmp_path):
+    case_drift(tmp_path, slopes=(0, 0, 0, 0.01))
+    result = run("drift", tmp_path)
+    assert result.returncode == 1 and "at -40 C" in result.stdout
+
+
+def test_wake_exponential_settling(tmp_path):
+    case_wake(tmp_path)
+    wake = figures(run("wake", tmp_path), "t_wake_us")
+    expected = [tau * math.log(100) / US for tau in TAUS[:3]] + [TAUS[3] * math.log(5) / US]
+    assert wake == pytest.approx(expected, rel=2e-3)
+
+
+def test_wake_counts_from_the_rising_edge(tmp_path):
+    case_wake(tmp_path, edge=3.005 * US, stop=30 * US)
+    assert figures(run("wake", tmp_path), "t_wake_us")[0] == pytest.approx(0.1 * math.log(100), rel=2e-3)
+
+
+def test_wake_errors(tmp_path):
+    case_wake(tmp_path, stop=15 * US)
+    assert run("wake", tmp_path).returncode == 2
+    t = np.linspace(0, 25 * US, 101)
+    write(tmp_path / "wake.txt", ("time", "ven", "i0", "i1", "i2", "i3"),
+          [t, 1.8 - t / t[-1] * 1.8] + [np.full_like(t, i) for i in RUN])
+    result = run("wake", tmp_path)
+    assert result.returncode == 2 and "never rises" in result.stderr
+    case_wake(tmp_path)
+    assert run("wake", tmp_path, vdd="").returncode == 2
+
+
+def test_settling_is_zero_when_always_inside():
+    t = np.linspace(0, 1, 11)
+    assert measure.settling(t, np.full_like(t, 10.0), 0.2, 10.0) == 0.0
+
+
+def test_sleep_time_weighted_mean(tmp_path):
+    case_sleep(tmp_path)
+    result = run("sleep", tmp_path)
+    assert figures(result, "iout_ua") == pytest.approx([i / US for i in RUN], rel=1e-6)
+    assert figures(result, "idd_na") == pytest.approx([40.0], rel=1e-6)
+
+
+def test_sleep_needs_two_microseconds_asleep(tmp_path):
+    case_sleep(tmp_path, stop=6.5 * US)
+    assert run("sleep", tmp_path).returncode == 2
+
+
+def test_psens_slopes(tmp_path):
+    case_psens(tmp_path)
+    assert figures(run("psens", tmp_path), "pct_per_v") == pytest.approx([1, 2, 3, 4], rel=1e-6)
+    case_psens(tmp_path, low=1.7)
+    assert run("psens", tmp_path).returncode == 2
+
+
+def test_noise_loglog_at_100k(tmp_path):
+    case_noise(tmp_path)
+    assert figures(run("noise", tmp_path), "in_pa") == pytest.approx([1, 2, 3, 4], rel=1e-5)
+
+
+def test_psrr_of_known_magnitude(tmp_path):
+    case_psrr(tmp_path)
+    expected = [-20 * math.log10(g) for g in REJECTION]
+    assert figures(run("psrr", tmp_path), "psrr_db") == pytest.approx(expected, abs=1e-4)
+
+
+def test_stab_self_biased_dc_margin(tmp_path):
+    case_stab(tmp_path)
+    result = run("stab", tmp_path)
+    assert figures(result, "gain_margin_db") == pytest.approx([20 * math.log10(2)], abs=1e-3)
+    assert not figures(result, "pm_deg")
+
+
+def test_stab_three_equal_poles(tmp_path):
+    case_stab(tmp_path, poles(2.0, (1e5,) * 3))
+    result = run("stab", tmp_path)
+    assert figures(result, "gain_margin_db") == pytest.approx([20 * math.log10(4)], abs=0.01)
+    w = math.sqrt(2 ** (2 / 3) - 1)
+    assert figures(result, "pm_deg") == pytest.approx([180 - 3 * math.degrees(math.atan(w))], abs=0.05)
+
+
+def shaped(phases, levels):
+    """T with piecewise-linear phase (deg) and log10 |T| against log10 f."""
+    def ratio(f):
+        x = np.log10(f)
+        phase = np.interp(x, *zip(*phases))
+        return 10 ** np.interp(x, *zip(*levels)) * np.exp(1j * np.radians(phase))
+    return ratio
+
+
+@pytest.mark.parametrize("first, second", [(0.5, 0.1), (0.1, 0.5)])
+def test_stab_worst_of_two_crossovers(first, second, tmp_path):
+    phases = [(0, -90), (3, -160), (5, -200), (7, -160), (8, -150)]
+    case_stab(tmp_path, shaped(phases, [(0, math.log10(first)), (4, math.log10(first)),
+                                        (6, math.log10(second)), (8, math.log10(second))]))
+    assert figures(run("stab", tmp_path), "gain_margin_db") == pytest.approx([20 * math.log10(2)], abs=1e-6)
+
+
+@pytest.mark.parametrize("start, crossing", [(0.2, 0.5), (0.5, 0.2)])
+def test_stab_worst_of_dc_and_crossover(start, crossing, tmp_path):
+    phases = [(0, 179), (3, 90), (5, -90), (7, -270), (8, -300)]
+    case_stab(tmp_path, shaped(phases, [(0, math.log10(start)), (1, math.log10(start)),
+                                        (6, math.log10(crossing)), (8, math.log10(crossing))]))
+    assert figures(run("stab", tmp_path), "gain_margin_db") == pytest.approx([20 * math.log10(2)], abs=1e-6)
+
+
+def test_stab_without_crossover_is_undecided(tmp_path):
+    case_stab(tmp_path, poles(2.0, (1e5,)))
+    result = run("stab", tmp_path)
+    assert result.returncode == 1 and "note: no phase crossover" in result.stdout
+    assert not figures(result, "gain_margin_db")
+
+
+def test_double_injection_recovers_the_loop(tmp_path):
+    """Amplifier -A with source impedance Zs into a load Zl that it senses: T = A Zl/(Zs + Zl)."""
+    f = np.logspace(0, 8, 401)
+    s = 2j * np.pi * f
+    gain = 4.0 / (1 + s / (2 * np.pi * 1e5)) ** 2
+    source, load = 1e3, 1e3 / (1 + s * 1e3 * 2 / (2 * np.pi * 1e5 * 1e3))
+    tv, ti = np.empty_like(s), np.empty_like(s)
+    for k in range(len(f)):
+        # 1 V in series between driver (vy) and load (vx): vx - vy = 1, vy = -A vx - Zs vx/Zl
+        vx, vy = np.linalg.solve([[1, -1], [gain[k] + source / load[k], 1]], [1, 0])
+        tv[k] = -vy / vx
+        # 1 A into the joined node: iy (driver into node) + 1 = ix (into load)
+        v = 1 / (1 / load[k] + (1 + gain[k]) / source)
+        ix, iy = v / load[k], -(1 + gain[k]) * v / source
+        ti[k] = -iy / ix
+    loop = gain * load / (source + load)
+    assert measure.return_ratio(tv, ti) == pytest.approx(loop, rel=1e-9)
+    assert not np.allclose(tv, loop) and not np.allclose(ti, loop)
+    case_point(tmp_path / "stab_op.txt", RUN)
+    write(tmp_path / "stab.txt", ("frequency", "tv", "ti"), [f, tv, ti])
+    assert figures(run("stab", tmp_path), "gain_margin_db") == pytest.approx([20 * math.log10(4)], abs=0.01)
+
+
+def test_startup_all_states(tmp_path):
+    case_startup(tmp_path)
+    result = run("startup", tmp_path)
+    assert figures(result, "started") == [1, 1, 1]
+    assert figures(result, "iout_ua") == pytest.approx([i / US for i in RUN], rel=1e-6)
+
+
+@pytest.mark.parametrize("bad, expected", [("vss", [1, 0, 1]), ("zero", [1, 1, 0]), ("vdd", [0, 1, 1])])
+def test_startup_order_of_a_ringing_run(bad, expected, tmp_path):
+    case_startup(tmp_path, bad=bad)
+    result = run("startup", tmp_path)
+    assert result.returncode == 0 and figures(result, "started") == expected
+
+
+def test_startup_dead_run_breaks_agreement(tmp_path):
+    case_startup(tmp_path, dead=("vss",))
+    assert figures(run("startup", tmp_path), "started") == [0, 0, 0]
+
+
+def test_mismatch_signed(tmp_path):
+    case_mismatch(tmp_path)
+    result = run("mismatch", tmp_path)
+    assert figures(result, "started") == [1]
+    assert figures(result, "d01_pct") == pytest.approx([2.0], rel=1e-6)
+    assert figures(result, "d23_pct") == pytest.approx([-4.0], rel=1e-6)
+
+
+def test_mismatch_unsettled_sample(tmp_path):
+    case_mismatch(tmp_path, ring=True)
+    result = run("mismatch", tmp_path)
+    assert result.returncode == 0 and figures(result, "started") == [0] and not figures(result, "d01_pct")
