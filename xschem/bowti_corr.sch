@@ -50,20 +50,27 @@ C {lab_pin.sym} 500 -490 0 1 {name=l19 lab=vnd}
 N 500 -520 540 -520 {lab=vdd}
 C {lab_pin.sym} 540 -520 0 1 {name=l20 lab=vdd}
 T {20/0.5: cascode} 560 -540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 480 -400 0 0 {name=MNd W=40 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 480 -400 0 0 {name=MNd W=20 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 460 -400 0 0 {name=l21 lab=vnd}
 C {lab_pin.sym} 500 -430 0 1 {name=l22 lab=vnd}
 C {lab_pin.sym} 500 -370 0 1 {name=l23 lab=vss}
 N 500 -400 540 -400 {lab=vss}
 C {lab_pin.sym} 540 -400 0 1 {name=l24 lab=vss}
-T {40/4: sink diode, Vdsat about 0.1 V} 560 -420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 480 -280 0 0 {name=MNo W=40 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 460 -280 0 0 {name=l25 lab=vnd}
-C {lab_pin.sym} 500 -310 0 1 {name=l26 lab=iref}
-C {lab_pin.sym} 500 -250 0 1 {name=l27 lab=vss}
+T {20/8: sink diode, Vdsat about 0.12 V} 560 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 480 -160 0 0 {name=MNo W=20 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 460 -160 0 0 {name=l25 lab=vnd}
+C {lab_pin.sym} 500 -190 0 1 {name=l26 lab=xo}
+C {lab_pin.sym} 500 -130 0 1 {name=l27 lab=vss}
+N 500 -160 540 -160 {lab=vss}
+C {lab_pin.sym} 540 -160 0 1 {name=l28 lab=vss}
+T {20/8: iref sink, moderate inversion for output resistance} 560 -180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 480 -280 0 0 {name=MNoc W=100 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 460 -280 0 0 {name=l45 lab=vg}
+C {lab_pin.sym} 500 -310 0 1 {name=l46 lab=iref}
+C {lab_pin.sym} 500 -250 0 1 {name=l47 lab=xo}
 N 500 -280 540 -280 {lab=vss}
-C {lab_pin.sym} 540 -280 0 1 {name=l28 lab=vss}
-T {40/4: iref sink, fits under 0.25 V at ss, L=4 for output resistance} 560 -300 0 0 0.2 0.2 {}
+C {lab_pin.sym} 540 -280 0 1 {name=l48 lab=vss}
+T {100/0.5: cascode from vg, goes triode at ss 1.62 V where iref is low} 560 -300 0 0 0.2 0.2 {}
 T {sleep} 1000 -700 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1040 -620 0 0 {name=MPsw W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 -620 0 0 {name=l29 lab=ena}
@@ -89,6 +96,9 @@ C {lab_pin.sym} 1120 -290 0 1 {name=l40 lab=vss}
 C {capa.sym} 1220 -320 0 0 {name=Cw_xc m=1 value=10f}
 C {lab_pin.sym} 1220 -350 0 1 {name=l41 lab=xc}
 C {lab_pin.sym} 1220 -290 0 1 {name=l42 lab=vss}
+C {capa.sym} 1420 -320 0 0 {name=Cw_xo m=1 value=10f}
+C {lab_pin.sym} 1420 -350 0 1 {name=l49 lab=xo}
+C {lab_pin.sym} 1420 -290 0 1 {name=l50 lab=vss}
 C {capa.sym} 1320 -320 0 0 {name=Cw_xm m=1 value=5f}
 C {lab_pin.sym} 1320 -350 0 1 {name=l43 lab=xm}
 C {lab_pin.sym} 1320 -290 0 1 {name=l44 lab=vss}

@@ -13,18 +13,25 @@ C {ipin.sym} -400 -560 0 0 {name=p5 lab=vcp}
 C {opin.sym} -400 -530 0 0 {name=p6 lab=vg}
 C {ipin.sym} -400 -500 0 0 {name=p7 lab=ena}
 C {ipin.sym} -400 -470 0 0 {name=p8 lab=enb}
-T {vbp diode} -40 -700 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -620 0 0 {name=MPb W=10 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -20 -620 0 0 {name=l1 lab=vbp}
-C {lab_pin.sym} 20 -650 0 1 {name=l2 lab=vdd}
-C {lab_pin.sym} 20 -590 0 1 {name=l3 lab=vbp}
-N 20 -620 60 -620 {lab=vdd}
-C {lab_pin.sym} 60 -620 0 1 {name=l4 lab=vdd}
-T {10/1: 2.4 uA, wide for low |Vgs| over MNw} 80 -640 0 0 0.2 0.2 {}
-T {Widlar device} -40 -520 0 0 0.3 0.3 {}
+T {vbp diode} -40 -740 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -660 0 0 {name=MPb W=10 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -20 -660 0 0 {name=l1 lab=vbp}
+C {lab_pin.sym} 20 -690 0 1 {name=l2 lab=vdd}
+C {lab_pin.sym} 20 -630 0 1 {name=l3 lab=vbp}
+N 20 -660 60 -660 {lab=vdd}
+C {lab_pin.sym} 60 -660 0 1 {name=l4 lab=vdd}
+T {10/1: 2.4 uA, wide for low |Vgs| over MNw} 80 -680 0 0 0.2 0.2 {}
+T {Widlar device} -40 -620 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -540 0 0 {name=MNwc W=100 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -20 -540 0 0 {name=l41 lab=vg}
+C {lab_pin.sym} 20 -570 0 1 {name=l42 lab=vbp}
+C {lab_pin.sym} 20 -510 0 1 {name=l43 lab=xw}
+N 20 -540 60 -540 {lab=vss}
+C {lab_pin.sym} 60 -540 0 1 {name=l44 lab=vss}
+T {100/0.5: cascode from vg, the loop multiplies MNw's DIBL} 80 -560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -440 0 0 {name=MNw W=326 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 -440 0 0 {name=l5 lab=v1}
-C {lab_pin.sym} 20 -470 0 1 {name=l6 lab=vbp}
+C {lab_pin.sym} 20 -470 0 1 {name=l6 lab=xw}
 C {lab_pin.sym} 20 -410 0 1 {name=l7 lab=sw}
 N 20 -440 60 -440 {lab=vss}
 C {lab_pin.sym} 60 -440 0 1 {name=l8 lab=vss}
@@ -83,6 +90,9 @@ C {lab_pin.sym} 1000 -290 0 1 {name=l36 lab=vss}
 C {capa.sym} 1100 -320 0 0 {name=Cw_vg m=1 value=20f}
 C {lab_pin.sym} 1100 -350 0 1 {name=l37 lab=vg}
 C {lab_pin.sym} 1100 -290 0 1 {name=l38 lab=vss}
+C {capa.sym} 1300 -320 0 0 {name=Cw_xw m=1 value=10f}
+C {lab_pin.sym} 1300 -350 0 1 {name=l45 lab=xw}
+C {lab_pin.sym} 1300 -290 0 1 {name=l46 lab=vss}
 C {capa.sym} 1200 -320 0 0 {name=Cw_xg m=1 value=5f}
 C {lab_pin.sym} 1200 -350 0 1 {name=l39 lab=xg}
 C {lab_pin.sym} 1200 -290 0 1 {name=l40 lab=vss}

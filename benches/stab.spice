@@ -1,0 +1,70 @@
+* BOWTI stab: return ratio of the Widlar loop, broken at the Widlar device's gate
+
+* --- includes ---
+* signoff adds the models, .temp, .option seed, .param vdd and the leaf cells
+.include benches/load.spice
+
+* --- sources ---
+Vdd vdd 0 DC {vdd}
+Ren vdd en 2k
+
+* --- device under test ---
+* the leaves joined as in spice/bowti.spice, except the Widlar branch's v1 input (v1w)
+Xbuf vdd 0 en ena enb bowti_enbuf
+Xwid vdd 0 v1w vbp vcp vg ena enb bowti_widlar
+Xztc vdd 0 vbp vcp v1 enb bowti_ztc
+Xcas vdd 0 v1 vbp vcp ena enb bowti_casbias
+Xcor vdd 0 v1 vg vcp iref ena enb bowti_corr
+Xout vdd 0 iref vcp ena enb out0 out1 out2 out3 bowti_outmir
+Cw_vbp vbp 0 30f
+Cw_v1 v1 0 40f
+Cw_vg vg 0 20f
+Cw_vcp vcp 0 50f
+Cw_iref iref 0 20f
+Cw_ena ena 0 60f
+Cw_enb enb 0 60f
+
+* loop break: series voltage probe from the driver (v1) to the load (v1w), shunt current probe at v1w
+Vinj v1w v1 DC 0 AC 1
+Iinj 0 v1w DC 0 AC 0
+
+* output sense and loads
+Vs0 out0 ld0 0
+Vs1 out1 ld1 0
+Vs2 out2 ld2 0
+Vs3 out3 ld3 0
+Xl0 ld0 vdd 0 load
+Xl1 ld1 vdd 0 load
+Xl2 ld2 vdd 0 load
+Xl3 ld3 vdd 0 load
+
+* running state
+.nodeset v(vbp)=0.733 v(v1)=0.595 v(vg)=0.88 v(vcp)=0.34
+
+.control
+op
+let i0 = i(vs0)
+let i1 = i(vs1)
+let i2 = i(vs2)
+let i3 = i(vs3)
+set wr_singlescale
+set wr_vecnames
+wrdata stab_op.txt i0 i1 i2 i3
+
+* voltage injection: tv = -vy/vx, x on the load side
+ac dec 20 1 1g
+let tv = -v(v1)/v(v1w)
+let tvkeep = tv
+set plotv = $curplot
+
+* current injection: ti = -iy/ix, iy from the driver into the node
+alter Vinj ac = 0
+alter Iinj ac = 1
+ac dec 20 1 1g
+let iy = -i(Vinj)
+let ix = 1 + iy
+let ti = -iy/ix
+let tv = {$plotv}.tvkeep
+wrdata stab.txt tv ti
+.endc
+.end
