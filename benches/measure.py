@@ -448,6 +448,44 @@ def bench_mismatch(folder):
     return lines, 0
 
 
+ZTC_TEMPS = ("-40", "27", "85")
+
+
+def ztc_point(folder, kind):
+    """Gate voltage where the -40 C and 85 C diode curves cross going up, and the 27 C current there."""
+    curves = {}
+    for temp in ZTC_TEMPS:
+        name = f"ztc_{kind}_{temp}.txt"
+        x, found = read_table(os.path.join(folder, name), ("i" + kind,), "v-sweep")
+        curves[temp] = (x, np.asarray(found["i" + kind]))
+    x = curves["-40"][0]
+    for temp in ZTC_TEMPS[1:]:
+        if len(curves[temp][0]) != len(x) or not np.allclose(curves[temp][0], x):
+            raise DataError(f"ztc_{kind}_{temp}.txt: sweep differs from ztc_{kind}_-40.txt")
+    cold, hot = curves["-40"][1], curves["85"][1]
+    # below the ZTC point the hot device conducts more; above it, less
+    lead = hot - cold
+    conducting = cold > 1e-9
+    for k in range(len(x) - 1):
+        if conducting[k] and lead[k] > 0 and lead[k + 1] <= 0:
+            share = lead[k] / (lead[k] - lead[k + 1])
+            voltage = x[k] + share * (x[k + 1] - x[k])
+            return voltage, float(np.interp(voltage, x, curves["27"][1]))
+    return None
+
+
+def bench_ztc(folder):
+    lines, status = [], 0
+    for kind, label in (("n", "MNz"), ("p", "MPz")):
+        point = ztc_point(folder, kind)
+        if point is None:
+            lines.append(f"note: no ZTC point of {label} in the sweep")
+            status = 1
+            continue
+        lines += figures(f"vztc_{kind}", [point[0]]) + figures(f"iztc_{kind}_ua", [point[1]], UA)
+    return lines, status
+
+
 BENCHES = {
     "op": bench_op,
     "drift": bench_drift,
@@ -459,6 +497,7 @@ BENCHES = {
     "stab": bench_stab,
     "startup": bench_startup,
     "mismatch": bench_mismatch,
+    "ztc": bench_ztc,
 }
 
 

@@ -472,3 +472,46 @@ def test_mismatch_unsettled_sample(tmp_path):
     case_mismatch(tmp_path, ring=True)
     result = run("mismatch", tmp_path)
     assert result.returncode == 0 and figures(result, "started") == [0] and not figures(result, "d01_pct")
+
+
+# ztc: square-law diodes whose mobility falls and threshold drops with temperature
+
+def ztc_curves(folder, kind, order=("-40", "27", "85")):
+    v = np.linspace(0, 2.6, 521)
+    for temp, label in zip((-40.0, 27.0, 85.0), order):
+        kelvin = temp + 273.15
+        k = 100e-6 * (kelvin / 300.15) ** -1.5
+        vt = 0.5 - 1e-3 * (temp - 27)
+        current = np.where(v > vt, k * (v - vt) ** 2, 0.0) + 1e-12
+        write(folder / f"ztc_{kind}_{label}.txt", ("v-sweep", "i" + kind), [v, current])
+
+
+def known_ztc():
+    # the -40 C and 85 C curves cross where sqrt(k(-40)) (v - vt(-40)) = sqrt(k(85)) (v - vt(85))
+    a = (233.15 / 300.15) ** -0.75
+    b = (358.15 / 300.15) ** -0.75
+    return (a * 0.567 - b * 0.442) / (a - b)
+
+
+def test_ztc_known_crossing(tmp_path):
+    ztc_curves(tmp_path, "n")
+    ztc_curves(tmp_path, "p")
+    result = run("ztc", tmp_path)
+    assert result.returncode == 0
+    assert figures(result, "vztc_n") == pytest.approx([known_ztc()], abs=2e-3)
+    expected = 100e-6 * (known_ztc() - 0.5) ** 2 / 1e-6
+    assert figures(result, "iztc_n_ua") == pytest.approx([expected], rel=0.01)
+
+
+def test_ztc_swapped_temperatures_find_no_point(tmp_path):
+    ztc_curves(tmp_path, "n", order=("85", "27", "-40"))
+    ztc_curves(tmp_path, "p")
+    result = run("ztc", tmp_path)
+    assert result.returncode == 1 and "no ZTC point of MNz" in result.stdout
+    assert not figures(result, "vztc_n")
+
+
+def test_ztc_missing_file_fails(tmp_path):
+    ztc_curves(tmp_path, "n")
+    result = run("ztc", tmp_path)
+    assert result.returncode == 2

@@ -1,0 +1,59 @@
+# Design failures
+
+Each entry says what was seen, why, and what changed. Runs are hand runs of the loop at tt unless
+a bench is named.
+
+## Loop with MNz at its ZTC point is nearly scale-free
+
+MNz sized at its ZTC density (30/1 at 409 uA, or 6.4/8 at 10 uA) with MR gated from a long NMOS
+diode on a loop copy gave a Widlar current that tracked the ZTC current at almost a fixed ratio
+from 1 to 29 uA: an open-loop sweep measured dln(Iw)/dln(Iz) = 0.95 to 0.98, so T0 was close to 1
+and the gain margin under 0.5 dB. With MNz in strong inversion, v1 moves by Vov/2 per neper of
+current, and MNg's gate level does the same, so the triode conductance follows the loop current.
+The fix was to run MNz in weak inversion (30/1 at 10 uA), where v1 moves by only n Ut per neper,
+and to balance the crossing's temperature slope with the Widlar branch instead of the ZTC point.
+The stab bench now measures 8.0 to 9.1 dB.
+
+## PMOS diode as MR's gate level leaves a steep current
+
+A wide PMOS diode to vss on a loop copy, as a level that barely follows the loop current, gave
+T0 = 0.45 to 0.55, but its |Vgs| falls by about 2.2 mV/K and the loop current fell from 16.6 uA at
+-40 C to 6.3 uA at 85 C. A correction device gated by v1 could not undo it: L from 0.5 to 16 um
+all gave 5000 to 6000 ppm/C, because any NMOS at v1 mirrors MNz. The short NMOS diode MNg
+(0.65/0.5, above its own ZTC, so vg rises slightly with T) was kept instead.
+
+## Injector stayed on
+
+With one 0.42/8 pull-up the sense node sat at 0.6 V at tt: the pull-up outran the 1 uA sense
+device, the injector kept pulling vbp and the outputs came out 40 % high (14 uA). Three 0.42/8
+pull-ups in series and a 3 uA sense device (9/1) fixed it; the op bench reads the injector at
+femtoamperes after start.
+
+## Pull-up at L = 20 um fails the model check at ss
+
+pfet_01v8 at W = 0.42, L = 20 stopped ngspice at ss with "Pclm is not positive" (BSIM parameter
+check of its bin). The pull-up is three L = 8 devices in series.
+
+## Supply sensitivity 15 %/V
+
+The psens bench read 15.2 %/V at tt. The loop current moved 9.4 %/V, mostly from the Widlar
+device's drain, which sits on vbp and follows the supply, and the iref sink added 6 %/V through
+its own drain, which follows the distribution mirror's diode. Both now have a wide NMOS cascode
+gated from vg (vss-referenced, flat): the loop moves 1.05 %/V and the bench reads 1.3 to 3.0 %/V
+across the three corners. At ss 1.62 V the iref cascode runs in triode, where it costs nothing.
+
+## Output noise 26 pA/rtHz (open)
+
+The noise bench reads 26.2 pA/rtHz at 100 kHz at tt. A device breakdown from .noise at 100 kHz
+put 20.9 pA on MNg's flicker noise, then 8.9 on MPb, 7.6 on MR and 7.6 on MNz; the loop multiplies
+them by 1/(1 - T0).
+
+- Attempt 1: MNg at 10 and 100 times its area at the same W/L (1.3/1, 2.6/2, 6.5/5), then MR's
+  width re-tuned. Its threshold changes with L, so the crossing moved: the output fell to 1.9 uA
+  or ran to 35 to 60 uA, and between those the current was steep in MR's width (a factor of 18
+  for a factor of 2), with a second low state near 1.8 uA.
+- Attempt 2: a random search of 55 closed-loop candidates (MNg, MR, MNz, MNw and corr sizes).
+  None landed near 10 uA with both low noise and low drift.
+
+The row stays in signoff/pending. The next step is to budget noise and current together for each
+pair (larger MNg, MPb, MR and MNz at the same current densities) and to re-fit the crossing.
