@@ -7,7 +7,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists sim test unit signoff clean
+.PHONY: all netlists sim test unit signoff crossings clean
 
 all: netlists
 
@@ -31,6 +31,10 @@ signoff: netlists
 test: netlists unit signoff
 	@echo "== signoff/pending"
 	@cat signoff/pending
+
+# skewed corners and fast at low supply; not part of CI, results go in docs/crossings.md
+crossings: netlists
+	signoff run crossings/bowti_crossings.toml
 
 clean:
 	rm -rf build

@@ -55,5 +55,13 @@ them by 1/(1 - T0).
 - Attempt 2: a random search of 55 closed-loop candidates (MNg, MR, MNz, MNw and corr sizes).
   None landed near 10 uA with both low noise and low drift.
 
-The row stays in signoff/pending. The next step is to budget noise and current together for each
+- Attempt 3: every loop branch at twice its current with the same densities (MPb, MNw, MR,
+  MNwc, MPg, MNg, MPz, MNz doubled in width), and the correction device sinking iref directly
+  through its cascode instead of folding through a PMOS mirror and a second NMOS mirror. The noise
+  fell to 19.0 pA/rtHz, the supply current rose to 141 uA and the drift at tt grew to 1537 ppm/C,
+  so it was not kept. A second doubling would pass the 150 uA supply limit.
+
+Weak-inversion devices carry the full shot-like noise 2qI, and the loop needs MNz and MNw in weak
+inversion for its gain margin, so about six loop devices at 10 to 20 uA already give 5 to 8 pA at
+the output before any flicker noise. The row stays in signoff/pending. The next step is to budget noise and current together for each
 pair (larger MNg, MPb, MR and MNz at the same current densities) and to re-fit the crossing.
