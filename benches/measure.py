@@ -236,6 +236,15 @@ def halted(lines, reason):
 
 # Benches
 
+HEADROOM = (
+    ("output", ("hr_mpm0",)),
+    ("iref", ("hr_mno",)),
+    ("corr", ("hr_mnc", "hr_mncc")),
+    ("core", ("hr_mnw", "hr_mnwc", "hr_mpz", "hr_mpg")),
+    ("sooch", ("hr_mnsk",)),
+)
+
+
 def bench_op(folder):
     t, found = read_table(os.path.join(folder, "op.txt"), OUTPUTS + ("idd", "iinj"), "time")
     start = last(t, 1 * US, "op.txt")
@@ -248,7 +257,14 @@ def bench_op(folder):
     if idd <= 0:
         raise DataError(f"op.txt: idd = {idd / UA:g} uA; the supply current drawn is positive as named")
     iinj = abs(mean_over(t, found["iinj"], start, t[-1]))
-    return lines + figures("idd_ua", [idd], UA) + figures("iinj_ua", [iinj], UA), 0
+    lines += figures("idd_ua", [idd], UA) + figures("iinj_ua", [iinj], UA)
+    # read only once running: a dead macro has no headroom to report
+    names = tuple(name for _, stack in HEADROOM for name in stack)
+    t, margins = read_table(os.path.join(folder, "op.txt"), names, "time")
+    for stack, members in HEADROOM:
+        worst = min(mean_over(t, margins[name], start, t[-1]) for name in members)
+        lines += figures(f"headroom_{stack}_v", [worst])
+    return lines, 0
 
 
 def bench_drift(folder):

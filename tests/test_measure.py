@@ -53,13 +53,19 @@ def settle(t, edge, final, tau, overshoot=False):
 
 # Case writers: each makes a running case unless told otherwise
 
-def case_op(folder, currents=RUN):
+MARGINS = {"hr_mpm0": 0.03, "hr_mno": 0.1, "hr_mnc": 0.2, "hr_mncc": 0.05,
+           "hr_mnw": 0.17, "hr_mnwc": 0.4, "hr_mpz": 0.21, "hr_mpg": 0.09, "hr_mnsk": -0.02}
+
+
+def case_op(folder, currents=RUN, margins=MARGINS):
     t = np.linspace(0, 10 * US, 401)
     # a 10% tilt over the last 1 us tells the mean from the last sample
     tilt = 0.2 * (np.clip(t, 9 * US, None) - 9.5 * US) / US
     outputs = [i * (1 - np.exp(-t / (0.3 * US)) + tilt) for i in currents]
-    write(folder / "op.txt", ("time", "i0", "i1", "i2", "i3", "idd", "iinj"),
-          [t, *outputs, np.full_like(t, 100e-6), -0.5e-6 - 3e-6 * np.exp(-t / (0.2 * US))])
+    # headroom settles from 0.5 V to its final margin
+    headroom = [value + (0.5 - value) * np.exp(-t / (0.2 * US)) for value in margins.values()]
+    write(folder / "op.txt", ("time", "i0", "i1", "i2", "i3", "idd", "iinj", *margins),
+          [t, *outputs, np.full_like(t, 100e-6), -0.5e-6 - 3e-6 * np.exp(-t / (0.2 * US)), *headroom])
 
 
 def case_drift(folder, currents=RUN, slopes=(50e-6, -100e-6, 200e-6, -400e-6)):
@@ -515,3 +521,27 @@ def test_ztc_missing_file_fails(tmp_path):
     ztc_curves(tmp_path, "n")
     result = run("ztc", tmp_path)
     assert result.returncode == 2
+
+
+# op headroom: the tightest device of each stack
+
+def test_op_headroom_known_answer(tmp_path):
+    case_op(tmp_path)
+    result = run("op", tmp_path)
+    assert result.returncode == 0
+    assert figures(result, "headroom_output_v") == pytest.approx([0.03], abs=1e-4)
+    assert figures(result, "headroom_iref_v") == pytest.approx([0.1], abs=1e-4)
+    assert figures(result, "headroom_corr_v") == pytest.approx([0.05], abs=1e-4)
+    assert figures(result, "headroom_core_v") == pytest.approx([0.09], abs=1e-4)
+    assert figures(result, "headroom_sooch_v") == pytest.approx([-0.02], abs=1e-4)
+
+
+@pytest.mark.parametrize("first, second", [(0.2, 0.05), (0.05, 0.2)])
+def test_op_headroom_picks_the_tighter_device_in_either_order(first, second, tmp_path):
+    case_op(tmp_path, margins={**MARGINS, "hr_mnc": first, "hr_mncc": second})
+    assert figures(run("op", tmp_path), "headroom_corr_v") == pytest.approx([0.05], abs=1e-4)
+
+
+def test_op_headroom_missing_column_fails(tmp_path):
+    case_op(tmp_path, margins={name: value for name, value in MARGINS.items() if name != "hr_mnsk"})
+    assert run("op", tmp_path).returncode == 2

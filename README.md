@@ -68,9 +68,11 @@ Nothing is drawn yet, so no figure is from an extracted layout.
 | model against transistors | 1 % | | | not built, pending |
 | drift at typical (stretch) | 100 ppm/C | 153 | | missed |
 | supply rejection at 1 MHz (stretch) | 40 dB | 1.5 | -2.4 (ss_cold) | missed |
-| injector after start (project row) | 0.5 uA | 2e-10 | 1e-5 (ff_hot) | met |
+| injector after start (project row) | 0.5 uA | 2e-7 | 1e-5 (ff_hot) | met |
+| headroom of the tightest stack (project rows) | > 0 V | 0.058 | 0.030 (ss_cold, output) | met |
 
-signoff/pending lists every row not met and every part not built yet, with its reason.
+The skewed corners are run outside CI (`make crossings`, docs/crossings.md). signoff/pending
+lists every row not met and every part not built yet, with its reason.
 
 ## Use
 

@@ -3,14 +3,15 @@
 Bench `ztc` sweeps the two ZTC-candidate geometries as diodes at -40, 27 and 85 C and finds the
 gate voltage where the -40 C and 85 C curves cross: MNz (nfet_01v8 30/1) and MPz (pfet_01v8
 41/1). The table below comes from `signoff run signoff/bowti.toml` (bench ztc, at the three
-configured corners). The skewed corners sf and fs are not in the configuration; they belong to the
-crossings runs, which are not built yet (signoff/pending).
+configured corners). The skewed corners come from `make crossings` (docs/crossings.md).
 
 | corner | V_ZTC,n | I_ZTC,n | V_ZTC,p (abs) | I_ZTC,p |
 |---|---|---|---|---|
 | tt | 0.907 V | 409 uA | 1.955 V | 1154 uA |
 | ss, -40 C, 1.62 V | 0.922 V | 402 uA | 1.970 V | 1142 uA |
 | ff, 85 C, 1.98 V | 0.893 V | 415 uA | 1.940 V | 1166 uA |
+| sf, 27 C, 1.8 V | 0.882 V | 416 uA | 2.013 V | 1173 uA |
+| fs, 27 C, 1.8 V | 0.932 V | 402 uA | 1.900 V | 1139 uA |
 
 Earlier hand runs of 2 um wide diodes (tt, all five processes for L = 2 um) gave the same picture:
 the NMOS ZTC voltage falls with L (0.96 V at L = 0.5 um, 0.93 V at 2 um, 0.87 V at 8 um), so a
