@@ -267,12 +267,16 @@ def bench_op(folder):
     return lines, 0
 
 
+def sweep(folder, stem, scale, low, high, typical, unit):
+    """A DC sweep of the four outputs, their values at the typical point, and the running guard."""
+    x, found = read_table(os.path.join(folder, f"{stem}.txt"), OUTPUTS, scale)
+    covers(x, low, high, f"{stem}.txt sweep")
+    iout = [at(x, found[name], typical, f"{stem}.txt") for name in OUTPUTS]
+    return x, found, iout, figures("iout_ua", iout, UA), outside_sweep(x, found, unit)
+
+
 def bench_drift(folder):
-    x, found = read_table(os.path.join(folder, "drift.txt"), OUTPUTS, "temp-sweep")
-    covers(x, -40.0, 85.0, "drift.txt temperature sweep")
-    iout = [at(x, found[name], 27.0, "drift.txt") for name in OUTPUTS]
-    lines = figures("iout_ua", iout, UA)
-    reason = outside_sweep(x, found, "C")
+    x, found, iout, lines, reason = sweep(folder, "drift", "temp-sweep", -40.0, 85.0, 27.0, "C")
     if reason:
         return halted(lines, reason)
     drift = []
@@ -324,11 +328,7 @@ def bench_sleep(folder):
 
 
 def bench_psens(folder):
-    x, found = read_table(os.path.join(folder, "psens.txt"), OUTPUTS, "v-sweep")
-    covers(x, 1.62, 1.98, "psens.txt supply sweep")
-    iout = [at(x, found[name], 1.8, "psens.txt") for name in OUTPUTS]
-    lines = figures("iout_ua", iout, UA)
-    reason = outside_sweep(x, found, "V")
+    x, found, iout, lines, reason = sweep(folder, "psens", "v-sweep", 1.62, 1.98, 1.8, "V")
     if reason:
         return halted(lines, reason)
     sensitivity = []
@@ -338,12 +338,16 @@ def bench_psens(folder):
     return lines + figures("pct_per_v", sensitivity), 0
 
 
+def spectrum(folder, stem, names):
+    """Output currents at the operating point, and a frequency table, of a small-signal bench."""
+    iout = read_point(os.path.join(folder, f"{stem}_op.txt"), OUTPUTS)
+    f, found = read_table(os.path.join(folder, f"{stem}.txt"), names, "frequency")
+    return iout, f, found, figures("iout_ua", iout, UA), outside(iout, f"at the {stem} operating point")
+
+
 def bench_noise(folder):
-    iout = read_point(os.path.join(folder, "noise_op.txt"), OUTPUTS)
     densities = ("n0", "n1", "n2", "n3")
-    f, found = read_table(os.path.join(folder, "noise.txt"), densities, "frequency")
-    lines = figures("iout_ua", iout, UA)
-    reason = outside(iout, "at the noise operating point")
+    iout, f, found, lines, reason = spectrum(folder, "noise", densities)
     if reason:
         return halted(lines, reason)
     noise = [loglog_at(f, found[name], 1e5, "noise.txt") for name in densities]
@@ -351,11 +355,8 @@ def bench_noise(folder):
 
 
 def bench_psrr(folder):
-    iout = read_point(os.path.join(folder, "psrr_op.txt"), OUTPUTS)
     responses = ("a0", "a1", "a2", "a3")
-    f, found = read_table(os.path.join(folder, "psrr.txt"), responses, "frequency")
-    lines = figures("iout_ua", iout, UA)
-    reason = outside(iout, "at the psrr operating point")
+    iout, f, found, lines, reason = spectrum(folder, "psrr", responses)
     if reason:
         return halted(lines, reason)
     rejection = [-20 * math.log10(loglog_at(f, found[name], 1e6, "psrr.txt") / typical)

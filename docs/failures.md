@@ -63,5 +63,8 @@ them by 1/(1 - T0).
 
 Weak-inversion devices carry the full shot-like noise 2qI, and the loop needs MNz and MNw in weak
 inversion for its gain margin, so about six loop devices at 10 to 20 uA already give 5 to 8 pA at
-the output before any flicker noise. The row stays in signoff/pending. The next step is to budget noise and current together for each
+the output before any flicker noise. The row stays in signoff/pending. A way out that keeps the
+loop as it is would be to filter v1 at MNc's gate (a long triode device and a MOS capacitor, a
+pole near 2 kHz), shorted by a switch for the first microsecond after each wake; that changes the
+architecture and needs its own review first. The next step is to budget noise and current together for each
 pair (larger MNg, MPb, MR and MNz at the same current densities) and to re-fit the crossing.
