@@ -1,6 +1,8 @@
 # BOWTI: netlists from the schematics, the macro at typical, and everything CI runs
 
-PDK_ROOT ?= /opt/pdk
+ifeq ($(PDK_ROOT),)
+$(error PDK_ROOT must name the folder that holds sky130A)
+endif
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES := bowti_enbuf bowti_ztc bowti_widlar bowti_casbias bowti_corr bowti_outmir
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)

@@ -481,11 +481,11 @@ def ztc_point(folder, kind):
             raise DataError(f"ztc_{kind}_{temp}.txt: sweep differs from ztc_{kind}_-40.txt")
     cold, hot = curves["-40"][1], curves["85"][1]
     # below the ZTC point the hot device conducts more; above it, less
-    lead = hot - cold
+    excess = hot - cold
     conducting = cold > 1e-9
     for k in range(len(x) - 1):
-        if conducting[k] and lead[k] > 0 and lead[k + 1] <= 0:
-            share = lead[k] / (lead[k] - lead[k + 1])
+        if conducting[k] and excess[k] > 0 and excess[k + 1] <= 0:
+            share = excess[k] / (excess[k] - excess[k + 1])
             voltage = x[k] + share * (x[k + 1] - x[k])
             return voltage, float(np.interp(voltage, x, curves["27"][1]))
     return None

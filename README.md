@@ -96,5 +96,6 @@ that failed is on the pending list.
 | spice/bowti.spice | the top, joining the leaves, with inter-block wire loads |
 | benches/ | one ngspice deck a bench, the output load, and measure.py, which turns each bench's data into figures |
 | signoff/ | the configuration, the copy of the specification's limits, and the pending list |
+| crossings/ | the configuration for the skewed corners, run outside CI by `make crossings` |
 | tests/ | tests of measure.py; tests/faults holds the planted fault |
 | docs/, doc/ | ZTC table, review table, failures, design review cases |
