@@ -493,13 +493,22 @@ def ztc_point(folder, kind):
 
 def bench_ztc(folder):
     lines, status = [], 0
+    points = {}
     for kind, label in (("n", "MNz"), ("p", "MPz")):
-        point = ztc_point(folder, kind)
-        if point is None:
+        points[kind] = ztc_point(folder, kind)
+        if points[kind] is None:
             lines.append(f"note: no ZTC point of {label} in the sweep")
             status = 1
             continue
-        lines += figures(f"vztc_{kind}", [point[0]]) + figures(f"iztc_{kind}_ua", [point[1]], UA)
+        lines += figures(f"vztc_{kind}", [points[kind][0]]) + figures(f"iztc_{kind}_ua", [points[kind][1]], UA)
+    # the Widlar branch's current with its gate at V_ZTC,n, at each temperature
+    widlar = []
+    for temp in ZTC_TEMPS:
+        x, found = read_table(os.path.join(folder, f"ztc_w_{temp}.txt"), ("iw",), "v-sweep")
+        if points["n"] is not None:
+            widlar.append(at(x, found["iw"], points["n"][0], f"ztc_w_{temp}.txt"))
+    if widlar:
+        lines += figures("iw_at_vztc_ua", widlar, UA)
     return lines, status
 
 

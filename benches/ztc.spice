@@ -1,4 +1,4 @@
-* BOWTI ztc: ZTC points of the MNz and MPz geometries at -40, 27 and 85 C
+* BOWTI ztc: ZTC points of the MNz and MPz geometries, and the Widlar branch, at -40, 27 and 85 C
 
 * --- includes ---
 * signoff adds the models, .temp, .option seed, .param vdd and the leaf cells
@@ -6,11 +6,19 @@
 * --- sources ---
 Vn vn 0 0
 Vp vp 0 0
+Vw vw 0 0
+Vwd wd 0 0.45
+* the triode's gate level: MNg at its 10 uA loop copy
+Ig 0 vgw 10u
 
 * --- devices under test ---
 * MNz geometry as a diode; MPz geometry as a diode with its source on the swept node
 Xn vn vn 0 0 sky130_fd_pr__nfet_01v8 W=30 L=1 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
 Xp 0 0 vp vp sky130_fd_pr__pfet_01v8 W=41 L=1 nf=1 ad=11.89 as=11.89 pd=82.58 ps=82.58
+* Widlar branch: MNw over MR, MR gated from MNg, drain held where MNw's cascode holds it
+Xw wd vw sw 0 sky130_fd_pr__nfet_01v8 W=326 L=2 nf=1 ad=94.54 as=94.54 pd=652.58 ps=652.58
+Xr sw vgw 0 0 sky130_fd_pr__nfet_01v8 W=1.38 L=4 nf=1 ad=0.4 as=0.4 pd=3.34 ps=3.34
+Xg vgw vgw 0 0 sky130_fd_pr__nfet_01v8 W=0.65 L=0.5 nf=1 ad=0.19 as=0.19 pd=1.88 ps=1.88
 
 .control
 set wr_singlescale
@@ -25,6 +33,9 @@ foreach t -40 27 85
   dc Vp 0 2.6 5m
   let ip = -i(Vp)
   wrdata ztc_p_{$t}.txt ip
+  dc Vw 0 1.2 5m
+  let iw = -i(Vwd)
+  wrdata ztc_w_{$t}.txt iw
 end
 .endc
 .end

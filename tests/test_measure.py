@@ -482,6 +482,12 @@ def test_mismatch_unsettled_sample(tmp_path):
 
 # ztc: square-law diodes whose mobility falls and threshold drops with temperature
 
+def widlar_curves(folder, slopes=(10e-6, 20e-6, 30e-6)):
+    v = np.linspace(0, 1.2, 241)
+    for temp, slope in zip(("-40", "27", "85"), slopes):
+        write(folder / f"ztc_w_{temp}.txt", ("v-sweep", "iw"), [v, slope * v])
+
+
 def ztc_curves(folder, kind, order=("-40", "27", "85")):
     v = np.linspace(0, 2.6, 521)
     for temp, label in zip((-40.0, 27.0, 85.0), order):
@@ -502,16 +508,20 @@ def known_ztc():
 def test_ztc_known_crossing(tmp_path):
     ztc_curves(tmp_path, "n")
     ztc_curves(tmp_path, "p")
+    widlar_curves(tmp_path)
     result = run("ztc", tmp_path)
     assert result.returncode == 0
     assert figures(result, "vztc_n") == pytest.approx([known_ztc()], abs=2e-3)
     expected = 100e-6 * (known_ztc() - 0.5) ** 2 / 1e-6
     assert figures(result, "iztc_n_ua") == pytest.approx([expected], rel=0.01)
+    # -40, 27 and 85 C in that order
+    assert figures(result, "iw_at_vztc_ua") == pytest.approx([s * known_ztc() for s in (10, 20, 30)], rel=1e-3)
 
 
 def test_ztc_swapped_temperatures_find_no_point(tmp_path):
     ztc_curves(tmp_path, "n", order=("85", "27", "-40"))
     ztc_curves(tmp_path, "p")
+    widlar_curves(tmp_path)
     result = run("ztc", tmp_path)
     assert result.returncode == 1 and "no ZTC point of MNz" in result.stdout
     assert not figures(result, "vztc_n")
@@ -521,6 +531,12 @@ def test_ztc_missing_file_fails(tmp_path):
     ztc_curves(tmp_path, "n")
     result = run("ztc", tmp_path)
     assert result.returncode == 2
+
+
+def test_ztc_missing_widlar_sweep_fails(tmp_path):
+    ztc_curves(tmp_path, "n")
+    ztc_curves(tmp_path, "p")
+    assert run("ztc", tmp_path).returncode == 2
 
 
 # op headroom: the tightest device of each stack

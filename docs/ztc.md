@@ -2,7 +2,8 @@
 
 Bench `ztc` sweeps the two ZTC-candidate geometries as diodes at -40, 27 and 85 C and finds the
 gate voltage where the -40 C and 85 C curves cross: MNz (nfet_01v8 30/1) and MPz (pfet_01v8
-41/1). The table below comes from `signoff run signoff/bowti.toml` (bench ztc, at the three
+41/1). It also sweeps the Widlar branch as sized (MNw 326/2 over MR 1.38/4, MR gated from MNg
+0.65/0.5 at 10 uA, drain at 0.45 V) and prints its current with the gate at V_ZTC,n. The table below comes from `signoff run signoff/bowti.toml` (bench ztc, at the three
 configured corners). The skewed corners come from `make crossings` (docs/crossings.md).
 
 | corner | V_ZTC,n | I_ZTC,n | V_ZTC,p (abs) | I_ZTC,p |
@@ -31,4 +32,11 @@ MNz also runs far below its ZTC current (10 uA against 409 uA), in weak inversio
 strong-inversion MNz made the loop nearly scale-free (docs/failures.md). The crossing's slope is
 set by balancing MNz's falling v1 against the Widlar branch (MNw in weak inversion, the triode MR
 gated from MNg, which sits above its own ZTC point), and the correction device MNc (104/8) tilts
-what is left. MNw's current at v1 = V_ZTC,n is therefore not a design point and is not printed.
+what is left. MNw's current at v1 = V_ZTC,n is therefore not a design point; the bench prints it to show how
+strongly MR limits the branch there:
+
+| corner | Iw at V_ZTC,n, -40 / 27 / 85 C |
+|---|---|
+| tt | 4.43 / 4.22 / 4.11 uA |
+| ss, 1.62 V | 4.74 / 4.50 / 4.36 uA |
+| ff, 1.98 V | 4.14 / 3.96 / 3.88 uA |
