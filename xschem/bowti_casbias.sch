@@ -83,21 +83,21 @@ C {lab_pin.sym} 940 -650 0 1 {name=l38 lab=vdd}
 C {lab_pin.sym} 940 -590 0 1 {name=l39 lab=vcp}
 N 940 -620 980 -620 {lab=vdd}
 C {lab_pin.sym} 980 -620 0 1 {name=l40 lab=vdd}
-T {vcp to vdd} 1000 -640 0 0 0.2 0.2 {}
+T {1/0.15: vcp to vdd in sleep} 1000 -640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 920 -500 0 0 {name=MNsw W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 900 -500 0 0 {name=l41 lab=enb}
 C {lab_pin.sym} 940 -530 0 1 {name=l42 lab=nsd}
 C {lab_pin.sym} 940 -470 0 1 {name=l43 lab=vss}
 N 940 -500 980 -500 {lab=vss}
 C {lab_pin.sym} 980 -500 0 1 {name=l44 lab=vss}
-T {sink gate to vss} 1000 -520 0 0 0.2 0.2 {}
+T {1/0.15: sink gate to vss in sleep} 1000 -520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 920 -380 0 0 {name=MNsoff W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 900 -380 0 0 {name=l45 lab=enb}
 C {lab_pin.sym} 940 -410 0 1 {name=l46 lab=sen}
 C {lab_pin.sym} 940 -350 0 1 {name=l47 lab=vss}
 N 940 -380 980 -380 {lab=vss}
 C {lab_pin.sym} 980 -380 0 1 {name=l48 lab=vss}
-T {injector gate to vss} 1000 -400 0 0 0.2 0.2 {}
+T {0.42/0.5: injector gate to vss in sleep, beats the off pull-up} 1000 -400 0 0 0.2 0.2 {}
 T {wire loads} 880 -280 0 0 0.3 0.3 {}
 C {capa.sym} 900 -200 0 0 {name=Cw_vcp m=1 value=30f}
 C {lab_pin.sym} 900 -230 0 1 {name=l49 lab=vcp}

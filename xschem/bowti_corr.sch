@@ -27,7 +27,7 @@ C {lab_pin.sym} 20 -530 0 1 {name=l6 lab=vpc}
 C {lab_pin.sym} 20 -470 0 1 {name=l7 lab=xc}
 N 20 -500 60 -500 {lab=vss}
 C {lab_pin.sym} 60 -500 0 1 {name=l8 lab=vss}
-T {60/0.5: wide cascode from vg, holds MNc's drain near 0.4 V} 80 -520 0 0 0.2 0.2 {}
+T {60/0.5: wide cascode from vg, holds MNc's drain near 0.26 V} 80 -520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -380 0 0 {name=MNc W=104 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 -380 0 0 {name=l9 lab=v1}
 C {lab_pin.sym} 20 -410 0 1 {name=l10 lab=xc}
@@ -56,7 +56,7 @@ C {lab_pin.sym} 500 -430 0 1 {name=l22 lab=vnd}
 C {lab_pin.sym} 500 -370 0 1 {name=l23 lab=vss}
 N 500 -400 540 -400 {lab=vss}
 C {lab_pin.sym} 540 -400 0 1 {name=l24 lab=vss}
-T {20/8: sink diode, Vdsat about 0.12 V} 560 -420 0 0 0.2 0.2 {}
+T {20/8: sink diode, Vdsat about 0.16 V} 560 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 480 -160 0 0 {name=MNo W=20 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 460 -160 0 0 {name=l25 lab=vnd}
 C {lab_pin.sym} 500 -190 0 1 {name=l26 lab=xo}
@@ -78,14 +78,14 @@ C {lab_pin.sym} 1060 -650 0 1 {name=l30 lab=vdd}
 C {lab_pin.sym} 1060 -590 0 1 {name=l31 lab=vpc}
 N 1060 -620 1100 -620 {lab=vdd}
 C {lab_pin.sym} 1100 -620 0 1 {name=l32 lab=vdd}
-T {vpc to vdd} 1120 -640 0 0 0.2 0.2 {}
+T {1/0.15: vpc to vdd in sleep} 1120 -640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 -500 0 0 {name=MNsw W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 -500 0 0 {name=l33 lab=enb}
 C {lab_pin.sym} 1060 -530 0 1 {name=l34 lab=vnd}
 C {lab_pin.sym} 1060 -470 0 1 {name=l35 lab=vss}
 N 1060 -500 1100 -500 {lab=vss}
 C {lab_pin.sym} 1100 -500 0 1 {name=l36 lab=vss}
-T {vnd to vss} 1120 -520 0 0 0.2 0.2 {}
+T {1/0.15: vnd to vss in sleep} 1120 -520 0 0 0.2 0.2 {}
 T {wire loads} 1000 -400 0 0 0.3 0.3 {}
 C {capa.sym} 1020 -320 0 0 {name=Cw_vpc m=1 value=20f}
 C {lab_pin.sym} 1020 -350 0 1 {name=l37 lab=vpc}

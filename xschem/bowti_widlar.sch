@@ -64,7 +64,7 @@ C {lab_pin.sym} 500 -430 0 1 {name=l22 lab=vg}
 C {lab_pin.sym} 500 -370 0 1 {name=l23 lab=vss}
 N 500 -400 540 -400 {lab=vss}
 C {lab_pin.sym} 540 -400 0 1 {name=l24 lab=vss}
-T {0.65/0.5: above its ZTC at 10 uA, vg rises slightly with T} 560 -420 0 0 0.2 0.2 {}
+T {0.65/0.5: near its ZTC at 10 uA (vg -0.17 mV/K); short L for a higher Vt than MR} 560 -420 0 0 0.2 0.2 {}
 T {sleep} 880 -700 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 920 -620 0 0 {name=MPsw W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 900 -620 0 0 {name=l25 lab=ena}
@@ -72,14 +72,14 @@ C {lab_pin.sym} 940 -650 0 1 {name=l26 lab=vdd}
 C {lab_pin.sym} 940 -590 0 1 {name=l27 lab=vbp}
 N 940 -620 980 -620 {lab=vdd}
 C {lab_pin.sym} 980 -620 0 1 {name=l28 lab=vdd}
-T {vbp to vdd} 1000 -640 0 0 0.2 0.2 {}
+T {1/0.15: vbp to vdd in sleep, small to load vbp little} 1000 -640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 920 -500 0 0 {name=MNsw W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 900 -500 0 0 {name=l29 lab=enb}
 C {lab_pin.sym} 940 -530 0 1 {name=l30 lab=vg}
 C {lab_pin.sym} 940 -470 0 1 {name=l31 lab=vss}
 N 940 -500 980 -500 {lab=vss}
 C {lab_pin.sym} 980 -500 0 1 {name=l32 lab=vss}
-T {vg to vss} 1000 -520 0 0 0.2 0.2 {}
+T {1/0.15: vg to vss in sleep, small to load vg little} 1000 -520 0 0 0.2 0.2 {}
 T {wire loads} 880 -400 0 0 0.3 0.3 {}
 C {capa.sym} 900 -320 0 0 {name=Cw_vbp m=1 value=20f}
 C {lab_pin.sym} 900 -350 0 1 {name=l33 lab=vbp}

@@ -41,7 +41,7 @@ C {lab_pin.sym} 500 -650 0 1 {name=l14 lab=v1}
 C {lab_pin.sym} 500 -590 0 1 {name=l15 lab=vss}
 N 500 -620 540 -620 {lab=vss}
 C {lab_pin.sym} 540 -620 0 1 {name=l16 lab=vss}
-T {v1 to vss} 560 -640 0 0 0.2 0.2 {}
+T {1/0.15: v1 to vss in sleep, small to load v1 little} 560 -640 0 0 0.2 0.2 {}
 T {wire loads} 440 -500 0 0 0.3 0.3 {}
 C {capa.sym} 460 -420 0 0 {name=Cw_v1 m=1 value=40f}
 C {lab_pin.sym} 460 -450 0 1 {name=l17 lab=v1}

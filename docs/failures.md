@@ -20,7 +20,7 @@ A wide PMOS diode to vss on a loop copy, as a level that barely follows the loop
 T0 = 0.45 to 0.55, but its |Vgs| falls by about 2.2 mV/K and the loop current fell from 16.6 uA at
 -40 C to 6.3 uA at 85 C. A correction device gated by v1 could not undo it: L from 0.5 to 16 um
 all gave 5000 to 6000 ppm/C, because any NMOS at v1 mirrors MNz. The short NMOS diode MNg
-(0.65/0.5, above its own ZTC, so vg rises slightly with T) was kept instead.
+(0.65/0.5, near its own ZTC point at 10 uA, so vg falls only 0.17 mV/K) was kept instead.
 
 ## Injector stayed on
 

@@ -31,7 +31,7 @@ instead: the project row ztc_p_headroom stays in signoff/pending with this figur
 MNz also runs far below its ZTC current (10 uA against 409 uA), in weak inversion, because a
 strong-inversion MNz made the loop nearly scale-free (docs/failures.md). The crossing's slope is
 set by balancing MNz's falling v1 against the Widlar branch (MNw in weak inversion, the triode MR
-gated from MNg, which sits above its own ZTC point), and the correction device MNc (104/8) tilts
+gated from MNg, which sits just below its own ZTC point: vg falls 0.17 mV/K at 10 uA), and the correction device MNc (104/8) tilts
 what is left. MNw's current at v1 = V_ZTC,n is therefore not a design point; the bench prints it to show how
 strongly MR limits the branch there:
 
