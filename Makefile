@@ -34,7 +34,7 @@ test: netlists unit signoff
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-# skewed corners and fast at low supply; not part of CI, results go in docs/crossings.md
+# skewed corners and fast at low supply; not part of CI, results go in doc/crossings.md
 crossings: netlists
 	signoff run crossings/bowti_crossings.toml
 

@@ -34,8 +34,8 @@ in its own branch under the PMOS diode MPcd; its L (8 um) tilts the crossing's r
 The corrected current folds through a PMOS copy into the 20/8 NMOS mirror that sinks iref from
 the distribution mirror's input, again under a cascode gated from vg. The start-up injector pulls
 vbp while a 3 uA copy of MNz sees no current, and is off (femtoamperes) once the loop runs. In sleep every PMOS gate goes to vdd and
-every NMOS gate to vss, so each wake is a start-up. docs/ztc.md gives the ZTC table and the
-R9 go/no-go, docs/review.md the review findings and docs/failures.md what failed on the way.
+every NMOS gate to vss, so each wake is a start-up. doc/ztc.md gives the ZTC table and the
+R9 go/no-go, doc/review.md the review findings and doc/failures.md what failed on the way.
 
 | leaf | ports |
 |---|---|
@@ -71,7 +71,7 @@ Nothing is drawn yet, so no figure is from an extracted layout.
 | injector after start (project row) | 0.5 uA | 2e-7 | 1e-5 (ff_hot) | met |
 | headroom of the tightest stack (project rows) | > 0 V | 0.058 | 0.030 (ss_cold, output) | met |
 
-The skewed corners are run outside CI (`make crossings`, docs/crossings.md). signoff/pending
+The skewed corners are run outside CI (`make crossings`, doc/crossings.md). signoff/pending
 lists every row not met and every part not built yet, with its reason.
 
 ## Use
@@ -98,4 +98,4 @@ that failed is on the pending list.
 | signoff/ | the configuration, the copy of the specification's limits, and the pending list |
 | crossings/ | the configuration for the skewed corners, run outside CI by `make crossings` |
 | tests/ | tests of measure.py; tests/faults holds the planted fault |
-| docs/, doc/ | ZTC table, review table, failures, design review cases |
+| doc/, doc/ | ZTC table, review table, failures, design review cases |

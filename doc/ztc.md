@@ -4,7 +4,7 @@ Bench `ztc` sweeps the two ZTC-candidate geometries as diodes at -40, 27 and 85 
 gate voltage where the -40 C and 85 C curves cross: MNz (nfet_01v8 30/1) and MPz (pfet_01v8
 41/1). It also sweeps the Widlar branch as sized (MNw 326/2 over MR 1.38/4, MR gated from MNg
 0.65/0.5 at 10 uA, drain at 0.45 V) and prints its current with the gate at V_ZTC,n. The table below comes from `signoff run signoff/bowti.toml` (bench ztc, at the three
-configured corners). The skewed corners come from `make crossings` (docs/crossings.md).
+configured corners). The skewed corners come from `make crossings` (doc/crossings.md).
 
 | corner | V_ZTC,n | I_ZTC,n | V_ZTC,p (abs) | I_ZTC,p |
 |---|---|---|---|---|
@@ -29,7 +29,7 @@ instead: the project row ztc_p_headroom stays in signoff/pending with this figur
 ## What the crossing uses instead
 
 MNz also runs far below its ZTC current (10 uA against 409 uA), in weak inversion, because a
-strong-inversion MNz made the loop nearly scale-free (docs/failures.md). The crossing's slope is
+strong-inversion MNz made the loop nearly scale-free (doc/failures.md). The crossing's slope is
 set by balancing MNz's falling v1 against the Widlar branch (MNw in weak inversion, the triode MR
 gated from MNg, which sits just below its own ZTC point: vg falls 0.17 mV/K at 10 uA), and the correction device MNc (104/8) tilts
 what is left. MNw's current at v1 = V_ZTC,n is therefore not a design point; the bench prints it to show how

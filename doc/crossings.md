@@ -12,7 +12,7 @@ start-up, and the project's rows for the injector and the ZTC points. The last r
 | ff, 1.62 V, 85 C | 8.81 | 124 | 1 | 8e-6 | 0.893 V | 1.940 V |
 
 The drift sweep runs from -40 to 85 C at each corner's process and supply. Every row is met
-except the PMOS ZTC headroom, which misses at every corner, as at tt (docs/ztc.md): that run ends
+except the PMOS ZTC headroom, which misses at every corner, as at tt (doc/ztc.md): that run ends
 SIGNOFF FAIL on that row alone. Because MNz, MNw, MR, MNg and MNc are all NMOS, skew moves the
 crossing's two curves together and the output spread across the five processes stays within
 8.5 to 11.2 uA.
