@@ -4,7 +4,7 @@ ifeq ($(PDK_ROOT),)
 $(error PDK_ROOT must name the folder that holds sky130A)
 endif
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-LEAVES := bowti_enbuf bowti_ztc bowti_widlar bowti_casbias bowti_corr bowti_outmir
+LEAVES := bowti_enbuf bowti_ztc bowti_widlar bowti_casbias bowti_corr bowti_outmir bowti_settle
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))

@@ -16,7 +16,10 @@ Xcas vdd vss v1 vbp vcp ena enb bowti_casbias
 Xcor vdd vss v1 vg vcp iref ena enb bowti_corr
 
 * distribution mirror
-Xout vdd vss iref vcp ena enb iout0 iout1 iout2 iout3 bowti_outmir
+Xout vdd vss iref vcp ena enb fast gp iout0 iout1 iout2 iout3 bowti_outmir
+
+* bypass of the filtered gate line
+Xset vdd vss iref gp ena enb fast bowti_settle
 
 * inter-block wires
 * vbp, v1 and vcp run across four blocks; ena and enb reach every block
@@ -27,5 +30,13 @@ Cw_vcp vcp vss 50f
 Cw_iref iref vss 20f
 Cw_ena ena vss 60f
 Cw_enb enb vss 60f
+
+* wire estimates of bowti_outmir, dropped when it is drawn
+* the diode's gate line to the chain and the window copies
+Cw_out_iref iref vss 30f
+* gp runs over the four output gates, routed under vdd metal, so its estimate is taken to vdd
+Cw_out_gp gp vdd 150f
+* vcp over the five cascodes
+Cw_out_vcp vcp vss 60f
 
 .ends bowti

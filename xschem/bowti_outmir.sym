@@ -7,28 +7,34 @@ template="name=x1"
 V {}
 S {}
 E {}
-L 4 -80 -50 80 -50 {}
-L 4 -80 50 80 50 {}
-L 4 -80 -50 -80 50 {}
-L 4 80 -50 80 50 {}
-B 5 -2.5 -72.5 2.5 -67.5 {name=vdd dir=inout sim_pinnumber=1}
-B 5 -2.5 67.5 2.5 72.5 {name=vss dir=inout sim_pinnumber=2}
-B 5 -102.5 -32.5 -97.5 -27.5 {name=iref dir=inout sim_pinnumber=3}
-B 5 -102.5 -12.5 -97.5 -7.5 {name=vcp dir=in sim_pinnumber=4}
-B 5 -102.5 7.5 -97.5 12.5 {name=ena dir=in sim_pinnumber=5}
-B 5 -102.5 27.5 -97.5 32.5 {name=enb dir=in sim_pinnumber=6}
-B 5 97.5 -32.5 102.5 -27.5 {name=iout0 dir=out sim_pinnumber=7}
-B 5 97.5 -12.5 102.5 -7.5 {name=iout1 dir=out sim_pinnumber=8}
-B 5 97.5 7.5 102.5 12.5 {name=iout2 dir=out sim_pinnumber=9}
-B 5 97.5 27.5 102.5 32.5 {name=iout3 dir=out sim_pinnumber=10}
+L 4 -80 -70 80 -70 {}
+L 4 -80 70 80 70 {}
+L 4 -80 -70 -80 70 {}
+L 4 80 -70 80 70 {}
+B 5 -2.5 -92.5 2.5 -87.5 {name=vdd dir=inout sim_pinnumber=1}
+B 5 -2.5 87.5 2.5 92.5 {name=vss dir=inout sim_pinnumber=2}
+B 5 -102.5 -52.5 -97.5 -47.5 {name=iref dir=inout sim_pinnumber=3}
+B 5 -102.5 -32.5 -97.5 -27.5 {name=vcp dir=in sim_pinnumber=4}
+B 5 -102.5 -12.5 -97.5 -7.5 {name=ena dir=in sim_pinnumber=5}
+B 5 -102.5 7.5 -97.5 12.5 {name=enb dir=in sim_pinnumber=6}
+B 5 -102.5 27.5 -97.5 32.5 {name=fast dir=in sim_pinnumber=7}
+B 5 -102.5 47.5 -97.5 52.5 {name=gp dir=inout sim_pinnumber=8}
+B 5 97.5 -32.5 102.5 -27.5 {name=iout0 dir=out sim_pinnumber=9}
+B 5 97.5 -12.5 102.5 -7.5 {name=iout1 dir=out sim_pinnumber=10}
+B 5 97.5 7.5 102.5 12.5 {name=iout2 dir=out sim_pinnumber=11}
+B 5 97.5 27.5 102.5 32.5 {name=iout3 dir=out sim_pinnumber=12}
+L 4 -100 -50 -80 -50 {}
+T {iref} -75 -56 0 0 0.2 0.2 {}
 L 4 -100 -30 -80 -30 {}
-T {iref} -75 -36 0 0 0.2 0.2 {}
+T {vcp} -75 -36 0 0 0.2 0.2 {}
 L 4 -100 -10 -80 -10 {}
-T {vcp} -75 -16 0 0 0.2 0.2 {}
+T {ena} -75 -16 0 0 0.2 0.2 {}
 L 4 -100 10 -80 10 {}
-T {ena} -75 4 0 0 0.2 0.2 {}
+T {enb} -75 4 0 0 0.2 0.2 {}
 L 4 -100 30 -80 30 {}
-T {enb} -75 24 0 0 0.2 0.2 {}
+T {fast} -75 24 0 0 0.2 0.2 {}
+L 4 -100 50 -80 50 {}
+T {gp} -75 44 0 0 0.2 0.2 {}
 L 4 80 -30 100 -30 {}
 T {iout0} 75 -36 0 1 0.2 0.2 {}
 L 4 80 -10 100 -10 {}
@@ -37,9 +43,9 @@ L 4 80 10 100 10 {}
 T {iout2} 75 4 0 1 0.2 0.2 {}
 L 4 80 30 100 30 {}
 T {iout3} 75 24 0 1 0.2 0.2 {}
-L 4 0 -70 0 -50 {}
-T {vdd} 5 -48 0 0 0.2 0.2 {}
-L 4 0 50 0 70 {}
-T {vss} 5 36 0 0 0.2 0.2 {}
-T {@symname} -80 -90 0 0 0.25 0.25 {}
-T {@name} 40 -90 0 0 0.25 0.25 {}
+L 4 0 -90 0 -70 {}
+T {vdd} 5 -68 0 0 0.2 0.2 {}
+L 4 0 70 0 90 {}
+T {vss} 5 56 0 0 0.2 0.2 {}
+T {@symname} -80 -110 0 0 0.25 0.25 {}
+T {@name} 40 -110 0 0 0.25 0.25 {}
