@@ -207,6 +207,30 @@ def supply():
     return vdd
 
 
+# The filter's bypass
+
+def bypass_opened(t, fast, start, vdd):
+    """Time of fast's last fall through vdd/2 after start, or None where it ends high or never fell."""
+    if fast[-1] > 0.5 * vdd:
+        return None
+    xs, ys = segment(t, fast, start, t[-1])
+    high = np.nonzero(ys > 0.5 * vdd)[0]
+    if not len(high):
+        # low all along: open since start
+        return float(start)
+    k = int(high[-1])
+    share = (ys[k] - 0.5 * vdd) / (ys[k] - ys[k + 1])
+    return float(xs[k] + share * (xs[k + 1] - xs[k]))
+
+
+def bypass_lines(t, fast, start, vdd, name="fast_fell_us"):
+    """The figure for when the bypass opened, and the status: a run that ends awake with fast = 1 fails."""
+    opened = bypass_opened(t, fast, start, vdd)
+    if opened is None:
+        return ["note: ends awake with fast = 1 (the bypass never opened)"], 1
+    return figures(name, [opened - start], US), 0
+
+
 # Running-state guard
 
 def outside(values, where):
@@ -237,7 +261,7 @@ def halted(lines, reason):
 # Benches
 
 HEADROOM = (
-    ("output", ("hr_mpm0",)),
+    ("output", ("hr_mpm0", "hr_mpc0", "hr_mpmin")),
     ("iref", ("hr_mno",)),
     ("corr", ("hr_mnc", "hr_mncc")),
     ("core", ("hr_mnw", "hr_mnwc", "hr_mpz", "hr_mpg")),
@@ -246,7 +270,8 @@ HEADROOM = (
 
 
 def bench_op(folder):
-    t, found = read_table(os.path.join(folder, "op.txt"), OUTPUTS + ("idd", "iinj"), "time")
+    vdd = supply()
+    t, found = read_table(os.path.join(folder, "op.txt"), OUTPUTS + ("idd", "fast"), "time")
     start = last(t, 1 * US, "op.txt")
     iout = [mean_over(t, found[name], start, t[-1]) for name in OUTPUTS]
     lines = figures("iout_ua", iout, UA)
@@ -256,11 +281,24 @@ def bench_op(folder):
     idd = mean_over(t, found["idd"], start, t[-1])
     if idd <= 0:
         raise DataError(f"op.txt: idd = {idd / UA:g} uA; the supply current drawn is positive as named")
+    lines += figures("idd_ua", [idd], UA)
+    extra, status = bypass_lines(t, found["fast"], t[0], vdd)
+    return lines + extra, status
+
+
+def bench_probes(folder):
+    t, found = read_table(os.path.join(folder, "probes.txt"), OUTPUTS + ("iinj",), "time")
+    start = last(t, 1 * US, "probes.txt")
+    iout = [mean_over(t, found[name], start, t[-1]) for name in OUTPUTS]
+    lines = figures("iout_ua", iout, UA)
+    reason = outside(iout, "over the last 1 us")
+    if reason:
+        return halted(lines, reason)
     iinj = abs(mean_over(t, found["iinj"], start, t[-1]))
-    lines += figures("idd_ua", [idd], UA) + figures("iinj_ua", [iinj], UA)
+    lines += figures("iinj_ua", [iinj], UA)
     # read only once running: a dead macro has no headroom to report
     names = tuple(name for _, stack in HEADROOM for name in stack)
-    t, margins = read_table(os.path.join(folder, "op.txt"), names, "time")
+    t, margins = read_table(os.path.join(folder, "probes.txt"), names, "time")
     for stack, members in HEADROOM:
         worst = min(mean_over(t, margins[name], start, t[-1]) for name in members)
         lines += figures(f"headroom_{stack}_v", [worst])
@@ -289,25 +327,56 @@ def bench_drift(folder):
 
 def bench_wake(folder):
     vdd = supply()
-    t, found = read_table(os.path.join(folder, "wake.txt"), ("ven",) + OUTPUTS, "time")
+    dc = read_point(os.path.join(folder, "wake_op.txt"), OUTPUTS)
+    lines = figures("iout_ua", dc, UA)
+    reason = outside(dc, "at the DC operating point with en high")
+    if reason:
+        return halted(lines, reason)
+    t, found = read_table(os.path.join(folder, "wake.txt"), ("ven",) + OUTPUTS + ("fast",), "time")
     edge = crossing(t, found["ven"], 0.5 * vdd, rising=True)
     if edge is None:
         raise DataError(f"wake.txt: ven never rises through {0.5 * vdd:g} V")
-    settled = edge + 20 * US
-    if t[-1] < settled:
+    if t[-1] < edge + 20 * US:
         raise DataError(f"wake.txt ends {(t[-1] - edge) / US:g} us after the enable edge, needs 20 us")
-    final = [float(np.interp(settled, t, found[name])) for name in OUTPUTS]
-    lines = figures("iout_ua", final, UA)
-    reason = outside(final, "20 us after the enable edge")
+    # against the DC current: an error frozen by an early opening never settles
+    wake = [settling(t, found[name], edge, value) for name, value in zip(OUTPUTS, dc)]
+    extra, status = bypass_lines(t, found["fast"], edge, vdd, "t_open_us")
+    return lines + figures("t_wake_us", wake, US) + extra, status
+
+
+def bench_brownout(folder):
+    vdd = supply()
+    dc = read_point(os.path.join(folder, "brownout_op.txt"), OUTPUTS)
+    lines = figures("iout_ua", dc, UA)
+    reason = outside(dc, "at the DC operating point")
     if reason:
         return halted(lines, reason)
-    wake = [settling(t, found[name], edge, value) for name, value in zip(OUTPUTS, final)]
-    return lines + figures("t_wake_us", wake, US), 0
+    t, found = read_table(os.path.join(folder, "brownout.txt"), ("supply",) + OUTPUTS + ("fast",), "time")
+    supply_trace = found["supply"]
+    low = float(np.min(supply_trace[t > t[-1] / 10]))
+    if low > vdd - 0.2:
+        raise DataError(f"brownout.txt: the supply never dips (lowest {low:g} V)")
+    middle = 0.5 * (low + vdd)
+    dip = crossing(t, supply_trace, middle, rising=False)
+    if dip is None:
+        raise DataError(f"brownout.txt: the supply never falls through {middle:g} V")
+    back = crossing(t[t > dip], supply_trace[t > dip], middle, rising=True)
+    if back is None:
+        raise DataError(f"brownout.txt: the supply never returns through {middle:g} V")
+    if t[-1] < back + 20 * US:
+        raise DataError(f"brownout.txt ends {(t[-1] - back) / US:g} us after the supply returns, needs 20 us")
+    before = [mean_over(t, found[name], dip - 1 * US, dip) for name in OUTPUTS]
+    reason = outside(before, "over the 1 us before the dip")
+    if reason:
+        return halted(lines, reason)
+    recover = [settling(t, found[name], back, value) for name, value in zip(OUTPUTS, dc)]
+    extra, status = bypass_lines(t, found["fast"], back, vdd)
+    return lines + figures("t_recover_us", recover, US) + extra, status
 
 
 def bench_sleep(folder):
     vdd = supply()
-    t, found = read_table(os.path.join(folder, "sleep.txt"), ("ven",) + OUTPUTS + ("idd",), "time")
+    t, found = read_table(os.path.join(folder, "sleep.txt"), ("ven",) + OUTPUTS + ("idd", "fast"), "time")
     fall = crossing(t, found["ven"], 0.5 * vdd, rising=False)
     if fall is None:
         raise DataError(f"sleep.txt: ven never falls through {0.5 * vdd:g} V")
@@ -324,7 +393,10 @@ def bench_sleep(folder):
     # a pA below zero is solver noise; more is a sign error in the deck
     if idd < -PA:
         raise DataError(f"sleep.txt: idd = {idd / NA:g} nA; the supply current drawn is positive as named")
-    return lines + figures("idd_na", [idd], NA), 0
+    # awake until en falls: the bypass must have opened by then
+    awake_t, awake_fast = segment(t, found["fast"], t[0], fall)
+    extra, status = bypass_lines(awake_t, awake_fast, t[0], vdd)
+    return lines + figures("idd_na", [idd], NA) + extra, status
 
 
 def bench_psens(folder):
@@ -437,27 +509,40 @@ def final_state(t, found, settle, what):
 
 
 def bench_startup(folder):
-    runs = {}
+    vdd = supply()
+    runs, opened = {}, {}
     for state in STATES:
         path = os.path.join(folder, f"su_{state}.txt")
-        t, found = read_table(path, OUTPUTS, "time")
+        t, found = read_table(path, OUTPUTS + ("fast",), "time")
         runs[state] = final_state(t, found, 5 * US, os.path.basename(path))
+        opened[state] = bypass_opened(t, found["fast"], t[0], vdd)
     mean = np.mean([runs[state][0] for state in STATES], axis=0)
     lines = figures("iout_ua", runs["zero"][0], UA)
+    status = 0
     for state in STATES:
         final, held = runs[state]
         agree = all(mean[k] > 0 and abs(final[k] - runs[other][0][k]) <= SETTLE * mean[k]
                     for other in STATES if other != state for k in range(len(OUTPUTS)))
-        started = held and agree and outside(final, "") is None
+        started = held and agree and outside(final, "") is None and opened[state] is not None
         lines.append(f"started = {int(started)}")
-    return lines, 0
+        if opened[state] is None:
+            lines.append(f"note: run {state} ends awake with fast = 1 (the bypass never opened)")
+            status = 1
+        else:
+            lines += figures("fast_fell_us", [opened[state] - t[0]], US)
+    return lines, status
 
 
 def bench_mismatch(folder):
-    t, found = read_table(os.path.join(folder, "mismatch.txt"), OUTPUTS, "time")
+    vdd = supply()
+    t, found = read_table(os.path.join(folder, "mismatch.txt"), OUTPUTS + ("fast",), "time")
     final, held = final_state(t, found, 2 * US, "mismatch.txt")
-    started = held and outside(final, "") is None
+    opened = bypass_opened(t, found["fast"], t[0], vdd)
+    started = held and outside(final, "") is None and opened is not None
     lines = figures("iout_ua", final, UA) + [f"started = {int(started)}"]
+    if opened is None:
+        return lines + ["note: ends awake with fast = 1 (the bypass never opened)"], 1
+    lines += figures("fast_fell_us", [opened - t[0]], US)
     if started:
         i0, i1, i2, i3 = final
         lines += figures("d01_pct", [200 * (i0 - i1) / (i0 + i1)])
@@ -514,6 +599,8 @@ def bench_ztc(folder):
 
 BENCHES = {
     "op": bench_op,
+    "probes": bench_probes,
+    "brownout": bench_brownout,
     "drift": bench_drift,
     "wake": bench_wake,
     "sleep": bench_sleep,

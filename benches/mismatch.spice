@@ -31,7 +31,7 @@ Xl2 ld2 vdd 0 load
 Xl3 ld3 vdd 0 load
 
 * --- saved ---
-.save v(en_drv) i(vs0) i(vs1) i(vs2) i(vs3)
+.save v(en_drv) i(vs0) i(vs1) i(vs2) i(vs3) v(xdut.fast)
 
 .control
 tran 10n 25u 0 20n
@@ -40,8 +40,9 @@ let i0 = i(vs0)
 let i1 = i(vs1)
 let i2 = i(vs2)
 let i3 = i(vs3)
+let fast = v(xdut.fast)
 set wr_singlescale
 set wr_vecnames
-wrdata mismatch.txt ven i0 i1 i2 i3
+wrdata mismatch.txt ven i0 i1 i2 i3 fast
 .endc
 .end

@@ -1,4 +1,4 @@
-* BOWTI op: output, supply and injector currents after power-up
+* BOWTI op: output and supply currents after power-up
 
 * --- includes ---
 * signoff adds the models, .temp, .option seed, .param vdd and the leaf cells
@@ -33,9 +33,7 @@ Xl2 ld2 vdd 0 load
 Xl3 ld3 vdd 0 load
 
 * --- saved ---
-.save i(vs0) i(vs1) i(vs2) i(vs3) i(vsdd) @m.xdut.xcas.xminj.msky130_fd_pr__nfet_01v8[id]
-* drain-source voltage and saturation voltage of the tightest device of each stack
-.save @m.xdut.xout.xmpm_0.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xout.xmpm_0.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xcor.xmno.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcor.xmno.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xcor.xmnc.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcor.xmnc.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xcor.xmncc.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcor.xmncc.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xwid.xmnw.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xwid.xmnw.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xwid.xmnwc.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xwid.xmnwc.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xztc.xmpz.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xztc.xmpz.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xwid.xmpg.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xwid.xmpg.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xcas.xmnsk.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcas.xmnsk.msky130_fd_pr__nfet_01v8[vdsat]
+.save i(vs0) i(vs1) i(vs2) i(vs3) i(vsdd) v(xdut.fast)
 
 .control
 tran 10n 40u 0 20n
@@ -44,19 +42,9 @@ let i1 = i(vs1)
 let i2 = i(vs2)
 let i3 = i(vs3)
 let idd = i(vsdd)
-let iinj = @m.xdut.xcas.xminj.msky130_fd_pr__nfet_01v8[id]
-* headroom: |vds| - |vdsat|
-let hr_mpm0 = abs(@m.xdut.xout.xmpm_0.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xout.xmpm_0.msky130_fd_pr__pfet_01v8[vdsat])
-let hr_mno = abs(@m.xdut.xcor.xmno.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcor.xmno.msky130_fd_pr__nfet_01v8[vdsat])
-let hr_mnc = abs(@m.xdut.xcor.xmnc.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcor.xmnc.msky130_fd_pr__nfet_01v8[vdsat])
-let hr_mncc = abs(@m.xdut.xcor.xmncc.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcor.xmncc.msky130_fd_pr__nfet_01v8[vdsat])
-let hr_mnw = abs(@m.xdut.xwid.xmnw.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xwid.xmnw.msky130_fd_pr__nfet_01v8[vdsat])
-let hr_mnwc = abs(@m.xdut.xwid.xmnwc.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xwid.xmnwc.msky130_fd_pr__nfet_01v8[vdsat])
-let hr_mpz = abs(@m.xdut.xztc.xmpz.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xztc.xmpz.msky130_fd_pr__pfet_01v8[vdsat])
-let hr_mpg = abs(@m.xdut.xwid.xmpg.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xwid.xmpg.msky130_fd_pr__pfet_01v8[vdsat])
-let hr_mnsk = abs(@m.xdut.xcas.xmnsk.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcas.xmnsk.msky130_fd_pr__nfet_01v8[vdsat])
+let fast = v(xdut.fast)
 set wr_singlescale
 set wr_vecnames
-wrdata op.txt i0 i1 i2 i3 idd iinj hr_mpm0 hr_mno hr_mnc hr_mncc hr_mnw hr_mnwc hr_mpz hr_mpg hr_mnsk
+wrdata op.txt i0 i1 i2 i3 idd fast
 .endc
 .end

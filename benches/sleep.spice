@@ -33,7 +33,7 @@ Xl2 ld2 vdd 0 load
 Xl3 ld3 vdd 0 load
 
 * --- saved ---
-.save v(en_drv) i(vs0) i(vs1) i(vs2) i(vs3) i(vsdd)
+.save v(en_drv) i(vs0) i(vs1) i(vs2) i(vs3) i(vsdd) v(xdut.fast)
 
 .control
 tran 10n 40u 0 20n
@@ -43,8 +43,9 @@ let i1 = i(vs1)
 let i2 = i(vs2)
 let i3 = i(vs3)
 let idd = i(vsdd)
+let fast = v(xdut.fast)
 set wr_singlescale
 set wr_vecnames
-wrdata sleep.txt ven i0 i1 i2 i3 idd
+wrdata sleep.txt ven i0 i1 i2 i3 idd fast
 .endc
 .end

@@ -35,13 +35,17 @@ Xl3 ld3 vdd 0 load
 .ic v(vdd)={vdd} v(en_drv)={vdd} v(en)={vdd}
 * INTERNAL NETS: every internal net of the top, once, by its level in the zero-current state
 * (.if would pick one block per run, but breaks the sky130 models in ngspice)
-* high: PMOS gate nets, cascode and mirror gates
+* high: PMOS gate nets, cascode and mirror gates, the filtered line and its chain
 .ic v(xdut.vbp)={hi*vdd} v(xdut.vcp)={hi*vdd} v(xdut.iref)={hi*vdd} v(xdut.xcor.vpc)={hi*vdd}
+.ic v(xdut.gp)={hi*vdd} v(xdut.xset.lo)={hi*vdd} v(xdut.xset.tim)={hi*vdd} v(xdut.xset.tp)={hi*vdd}
+.ic v(xdut.xout.r[1])={hi*vdd} v(xdut.xout.r[2])={hi*vdd} v(xdut.xout.r[3])={hi*vdd} v(xdut.xout.r[4])={hi*vdd} v(xdut.xout.r[5])={hi*vdd} v(xdut.xout.r[6])={hi*vdd} v(xdut.xout.r[7])={hi*vdd} v(xdut.xout.r[8])={hi*vdd} v(xdut.xout.r[9])={hi*vdd} v(xdut.xout.r[10])={hi*vdd} v(xdut.xout.r[11])={hi*vdd} v(xdut.xout.r[12])={hi*vdd} v(xdut.xout.r[13])={hi*vdd} v(xdut.xout.r[14])={hi*vdd} v(xdut.xout.r[15])={hi*vdd} v(xdut.xout.r[16])={hi*vdd} v(xdut.xout.r[17])={hi*vdd} v(xdut.xout.r[18])={hi*vdd} v(xdut.xout.r[19])={hi*vdd} v(xdut.xout.r[20])={hi*vdd} v(xdut.xout.r[21])={hi*vdd} v(xdut.xout.r[22])={hi*vdd} v(xdut.xout.r[23])={hi*vdd}
 * low: NMOS gate nets
 .ic v(xdut.v1)={lo*vdd} v(xdut.vg)={lo*vdd} v(xdut.xcor.vnd)={lo*vdd} v(xdut.xcas.nsd)={lo*vdd}
+* low: the bypass open (fast low) with the timer timed out (tim high) is the worst case
+.ic v(xdut.fast)={lo*vdd} v(xdut.xset.nd)={lo*vdd} v(xdut.xset.hi)={lo*vdd} v(xdut.xset.fastb)={lo*vdd}
 
 * --- saved ---
-.save i(vs0) i(vs1) i(vs2) i(vs3)
+.save i(vs0) i(vs1) i(vs2) i(vs3) v(xdut.fast)
 
 .control
 set wr_singlescale
@@ -53,7 +57,8 @@ let i0 = i(vs0)
 let i1 = i(vs1)
 let i2 = i(vs2)
 let i3 = i(vs3)
-wrdata su_vdd.txt i0 i1 i2 i3
+let fast = v(xdut.fast)
+wrdata su_vdd.txt i0 i1 i2 i3 fast
 
 * run vss: every internal net at vss
 alterparam hi=0
@@ -64,7 +69,8 @@ let i0 = i(vs0)
 let i1 = i(vs1)
 let i2 = i(vs2)
 let i3 = i(vs3)
-wrdata su_vss.txt i0 i1 i2 i3
+let fast = v(xdut.fast)
+wrdata su_vss.txt i0 i1 i2 i3 fast
 
 * run zero: high nets at vdd, low nets at vss
 alterparam hi=1
@@ -75,6 +81,7 @@ let i0 = i(vs0)
 let i1 = i(vs1)
 let i2 = i(vs2)
 let i3 = i(vs3)
-wrdata su_zero.txt i0 i1 i2 i3
+let fast = v(xdut.fast)
+wrdata su_zero.txt i0 i1 i2 i3 fast
 .endc
 .end

@@ -1,20 +1,21 @@
-* BOWTI wake: output currents after the enable edge, supply already up
+* BOWTI wake: output currents after the enable edge, against the DC current of the same deck
 
 * --- includes ---
 * signoff adds the models, .temp, .option seed, .param vdd and the leaf cells
 .include spice/bowti.spice
 .include benches/load.spice
+.include benches/running.spice
 
 * --- options ---
 .option method=gear
 
 * --- parameters ---
-.param ton=10u tedge=1n
+* asleep = 1: en low until ton; asleep = 0: en high throughout (the DC reference)
+.param ton=10u tedge=1n asleep=0
 
 * --- sources ---
 Vdd vdd 0 DC {vdd}
-* en driver: asleep from the start, rises at ton
-Ven en_drv 0 PWL(0 0 {ton} 0 {ton+tedge} {vdd})
+Ven en_drv 0 PWL(0 {(1-asleep)*vdd} {ton} {(1-asleep)*vdd} {ton+tedge} {vdd})
 Ren en_drv en 2k
 
 * --- device under test ---
@@ -31,9 +32,24 @@ Xl2 ld2 vdd 0 load
 Xl3 ld3 vdd 0 load
 
 * --- saved ---
-.save v(en_drv) i(vs0) i(vs1) i(vs2) i(vs3)
+.save v(en_drv) i(vs0) i(vs1) i(vs2) i(vs3) v(xdut.fast)
 
 .control
+set wr_singlescale
+set wr_vecnames
+
+* DC reference: en high, the loop at its running state
+op
+let i0 = i(vs0)
+let i1 = i(vs1)
+let i2 = i(vs2)
+let i3 = i(vs3)
+let fast = v(xdut.fast)
+wrdata wake_op.txt i0 i1 i2 i3 fast
+
+* wake from sleep
+alterparam asleep=1
+reset
 tran 10n 40u 0 10n
 * ven is the driver's edge ahead of the 2k: the en pin's own RC delay counts as wake time
 let ven = v(en_drv)
@@ -41,8 +57,7 @@ let i0 = i(vs0)
 let i1 = i(vs1)
 let i2 = i(vs2)
 let i3 = i(vs3)
-set wr_singlescale
-set wr_vecnames
-wrdata wake.txt ven i0 i1 i2 i3
+let fast = v(xdut.fast)
+wrdata wake.txt ven i0 i1 i2 i3 fast
 .endc
 .end

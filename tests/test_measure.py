@@ -51,21 +51,37 @@ def settle(t, edge, final, tau, overshoot=False):
     return np.where(t < edge, 0.0, final * (1 - gap))
 
 
+def bypass(t, fall, vdd=1.8):
+    """fast: high until fall, then down in 10 ns; fall=None keeps it high (the bypass never opens)."""
+    if fall is None:
+        return np.full_like(t, vdd)
+    return vdd * np.clip(1 - (t - fall) / 10e-9, 0, 1)
+
+
 # Case writers: each makes a running case unless told otherwise
 
-MARGINS = {"hr_mpm0": 0.03, "hr_mno": 0.1, "hr_mnc": 0.2, "hr_mncc": 0.05,
+MARGINS = {"hr_mpm0": 0.03, "hr_mpc0": 0.3, "hr_mpmin": 0.12, "hr_mno": 0.1, "hr_mnc": 0.2, "hr_mncc": 0.05,
            "hr_mnw": 0.17, "hr_mnwc": 0.4, "hr_mpz": 0.21, "hr_mpg": 0.09, "hr_mnsk": -0.02}
 
 
-def case_op(folder, currents=RUN, margins=MARGINS):
-    t = np.linspace(0, 10 * US, 401)
+def op_outputs(t, currents):
     # a 10% tilt over the last 1 us tells the mean from the last sample
     tilt = 0.2 * (np.clip(t, 9 * US, None) - 9.5 * US) / US
-    outputs = [i * (1 - np.exp(-t / (0.3 * US)) + tilt) for i in currents]
+    return [i * (1 - np.exp(-t / (0.3 * US)) + tilt) for i in currents]
+
+
+def case_op(folder, currents=RUN, fall=2.0 * US):
+    t = np.linspace(0, 10 * US, 401)
+    write(folder / "op.txt", ("time", "i0", "i1", "i2", "i3", "idd", "fast"),
+          [t, *op_outputs(t, currents), np.full_like(t, 100e-6), bypass(t, fall)])
+
+
+def case_probes(folder, currents=RUN, margins=MARGINS):
+    t = np.linspace(0, 10 * US, 401)
     # headroom settles from 0.5 V to its final margin
     headroom = [value + (0.5 - value) * np.exp(-t / (0.2 * US)) for value in margins.values()]
-    write(folder / "op.txt", ("time", "i0", "i1", "i2", "i3", "idd", "iinj", *margins),
-          [t, *outputs, np.full_like(t, 100e-6), -0.5e-6 - 3e-6 * np.exp(-t / (0.2 * US)), *headroom])
+    write(folder / "probes.txt", ("time", "i0", "i1", "i2", "i3", "iinj", *margins),
+          [t, *op_outputs(t, currents), -0.5e-6 - 3e-6 * np.exp(-t / (0.2 * US)), *headroom])
 
 
 def case_drift(folder, currents=RUN, slopes=(50e-6, -100e-6, 200e-6, -400e-6)):
@@ -78,21 +94,26 @@ TAUS = (0.1 * US, 0.2 * US, 0.3 * US, 0.4 * US)
 EDGE = 1.005 * US
 
 
-def case_wake(folder, currents=RUN, edge=EDGE, stop=25 * US):
+def case_wake(folder, currents=RUN, edge=EDGE, stop=25 * US, opens=1.5 * US, dc=None):
+    """Settles to currents; the DC reference is dc (currents unless told); fast falls opens after the edge."""
     t = np.arange(0, stop + 1e-12, 5e-9)
     ven = np.clip((t - (edge - 5e-9)) / 10e-9, 0, 1) * 1.8
     outputs = [settle(t, edge, i, tau, overshoot=k == 3) for k, (i, tau) in enumerate(zip(currents, TAUS))]
-    write(folder / "wake.txt", ("time", "ven", "i0", "i1", "i2", "i3"), [t, ven, *outputs])
+    fast = np.where(t < edge, 1.8, bypass(t, None if opens is None else edge + opens))
+    case_point(folder / "wake_op.txt", currents if dc is None else dc)
+    write(folder / "wake.txt", ("time", "ven", "i0", "i1", "i2", "i3", "fast"), [t, ven, *outputs, fast])
 
 
-def case_sleep(folder, currents=RUN, stop=10 * US):
+def case_sleep(folder, currents=RUN, stop=10 * US, fall=2 * US):
     quiet = stop - 2 * US
     # the last 2 us are sampled densely near the end and ramp 20..60 nA: the time-weighted mean is 40 nA
     t = np.concatenate((np.linspace(0, quiet, 161), quiet + 2 * US * np.sqrt(np.linspace(0, 1, 50))[1:]))
     ven = np.clip(1.8 - (t - 5 * US) / 10e-9 * 1.8, 0, 1.8)
     outputs = [np.where(t < 5.5 * US, i, i * 1e-4) for i in currents]
     idd = np.where(t < 5 * US, 100e-6, np.where(t < quiet, 1e-6, 20e-9 + 40e-9 * (t - quiet) / (2 * US)))
-    write(folder / "sleep.txt", ("time", "ven", "i0", "i1", "i2", "i3", "idd"), [t, ven, *outputs, idd])
+    # open while awake, closed again in sleep
+    fast = np.where(t < 5.5 * US, bypass(t, fall), 1.8)
+    write(folder / "sleep.txt", ("time", "ven", "i0", "i1", "i2", "i3", "idd", "fast"), [t, ven, *outputs, idd, fast])
 
 
 def case_psens(folder, currents=RUN, slopes=(0.01, -0.02, 0.03, -0.04), low=1.5):
@@ -138,7 +159,7 @@ def poles(gain, corners):
     return lambda f: gain / np.prod([1 + 1j * f / p for p in corners], axis=0)
 
 
-def case_startup(folder, currents=RUN, bad=None, dead=()):
+def case_startup(folder, currents=RUN, bad=None, dead=(), stuck=()):
     t = np.linspace(0, 20 * US, 801)
     for state, tau in zip(measure.STATES, (1 * US, 2 * US, 0.5 * US)):
         if state in dead:
@@ -148,20 +169,33 @@ def case_startup(folder, currents=RUN, bad=None, dead=()):
         if state == bad:
             # rings 3% at 15 us and is quiet over the last 1 us: final fine, not held over 5 us
             outputs = [o * (1 + 0.03 * np.exp(-((t - 15 * US) / (0.5 * US)) ** 2)) for o in outputs]
-        write(folder / f"su_{state}.txt", ("time", "i0", "i1", "i2", "i3"), [t, *outputs])
+        fast = bypass(t, None if state in stuck else 2 * US)
+        write(folder / f"su_{state}.txt", ("time", "i0", "i1", "i2", "i3", "fast"), [t, *outputs, fast])
 
 
-def case_mismatch(folder, currents=(10.1e-6, 9.9e-6, 9.8e-6, 10.2e-6), ring=False):
+def case_mismatch(folder, currents=(10.1e-6, 9.9e-6, 9.8e-6, 10.2e-6), ring=False, fall=7 * US):
     t = np.linspace(0, 20 * US, 801)
     ven = np.where(t < 5 * US, 0.0, 1.62)
     outputs = [settle(t, 5 * US, i, 0.5 * US) for i in currents]
     if ring:
         outputs[2] = outputs[2] * (1 + 0.03 * np.exp(-((t - 18.5 * US) / (0.2 * US)) ** 2))
-    write(folder / "mismatch.txt", ("time", "ven", "i0", "i1", "i2", "i3"), [t, ven, *outputs])
+    write(folder / "mismatch.txt", ("time", "ven", "i0", "i1", "i2", "i3", "fast"), [t, ven, *outputs, bypass(t, fall)])
+
+
+def case_brownout(folder, currents=RUN, dc=None, stop=80 * US, fall=1.2 * US):
+    """Supply 1.8 V, 1.2 V from 20 to 40 us; outputs collapse in the dip and settle back with 0.2 us."""
+    t = np.arange(0, stop + 1e-12, 5e-9)
+    supply = np.interp(t, [0, 20 * US, 20.001 * US, 40 * US, 40.001 * US, stop], [1.8, 1.8, 1.2, 1.2, 1.8, 1.8])
+    outputs = [np.where(t < 20 * US, i, np.where(t < 40 * US, 0.1 * i, settle(t, 40.0005 * US, i, 0.2 * US)))
+               for i in currents]
+    fast = np.where(t < 20 * US, bypass(t, 2 * US), np.where(t < 40 * US, 1.8, bypass(t, None if fall is None else 40.0005 * US + fall)))
+    case_point(folder / "brownout_op.txt", currents if dc is None else dc)
+    write(folder / "brownout.txt", ("time", "supply", "i0", "i1", "i2", "i3", "fast"), [t, supply, *outputs, fast])
 
 
 BENCHES = {
     "op": (case_op, "op.txt", "i2", "idd_ua"),
+    "probes": (case_probes, "probes.txt", "i2", "iinj_ua"),
     "drift": (case_drift, "drift.txt", "i2", "tc_ppm"),
     "wake": (case_wake, "wake.txt", "ven", "t_wake_us"),
     "sleep": (case_sleep, "sleep.txt", "idd", "idd_na"),
@@ -171,6 +205,7 @@ BENCHES = {
     "stab": (case_stab, "stab.txt", "ti", "gain_margin_db"),
     "startup": (case_startup, "su_vss.txt", "i2", "started"),
     "mismatch": (case_mismatch, "mismatch.txt", "i2", "started"),
+    "brownout": (case_brownout, "brownout.txt", "supply", "t_recover_us"),
 }
 
 
@@ -198,7 +233,8 @@ def test_running_prints_four_currents(bench, tmp_path):
     assert "guard" not in result.stdout
 
 
-@pytest.mark.parametrize("bench", ["op", "drift", "wake", "psens", "noise", "psrr", "stab", "sleep"])
+@pytest.mark.parametrize("bench", ["op", "probes", "drift", "wake", "psens", "noise", "psrr", "stab", "sleep",
+                                   "brownout"])
 def test_dead_fails_guard(bench, tmp_path):
     BENCHES[bench][0](tmp_path, currents=DEAD)
     result = run(bench, tmp_path)
@@ -293,7 +329,12 @@ def test_op_means_the_last_microsecond(tmp_path):
     result = run("op", tmp_path)
     assert figures(result, "iout_ua") == pytest.approx([i / US for i in RUN], rel=1e-6)
     assert figures(result, "idd_ua") == pytest.approx([100.0], rel=1e-6)
-    assert figures(result, "iinj_ua") == pytest.approx([0.5], rel=1e-6)
+    assert figures(result, "fast_fell_us") == pytest.approx([2.005], abs=0.01)
+
+
+def test_probes_injector_mean(tmp_path):
+    case_probes(tmp_path)
+    assert figures(run("probes", tmp_path), "iinj_ua") == pytest.approx([0.5], rel=1e-6)
 
 
 def test_drift_box_of_linear_and_parabolic(tmp_path):
@@ -334,8 +375,8 @@ def test_wake_errors(tmp_path):
     case_wake(tmp_path, stop=15 * US)
     assert run("wake", tmp_path).returncode == 2
     t = np.linspace(0, 25 * US, 101)
-    write(tmp_path / "wake.txt", ("time", "ven", "i0", "i1", "i2", "i3"),
-          [t, 1.8 - t / t[-1] * 1.8] + [np.full_like(t, i) for i in RUN])
+    write(tmp_path / "wake.txt", ("time", "ven", "i0", "i1", "i2", "i3", "fast"),
+          [t, 1.8 - t / t[-1] * 1.8] + [np.full_like(t, i) for i in RUN] + [np.zeros_like(t)])
     result = run("wake", tmp_path)
     assert result.returncode == 2 and "never rises" in result.stderr
     case_wake(tmp_path)
@@ -542,8 +583,8 @@ def test_ztc_missing_widlar_sweep_fails(tmp_path):
 # op headroom: the tightest device of each stack
 
 def test_op_headroom_known_answer(tmp_path):
-    case_op(tmp_path)
-    result = run("op", tmp_path)
+    case_probes(tmp_path)
+    result = run("probes", tmp_path)
     assert result.returncode == 0
     assert figures(result, "headroom_output_v") == pytest.approx([0.03], abs=1e-4)
     assert figures(result, "headroom_iref_v") == pytest.approx([0.1], abs=1e-4)
@@ -554,10 +595,65 @@ def test_op_headroom_known_answer(tmp_path):
 
 @pytest.mark.parametrize("first, second", [(0.2, 0.05), (0.05, 0.2)])
 def test_op_headroom_picks_the_tighter_device_in_either_order(first, second, tmp_path):
-    case_op(tmp_path, margins={**MARGINS, "hr_mnc": first, "hr_mncc": second})
-    assert figures(run("op", tmp_path), "headroom_corr_v") == pytest.approx([0.05], abs=1e-4)
+    case_probes(tmp_path, margins={**MARGINS, "hr_mnc": first, "hr_mncc": second})
+    assert figures(run("probes", tmp_path), "headroom_corr_v") == pytest.approx([0.05], abs=1e-4)
 
 
 def test_op_headroom_missing_column_fails(tmp_path):
-    case_op(tmp_path, margins={name: value for name, value in MARGINS.items() if name != "hr_mnsk"})
-    assert run("op", tmp_path).returncode == 2
+    case_probes(tmp_path, margins={name: value for name, value in MARGINS.items() if name != "hr_mnsk"})
+    assert run("probes", tmp_path).returncode == 2
+
+
+# The filter's bypass: when it opens, and runs that end with it still closed
+
+def test_wake_opening_known_answer(tmp_path):
+    case_wake(tmp_path, opens=1.5 * US)
+    result = run("wake", tmp_path)
+    assert result.returncode == 0
+    assert figures(result, "t_open_us") == pytest.approx([1.505], abs=2e-3)
+
+
+def test_wake_frozen_error_never_settles(tmp_path):
+    """The outputs settle 1.5 % off the DC current (an error frozen by an early opening): never within 1 %."""
+    case_wake(tmp_path, dc=[i * 1.015 for i in RUN])
+    result = run("wake", tmp_path)
+    assert result.returncode == 0
+    assert all(value > 20 for value in figures(result, "t_wake_us"))
+
+
+@pytest.mark.parametrize("bench, write_case", [
+    ("op", lambda folder: case_op(folder, fall=None)),
+    ("wake", lambda folder: case_wake(folder, opens=None)),
+    ("sleep", lambda folder: case_sleep(folder, fall=None)),
+    ("mismatch", lambda folder: case_mismatch(folder, fall=None)),
+    ("brownout", lambda folder: case_brownout(folder, fall=None)),
+    ("startup", lambda folder: case_startup(folder, stuck=("zero",))),
+])
+def test_ends_awake_with_the_bypass_closed_fails(bench, write_case, tmp_path):
+    write_case(tmp_path)
+    result = run(bench, tmp_path)
+    assert result.returncode == 1
+    assert "ends awake with fast = 1" in result.stdout
+
+
+def test_brownout_recovery_known_answer(tmp_path):
+    case_brownout(tmp_path)
+    result = run("brownout", tmp_path)
+    assert result.returncode == 0
+    assert figures(result, "t_recover_us") == pytest.approx([0.2 * math.log(100)] * 4, rel=5e-3)
+    assert figures(result, "fast_fell_us") == pytest.approx([1.205], abs=5e-3)
+
+
+def test_brownout_frozen_error_never_settles(tmp_path):
+    case_brownout(tmp_path, dc=[i * 0.98 for i in RUN])
+    assert all(value > 20 for value in figures(run("brownout", tmp_path), "t_recover_us"))
+
+
+def test_brownout_without_a_dip_fails(tmp_path):
+    case_brownout(tmp_path)
+    path = tmp_path / "brownout.txt"
+    rows = [line.split() for line in path.read_text().splitlines()]
+    rows[1:] = [row[:1] + ["1.80000000e+00"] + row[2:] for row in rows[1:]]
+    path.write_text("\n".join(" ".join(row) for row in rows) + "\n")
+    result = run("brownout", tmp_path)
+    assert result.returncode == 2 and "never dips" in result.stderr
