@@ -3,6 +3,7 @@
 
 import argparse
 import math
+import re
 import os
 import sys
 
@@ -426,6 +427,51 @@ def bench_noise(folder):
     return lines + figures("in_pa", noise, PA), 0
 
 
+DEVICE_NOISE = re.compile(r"onoise\.m\.xdut\.(\S+)\.msky130_fd_pr__[np]fet_01v8")
+SHOWN = 10
+
+
+def read_device_noise(path):
+    """Each device's output noise and the total from ngspice's `print all` of a one-point .noise plot."""
+    if not os.path.isfile(path):
+        raise DataError(f"{os.path.basename(path)}: missing")
+    values = {}
+    for line in open(path, encoding="utf-8", errors="replace"):
+        if "=" not in line:
+            continue
+        name, _, text = line.partition("=")
+        name, text = name.strip(), text.strip()
+        if not is_number(text) or not math.isfinite(float(text)):
+            raise DataError(f"{os.path.basename(path)}: {name} = {text!r} is not a number")
+        values[name] = float(text)
+    if "onoise_spectrum" not in values:
+        raise DataError(f"{os.path.basename(path)}: no onoise_spectrum")
+    # the device's own total only: its parts (.id, .1overf, ...) carry a suffix after the model name
+    devices = {match.group(1): value for name, value in values.items()
+               if (match := DEVICE_NOISE.fullmatch(name))}
+    if not devices:
+        raise DataError(f"{os.path.basename(path)}: no device contributions")
+    return values["onoise_spectrum"], devices
+
+
+def bench_noise_devices(folder):
+    iout = read_point(os.path.join(folder, "noise_devices_op.txt"), OUTPUTS)
+    lines = figures("iout_ua", iout, UA)
+    reason = outside(iout, "at the noise operating point")
+    if reason:
+        return halted(lines, reason)
+    total, devices = read_device_noise(os.path.join(folder, "noise_devices.txt"))
+    # contributions are uncorrelated densities: they add in quadrature to the total
+    summed = math.sqrt(sum(value ** 2 for value in devices.values()))
+    if abs(summed - total) > 0.01 * total:
+        raise DataError(f"noise_devices.txt: the devices add to {summed / PA:g} pA/rtHz, the total is {total / PA:g}")
+    lines += figures("in_pa", [total], PA)
+    ranked = sorted(devices.items(), key=lambda item: -item[1])[:SHOWN]
+    lines += [f"note: {name} {value / PA:.3f} pA/rtHz ({100 * value ** 2 / total ** 2:.1f} % of the power)"
+              for name, value in ranked]
+    return lines, 0
+
+
 def bench_psrr(folder):
     responses = ("a0", "a1", "a2", "a3")
     iout, f, found, lines, reason = spectrum(folder, "psrr", responses)
@@ -599,6 +645,7 @@ def bench_ztc(folder):
 
 BENCHES = {
     "op": bench_op,
+    "noise_devices": bench_noise_devices,
     "probes": bench_probes,
     "brownout": bench_brownout,
     "drift": bench_drift,

@@ -657,3 +657,47 @@ def test_brownout_without_a_dip_fails(tmp_path):
     path.write_text("\n".join(" ".join(row) for row in rows) + "\n")
     result = run("brownout", tmp_path)
     assert result.returncode == 2 and "never dips" in result.stderr
+
+
+# Noise by device: ngspice's `print all` of a one-point .noise spectrum plot
+
+def case_noise_devices(folder, devices=(("xout.xmpm_0", 3e-12), ("xwid.xmng", 4e-12)), total=5e-12, currents=RUN):
+    case_point(folder / "noise_devices_op.txt", currents)
+    lines = ["frequency = 1.0000000000e+05", f"onoise_spectrum = {total:.10e}", "inoise_spectrum = 1.0e-06"]
+    for name, value in devices:
+        stem = f"onoise.m.xdut.{name}.msky130_fd_pr__pfet_01v8"
+        # the parts carry a suffix and must not count again
+        lines += [f"{stem} = {value:.10e}", f"{stem}.id = {0.9 * value:.10e}", f"{stem}.1overf = {0.4 * value:.10e}"]
+    (folder / "noise_devices.txt").write_text("\n".join(lines) + "\n")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_noise_devices_ranked_in_quadrature(order, tmp_path):
+    case_noise_devices(tmp_path, devices=(("xout.xmpm_0", 3e-12), ("xwid.xmng", 4e-12))[::order])
+    result = run("noise_devices", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures(result, "in_pa") == pytest.approx([5.0])
+    notes = [line for line in result.stdout.splitlines() if line.startswith("note:")]
+    assert notes == ["note: xwid.xmng 4.000 pA/rtHz (64.0 % of the power)",
+                     "note: xout.xmpm_0 3.000 pA/rtHz (36.0 % of the power)"]
+
+
+def test_noise_devices_that_do_not_add_up_fail(tmp_path):
+    # 3 and 4 add to 5 in quadrature, not to 7
+    case_noise_devices(tmp_path, total=7e-12)
+    assert run("noise_devices", tmp_path).returncode == 2
+
+
+@pytest.mark.parametrize("damage", ["missing", "garbled", "no total", "dead"])
+def test_noise_devices_broken_input(damage, tmp_path):
+    case_noise_devices(tmp_path, currents=DEAD if damage == "dead" else RUN)
+    path = tmp_path / "noise_devices.txt"
+    if damage == "missing":
+        path.unlink()
+    elif damage == "garbled":
+        path.write_text(path.read_text().replace("e-12", "x-12", 1))
+    elif damage == "no total":
+        path.write_text("\n".join(line for line in path.read_text().splitlines()
+                                  if not line.startswith("onoise_spectrum")) + "\n")
+    result = run("noise_devices", tmp_path)
+    assert result.returncode == (1 if damage == "dead" else 2)
