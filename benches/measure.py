@@ -427,6 +427,28 @@ def bench_noise(folder):
     return lines + figures("in_pa", noise, PA), 0
 
 
+def bench_compliance(folder):
+    """Highest voltage on output 0 with its current within 1 % of its value at the load's own voltage."""
+    point = read_point(os.path.join(folder, "compliance_op.txt"), OUTPUTS + ("vload",))
+    iout, vload = point[:4], point[4]
+    lines = figures("iout_ua", iout, UA)
+    reason = outside(iout, "at the compliance operating point")
+    if reason:
+        return halted(lines, reason)
+    v, found = read_table(os.path.join(folder, "compliance.txt"), ("i0",), "v-sweep")
+    current = found["i0"]
+    reference = at(v, current, vload, "compliance.txt")
+    lines += figures("iload_ua", [reference], UA)
+    xs, ys = segment(v, current, vload, v[-1])
+    out = np.nonzero(np.abs(ys - reference) > SETTLE * abs(reference))[0]
+    if not len(out):
+        return lines + ["note: within 1 % up to the end of the sweep"] + figures("compliance_v", [xs[-1]]), 0
+    k = int(out[0])
+    edge = reference + math.copysign(SETTLE * abs(reference), ys[k] - reference)
+    share = (edge - ys[k - 1]) / (ys[k] - ys[k - 1])
+    return lines + figures("compliance_v", [xs[k - 1] + share * (xs[k] - xs[k - 1])]), 0
+
+
 DEVICE_NOISE = re.compile(r"onoise\.m\.xdut\.(\S+)\.msky130_fd_pr__[np]fet_01v8")
 SHOWN = 10
 
@@ -646,6 +668,7 @@ def bench_ztc(folder):
 BENCHES = {
     "op": bench_op,
     "noise_devices": bench_noise_devices,
+    "compliance": bench_compliance,
     "probes": bench_probes,
     "brownout": bench_brownout,
     "drift": bench_drift,

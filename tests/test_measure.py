@@ -193,6 +193,15 @@ def case_brownout(folder, currents=RUN, dc=None, stop=80 * US, fall=1.2 * US):
     write(folder / "brownout.txt", ("time", "supply", "i0", "i1", "i2", "i3", "fast"), [t, supply, *outputs, fast])
 
 
+def case_compliance(folder, currents=RUN, knee=1.2, slope=-1.0, vload=0.6):
+    """Output 0 flat at its current up to knee, then changing by slope (per unit, per volt)."""
+    write(folder / "compliance_op.txt", ("v-sweep", "i0", "i1", "i2", "i3", "vload"),
+          [[0.0, 1.8], *[[0.0, i] for i in currents], [vload, vload]])
+    v = np.linspace(0, 1.8, 361)
+    i0 = currents[0] * (1 + slope * np.clip(v - knee, 0, None))
+    write(folder / "compliance.txt", ("v-sweep", "i0"), [v, i0])
+
+
 BENCHES = {
     "op": (case_op, "op.txt", "i2", "idd_ua"),
     "probes": (case_probes, "probes.txt", "i2", "iinj_ua"),
@@ -206,6 +215,7 @@ BENCHES = {
     "startup": (case_startup, "su_vss.txt", "i2", "started"),
     "mismatch": (case_mismatch, "mismatch.txt", "i2", "started"),
     "brownout": (case_brownout, "brownout.txt", "supply", "t_recover_us"),
+    "compliance": (case_compliance, "compliance.txt", "i0", "compliance_v"),
 }
 
 
@@ -234,7 +244,7 @@ def test_running_prints_four_currents(bench, tmp_path):
 
 
 @pytest.mark.parametrize("bench", ["op", "probes", "drift", "wake", "psens", "noise", "psrr", "stab", "sleep",
-                                   "brownout"])
+                                   "brownout", "compliance"])
 def test_dead_fails_guard(bench, tmp_path):
     BENCHES[bench][0](tmp_path, currents=DEAD)
     result = run(bench, tmp_path)
@@ -701,3 +711,34 @@ def test_noise_devices_broken_input(damage, tmp_path):
                                   if not line.startswith("onoise_spectrum")) + "\n")
     result = run("noise_devices", tmp_path)
     assert result.returncode == (1 if damage == "dead" else 2)
+
+
+# Output compliance
+
+@pytest.mark.parametrize("slope", [-1.0, 1.0])
+def test_compliance_knee_either_sign(slope, tmp_path):
+    # 1 % of 100 %/V past a 1.2 V knee is 10 mV: 1.21 V, whether the current falls or rises
+    case_compliance(tmp_path, slope=slope)
+    result = run("compliance", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures(result, "compliance_v") == pytest.approx([1.21], abs=1e-3)
+    assert figures(result, "iload_ua") == pytest.approx([10.0])
+
+
+def test_compliance_counts_from_the_load_voltage(tmp_path):
+    # a current that is already 5 % off below the load's voltage does not count
+    case_compliance(tmp_path, knee=1.0, vload=0.6)
+    path = tmp_path / "compliance.txt"
+    rows = [line.split() for line in path.read_text().splitlines()]
+    for row in rows[1:]:
+        if float(row[0]) < 0.5:
+            row[1] = f"{9.5e-6:.8e}"
+    path.write_text("\n".join(" ".join(row) for row in rows) + "\n")
+    assert figures(run("compliance", tmp_path), "compliance_v") == pytest.approx([1.01], abs=1e-3)
+
+
+def test_compliance_flat_to_the_supply(tmp_path):
+    case_compliance(tmp_path, knee=2.0)
+    result = run("compliance", tmp_path)
+    assert figures(result, "compliance_v") == pytest.approx([1.8])
+    assert "note: within 1 % up to the end of the sweep" in result.stdout

@@ -42,7 +42,7 @@ its own drain, which follows the distribution mirror's diode. Both now have a wi
 gated from vg (vss-referenced, flat): the loop moves 1.05 %/V and the bench reads 1.3 to 3.0 %/V
 across the three corners. At ss 1.62 V the iref cascode runs in triode, where it costs nothing.
 
-## Output noise 26 pA/rtHz (open)
+## Output noise 26 pA/rtHz (closed by the filtered gate line)
 
 The noise bench reads 26.2 pA/rtHz at 100 kHz at tt. A device breakdown from .noise at 100 kHz
 put 20.9 pA on MNg's flicker noise, then 8.9 on MPb, 7.6 on MR and 7.6 on MNz; the loop multiplies
@@ -68,3 +68,46 @@ loop as it is would be to filter v1 at MNc's gate (a long triode device and a MO
 pole near 2 kHz), shorted by a switch for the first microsecond after each wake; that changes the
 architecture and needs its own review first. The next step is to budget noise and current together for each
 pair (larger MNg, MPb, MR and MNz at the same current densities) and to re-fit the crossing.
+
+The filtered gate line of the distribution mirror (below) closed it: the noise bench reads
+1.99 pA/rtHz at tt (`signoff sim signoff/bowti.toml noise --corner tt`, schematic netlists).
+
+## A bypass opened by a one-shot froze the loop's error
+
+A settling delay started by the enable edge opened the bypass while the loop was still 3 % off
+after a start from the forced vdd state at ff_hot: gp then carried that error for the chain's
+time constant. The delay's timer was charged by a copy of the diode's current, which overshoots
+to about three times its value early in that start, so the delay ran out early. The fix is the
+window of bowti_settle (the delay restarts whenever the output current leaves the window) and a
+delay capacitor large enough for the overshooting start (PMOS 8/8): every start at ff_hot now ends
+within 0.3 % of the DC current by 5 us (startup bench, ff_hot).
+
+## The first window was too slow
+
+With 0.25 uA window copies the hi node took 1.5 us to swing, longer than the delay it was meant
+to restart. The copies are now 1 uA (3/5 PMOS, 3/6 NMOS).
+
+## Opening the bypass stepped the outputs by -0.9 %
+
+The delay's timer first hung on gp and the bypass switches were 1/0.15: opening the bypass
+injected charge into the chain and the timer's copy loaded gp, a -0.9 % step that the chain then
+held. The timer now takes its copy from iref, the switches are 0.42/0.15, and fast falls through
+a current-starved pull-down (about 0.2 us), which leaves about +0.25 % (wake against the DC
+current at tt).
+
+## A 0.42/20 chain device fails the model check at ss
+
+nfet_01v8 at L = 20 stopped ngspice at ss with a BSIM parameter check, like the PMOS pull-up
+above. The chain uses 24 devices of 0.42/16.
+
+## A MIM capacitor for the settling delay
+
+The first delay capacitor was the kit's MIM capacitor, a device the macro may not use (nfet_01v8
+and pfet_01v8 only). It is now a PMOS 8/8 in accumulation, its n-well held at vss.
+
+## Output mirror headroom 30 mV at ss_cold
+
+The output cascodes (14/1) took so much |Vgs| that the mirror devices kept 30 mV at ss, 1.62 V,
+-40 C, while vcp already sat at 0.1 V. The cascodes are now 40/0.5: the output stack's headroom is
+0.186 V at tt (probes bench).
+
