@@ -9,7 +9,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists sim test unit signoff crossings clean
+.PHONY: all netlists sim test unit signoff crossings mc clean
 
 all: netlists
 
@@ -36,7 +36,11 @@ test: netlists unit signoff
 
 # skewed corners and fast at low supply; not part of CI, results go in doc/crossings.md
 crossings: netlists
-	signoff run crossings/bowti_crossings.toml
+	signoff run crossings/bowti_crossings.toml -j 4
+
+# the absolute spread under mismatch, 200 samples at ss 1.62 V -40 C; not part of CI (doc/mismatch.md)
+mc: netlists
+	signoff run crossings/bowti_mc.toml -j 4
 
 clean:
 	rm -rf build

@@ -111,3 +111,22 @@ The output cascodes (14/1) took so much |Vgs| that the mirror devices kept 30 mV
 -40 C, while vcp already sat at 0.1 V. The cascodes are now 40/0.5: the output stack's headroom is
 0.186 V at tt (probes bench).
 
+
+## Supply rejection at 1 MHz stays near 24 dB (stretch row, open)
+
+The psrr bench reads 24.1 dB at tt with the filter (`signoff sim signoff/bowti.toml psrr --corner
+tt`), against 40. An AC probe of the same deck put gp's ripple at 7.5 mV/V against vdd, which with
+the output device's 100 uS gives about 7.5 %/V. Holding gp to vdd with an ideal 1 nF gave 33.5 dB,
+holding gp and vcp 38.7 dB: what is left then is the output cascode's drain junction to its
+n-well (the well is vdd), which sets a floor below 40 dB at tt with 40/0.5 cascodes. Recorded
+attempts, each on a copy of the psrr deck at tt:
+
+- Attempt 1: a PMOS capacitor from vcp to vdd: no gain while gp moves (earlier build).
+- Attempt 2: the filter capacitor doubled (MPcap 40/10): 26.1 dB, for about 1.3 pF more to slew.
+- Attempt 3: a PMOS capacitor (10/10) from the last chain node to vdd: 29.5 dB; three such
+  capacitors along the chain gave 28.0 dB.
+
+None reaches 40 dB, and the ideal bound with gp and vcp held is 38.7 dB, so the row stays in
+signoff/pending with the kept design's figure. Reaching it needs an output stage with less drain
+capacitance to its well (narrower cascodes, which the headroom at ss, 1.62 V holds back) and gp
+referred to vdd more firmly than its chain allows.
