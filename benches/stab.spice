@@ -9,30 +9,31 @@ Vdd vdd 0 DC {vdd}
 Ren vdd en 2k
 
 * --- device under test ---
-* the leaves joined as in spice/bowti.spice, except the Widlar branch's v1 input (v1w)
-Xbuf vdd 0 en ena enb bowti_enbuf
-Xwid vdd 0 v1w vbp vcp vg ena enb bowti_widlar
-Xztc vdd 0 vbp vcp v1 enb bowti_ztc
-Xcas vdd 0 v1 vbp vcp ena enb bowti_casbias
-Xcor vdd 0 v1 vg vcp iref ena enb bowti_corr
-Xout vdd 0 iref vcp ena enb out0 out1 out2 out3 bowti_outmir
-Cw_vbp vbp 0 30f
-Cw_v1 v1 0 40f
-Cw_vg vg 0 20f
-Cw_vcp vcp 0 50f
-Cw_iref iref 0 20f
-Cw_ena ena 0 60f
-Cw_enb enb 0 60f
+* the leaves and wire estimates of spice/bowti.spice, line for line, except MNw's gate: v1w, not v1
+Vss vss 0 0
+Xbuf vdd vss en ena enb bowti_enbuf
+Xztc vdd vss vbp vcp vg enb bowti_ztc
+Xwid vdd vss v1w v1 vbp vcp vg ena enb bowti_widlar
+Xcas vdd vss v1 vbp vcp ena enb bowti_casbias
+Xcor vdd vss v1 vg vcp iref ena enb bowti_corr
+Xout vdd vss iref vcp ena enb iout0 iout1 iout2 iout3 bowti_outmir
+Cw_vbp vbp vss 30f
+Cw_v1 v1 vss 40f
+Cw_vg vg vss 20f
+Cw_vcp vcp vss 50f
+Cw_iref iref vss 20f
+Cw_ena ena vss 60f
+Cw_enb enb vss 60f
 
 * loop break: series voltage probe from the driver (v1) to the load (v1w), shunt current probe at v1w
 Vinj v1w v1 DC 0 AC 1
 Iinj 0 v1w DC 0 AC 0
 
 * output sense and loads
-Vs0 out0 ld0 0
-Vs1 out1 ld1 0
-Vs2 out2 ld2 0
-Vs3 out3 ld3 0
+Vs0 iout0 ld0 0
+Vs1 iout1 ld1 0
+Vs2 iout2 ld2 0
+Vs3 iout3 ld3 0
 Xl0 ld0 vdd 0 load
 Xl1 ld1 vdd 0 load
 Xl2 ld2 vdd 0 load

@@ -5,9 +5,11 @@
 * enable buffer
 Xbuf vdd vss en ena enb bowti_enbuf
 
-* self-biased loop: the vbp branch closes through the Widlar device, v1 through the ZTC diode
-Xwid vdd vss v1 vbp vcp vg ena enb bowti_widlar
-Xztc vdd vss vbp vcp v1 enb bowti_ztc
+* ZTC level: MNg on a loop copy gives the triode gate level vg
+Xztc vdd vss vbp vcp vg enb bowti_ztc
+
+* self-biased loop: the Widlar branch sets vbp, the diode branch v1; MNw's gate (v1w) joins v1 here
+Xwid vdd vss v1 v1 vbp vcp vg ena enb bowti_widlar
 
 * cascode bias and start-up injector
 Xcas vdd vss v1 vbp vcp ena enb bowti_casbias

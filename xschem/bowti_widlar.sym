@@ -7,33 +7,36 @@ template="name=x1"
 V {}
 S {}
 E {}
-L 4 -80 -50 80 -50 {}
-L 4 -80 50 80 50 {}
-L 4 -80 -50 -80 50 {}
-L 4 80 -50 80 50 {}
-B 5 -2.5 -72.5 2.5 -67.5 {name=vdd dir=inout sim_pinnumber=1}
-B 5 -2.5 67.5 2.5 72.5 {name=vss dir=inout sim_pinnumber=2}
-B 5 -102.5 -32.5 -97.5 -27.5 {name=v1 dir=in sim_pinnumber=3}
-B 5 97.5 -32.5 102.5 -27.5 {name=vbp dir=inout sim_pinnumber=4}
-B 5 -102.5 -12.5 -97.5 -7.5 {name=vcp dir=in sim_pinnumber=5}
-B 5 97.5 -12.5 102.5 -7.5 {name=vg dir=out sim_pinnumber=6}
-B 5 -102.5 7.5 -97.5 12.5 {name=ena dir=in sim_pinnumber=7}
-B 5 -102.5 27.5 -97.5 32.5 {name=enb dir=in sim_pinnumber=8}
-L 4 0 -70 0 -50 {}
-L 4 0 50 0 70 {}
+L 4 -80 -70 80 -70 {}
+L 4 -80 70 80 70 {}
+L 4 -80 -70 -80 70 {}
+L 4 80 -70 80 70 {}
+B 5 -2.5 -92.5 2.5 -87.5 {name=vdd dir=inout sim_pinnumber=1}
+B 5 -2.5 87.5 2.5 92.5 {name=vss dir=inout sim_pinnumber=2}
+B 5 -102.5 -52.5 -97.5 -47.5 {name=v1w dir=in sim_pinnumber=3}
+B 5 97.5 -52.5 102.5 -47.5 {name=v1 dir=out sim_pinnumber=4}
+B 5 97.5 -32.5 102.5 -27.5 {name=vbp dir=inout sim_pinnumber=5}
+B 5 -102.5 -32.5 -97.5 -27.5 {name=vcp dir=in sim_pinnumber=6}
+B 5 -102.5 -12.5 -97.5 -7.5 {name=vg dir=in sim_pinnumber=7}
+B 5 -102.5 7.5 -97.5 12.5 {name=ena dir=in sim_pinnumber=8}
+B 5 -102.5 27.5 -97.5 32.5 {name=enb dir=in sim_pinnumber=9}
+L 4 0 -90 0 -70 {}
+L 4 0 70 0 90 {}
+L 4 -100 -50 -80 -50 {}
+L 4 80 -50 100 -50 {}
+L 4 80 -30 100 -30 {}
 L 4 -100 -30 -80 -30 {}
 L 4 -100 -10 -80 -10 {}
 L 4 -100 10 -80 10 {}
 L 4 -100 30 -80 30 {}
-L 4 80 -30 100 -30 {}
-L 4 80 -10 100 -10 {}
-T {vdd} 5 -48 0 0 0.2 0.2 {}
-T {vss} 5 36 0 0 0.2 0.2 {}
-T {v1} -75 -36 0 0 0.2 0.2 {}
-T {vcp} -75 -16 0 0 0.2 0.2 {}
+T {vdd} 5 -68 0 0 0.2 0.2 {}
+T {vss} 5 56 0 0 0.2 0.2 {}
+T {v1w} -75 -56 0 0 0.2 0.2 {}
+T {v1} 75 -56 0 1 0.2 0.2 {}
+T {vbp} 75 -36 0 1 0.2 0.2 {}
+T {vcp} -75 -36 0 0 0.2 0.2 {}
+T {vg} -75 -16 0 0 0.2 0.2 {}
 T {ena} -75 4 0 0 0.2 0.2 {}
 T {enb} -75 24 0 0 0.2 0.2 {}
-T {vbp} 75 -36 0 1 0.2 0.2 {}
-T {vg} 75 -16 0 1 0.2 0.2 {}
-T {@symname} -80 -70 0 0 0.25 0.25 {}
-T {@name} 20 -70 0 0 0.25 0.25 {}
+T {@symname} -80 -90 0 0 0.25 0.25 {}
+T {@name} 20 -90 0 0 0.25 0.25 {}
