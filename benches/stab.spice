@@ -11,12 +11,56 @@ Ren vdd en 2k
 * --- device under test ---
 * the leaves and wire estimates of spice/bowti.spice, line for line, except MNw's gate: v1w, not v1
 Vss vss 0 0
+* enable buffer
 Xbuf vdd vss en ena enb bowti_enbuf
+
+* ZTC level: MNg on a loop copy gives the triode gate level vg
 Xztc vdd vss vbp vcp vg enb bowti_ztc
+* wire estimates of bowti_ztc, dropped when it is drawn
+Cw_ztc_vg vg vss 20f
+* xg, MPg's drain, on vg through the cascode MPgc
+Cw_ztc_xg vg vss 5f
+
+* self-biased loop: the Widlar branch sets vbp, the diode branch v1; MNw's gate (v1w) is the loop break
 Xwid vdd vss v1w v1 vbp vcp vg ena enb bowti_widlar
+* wire estimates of bowti_widlar, dropped when it is drawn
+Cw_wid_vbp vbp vss 20f
+Cw_wid_v1 v1 vss 40f
+* xw, MNw's drain, on vbp through the cascode MNwc
+Cw_wid_xw vbp vss 10f
+* sw, MR's drain under MNw, on vbp with xw: the Widlar branch has no other port net
+Cw_wid_sw vbp vss 10f
+* xz, MPz's drain, on v1 through the cascode MPzc
+Cw_wid_xz v1 vss 5f
+
+* cascode bias and start-up injector
 Xcas vdd vss v1 vbp vcp ena enb bowti_casbias
+* wire estimates of bowti_casbias, dropped when it is drawn
+Cw_cas_vcp vcp vss 30f
+* nsd, the Sooch sink's gate, on vcp, the drain of that sink
+Cw_cas_nsd vcp vss 10f
+* sen, the injector's gate, on vbp, the drain of that injector
+Cw_cas_sen vbp vss 5f
+
+* correction stage, sinks iref from the distribution mirror
 Xcor vdd vss v1 vg vcp iref ena enb bowti_corr
+* wire estimates of bowti_corr, dropped when it is drawn; its branches all end on iref
+* xo, the iref sink's drain, on iref through its cascode MNoc
+Cw_cor_xo iref vss 10f
+* vnd, the sink diode
+Cw_cor_vnd iref vss 20f
+* xm, the fold copy's drain
+Cw_cor_xm iref vss 5f
+* vpc, the branch diode
+Cw_cor_vpc iref vss 20f
+* xc, MNc's drain
+Cw_cor_xc iref vss 10f
+
+* distribution mirror
 Xout vdd vss iref vcp ena enb iout0 iout1 iout2 iout3 bowti_outmir
+
+* inter-block wires, until the top is drawn
+* vbp, v1 and vcp run across four blocks; ena and enb reach every block
 Cw_vbp vbp vss 30f
 Cw_v1 v1 vss 40f
 Cw_vg vg vss 20f

@@ -98,13 +98,3 @@ C {lab_pin.sym} 940 -350 0 1 {name=l47 lab=vss}
 N 940 -380 980 -380 {lab=vss}
 C {lab_pin.sym} 980 -380 0 1 {name=l48 lab=vss}
 T {0.42/0.5: injector gate to vss in sleep, beats the off pull-up} 1000 -400 0 0 0.2 0.2 {}
-T {wire loads} 880 -280 0 0 0.3 0.3 {}
-C {capa.sym} 900 -200 0 0 {name=Cw_vcp m=1 value=30f}
-C {lab_pin.sym} 900 -230 0 1 {name=l49 lab=vcp}
-C {lab_pin.sym} 900 -170 0 1 {name=l50 lab=vss}
-C {capa.sym} 1000 -200 0 0 {name=Cw_nsd m=1 value=10f}
-C {lab_pin.sym} 1000 -230 0 1 {name=l51 lab=nsd}
-C {lab_pin.sym} 1000 -170 0 1 {name=l52 lab=vss}
-C {capa.sym} 1100 -200 0 0 {name=Cw_sen m=1 value=5f}
-C {lab_pin.sym} 1100 -230 0 1 {name=l53 lab=sen}
-C {lab_pin.sym} 1100 -170 0 1 {name=l54 lab=vss}

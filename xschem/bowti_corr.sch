@@ -86,19 +86,3 @@ C {lab_pin.sym} 1060 -470 0 1 {name=l35 lab=vss}
 N 1060 -500 1100 -500 {lab=vss}
 C {lab_pin.sym} 1100 -500 0 1 {name=l36 lab=vss}
 T {1/0.15: vnd to vss in sleep} 1120 -520 0 0 0.2 0.2 {}
-T {wire loads} 1000 -400 0 0 0.3 0.3 {}
-C {capa.sym} 1020 -320 0 0 {name=Cw_vpc m=1 value=20f}
-C {lab_pin.sym} 1020 -350 0 1 {name=l37 lab=vpc}
-C {lab_pin.sym} 1020 -290 0 1 {name=l38 lab=vss}
-C {capa.sym} 1120 -320 0 0 {name=Cw_vnd m=1 value=20f}
-C {lab_pin.sym} 1120 -350 0 1 {name=l39 lab=vnd}
-C {lab_pin.sym} 1120 -290 0 1 {name=l40 lab=vss}
-C {capa.sym} 1220 -320 0 0 {name=Cw_xc m=1 value=10f}
-C {lab_pin.sym} 1220 -350 0 1 {name=l41 lab=xc}
-C {lab_pin.sym} 1220 -290 0 1 {name=l42 lab=vss}
-C {capa.sym} 1420 -320 0 0 {name=Cw_xo m=1 value=10f}
-C {lab_pin.sym} 1420 -350 0 1 {name=l49 lab=xo}
-C {lab_pin.sym} 1420 -290 0 1 {name=l50 lab=vss}
-C {capa.sym} 1320 -320 0 0 {name=Cw_xm m=1 value=5f}
-C {lab_pin.sym} 1320 -350 0 1 {name=l43 lab=xm}
-C {lab_pin.sym} 1320 -290 0 1 {name=l44 lab=vss}

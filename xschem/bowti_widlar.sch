@@ -82,19 +82,3 @@ C {lab_pin.sym} 940 -510 0 1 {name=l31 lab=vss}
 N 940 -540 980 -540 {lab=vss}
 C {lab_pin.sym} 980 -540 0 1 {name=l32 lab=vss}
 T {1/0.15: v1 to vss in sleep, small to load v1 little} 1000 -560 0 0 0.2 0.2 {}
-T {wire loads} 880 -400 0 0 0.3 0.3 {}
-C {capa.sym} 900 -320 0 0 {name=Cw_vbp m=1 value=20f}
-C {lab_pin.sym} 900 -350 0 1 {name=l33 lab=vbp}
-C {lab_pin.sym} 900 -290 0 1 {name=l34 lab=vss}
-C {capa.sym} 1000 -320 0 0 {name=Cw_sw m=1 value=10f}
-C {lab_pin.sym} 1000 -350 0 1 {name=l35 lab=sw}
-C {lab_pin.sym} 1000 -290 0 1 {name=l36 lab=vss}
-C {capa.sym} 1100 -320 0 0 {name=Cw_v1 m=1 value=40f}
-C {lab_pin.sym} 1100 -350 0 1 {name=l37 lab=v1}
-C {lab_pin.sym} 1100 -290 0 1 {name=l38 lab=vss}
-C {capa.sym} 1300 -320 0 0 {name=Cw_xw m=1 value=10f}
-C {lab_pin.sym} 1300 -350 0 1 {name=l45 lab=xw}
-C {lab_pin.sym} 1300 -290 0 1 {name=l46 lab=vss}
-C {capa.sym} 1200 -320 0 0 {name=Cw_xz m=1 value=5f}
-C {lab_pin.sym} 1200 -350 0 1 {name=l39 lab=xz}
-C {lab_pin.sym} 1200 -290 0 1 {name=l40 lab=vss}

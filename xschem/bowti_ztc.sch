@@ -42,10 +42,3 @@ C {lab_pin.sym} 500 -590 0 1 {name=l15 lab=vss}
 N 500 -620 540 -620 {lab=vss}
 C {lab_pin.sym} 540 -620 0 1 {name=l16 lab=vss}
 T {1/0.15: vg to vss in sleep, small to load vg little} 560 -640 0 0 0.2 0.2 {}
-T {wire loads} 440 -500 0 0 0.3 0.3 {}
-C {capa.sym} 460 -420 0 0 {name=Cw_vg m=1 value=20f}
-C {lab_pin.sym} 460 -450 0 1 {name=l17 lab=vg}
-C {lab_pin.sym} 460 -390 0 1 {name=l18 lab=vss}
-C {capa.sym} 560 -420 0 0 {name=Cw_xg m=1 value=5f}
-C {lab_pin.sym} 560 -450 0 1 {name=l19 lab=xg}
-C {lab_pin.sym} 560 -390 0 1 {name=l20 lab=vss}
