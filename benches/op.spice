@@ -34,8 +34,9 @@ Xl3 ld3 vdd 0 load
 
 * --- saved ---
 .save i(vs0) i(vs1) i(vs2) i(vs3) i(vsdd) @m.xdut.xcas.xminj.msky130_fd_pr__nfet_01v8[id]
-* drain-source voltage and saturation voltage of the tightest device of each stack
-.save @m.xdut.xout.xmpm_0.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xout.xmpm_0.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xcor.xmno.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcor.xmno.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xcor.xmnc.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcor.xmnc.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xcor.xmncc.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcor.xmncc.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xwid.xmnw.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xwid.xmnw.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xwid.xmnwc.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xwid.xmnwc.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xwid.xmpz.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xwid.xmpz.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xztc.xmpg.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xztc.xmpg.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xcas.xmnsk.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcas.xmnsk.msky130_fd_pr__nfet_01v8[vdsat]
+* drain-source voltage and saturation voltage of the tightest device of each stack; in a series
+* array (MPz, MPg) the unit at its drain end, the one that saturates
+.save @m.xdut.xout.xmpm_0.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xout.xmpm_0.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xcor.xmno.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcor.xmno.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xcor.xmnc.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcor.xmnc.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xcor.xmncc.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcor.xmncc.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xwid.xmnw.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xwid.xmnw.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xwid.xmnwc.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xwid.xmnwc.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xwid.xmpz2.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xwid.xmpz2.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xztc.xmpg2.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xztc.xmpg2.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xcas.xmnsk.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcas.xmnsk.msky130_fd_pr__nfet_01v8[vdsat]
 
 .control
 tran 10n 40u 0 20n
@@ -52,8 +53,8 @@ let hr_mnc = abs(@m.xdut.xcor.xmnc.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.
 let hr_mncc = abs(@m.xdut.xcor.xmncc.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcor.xmncc.msky130_fd_pr__nfet_01v8[vdsat])
 let hr_mnw = abs(@m.xdut.xwid.xmnw.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xwid.xmnw.msky130_fd_pr__nfet_01v8[vdsat])
 let hr_mnwc = abs(@m.xdut.xwid.xmnwc.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xwid.xmnwc.msky130_fd_pr__nfet_01v8[vdsat])
-let hr_mpz = abs(@m.xdut.xwid.xmpz.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xwid.xmpz.msky130_fd_pr__pfet_01v8[vdsat])
-let hr_mpg = abs(@m.xdut.xztc.xmpg.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xztc.xmpg.msky130_fd_pr__pfet_01v8[vdsat])
+let hr_mpz = abs(@m.xdut.xwid.xmpz2.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xwid.xmpz2.msky130_fd_pr__pfet_01v8[vdsat])
+let hr_mpg = abs(@m.xdut.xztc.xmpg2.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xztc.xmpg2.msky130_fd_pr__pfet_01v8[vdsat])
 let hr_mnsk = abs(@m.xdut.xcas.xmnsk.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcas.xmnsk.msky130_fd_pr__nfet_01v8[vdsat])
 set wr_singlescale
 set wr_vecnames

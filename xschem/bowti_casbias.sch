@@ -28,13 +28,20 @@ N 20 -480 60 -480 {lab=vss}
 C {lab_pin.sym} 60 -480 0 1 {name=l8 lab=vss}
 T {20/1: 5 uA sink, weak inversion, works at 0.1 V} 80 -500 0 0 0.2 0.2 {}
 T {sink mirror} 400 -700 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 440 -620 0 0 {name=MPssc W=21 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 440 -620 0 0 {name=MPssc1 W=21 L=1 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 -620 0 0 {name=l9 lab=vbp}
 C {lab_pin.sym} 460 -650 0 1 {name=l10 lab=vdd}
-C {lab_pin.sym} 460 -590 0 1 {name=l11 lab=nsd}
+C {lab_pin.sym} 460 -590 0 1 {name=l11 lab=ssc1}
 N 460 -620 500 -620 {lab=vdd}
 C {lab_pin.sym} 500 -620 0 1 {name=l12 lab=vdd}
-T {21/1: 5 uA copy of MPb} 520 -640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 -620 0 0 {name=MPssc2 W=21 L=1 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1380 -620 0 0 {name=l55 lab=vbp}
+C {lab_pin.sym} 1420 -650 0 1 {name=l56 lab=ssc1}
+C {lab_pin.sym} 1420 -590 0 1 {name=l57 lab=nsd}
+N 1420 -620 1460 -620 {lab=vdd}
+C {lab_pin.sym} 1460 -620 0 1 {name=l58 lab=vdd}
+T {MPssc1, MPssc2 in series} 1380 -700 0 0 0.3 0.3 {}
+T {2 x 2 of 21/1: 5 uA copy of MPb, the same array of the same unit} 520 -640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 440 -480 0 0 {name=MNsd W=20 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 -480 0 0 {name=l13 lab=nsd}
 C {lab_pin.sym} 460 -510 0 1 {name=l14 lab=nsd}
