@@ -509,7 +509,23 @@ def bench_ztc(folder):
             widlar.append(at(x, found["iw"], points["n"][0], f"ztc_w_{temp}.txt"))
     if widlar:
         lines += figures("iw_at_vztc_ua", widlar, UA)
+    lines += figures("vg_slope_mv_per_k", [vg_slope(folder)], 1e-3)
     return lines, status
+
+
+VG_RANGE = (0.3, 1.5)
+
+
+def vg_slope(folder):
+    """Steepest slope of vg from -40 to 85 C between sweep points, signed, in V/K."""
+    t, found = read_table(os.path.join(folder, "ztc_g.txt"), ("vg",), "temp-sweep")
+    covers(t, -40.0, 85.0, "ztc_g.txt sweep")
+    temps, vg = segment(t, np.asarray(found["vg"]), -40.0, 85.0)
+    # a diode at its design current sits well inside the supply; 0 V or the rail is a dead array
+    if vg.min() < VG_RANGE[0] or vg.max() > VG_RANGE[1]:
+        raise DataError(f"ztc_g.txt: vg spans {vg.min():.3g}..{vg.max():.3g} V, outside {VG_RANGE[0]}..{VG_RANGE[1]} V")
+    slopes = np.diff(vg) / np.diff(temps)
+    return float(slopes[int(np.argmax(np.abs(slopes)))])
 
 
 BENCHES = {

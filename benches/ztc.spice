@@ -1,4 +1,5 @@
-* BOWTI ztc: ZTC points of the MNz and MPz geometries, and the Widlar branch, at -40, 27 and 85 C
+* BOWTI ztc: ZTC points of the MNz and MPz geometries, the Widlar branch at -40, 27 and 85 C, and the
+* temperature slope of vg, the ZTC level of bowti_ztc
 
 * --- includes ---
 * signoff adds the models, .temp, .option seed, .param vdd and the leaf cells
@@ -10,6 +11,13 @@ Vw vw 0 0
 Vwd wd 0 0.45
 * the triode's gate level: MNg at its 10 uA loop copy
 Ig 0 vgw 10u
+* vg: the leaf bowti_ztc itself with its copy MPg off (vbp at vdd) and awake (enb low), its MNg array
+* fed the current MPg gives it as the loop runs at tt (9.4 uA, from a probe of the op bench)
+.param ig=9.4u
+Vzd zd 0 DC {vdd}
+Vzn zn 0 DC 0
+Izg 0 vg DC {ig}
+Xztc zd 0 zd zn vg zn bowti_ztc
 
 * --- devices under test ---
 * MNz geometry as a diode; MPz geometry as a diode with its source on the swept node
@@ -37,5 +45,9 @@ foreach t -40 27 85
   let iw = -i(Vwd)
   wrdata ztc_w_{$t}.txt iw
 end
+* vg from -40 to 85 C at its design current
+dc temp -40 85 5
+let vg = v(vg)
+wrdata ztc_g.txt vg
 .endc
 .end

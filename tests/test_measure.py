@@ -498,6 +498,12 @@ def ztc_curves(folder, kind, order=("-40", "27", "85")):
         write(folder / f"ztc_{kind}_{label}.txt", ("v-sweep", "i" + kind), [v, current])
 
 
+def vg_curve(folder, slope=-0.117e-3, bow=0.0, low=-40.0, high=85.0, step=5.0):
+    """vg of the MNg array against temperature: a line of the given slope (V/K), bent by bow (V/K^2)."""
+    t = np.arange(low, high + step / 2, step)
+    write(folder / "ztc_g.txt", ("temp-sweep", "vg"), [t, 0.92 + slope * (t - 27) + bow * (t - 85) ** 2])
+
+
 def known_ztc():
     # the -40 C and 85 C curves cross where sqrt(k(-40)) (v - vt(-40)) = sqrt(k(85)) (v - vt(85))
     a = (233.15 / 300.15) ** -0.75
@@ -509,6 +515,7 @@ def test_ztc_known_crossing(tmp_path):
     ztc_curves(tmp_path, "n")
     ztc_curves(tmp_path, "p")
     widlar_curves(tmp_path)
+    vg_curve(tmp_path)
     result = run("ztc", tmp_path)
     assert result.returncode == 0
     assert figures(result, "vztc_n") == pytest.approx([known_ztc()], abs=2e-3)
@@ -522,6 +529,7 @@ def test_ztc_swapped_temperatures_find_no_point(tmp_path):
     ztc_curves(tmp_path, "n", order=("85", "27", "-40"))
     ztc_curves(tmp_path, "p")
     widlar_curves(tmp_path)
+    vg_curve(tmp_path)
     result = run("ztc", tmp_path)
     assert result.returncode == 1 and "no ZTC point of MNz" in result.stdout
     assert not figures(result, "vztc_n")
@@ -537,6 +545,61 @@ def test_ztc_missing_widlar_sweep_fails(tmp_path):
     ztc_curves(tmp_path, "n")
     ztc_curves(tmp_path, "p")
     assert run("ztc", tmp_path).returncode == 2
+
+
+def ztc_case(folder):
+    ztc_curves(folder, "n")
+    ztc_curves(folder, "p")
+    widlar_curves(folder)
+
+
+def test_vg_slope_of_a_line(tmp_path):
+    ztc_case(tmp_path)
+    vg_curve(tmp_path, slope=-0.117e-3)
+    result = run("ztc", tmp_path)
+    # a factor of 2 or a swapped sign lies far outside 1 %
+    assert result.returncode == 0
+    assert figures(result, "vg_slope_mv_per_k") == pytest.approx([-0.117], rel=0.01)
+
+
+def test_vg_slope_is_the_steepest_with_its_sign(tmp_path):
+    ztc_case(tmp_path)
+    # d vg/dT = 0.05 mV/K + 2 bow (T - 85): steepest at -40 C, where the first 5 K step gives
+    # 0.05e-3 + bow (2 (-40 - 85) + 5) = 0.05e-3 - 245 bow
+    bow = 2e-6
+    vg_curve(tmp_path, slope=0.05e-3, bow=bow)
+    result = run("ztc", tmp_path)
+    assert figures(result, "vg_slope_mv_per_k") == pytest.approx([1e3 * (0.05e-3 - 245 * bow)], rel=1e-3)
+
+
+def test_vg_slope_needs_the_whole_range(tmp_path):
+    ztc_case(tmp_path)
+    vg_curve(tmp_path, low=-20.0)
+    result = run("ztc", tmp_path)
+    assert result.returncode == 2 and not figures(result, "vg_slope_mv_per_k")
+
+
+def test_vg_slope_missing_file_fails(tmp_path):
+    ztc_case(tmp_path)
+    result = run("ztc", tmp_path)
+    assert result.returncode == 2 and "ztc_g.txt" in result.stderr
+
+
+def test_vg_slope_garbled_file_fails(tmp_path):
+    ztc_case(tmp_path)
+    vg_curve(tmp_path)
+    text = (tmp_path / "ztc_g.txt").read_text().splitlines()
+    text[5] = text[5].replace("e-01", "e-0x")
+    (tmp_path / "ztc_g.txt").write_text("\n".join(text) + "\n")
+    result = run("ztc", tmp_path)
+    assert result.returncode == 2 and not figures(result, "vg_slope_mv_per_k")
+
+
+def test_vg_slope_dead_array_fails(tmp_path):
+    ztc_case(tmp_path)
+    write(tmp_path / "ztc_g.txt", ("temp-sweep", "vg"), [np.arange(-40.0, 86.0, 5.0), np.zeros(26)])
+    result = run("ztc", tmp_path)
+    assert result.returncode == 2 and "outside" in result.stderr
 
 
 # op headroom: the tightest device of each stack
