@@ -68,3 +68,46 @@ loop as it is would be to filter v1 at MNc's gate (a long triode device and a MO
 pole near 2 kHz), shorted by a switch for the first microsecond after each wake; that changes the
 architecture and needs its own review first. The next step is to budget noise and current together for each
 pair (larger MNg, MPb, MR and MNz at the same current densities) and to re-fit the crossing.
+
+## A long MR or a long vbp mirror moves the drift
+
+Enlarging MR and the vbp mirror at the same W/L by a longer L (MR 2.76/8, or MPb 30/3 with its
+copies at L = 3) took the drift at tt from 153 to 1570 and 415 ppm/C: the kit bins threshold and
+its temperature slope by L, so the crossing's balance moved with the device. Series-parallel arrays
+of the existing units (MR 2 x 2 of its 4 um unit, MPb, MPz, MPg and the Sooch copy MPssc 2 x 2 of
+their 1 um units) keep each unit's threshold, and the drift stayed within reach of the old figure.
+
+## A single copy device does not match a series array
+
+With MPb drawn as a 3 x 3 array, the Sooch copy MPssc left as one 42/2 device carried 3.5 uA
+instead of 5, which raised vcp and took the output device's headroom to -0.01 V at tt. Every copy
+of MPb is now the same array of the same unit (MPssc 2 x 2 of 21/1).
+
+## A 3 x 3 vbp mirror made the wake 2.4 us
+
+MPb, MPz, MPg and MPssc as 3 x 3 arrays cut the spread to 4.8 % (50 samples, ss, 1.62 V, -40 C),
+but put about 1000 um2 of PMOS gate on vbp, nine times the old load: after the start-up overshoot
+(46 uA at 0.2 us) the loop settled with a 0.4 us time constant and the wake bench read 2.35 us at
+tt, over the 2 us row. 2 x 2 arrays give 1.25 to 1.51 us at the three corners and 5.4 % spread.
+
+## Absolute spread 5.4 %, target 5 % (open)
+
+The spread is set by the vbp mirror's ratio: a threshold shift on MPb moves the loop current by
+43 %/V at ss, -40 C, through MPz's ratio and MPg's copy. Attempts, each re-centred at tt:
+
+- Attempt 1: MNg 4 x 4 of its unit alone: 13.6 % to 10.3 %.
+- Attempt 2: MNg 4 x 4, MR and MNz 2 x 2, the vbp mirror 3 x 3: 4.8 %, but the wake failed (above).
+- Attempt 3: the vbp mirror 2 x 2: 5.4 % (9.6 to 12.4 uA over 50 samples), wake 1.25 to 1.51 us.
+
+What remains, by sensitivity times Pelgrom sigma at ss, -40 C: MPb about 4 %, MNg 2 %, the
+correction stage's PMOS mirror MPcd/MPcm 2 %, MNz 1 %. A bigger MNg array moved the drift's tilt
+(6 x 6 gave 148 ppm/C at tt before a re-fit). The next step is the correction mirror as arrays and
+a wake that does not overshoot, so the vbp mirror can grow again.
+
+## The Sooch sink's headroom costs the output device's
+
+The Sooch sink MNsk works at vds = vcp, 0.095 V at ss, 1.62 V, -40 C, for 0.05 V of headroom. A
+wider Sooch diode (MPs 4.5/4 for 3/4) raises vcp and gives the sink 0.114 V (0.186 V at 85 C), but
+every PMOS mirror device under a cascode at vcp loses the same: the output device went from 0.024
+to -0.028 V (-0.008 V at 85 C). The change waits for the distribution mirror's own fix (R16: a
+cascode with less |Vgs|), which must then cover about 50 mV more; MPs stays 3/4 meanwhile.
