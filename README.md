@@ -16,8 +16,8 @@ pfet_01v8 only: no resistor, no bipolar device.
 ```
  en --> [bowti_enbuf] --> ena, enb (every block)
 
-            vbp                                      v1
- [bowti_widlar: MPb, MNw + MR, vg] <== loop ==> [bowti_ztc: MPz, MNz]
+                 vg                          vbp, v1
+ [bowti_ztc: MPg, MNg array] ----> [bowti_widlar: MPb, MNw + MR; MPz, MNz] <== loop
         | vg                                         | v1
         |        +-----------------------------------+
         v        v
@@ -40,8 +40,8 @@ R9 go/no-go, doc/review.md the review findings and doc/failures.md what failed o
 | leaf | ports |
 |---|---|
 | bowti_enbuf | vdd vss en ena enb |
-| bowti_ztc | vdd vss vbp vcp v1 enb (vcp added: MPz's cascode; no ena, as only v1 is pulled in sleep) |
-| bowti_widlar | vdd vss v1 vbp vcp vg ena enb (vcp added: MPg's cascode; vg added: the correction stage's cascodes take it) |
+| bowti_ztc | vdd vss vbp vcp vg enb (the ZTC level: MPg with its cascode on vcp, the MNg array, vg; no ena, as only vg is pulled in sleep) |
+| bowti_widlar | vdd vss v1w v1 vbp vcp vg ena enb (the loop; v1w is MNw's gate alone, joined to v1 at the top and apart in the stab bench) |
 | bowti_casbias | vdd vss v1 vbp vcp ena enb |
 | bowti_corr | vdd vss v1 vg vcp iref ena enb (vg and vcp added: its cascode gates) |
 | bowti_outmir | vdd vss iref vcp ena enb iout0 iout1 iout2 iout3 |
