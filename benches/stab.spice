@@ -9,30 +9,87 @@ Vdd vdd 0 DC {vdd}
 Ren vdd en 2k
 
 * --- device under test ---
-* the leaves joined as in spice/bowti.spice, except the Widlar branch's v1 input (v1w)
-Xbuf vdd 0 en ena enb bowti_enbuf
-Xwid vdd 0 v1w vbp vcp vg ena enb bowti_widlar
-Xztc vdd 0 vbp vcp v1 enb bowti_ztc
-Xcas vdd 0 v1 vbp vcp ena enb bowti_casbias
-Xcor vdd 0 v1 vg vcp iref ena enb bowti_corr
-Xout vdd 0 iref vcp ena enb out0 out1 out2 out3 bowti_outmir
-Cw_vbp vbp 0 30f
-Cw_v1 v1 0 40f
-Cw_vg vg 0 20f
-Cw_vcp vcp 0 50f
-Cw_iref iref 0 20f
-Cw_ena ena 0 60f
-Cw_enb enb 0 60f
+* the leaves and wire estimates of spice/bowti.spice, line for line, except MNw's gate: v1w, not v1
+Vss vss 0 0
+* enable buffer
+Xbuf vdd vss en ena enb bowti_enbuf
+
+* ZTC level: MNg on a loop copy gives the triode gate level vg
+Xztc vdd vss vbp vcp vg enb bowti_ztc
+* wire estimates of bowti_ztc, dropped when it is drawn
+Cw_ztc_vg vg vss 20f
+* xg, MPg's drain, on vg through the cascode MPgc
+Cw_ztc_xg vg vss 5f
+
+* self-biased loop: the Widlar branch sets vbp, the diode branch v1; MNw's gate (v1w) is the loop break
+Xwid vdd vss v1w v1 vbp vcp vg ena enb bowti_widlar
+* wire estimates of bowti_widlar, dropped when it is drawn
+Cw_wid_vbp vbp vss 20f
+Cw_wid_v1 v1 vss 40f
+* xw, MNw's drain, on vbp through the cascode MNwc
+Cw_wid_xw vbp vss 10f
+* sw, MR's drain under MNw, on vbp with xw: the Widlar branch has no other port net
+Cw_wid_sw vbp vss 10f
+* xz, MPz's drain, on v1 through the cascode MPzc
+Cw_wid_xz v1 vss 5f
+
+* cascode bias and start-up injector
+Xcas vdd vss v1 vbp vcp ena enb bowti_casbias
+* wire estimates of bowti_casbias, dropped when it is drawn
+Cw_cas_vcp vcp vss 30f
+* nsd, the Sooch sink's gate, on vcp, the drain of that sink
+Cw_cas_nsd vcp vss 10f
+* sen, the injector's gate, on vbp, the drain of that injector
+Cw_cas_sen vbp vss 5f
+
+* correction stage, sinks iref from the distribution mirror
+Xcor vdd vss v1 vg vcp iref ena enb bowti_corr
+* wire estimates of bowti_corr, dropped when it is drawn; its branches all end on iref
+* xo, the iref sink's drain, on iref through its cascode MNoc
+Cw_cor_xo iref vss 10f
+* vnd, the sink diode
+Cw_cor_vnd iref vss 20f
+* xm, the fold copy's drain
+Cw_cor_xm iref vss 5f
+* vpc, the branch diode
+Cw_cor_vpc iref vss 20f
+* xc, MNc's drain
+Cw_cor_xc iref vss 10f
+
+* distribution mirror
+Xout vdd vss iref vcp ena enb fast gp iout0 iout1 iout2 iout3 bowti_outmir
+
+* bypass of the filtered gate line
+Xset vdd vss iref gp ena enb fast bowti_settle
+
+* inter-block wires, until the top is drawn
+* vbp, v1 and vcp run across four blocks; ena and enb reach every block
+Cw_vbp vbp vss 30f
+Cw_v1 v1 vss 40f
+Cw_vg vg vss 20f
+Cw_vcp vcp vss 50f
+Cw_iref iref vss 20f
+Cw_ena ena vss 60f
+Cw_enb enb vss 60f
+
+* wire estimates of bowti_outmir, dropped when it is drawn
+* the diode's gate line to the chain and the window copies
+Cw_out_iref iref vss 30f
+* gp runs over the four output gates, routed under vdd metal, so its estimate is taken to vdd
+Cw_out_gp gp vdd 150f
+* vcp over the five cascodes
+Cw_out_vcp vcp vss 60f
+
 
 * loop break: series voltage probe from the driver (v1) to the load (v1w), shunt current probe at v1w
 Vinj v1w v1 DC 0 AC 1
 Iinj 0 v1w DC 0 AC 0
 
 * output sense and loads
-Vs0 out0 ld0 0
-Vs1 out1 ld1 0
-Vs2 out2 ld2 0
-Vs3 out3 ld3 0
+Vs0 iout0 ld0 0
+Vs1 iout1 ld1 0
+Vs2 iout2 ld2 0
+Vs3 iout3 ld3 0
 Xl0 ld0 vdd 0 load
 Xl1 ld1 vdd 0 load
 Xl2 ld2 vdd 0 load

@@ -28,13 +28,20 @@ N 20 -480 60 -480 {lab=vss}
 C {lab_pin.sym} 60 -480 0 1 {name=l8 lab=vss}
 T {20/1: 5 uA sink, weak inversion, works at 0.1 V} 80 -500 0 0 0.2 0.2 {}
 T {sink mirror} 400 -700 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 440 -620 0 0 {name=MPssc W=21 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 440 -620 0 0 {name=MPssc1 W=21 L=1 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 -620 0 0 {name=l9 lab=vbp}
 C {lab_pin.sym} 460 -650 0 1 {name=l10 lab=vdd}
-C {lab_pin.sym} 460 -590 0 1 {name=l11 lab=nsd}
+C {lab_pin.sym} 460 -590 0 1 {name=l11 lab=ssc1}
 N 460 -620 500 -620 {lab=vdd}
 C {lab_pin.sym} 500 -620 0 1 {name=l12 lab=vdd}
-T {21/1: 5 uA copy of MPb} 520 -640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 -620 0 0 {name=MPssc2 W=21 L=1 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1380 -620 0 0 {name=l55 lab=vbp}
+C {lab_pin.sym} 1420 -650 0 1 {name=l56 lab=ssc1}
+C {lab_pin.sym} 1420 -590 0 1 {name=l57 lab=nsd}
+N 1420 -620 1460 -620 {lab=vdd}
+C {lab_pin.sym} 1460 -620 0 1 {name=l58 lab=vdd}
+T {MPssc1, MPssc2 in series} 1380 -700 0 0 0.3 0.3 {}
+T {2 x 2 of 21/1: 5 uA copy of MPb, the same array of the same unit} 520 -640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 440 -480 0 0 {name=MNsd W=20 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 -480 0 0 {name=l13 lab=nsd}
 C {lab_pin.sym} 460 -510 0 1 {name=l14 lab=nsd}
@@ -98,13 +105,3 @@ C {lab_pin.sym} 940 -350 0 1 {name=l47 lab=vss}
 N 940 -380 980 -380 {lab=vss}
 C {lab_pin.sym} 980 -380 0 1 {name=l48 lab=vss}
 T {0.42/0.5: injector gate to vss in sleep, beats the off pull-up} 1000 -400 0 0 0.2 0.2 {}
-T {wire loads} 880 -280 0 0 0.3 0.3 {}
-C {capa.sym} 900 -200 0 0 {name=Cw_vcp m=1 value=30f}
-C {lab_pin.sym} 900 -230 0 1 {name=l49 lab=vcp}
-C {lab_pin.sym} 900 -170 0 1 {name=l50 lab=vss}
-C {capa.sym} 1000 -200 0 0 {name=Cw_nsd m=1 value=10f}
-C {lab_pin.sym} 1000 -230 0 1 {name=l51 lab=nsd}
-C {lab_pin.sym} 1000 -170 0 1 {name=l52 lab=vss}
-C {capa.sym} 1100 -200 0 0 {name=Cw_sen m=1 value=5f}
-C {lab_pin.sym} 1100 -230 0 1 {name=l53 lab=sen}
-C {lab_pin.sym} 1100 -170 0 1 {name=l54 lab=vss}
