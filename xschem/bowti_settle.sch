@@ -198,13 +198,13 @@ C {lab_pin.sym} 460 -170 0 1 {name=l103 lab=vss}
 N 460 -200 500 -200 {lab=vss}
 C {lab_pin.sym} 500 -200 0 1 {name=l104 lab=vss}
 T {1/0.15: clears the delay capacitor at once outside the window} 520 -220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 880 -200 0 0 {name=MPct W=8 L=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 880 -200 0 0 {name=MPct W=10 L=10 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 860 -200 0 0 {name=l105 lab=tim}
 C {lab_pin.sym} 900 -230 0 1 {name=l106 lab=vss}
 C {lab_pin.sym} 900 -170 0 1 {name=l107 lab=vss}
 N 900 -200 940 -200 {lab=vss}
 C {lab_pin.sym} 940 -200 0 1 {name=l108 lab=vss}
-T {8/8: the delay's capacitor, gate over an n-well held at vss (accumulation, about 0.6 pF, no extra device kind)} 960 -220 0 0 0.2 0.2 {}
+T {10/10: the delay's capacitor, gate over an n-well held at vss (accumulation, about 0.9 pF, no extra device kind)} 960 -220 0 0 0.2 0.2 {}
 T {Schmitt trigger on the delay} 1280 -280 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1320 -200 0 0 {name=MPs1 W=0.42 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1300 -200 0 0 {name=l109 lab=tim}
@@ -277,13 +277,13 @@ C {lab_pin.sym} 460 310 0 1 {name=l147 lab=fl}
 N 460 280 500 280 {lab=vss}
 C {lab_pin.sym} 500 280 0 1 {name=l148 lab=vss}
 T {0.42/0.5: pull-down switch} 520 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 440 380 0 0 {name=MNfl W=0.42 L=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 440 380 0 0 {name=MNfl W=0.42 L=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 380 0 0 {name=l149 lab=nd}
 C {lab_pin.sym} 460 350 0 1 {name=l150 lab=fl}
 C {lab_pin.sym} 460 410 0 1 {name=l151 lab=vss}
 N 460 380 500 380 {lab=vss}
 C {lab_pin.sym} 500 380 0 1 {name=l152 lab=vss}
-T {0.42/6: current-starved pull-down (copy of MNd), fast falls in about 0.2 us} 520 360 0 0 0.2 0.2 {}
+T {0.42/3: current-starved pull-down (copy of MNd), fast falls in about 0.1 us} 520 360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 880 180 0 0 {name=MPfi W=0.42 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 860 180 0 0 {name=l153 lab=fast}
 C {lab_pin.sym} 900 150 0 1 {name=l154 lab=vdd}
