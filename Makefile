@@ -6,12 +6,15 @@ endif
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES := bowti_enbuf bowti_ztc bowti_widlar bowti_casbias bowti_corr bowti_outmir bowti_settle
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
+LAYOUTS := $(patsubst mag/%.tcl,build/mag/%.mag,$(wildcard mag/*.tcl))
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists sim test unit signoff crossings clean
+.DELETE_ON_ERROR:
+.PHONY: all netlists layout sim test unit signoff crossings clean
 
-all: netlists
+all: netlists layout
 
 netlists: $(NETLISTS)
 
@@ -21,21 +24,30 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $< > build/xschem/$*.log 2>&1
 	@test -s $@ || { cat build/xschem/$*.log; echo "no netlist for $*"; exit 1; }
 
+layout: $(LAYOUTS)
+
+# one Magic script a drawn leaf; each runs its own DRC and fails the build on any error
+build/mag/%.mag: mag/%.tcl
+	@mkdir -p build/mag
+	cd build/mag && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< > $*.log 2>&1 < /dev/null
+	@grep -q "^DRC errors: 0$$" build/mag/$*.log || { tail -20 build/mag/$*.log; echo "DRC errors in $*"; exit 1; }
+	@test -s $@ || { echo "no layout for $*"; exit 1; }
+
 sim: netlists
 	signoff sim signoff/bowti.toml op --corner tt
 
 unit:
 	python3 -m pytest -q tests
 
-signoff: netlists
+signoff: netlists layout
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
-test: netlists unit signoff
+test: netlists layout unit signoff
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
 # skewed corners and fast at low supply; not part of CI, results go in doc/crossings.md
-crossings: netlists
+crossings: netlists layout
 	signoff run crossings/bowti_crossings.toml
 
 clean:
