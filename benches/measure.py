@@ -286,6 +286,32 @@ def bench_op(folder):
     return lines + extra, status
 
 
+def branch_errors(iout, idio):
+    """Each output's error against the diode's current, in percent, and the worst by magnitude."""
+    if not idio > 0:
+        raise DataError(f"diode current {idio / UA:g} uA: the diode must carry a positive current")
+    errors = [100.0 * (value - idio) / idio for value in iout]
+    return errors, max(errors, key=abs)
+
+
+def bench_leaf_outmir(folder):
+    """The distribution mirror alone: each output against the diode, after the bypass opened."""
+    vdd = supply()
+    t, found = read_table(os.path.join(folder, "leaf_outmir.txt"), OUTPUTS + ("idio", "fast"), "time")
+    start = last(t, 5 * US, "leaf_outmir.txt")
+    opened = bypass_opened(t, found["fast"], t[0], vdd)
+    if opened is None or opened > start:
+        return ["note: the bypass was still closed when the outputs were read"], 1
+    iout = [mean_over(t, found[name], start, t[-1]) for name in OUTPUTS]
+    idio = mean_over(t, found["idio"], start, t[-1])
+    errors, worst = branch_errors(iout, idio)
+    lines = figures("iout_ua", iout, UA) + figures("idio_ua", [idio], UA)
+    lines += [f"note: errors against the diode {' '.join(f'{e:+.3f}' for e in errors)} %"]
+    lines += figures("err_pct", [abs(worst)])
+    lines += figures("fast_fell_us", [opened - t[0]], US)
+    return lines, 0
+
+
 def bench_probes(folder):
     t, found = read_table(os.path.join(folder, "probes.txt"), OUTPUTS + ("iinj",), "time")
     start = last(t, 1 * US, "probes.txt")
@@ -599,6 +625,7 @@ def bench_ztc(folder):
 
 BENCHES = {
     "op": bench_op,
+    "leaf_outmir": bench_leaf_outmir,
     "probes": bench_probes,
     "brownout": bench_brownout,
     "drift": bench_drift,

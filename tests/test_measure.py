@@ -657,3 +657,80 @@ def test_brownout_without_a_dip_fails(tmp_path):
     path.write_text("\n".join(" ".join(row) for row in rows) + "\n")
     result = run("brownout", tmp_path)
     assert result.returncode == 2 and "never dips" in result.stderr
+
+
+# The distribution mirror alone: outputs against the diode
+
+LEAF = ("i0", "i1", "i2", "i3", "idio", "fast")
+
+
+def case_leaf(folder, iout=(10.1e-6, 9.95e-6, 10.0e-6, 10.02e-6), idio=10e-6, fall=10e-6, stop=40e-6):
+    """Outputs and diode flat after a 1 us start, fast falling at fall."""
+    t = np.linspace(0, stop, 4001)
+    start = np.clip(t / 1e-6, 0, 1)
+    write(Path(folder) / "leaf_outmir.txt", ("time",) + LEAF,
+          [t] + [value * start for value in iout] + [idio * start, bypass(t, fall)])
+
+
+def test_leaf_known_answer(tmp_path):
+    case_leaf(tmp_path)
+    result = run("leaf_outmir", tmp_path)
+    assert result.returncode == 0
+    assert figures(result, "iout_ua") == pytest.approx([10.1, 9.95, 10.0, 10.02], rel=1e-9)
+    assert figures(result, "idio_ua") == pytest.approx([10.0], rel=1e-9)
+    # +1 % against the diode: a factor of 2 or the output as the reference (0.990 %) would miss
+    assert figures(result, "err_pct") == pytest.approx([1.0], abs=1e-6)
+    assert figures(result, "fast_fell_us") == pytest.approx([10.005], abs=0.01)
+
+
+def test_leaf_errors_keep_their_sign():
+    errors, worst = measure.branch_errors([10.1e-6, 9.95e-6], 10e-6)
+    assert errors == pytest.approx([1.0, -0.5], abs=1e-9)
+    assert worst == pytest.approx(1.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("iout", [(10.05e-6, 9.9e-6, 10e-6, 10e-6), (9.9e-6, 10.05e-6, 10e-6, 10e-6),
+                                  (10e-6, 10e-6, 10.05e-6, 9.9e-6), (10e-6, 10e-6, 9.9e-6, 10.05e-6)])
+def test_leaf_picks_the_worst_output_in_any_order(iout, tmp_path):
+    case_leaf(tmp_path, iout=iout)
+    assert figures(run("leaf_outmir", tmp_path), "err_pct") == pytest.approx([1.0], abs=1e-6)
+    assert measure.branch_errors(iout, 10e-6)[1] == pytest.approx(-1.0, abs=1e-9)
+
+
+def test_leaf_bypass_still_closed_fails(tmp_path):
+    case_leaf(tmp_path, fall=None)
+    result = run("leaf_outmir", tmp_path)
+    assert result.returncode == 1
+    assert not figures(result, "err_pct")
+
+
+def test_leaf_bypass_opening_inside_the_read_window_fails(tmp_path):
+    case_leaf(tmp_path, fall=38e-6)
+    assert run("leaf_outmir", tmp_path).returncode == 1
+
+
+@pytest.mark.parametrize("idio", [0.0, -10e-6])
+def test_leaf_dead_diode_fails(idio, tmp_path):
+    case_leaf(tmp_path, idio=idio)
+    assert run("leaf_outmir", tmp_path).returncode == 2
+
+
+def test_leaf_missing_file_column_or_number_fails(tmp_path):
+    assert run("leaf_outmir", tmp_path).returncode == 2
+    t = np.linspace(0, 40e-6, 401)
+    write(tmp_path / "leaf_outmir.txt", ("time", "i0", "i1", "i2", "i3", "fast"),
+          [t] + [np.full_like(t, 10e-6)] * 4 + [bypass(t, 10e-6)])
+    assert run("leaf_outmir", tmp_path).returncode == 2
+    case_leaf(tmp_path)
+    path = tmp_path / "leaf_outmir.txt"
+    lines = path.read_text().splitlines()
+    fields = lines[200].split()
+    fields[2] = "1.0e-05x"
+    lines[200] = " ".join(fields)
+    path.write_text("\n".join(lines) + "\n")
+    assert run("leaf_outmir", tmp_path).returncode == 2
+
+
+def test_leaf_short_run_fails(tmp_path):
+    case_leaf(tmp_path, fall=1e-6, stop=4e-6)
+    assert run("leaf_outmir", tmp_path).returncode == 2
