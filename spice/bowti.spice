@@ -1,4 +1,4 @@
-* BOWTI top: the six leaves joined, with inter-block wire-load estimates
+* BOWTI top: the leaves joined, with inter-block wire-load estimates (a drawn leaf brings its own wires)
 
 .subckt bowti vdd vss en iout0 iout1 iout2 iout3
 
@@ -30,13 +30,5 @@ Cw_vcp vcp vss 50f
 Cw_iref iref vss 20f
 Cw_ena ena vss 60f
 Cw_enb enb vss 60f
-
-* wire estimates of bowti_outmir, dropped when it is drawn
-* the diode's gate line to the chain and the window copies
-Cw_out_iref iref vss 30f
-* gp runs over the four output gates, routed under vdd metal, so its estimate is taken to vdd
-Cw_out_gp gp vdd 150f
-* vcp over the five cascodes
-Cw_out_vcp vcp vss 60f
 
 .ends bowti

@@ -68,3 +68,54 @@ loop as it is would be to filter v1 at MNc's gate (a long triode device and a MO
 pole near 2 kHz), shorted by a switch for the first microsecond after each wake; that changes the
 architecture and needs its own review first. The next step is to budget noise and current together for each
 pair (larger MNg, MPb, MR and MNz at the same current densities) and to re-fit the crossing.
+
+## Distribution mirror layout: shared guard-ring sides
+
+The first drawing let the mirror row and MPcap, and the chain and its bypass column, share one
+side of their generated guard rings. Magic's full rules refused it (8 and 4 errors: a layer may
+not abut or partly overlap between subcells where the two rings differ in height). The rings now
+stand apart, 1.0 um and 0.5 um, and short metal1 bars join the p-tap rings of the chain, the
+bypass column and MNb_gp.
+
+## Distribution mirror layout: via pads in the bypass column
+
+The bypass switches (0.42/0.15) have their two contacts 0.44 um apart. Via1 pads with metal2
+0.32 um wide in both directions left 0.12 um between them (met2.2, 48 errors). The pads there
+are now 0.26 um wide across the pair and 0.32 um along the contact.
+
+## Distribution mirror layout: a rerun painted over the last one
+
+Running the script a second time in build/mag loaded the cell the first run had saved and
+painted the new wires over it, so a fixed error still showed. The script now deletes its own
+.mag before loading, and `make layout` rebuilds from the script alone.
+
+## Distribution mirror layout: nets joined only through the well
+
+The first LVS run refused devices whose source or drain reached the rest of its net only through
+the n-well or the substrate: MPcap's and the sleep switches' vdd contacts tied only to their own
+guard rings, and the output sleep switches' vss sources tied only to theirs. MPcap's and MPs_gp's
+rings now join the mirror's vdd line in metal2, MPs_vpm's and MPs_vcp's rings drop to it in metal1,
+and a metal3 vss line runs from the sleep switches round the right of the cell to the chain's ring.
+
+## Distribution mirror leaf bench: the bypass's injection and a fixed vcp
+
+The first leaf bench read the outputs 0.72 % (extracted) and 0.52 % (schematic) above the diode
+at tt, and 0.86 % below it at ss_cold, against a 0.4 % row. Two causes. The run lasted 30 us and
+read its last 5 us: opening the bypass injects charge onto gp, which the chain (about 14 MOhm on
+about 5 pF) bleeds back with a time constant near 70 us, so the read was 0.85 % at 20 us and
+0.11 % once settled; the run now lasts 400 us. And vcp was held at tt's 0.34 V at every corner:
+at ss_cold, 1.62 V, that starved the cascodes (0.88 % low with the bypass still closed). vcp now
+comes from the corner, at the running value the macro's op bench reads (0.10 V at ss_cold,
+0.59 V at ff_hot). The leaf row reads 0.11, 0.02 and 0.29 % at tt, ss_cold and ff_hot.
+
+## Distribution mirror layout: gp's extracted capacitance to vss (open)
+
+gp runs inside the mirror's n-well over the output gates' contacts, on to MPcap and MPs_gp in the
+same well; only about 11 um of metal2 (to MNr_gp and MNb_gp) and those two drains lie over the
+substrate. Extraction still gives gp 11.1 fF to vss against 52 fF of wiring to vdd, and the
+output and capacitor gates add about 5 pF to vdd: 0.2 %, above the 0.1 % aim. Most of it is
+Magic's fringe model, which sends part of every edge's fringe to the substrate even over an
+n-well: a lone 10 um metal2 line wholly over n-well extracted 170 aF to the substrate and 652 aF
+to the well, and each 7.5/5 finger's gate, contact and via gave about 0.1 to 0.4 fF. Shortening
+gp's line cannot remove the fingers' share; a vdd shield under the gate contacts would need
+the contacts moved off metal1.
