@@ -72,15 +72,6 @@ Cw_iref iref vss 20f
 Cw_ena ena vss 60f
 Cw_enb enb vss 60f
 
-* wire estimates of bowti_outmir, dropped when it is drawn
-* the diode's gate line to the chain and the window copies
-Cw_out_iref iref vss 30f
-* gp runs over the four output gates, routed under vdd metal, so its estimate is taken to vdd
-Cw_out_gp gp vdd 150f
-* vcp over the five cascodes
-Cw_out_vcp vcp vss 60f
-
-
 * loop break: series voltage probe from the driver (v1) to the load (v1w), shunt current probe at v1w
 Vinj v1w v1 DC 0 AC 1
 Iinj 0 v1w DC 0 AC 0
