@@ -5,7 +5,8 @@
 #   cascodes MPc_* and the sleep switches above the mirror, in the mirror's n-well;
 #   the mirror row: dummy | 0 1 2 3 in | in 3 2 1 0 | dummy, pairs of 7.5/5 fingers sharing a drain;
 #   gp runs along the mirror's gate contacts inside the n-well, on to MPcap and MPs_gp beside it;
-#   the filter chain (24 x 0.42/16, stacked, a snake) and its bypass column below, on the right.
+#   the filter chain (24 x 0.42/16, stacked, a snake) and its bypass column below, on the right
+#   (switches at r[4], r[8], ... r[20] and gp).
 
 # start from nothing: a cell left from an earlier run would be loaded and painted over
 file delete -force bowti_outmir.mag
@@ -203,7 +204,8 @@ set yc0 -34.28
 set xl [expr {$xc + 0.57}]
 set xr [expr {$xc + 16.86}]
 device chain $xc $yc0 nfet_01v8 w 0.42 l 16 m 24 topc 1 botc 0 guard 1 viagate 20 viagt 100 viagb 100
-# the bypass column, copy j level with node r(j+1): 23 copies of 0.42/0.15
+# the bypass column, copy j level with node r(j+1): 23 copies of 0.42/0.15; every fourth node has a
+# switch, the copies between are shorted dummies that keep the column and the fast line regular
 set xb [expr {$xc + 17.93}]
 set yb0 [expr {$yc0 + 0.6}]
 device bypass $xb $yb0 nfet_01v8 w 0.42 l 0.15 m 23 topc 1 botc 0 guard 1 viagt 100 viagb 100
@@ -217,11 +219,16 @@ for {set j 0} {$j < 23} {incr j} {
     box values [u [expr {$side - 0.115}]] [u [expr {$y - 0.1}]] [u [expr {$side + 0.115}]] [u [expr {$y + 0.1}]]
     label "r\[$k\]" c metal1
     via1 $side $y
-    hwire m2 $y $side [expr {$xb + 0.70}]
-    # bypass copy j: left contact r(j+1), right contact iref, gate to the fast line
     via1 [expr {$xb + 0.57}] $y v v
     via1 [expr {$xb + 1.01}] $y v v
-    hwire m2 $y [expr {$xb + 0.88}] [expr {$xiref + 0.16}]
+    if {$k % 4 == 0} {
+        # a bypass switch (r4, r8, ... r20): left contact r(j+1), right contact iref, gate on fast
+        hwire m2 $y $side [expr {$xb + 0.70}]
+        hwire m2 $y [expr {$xb + 0.88}] [expr {$xiref + 0.16}]
+    } else {
+        # a dummy: both contacts on iref, so the column stays regular and netgen drops it
+        hwire m2 $y [expr {$xb + 0.41}] [expr {$xiref + 0.16}]
+    }
     set yg [expr {$yb0 + 1.055 + 1.2 * $j}]
     rect m1 [expr {$xb + 0.645}] $yg [expr {$xfast + 0.115}] [expr {$yg + 0.23}]
 }
