@@ -97,14 +97,17 @@ for {set p 1} {$p <= 10} {incr p} {
 }
 hwire m2 $yir [expr {[xg 9] - 0.2}] [expr {[xg 12] + 0.2}]
 
-# --- the cascodes above: 40/0.5 as 4 fingers of 10, source strip 2 straight above its mirror drain ---
+# --- the cascodes above: 80/0.5 as 4 fingers of 20, source strip 2 straight above its mirror drain ---
+# (everything above them sits dy higher than for 10 um fingers)
 set yc 10.0
+set wc 20
+set dy [expr {$wc - 10}]
 set casx {}
 foreach unit {0 1 2 3 in} p {1 2 3 4 5} {
     set xm [xs [expr {2 * $p}]]
     set x0 [expr {$xm - 2.15}]
     lappend casx $x0
-    device cas_$unit $x0 $yc pfet_01v8 w 10 l 0.5 nf 4 topc 1 botc 0 guard 1 viagl 100 viagr 100
+    device cas_$unit $x0 $yc pfet_01v8 w $wc l 0.5 nf 4 topc 1 botc 0 guard 1 viagl 100 viagr 100
     # the mirror's drain strip runs up into the cascode's middle source strip
     vwire m1 $xm 8.3 [expr {$yc + 0.5}] 0.23
     # sources (strips 0, 2, 4) and drains (strips 1, 3)
@@ -112,12 +115,12 @@ foreach unit {0 1 2 3 in} p {1 2 3 4 5} {
     foreach s {0 2 4} { via1 [expr {$x0 + 0.57 + 0.79 * $s}] [expr {$yc + 1.5}] }
     foreach s {1 3} { via1 [expr {$x0 + 0.57 + 0.79 * $s}] [expr {$yc + 8.5}] }
     # gates to the vcp line over their contacts
-    foreach f {0 1 2 3} { via1 [expr {$x0 + 0.965 + 0.79 * $f}] [expr {$yc + 10.795}] h }
+    foreach f {0 1 2 3} { via1 [expr {$x0 + 0.965 + 0.79 * $f}] [expr {$yc + $dy + 10.795}] h }
     # the ring's vdd side down to the mirror's vdd line
     rect m1 [expr {$x0 - 0.115}] [expr {$yvdd - 0.16}] [expr {$x0 + 0.115}] [expr {$yc + 0.1}]
     via1 $x0 $yvdd
 }
-set yvcp [expr {$yc + 10.795}]
+set yvcp [expr {$yc + $dy + 10.795}]
 set ydrn [expr {$yc + 8.5}]
 hwire m2 $yvcp [expr {[lindex $casx 0] + 0.7}] 62.2
 # output drains out to the right, up on metal3 to the sleep switches
@@ -126,24 +129,24 @@ foreach k {0 1 2 3} {
     set xr [expr {$x0 + 4.8}]
     hwire m2 $ydrn [expr {$x0 + 1.2}] [expr {$xr + 0.2}]
     via2 $xr $ydrn
-    vwire m3 $xr $ydrn 26.8 0.34
-    via2 $xr 26.8 v
-    vwire m2 $xr 26.8 27.685 0.28
+    vwire m3 $xr $ydrn [expr {$dy + 26.8}] 0.34
+    via2 $xr [expr {$dy + 26.8}] v
+    vwire m2 $xr [expr {$dy + 26.8}] [expr {$dy + 27.685}] 0.28
     # MNs_k: next stage's diode gate to vss in sleep
     set xs0 [expr {$x0 + 4.23}]
-    device mns_$k $xs0 27.0 nfet_01v8 w 0.42 l 1 topc 1 botc 0 guard 1 viagb 100 viagt 100
-    via1 $xr 27.685
-    rect m1 [expr {$xs0 + 1.745}] 27.0 [expr {$xs0 + 1.975}] 27.895
-    via1 [expr {$xs0 + 1.215}] 28.17 h
+    device mns_$k $xs0 [expr {$dy + 27.0}] nfet_01v8 w 0.42 l 1 topc 1 botc 0 guard 1 viagb 100 viagt 100
+    via1 $xr [expr {$dy + 27.685}]
+    rect m1 [expr {$xs0 + 1.745}] [expr {$dy + 27.0}] [expr {$xs0 + 1.975}] [expr {$dy + 27.895}]
+    via1 [expr {$xs0 + 1.215}] [expr {$dy + 28.17}] h
 }
-hwire m2 28.17 [expr {[lindex $casx 0] + 4.23 + 1.0}] [expr {[lindex $casx 3] + 4.23 + 1.43}]
+hwire m2 [expr {$dy + 28.17}] [expr {[lindex $casx 0] + 4.23 + 1.0}] [expr {[lindex $casx 3] + 4.23 + 1.43}]
 # vss: the sleep switches' rings up to a metal3 line that runs round the right to the chain's ring
-set yvss 29.2
+set yvss [expr {$dy + 29.2}]
 foreach x0 $casx {
     set xm [expr {$x0 + 4.23 + 1.215}]
     if {$x0 == [lindex $casx 4]} { break }
-    via1 $xm 28.68 h
-    vwire m2 $xm 28.68 $yvss 0.28
+    via1 $xm [expr {$dy + 28.68}] h
+    vwire m2 $xm [expr {$dy + 28.68}] $yvss 0.28
     via2 $xm $yvss v
 }
 set xvss 150.0
@@ -158,7 +161,7 @@ vwire m3 $xir -2.17 $ydrn 0.34
 via2 $xir $yir
 
 # --- sleep switches in the n-well: MPs_vpm (iref), MPs_vcp (vcp), MPs_gp (gp), gates on ena ---
-set yena 24.0
+set yena [expr {$dy + 24.0}]
 # 1/0.5: contacts at 0.57 and 1.36, gate contact at (0.965, 1.795) from the ring's corner
 foreach {name x net_y} [list mps_vpm 58.4 $ydrn mps_vcp 61.5 $yvcp] {
     set y [expr {$net_y - 0.975}]
@@ -189,13 +192,13 @@ vwire m2 $ring_r [expr {$yvdd - 0.16}] 9.66
 vwire m1 [expr {$xsg + 2.43}] 1.6 9.66 0.23
 via1 [expr {$xsg + 2.43}] 9.5
 # MPs_vpm's and MPs_vcp's rings down to the mirror's vdd line
-foreach xt {60.33 63.43} {
-    vwire m1 $xt [expr {$yvdd - 0.16}] 19.9 0.23
+foreach {xt ytop} [list 60.33 19.9 63.43 [expr {$dy + 19.9}]] {
+    vwire m1 $xt [expr {$yvdd - 0.16}] $ytop 0.23
     via1 $xt $yvdd
 }
 
 # one n-well under every PMOS and under gp's line
-rect nwell -0.265 -0.265 [expr {$xsg + 2.7}] 22.5
+rect nwell -0.265 -0.265 [expr {$xsg + 2.7}] [expr {$dy + 22.5}]
 
 # --- the filter chain below, right: 24 copies of 0.42/16 stacked at 1.2 um, wired as a snake ---
 # copy j joins r(j) and r(j+1), r(0) = iref, r(24) = gp; even copies have r(j) on the right
@@ -288,13 +291,13 @@ foreach {name layer x1 y1 x2 y2} [list \
     iref metal2 60 [expr {$yir - 0.16}] 60.3 [expr {$yir + 0.16}] \
     vcp metal2 30 [expr {$yvcp - 0.16}] 30.3 [expr {$yvcp + 0.16}] \
     ena metal2 100 [expr {$yena - 0.16}] 100.3 [expr {$yena + 0.16}] \
-    enb metal2 20 28.01 20.3 28.33 \
+    enb metal2 20 [expr {$dy + 28.01}] 20.3 [expr {$dy + 28.33}] \
     fast metal1 [expr {$xfast - 0.115}] -20 [expr {$xfast + 0.115}] -19.7 \
     gp metal2 100 [expr {$ygp - 0.16}] 100.3 [expr {$ygp + 0.16}] \
-    iout0 metal3 [expr {[lindex $casx 0] + 4.63}] 22 [expr {[lindex $casx 0] + 4.97}] 22.34 \
-    iout1 metal3 [expr {[lindex $casx 1] + 4.63}] 22 [expr {[lindex $casx 1] + 4.97}] 22.34 \
-    iout2 metal3 [expr {[lindex $casx 2] + 4.63}] 22 [expr {[lindex $casx 2] + 4.97}] 22.34 \
-    iout3 metal3 [expr {[lindex $casx 3] + 4.63}] 22 [expr {[lindex $casx 3] + 4.97}] 22.34] {
+    iout0 metal3 [expr {[lindex $casx 0] + 4.63}] [expr {$dy + 22}] [expr {[lindex $casx 0] + 4.97}] [expr {$dy + 22.34}] \
+    iout1 metal3 [expr {[lindex $casx 1] + 4.63}] [expr {$dy + 22}] [expr {[lindex $casx 1] + 4.97}] [expr {$dy + 22.34}] \
+    iout2 metal3 [expr {[lindex $casx 2] + 4.63}] [expr {$dy + 22}] [expr {[lindex $casx 2] + 4.97}] [expr {$dy + 22.34}] \
+    iout3 metal3 [expr {[lindex $casx 3] + 4.63}] [expr {$dy + 22}] [expr {[lindex $casx 3] + 4.97}] [expr {$dy + 22.34}]] {
     box values [u $x1] [u $y1] [u $x2] [u $y2]
     label $name c $layer
     port make [incr n]

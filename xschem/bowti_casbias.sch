@@ -13,13 +13,13 @@ C {opin.sym} -400 -560 0 0 {name=p5 lab=vcp}
 C {ipin.sym} -400 -530 0 0 {name=p6 lab=ena}
 C {ipin.sym} -400 -500 0 0 {name=p7 lab=enb}
 T {Sooch diode} -40 -700 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -620 0 0 {name=MPs W=3 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -620 0 0 {name=MPs W=4.5 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 -620 0 0 {name=l1 lab=vcp}
 C {lab_pin.sym} 20 -650 0 1 {name=l2 lab=vdd}
 C {lab_pin.sym} 20 -590 0 1 {name=l3 lab=vcp}
 N 20 -620 60 -620 {lab=vdd}
 C {lab_pin.sym} 60 -620 0 1 {name=l4 lab=vdd}
-T {3/4: 5 uA, W/L 1/8 of the outmir unit} 80 -640 0 0 0.2 0.2 {}
+T {4.5/4: 5 uA; wide enough that vcp leaves the Sooch sink >= 100 mV at ss 1.62 V -40 C} 80 -640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -480 0 0 {name=MNsk W=20 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 -480 0 0 {name=l5 lab=nsd}
 C {lab_pin.sym} 20 -510 0 1 {name=l6 lab=vcp}

@@ -25,13 +25,13 @@ C {lab_pin.sym} 20 -830 0 1 {name=l3 lab=x_in}
 N 20 -860 60 -860 {lab=vdd}
 C {lab_pin.sym} 60 -860 0 1 {name=l4 lab=vdd}
 T {30/5: 150 um2 each for the 3 % branch match at 3 sigma; Vov about 0.2 V at 10 uA} 80 -880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -760 0 0 {name=MPc_in W=40 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -760 0 0 {name=MPc_in W=80 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 -760 0 0 {name=l5 lab=vcp}
 C {lab_pin.sym} 20 -790 0 1 {name=l6 lab=x_in}
 C {lab_pin.sym} 20 -730 0 1 {name=l7 lab=iref}
 N 20 -760 60 -760 {lab=vdd}
 C {lab_pin.sym} 60 -760 0 1 {name=l8 lab=vdd}
-T {40/0.5: wide cascode, small |Vgs| so the mirror device keeps >= 100 mV at ss 1.62 V} 80 -780 0 0 0.2 0.2 {}
+T {80/0.5: wide cascode, small |Vgs|: the mirror device keeps >= 100 mV at ss 1.62 V with vcp high enough for the Sooch sink} 80 -780 0 0 0.2 0.2 {}
 T {output 0} 400 -940 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 440 -860 0 0 {name=MPm_0 W=30 L=5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 -860 0 0 {name=l9 lab=gp}
@@ -40,13 +40,13 @@ C {lab_pin.sym} 460 -830 0 1 {name=l11 lab=x0}
 N 460 -860 500 -860 {lab=vdd}
 C {lab_pin.sym} 500 -860 0 1 {name=l12 lab=vdd}
 T {30/5: copy of MPm_in, gate on the filtered line gp} 520 -880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 440 -760 0 0 {name=MPc_0 W=40 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 440 -760 0 0 {name=MPc_0 W=80 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 -760 0 0 {name=l13 lab=vcp}
 C {lab_pin.sym} 460 -790 0 1 {name=l14 lab=x0}
 C {lab_pin.sym} 460 -730 0 1 {name=l15 lab=iout0}
 N 460 -760 500 -760 {lab=vdd}
 C {lab_pin.sym} 500 -760 0 1 {name=l16 lab=vdd}
-T {40/0.5: as MPc_in, same Vds on both mirror devices} 520 -780 0 0 0.2 0.2 {}
+T {80/0.5: as MPc_in, same Vds on both mirror devices} 520 -780 0 0 0.2 0.2 {}
 T {output 1} 840 -940 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 880 -860 0 0 {name=MPm_1 W=30 L=5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 860 -860 0 0 {name=l17 lab=gp}
@@ -55,13 +55,13 @@ C {lab_pin.sym} 900 -830 0 1 {name=l19 lab=x1}
 N 900 -860 940 -860 {lab=vdd}
 C {lab_pin.sym} 940 -860 0 1 {name=l20 lab=vdd}
 T {30/5: copy of MPm_in, gate on the filtered line gp} 960 -880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 880 -760 0 0 {name=MPc_1 W=40 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 880 -760 0 0 {name=MPc_1 W=80 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 860 -760 0 0 {name=l21 lab=vcp}
 C {lab_pin.sym} 900 -790 0 1 {name=l22 lab=x1}
 C {lab_pin.sym} 900 -730 0 1 {name=l23 lab=iout1}
 N 900 -760 940 -760 {lab=vdd}
 C {lab_pin.sym} 940 -760 0 1 {name=l24 lab=vdd}
-T {40/0.5: as MPc_in, same Vds on both mirror devices} 960 -780 0 0 0.2 0.2 {}
+T {80/0.5: as MPc_in, same Vds on both mirror devices} 960 -780 0 0 0.2 0.2 {}
 T {output 2} 1280 -940 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1320 -860 0 0 {name=MPm_2 W=30 L=5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1300 -860 0 0 {name=l25 lab=gp}
@@ -70,13 +70,13 @@ C {lab_pin.sym} 1340 -830 0 1 {name=l27 lab=x2}
 N 1340 -860 1380 -860 {lab=vdd}
 C {lab_pin.sym} 1380 -860 0 1 {name=l28 lab=vdd}
 T {30/5: copy of MPm_in, gate on the filtered line gp} 1400 -880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1320 -760 0 0 {name=MPc_2 W=40 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1320 -760 0 0 {name=MPc_2 W=80 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1300 -760 0 0 {name=l29 lab=vcp}
 C {lab_pin.sym} 1340 -790 0 1 {name=l30 lab=x2}
 C {lab_pin.sym} 1340 -730 0 1 {name=l31 lab=iout2}
 N 1340 -760 1380 -760 {lab=vdd}
 C {lab_pin.sym} 1380 -760 0 1 {name=l32 lab=vdd}
-T {40/0.5: as MPc_in, same Vds on both mirror devices} 1400 -780 0 0 0.2 0.2 {}
+T {80/0.5: as MPc_in, same Vds on both mirror devices} 1400 -780 0 0 0.2 0.2 {}
 T {output 3} 1720 -940 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1760 -860 0 0 {name=MPm_3 W=30 L=5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1740 -860 0 0 {name=l33 lab=gp}
@@ -85,13 +85,13 @@ C {lab_pin.sym} 1780 -830 0 1 {name=l35 lab=x3}
 N 1780 -860 1820 -860 {lab=vdd}
 C {lab_pin.sym} 1820 -860 0 1 {name=l36 lab=vdd}
 T {30/5: copy of MPm_in, gate on the filtered line gp} 1840 -880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1760 -760 0 0 {name=MPc_3 W=40 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1760 -760 0 0 {name=MPc_3 W=80 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1740 -760 0 0 {name=l37 lab=vcp}
 C {lab_pin.sym} 1780 -790 0 1 {name=l38 lab=x3}
 C {lab_pin.sym} 1780 -730 0 1 {name=l39 lab=iout3}
 N 1780 -760 1820 -760 {lab=vdd}
 C {lab_pin.sym} 1820 -760 0 1 {name=l40 lab=vdd}
-T {40/0.5: as MPc_in, same Vds on both mirror devices} 1840 -780 0 0 0.2 0.2 {}
+T {80/0.5: as MPc_in, same Vds on both mirror devices} 1840 -780 0 0 0.2 0.2 {}
 T {filter chain iref to gp, gates at ena while awake} -40 -640 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -560 0 0 {name=MNr_in W=0.42 L=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 -560 0 0 {name=l41 lab=ena}
