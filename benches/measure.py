@@ -641,6 +641,8 @@ def bench_mismatch(folder):
         i0, i1, i2, i3 = final
         lines += figures("d01_pct", [200 * (i0 - i1) / (i0 + i1)])
         lines += figures("d23_pct", [200 * (i2 - i3) / (i2 + i3)])
+        # the sample's absolute current, one value a sample for the spread's statistic
+        lines += figures("iavg_ua", [(i0 + i1 + i2 + i3) / 4], UA)
     return lines, 0
 
 

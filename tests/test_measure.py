@@ -523,6 +523,7 @@ def test_mismatch_signed(tmp_path):
     assert figures(result, "started") == [1]
     assert figures(result, "d01_pct") == pytest.approx([2.0], rel=1e-6)
     assert figures(result, "d23_pct") == pytest.approx([-4.0], rel=1e-6)
+    assert figures(result, "iavg_ua") == pytest.approx([10.0], rel=1e-6)
 
 
 def test_mismatch_unsettled_sample(tmp_path):
