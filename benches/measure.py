@@ -695,16 +695,21 @@ def bench_ztc(folder):
 VG_RANGE = (0.3, 1.5)
 
 
-def vg_slope(folder):
+def vg_slope(folder, name="ztc_g.txt"):
     """Steepest slope of vg from -40 to 85 C between sweep points, signed, in V/K."""
-    t, found = read_table(os.path.join(folder, "ztc_g.txt"), ("vg",), "temp-sweep")
-    covers(t, -40.0, 85.0, "ztc_g.txt sweep")
+    t, found = read_table(os.path.join(folder, name), ("vg",), "temp-sweep")
+    covers(t, -40.0, 85.0, f"{name} sweep")
     temps, vg = segment(t, np.asarray(found["vg"]), -40.0, 85.0)
     # a diode at its design current sits well inside the supply; 0 V or the rail is a dead array
     if vg.min() < VG_RANGE[0] or vg.max() > VG_RANGE[1]:
-        raise DataError(f"ztc_g.txt: vg spans {vg.min():.3g}..{vg.max():.3g} V, outside {VG_RANGE[0]}..{VG_RANGE[1]} V")
+        raise DataError(f"{name}: vg spans {vg.min():.3g}..{vg.max():.3g} V, outside {VG_RANGE[0]}..{VG_RANGE[1]} V")
     slopes = np.diff(vg) / np.diff(temps)
     return float(slopes[int(np.argmax(np.abs(slopes)))])
+
+
+def bench_leaf_ztc(folder):
+    """The ZTC level alone: vg's steepest temperature slope at the forced design current."""
+    return figures("vg_slope_mv_per_k", [vg_slope(folder, "leaf_ztc.txt")], 1e-3), 0
 
 
 BENCHES = {
@@ -712,6 +717,7 @@ BENCHES = {
     "noise_devices": bench_noise_devices,
     "compliance": bench_compliance,
     "leaf_outmir": bench_leaf_outmir,
+    "leaf_ztc": bench_leaf_ztc,
     "probes": bench_probes,
     "brownout": bench_brownout,
     "drift": bench_drift,

@@ -881,3 +881,50 @@ def test_leaf_missing_file_column_or_number_fails(tmp_path):
 def test_leaf_short_run_fails(tmp_path):
     case_leaf(tmp_path, fall=1e-6, stop=4e-6)
     assert run("leaf_outmir", tmp_path).returncode == 2
+
+
+# leaf_ztc: the ZTC level alone, vg's steepest slope
+
+def leaf_vg(folder, steps, low=-40.0, step=5.0, start=0.95):
+    """leaf_ztc.txt from one slope (V/K) for each 5 K step of the sweep."""
+    t = low + step * np.arange(len(steps) + 1)
+    vg = start + np.concatenate(([0.0], np.cumsum(np.asarray(steps) * step)))
+    write(Path(folder) / "leaf_ztc.txt", ("temp-sweep", "vg"), [t, vg])
+
+
+def test_leaf_ztc_known_slope(tmp_path):
+    leaf_vg(tmp_path, [-0.117e-3] * 25)
+    result = run("leaf_ztc", tmp_path)
+    # a factor of 2 or a swapped sign lies far outside 1 %
+    assert result.returncode == 0
+    assert figures(result, "vg_slope_mv_per_k") == pytest.approx([-0.117], rel=0.01)
+
+
+@pytest.mark.parametrize("cold, hot, expected", [(-0.3e-3, 0.2e-3, -0.3), (-0.2e-3, 0.3e-3, 0.3)])
+def test_leaf_ztc_steepest_step_with_its_sign_in_either_order(cold, hot, expected, tmp_path):
+    leaf_vg(tmp_path, [cold] + [-0.1e-3] * 23 + [hot])
+    assert figures(run("leaf_ztc", tmp_path), "vg_slope_mv_per_k") == pytest.approx([expected], rel=1e-6)
+
+
+def test_leaf_ztc_short_sweep_fails(tmp_path):
+    leaf_vg(tmp_path, [-0.117e-3] * 20, low=-15.0)
+    result = run("leaf_ztc", tmp_path)
+    assert result.returncode == 2 and not figures(result, "vg_slope_mv_per_k")
+
+
+def test_leaf_ztc_missing_or_garbled_file_fails(tmp_path):
+    result = run("leaf_ztc", tmp_path)
+    assert result.returncode == 2 and "leaf_ztc.txt" in result.stderr
+    leaf_vg(tmp_path, [-0.117e-3] * 25)
+    path = tmp_path / "leaf_ztc.txt"
+    lines = path.read_text().splitlines()
+    lines[6] = lines[6].replace("e-01", "e-0x")
+    path.write_text("\n".join(lines) + "\n")
+    result = run("leaf_ztc", tmp_path)
+    assert result.returncode == 2 and not figures(result, "vg_slope_mv_per_k")
+
+
+def test_leaf_ztc_dead_array_fails(tmp_path):
+    leaf_vg(tmp_path, [0.0] * 25, start=0.0)
+    result = run("leaf_ztc", tmp_path)
+    assert result.returncode == 2 and "outside" in result.stderr
