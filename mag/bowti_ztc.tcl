@@ -2,13 +2,12 @@
 # Run from build/mag: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
 #
 # Floor plan (um, MNg's guard ring at the origin):
-#   the MNg row: dummy | the 16 units of 0.57/0.5 as 4 1 2 3 ... | dummy, one diffusion, one orientation,
-#     stage k = MNgk; the strip order vss 3 2 1 vg 1 2 3 vss 3 2 1 vg 1 2 3 vss puts every stage's
-#     four units in common centroid; gates on top, the stage nodes down to metal2 lines below;
-#   MNsw beside it on the right;
-#   MPg above: dummy | 1 2 2 1 1 2 2 1 | dummy, fingers of 20.5/1 (two a 41/1 unit), MPg1 = vdd-mpg1,
-#     MPg2 = mpg1-xg, both in common centroid; MPgc (20/0.5, two fingers) on its right, over MNsw,
-#     in the same n-well; vg runs down from MPgc's drain to MNsw's drain and MNg's gate line.
+#   the MNg row: dummy | the 16 units of 0.57/0.5 | dummy, one diffusion, one orientation;
+#     the strips on vss 3 2 1 vg 1 2 3 vss 3 2 1 vg 1 2 3 vss (k: node mngk) put each of MNg1..4 in common
+#     centroid; gates on top, the stage nodes down to metal2 lines below the ring;
+#   MPg above: dummy | 1 2 2 1 | dummy, one 41/1 finger a unit (as MPb's), MPg1 = vdd-mpg1 and
+#     MPg2 = mpg1-xg in common centroid; MPgc (20/0.5, two fingers) on its right in the same n-well,
+#     MNsw beyond it; vg runs from MPgc's drain to MNsw's drain and down to MNg's gate line.
 
 # start from nothing: a cell left from an earlier run would be loaded and painted over
 file delete -force bowti_ztc.mag
@@ -84,72 +83,72 @@ rect m1 -0.115 $pad0 1.195 $pad1
 rect m1 [expr {[xn 17] - 0.115}] 0.475 [expr {$ring_n + 0.115}] 1.045
 rect m1 [expr {0.735 + 0.79 * 17}] $pad0 [expr {$ring_n + 0.115}] $pad1
 
-# --- MNsw beside it: 1/0.15, strip 0 (drain, vg) at x = 16.93, strip 1 (source) to the ring's right side ---
-set xw 16.36
-set yw -0.2
-device mnsw $xw $yw nfet_01v8 w 1 l 0.15 topc 1 botc 0 guard 1 viagl 100 viagr 100
-set xvg [expr {$xw + 0.57}]
-rect m1 [expr {$xw + 0.895}] [expr {$yw + 0.475}] [expr {$xw + 1.695}] [expr {$yw + 1.475}]
-# the two rings joined at the height of MNg's strips
-rect m1 $ring_n 0.475 [expr {$xw + 0.115}] 1.045
-via1 $xvg [expr {$yw + 0.975}]
-# enb: the gate pad up over the ring, then right to a via
-set yenb 2.6
-rect m1 [expr {$xw + 0.645}] [expr {$yw + 1.635}] [expr {$xw + 0.935}] [expr {$yenb + 0.13}]
-rect m1 [expr {$xw + 0.645}] [expr {$yenb - 0.13}] [expr {$xw + 2.3}] [expr {$yenb + 0.13}]
-via1 [expr {$xw + 2.2}] $yenb h
-hwire m2 $yenb [expr {$xw + 2.04}] [expr {$xw + 3.0}]
-
-# --- MPg above: 10 fingers of 20.5/1, pitch 1.29; strip s at xp(s) ---
+# --- MPg above: 6 fingers of 41/1 (one a unit, as MPb's), pitch 1.29; strip s at xp(s) ---
 proc xp {s} { return [expr {0.57 + 1.29 * $s}] }
-set yp 4.0
-device mpg 0 $yp pfet_01v8 w 20.5 l 1 nf 10 topc 1 botc 0 guard 1 viagl 100 viagr 100
-set ring_p 14.04
-set pnets {vdd vdd mpg1 xg mpg1 vdd mpg1 xg mpg1 vdd vdd}
+set yp 3.0
+device mpg 0 $yp pfet_01v8 w 41 l 1 nf 6 topc 1 botc 0 guard 1 viagl 100 viagr 100
+set ring_p 8.88
+set pnets {vdd vdd mpg1 xg mpg1 vdd vdd}
 array set ypl [list vdd [expr {$yp + 1.2}] mpg1 [expr {$yp + 2.0}] xg [expr {$yp + 2.8}]]
-for {set s 0} {$s <= 10} {incr s} { via1 [xp $s] $ypl([lindex $pnets $s]) }
-# gate pads: 21.18..21.41 above the ring's corner; fingers 1..8 on vbp, the dummies 0 and 9 to vdd
-set gp0 [expr {$yp + 21.18}]
-set gp1 [expr {$yp + 21.41}]
-rect m1 2.025 $gp0 [expr {1.695 + 1.29 * 8}] $gp1
+for {set s 0} {$s <= 6} {incr s} { via1 [xp $s] $ypl([lindex $pnets $s]) }
+# gate pads: 41.68..41.91 above the ring's corner; fingers 1..4 on vbp, the dummies 0 and 5 to vdd
+set gp0 [expr {$yp + 41.68}]
+set gp1 [expr {$yp + 41.91}]
+rect m1 2.025 $gp0 [expr {1.695 + 1.29 * 4}] $gp1
 rect m1 -0.115 $gp0 1.695 $gp1
-rect m1 [expr {0.735 + 1.29 * 9}] $gp0 [expr {$ring_p + 0.115}] $gp1
+rect m1 [expr {0.735 + 1.29 * 5}] $gp0 [expr {$ring_p + 0.115}] $gp1
 
-# --- MPgc on its right, over MNsw: 2 fingers of 10/0.5, strips xg vg xg; vg's strip above MNsw's drain ---
-set xc [expr {$xvg - 1.36}]
+# --- MPgc on its right: 2 fingers of 10/0.5, strips xg vg xg ---
+set xc [expr {$ring_p + 1.53}]
+set xgc [expr {$xc + 1.36}]
 device mpgc $xc $yp pfet_01v8 w 10 l 0.5 nf 2 topc 1 botc 0 guard 1 viagl 100
 rect m1 [expr {$xc + 0.735}] [expr {$yp + 10.68}] [expr {$xc + 1.985}] [expr {$yp + 10.91}]
 foreach dx {0.57 2.15} { via1 [expr {$xc + $dx}] $ypl(xg) }
 set yvg [expr {$yp + 1.0}]
-via1 $xvg $yvg
+via1 $xgc $yvg
 # vdd: the strips, both of MPg's ring sides and MPgc's left side
 hwire m2 $ypl(vdd) -0.16 [expr {$xc + 0.16}]
 foreach x [list 0 $ring_p $xc] { via1 $x $ypl(vdd) }
-hwire m2 $ypl(mpg1) [expr {[xp 2] - 0.16}] [expr {[xp 8] + 0.16}]
+hwire m2 $ypl(mpg1) [expr {[xp 2] - 0.16}] [expr {[xp 4] + 0.16}]
 hwire m2 $ypl(xg) [expr {[xp 3] - 0.16}] [expr {$xc + 2.31}]
 # one n-well under both
-rect nwell -0.265 [expr {$yp - 0.265}] [expr {$xc + 2.985}] [expr {$yp + 22.075}]
+rect nwell -0.265 [expr {$yp - 0.265}] [expr {$xc + 2.985}] [expr {$yp + 42.575}]
 
-# --- vg: MPgc's drain down to MNsw's drain, and left to MNg's gate line ---
-vwire m2 $xvg [expr {$yw + 0.815}] [expr {$yvg + 0.16}]
+# --- MNsw right of MPgc: 1/0.15, strip 0 (drain) level with MPgc's vg via, strip 1 (source) to the
+# ring's right side, which drops to MNg's ring ---
+set xw [expr {$xc + 3.59}]
+set yw [expr {$yp + 0.025}]
+device mnsw $xw $yw nfet_01v8 w 1 l 0.15 topc 1 botc 0 guard 1 viagl 100 viagr 100
+set xvg [expr {$xw + 0.57}]
+rect m1 [expr {$xw + 0.895}] [expr {$yw + 0.475}] [expr {$xw + 1.695}] [expr {$yw + 1.475}]
+rect m1 [expr {$ring_n - 0.115}] 1.0 [expr {$xw + 1.695}] [expr {$yw + 0.6}]
+via1 $xvg $yvg
+# enb: the gate pad up over the ring to a via, out to the right on metal2
+set yenb [expr {$yw + 2.6}]
+rect m1 [expr {$xw + 0.645}] [expr {$yw + 1.635}] [expr {$xw + 0.935}] [expr {$yenb + 0.16}]
+via1 [expr {$xw + 0.79}] $yenb
+hwire m2 $yenb [expr {$xw + 0.63}] [expr {$xw + 1.7}]
+
+# --- vg: MPgc's drain to MNsw's drain, and down to MNg's gate line ---
 set ygl [expr {($pad0 + $pad1) / 2}]
-hwire m2 $ygl 13.0 [expr {$xvg + 0.16}]
-via1 13.2 $ygl h
+hwire m2 $yvg [expr {$xgc - 0.16}] [expr {$xvg + 0.16}]
+vwire m2 $xgc $ygl [expr {$yvg + 0.16}]
+via1 $xgc $ygl h
 
 # --- labels: internal nets by their schematic names, then the ports in the schematic's order ---
 label_at mng1 metal2 7.0 [expr {$yline(mng1) - 0.16}] 7.3 [expr {$yline(mng1) + 0.16}]
 label_at mng2 metal2 7.0 [expr {$yline(mng2) - 0.16}] 7.3 [expr {$yline(mng2) + 0.16}]
 label_at mng3 metal2 7.0 [expr {$yline(mng3) - 0.16}] 7.3 [expr {$yline(mng3) + 0.16}]
-label_at mpg1 metal2 6.0 [expr {$ypl(mpg1) - 0.16}] 6.3 [expr {$ypl(mpg1) + 0.16}]
-label_at xg metal2 12.0 [expr {$ypl(xg) - 0.16}] 12.3 [expr {$ypl(xg) + 0.16}]
+label_at mpg1 metal2 4.0 [expr {$ypl(mpg1) - 0.16}] 4.3 [expr {$ypl(mpg1) + 0.16}]
+label_at xg metal2 9.5 [expr {$ypl(xg) - 0.16}] 9.8 [expr {$ypl(xg) + 0.16}]
 set n 0
 foreach {name layer x1 y1 x2 y2} [list \
     vdd metal2 6.0 [expr {$ypl(vdd) - 0.16}] 6.3 [expr {$ypl(vdd) + 0.16}] \
     vss metal2 7.0 [expr {$yline(vss) - 0.16}] 7.3 [expr {$yline(vss) + 0.16}] \
-    vbp metal1 7.0 $gp0 7.3 $gp1 \
+    vbp metal1 4.0 $gp0 4.3 $gp1 \
     vcp metal1 [expr {$xc + 1.2}] [expr {$yp + 10.68}] [expr {$xc + 1.5}] [expr {$yp + 10.91}] \
-    vg metal2 [expr {$xvg - 0.16}] 2.5 [expr {$xvg + 0.16}] 2.8 \
-    enb metal2 [expr {$xw + 2.7}] [expr {$yenb - 0.16}] [expr {$xw + 3.0}] [expr {$yenb + 0.16}]] {
+    vg metal2 [expr {$xgc - 0.16}] 2.0 [expr {$xgc + 0.16}] 2.3 \
+    enb metal2 [expr {$xw + 1.3}] [expr {$yenb - 0.16}] [expr {$xw + 1.6}] [expr {$yenb + 0.16}]] {
     label_at $name $layer $x1 $y1 $x2 $y2
     port make [incr n]
 }

@@ -224,3 +224,18 @@ n-well: a lone 10 um metal2 line wholly over n-well extracted 170 aF to the subs
 to the well, and each 7.5/5 finger's gate, contact and via gave about 0.1 to 0.4 fF. Shortening
 gp's line cannot remove the fingers' share; a vdd shield under the gate contacts would need
 the contacts moved off metal1.
+
+## ZTC level layout: MPg's units split into 20.5 um fingers
+
+The first drawing made each 41/1 unit of MPg two fingers of 20.5/1, for a squarer block. The
+model's current is not proportional to W there: two 20.5/1 fingers carry 2.0 % more than one 41/1
+at the loop's vbp (0.733 V, tt), so the drawn copy no longer matched MPb (41/1 units) and the
+macro's output read 10.07 uA against 9.83 uA with 41/1 fingers. MPg is now one 41/1 finger a unit,
+and MPb's layout must use the same finger.
+
+## ZTC level layout: a gate left off its line, a port label on the wrong shape
+
+The first LVS run found four PMOS in the layout against three: the vbp bar stopped one finger short
+and left MPg's last active gate floating. The next found vdd and vbp shorted: the vbp label's box
+lay over a dummy's vdd strap, and Magic put the label on that strap. The bar now spans every active
+pad and each label sits inside its own shape.
