@@ -16,10 +16,6 @@ Xbuf vdd vss en ena enb bowti_enbuf
 
 * ZTC level: MNg on a loop copy gives the triode gate level vg
 Xztc vdd vss vbp vcp vg enb bowti_ztc
-* wire estimates of bowti_ztc, dropped when it is drawn
-Cw_ztc_vg vg vss 20f
-* xg, MPg's drain, on vg through the cascode MPgc
-Cw_ztc_xg vg vss 5f
 
 * self-biased loop: the Widlar branch sets vbp, the diode branch v1; MNw's gate (v1w) is the loop break
 Xwid vdd vss v1w v1 vbp vcp vg ena enb bowti_widlar

@@ -239,3 +239,13 @@ The first LVS run found four PMOS in the layout against three: the vbp bar stopp
 and left MPg's last active gate floating. The next found vdd and vbp shorted: the vbp label's box
 lay over a dummy's vdd strap, and Magic put the label on that strap. The bar now spans every active
 pad and each label sits inside its own shape.
+
+## ZTC level extracted: MNg's source resistance from the model's default (open)
+
+With the drawn leaf in the macro, vg sits 2.2 mV below the schematic's at the same current, and at
+tt the output reads 9.83 uA against 9.99 uA, the drift 123 against 106 ppm/C (the 600 ppm/C row
+holds; the 100 ppm/C stretch row at tt was already missed at 106). Magic writes no nrd/nrs, so each
+drawn device takes the model's default of 0.14/W squares where the xschem symbol writes 0.29/W;
+with the model's rsh of 89.1/W + 443.5 ohm/sq that is 158 ohm less on each side of each 0.57 um
+unit. The schematic netlist with nrd/nrs removed gives the extracted vg to 0.02 mV. No drawing
+carries nrd/nrs: re-centring the loop on the extracted leaf is a circuit change, not made here.
