@@ -152,7 +152,7 @@ but put about 1000 um2 of PMOS gate on vbp, nine times the old load: after the s
 (46 uA at 0.2 us) the loop settled with a 0.4 us time constant and the wake bench read 2.35 us at
 tt, over the 2 us row. 2 x 2 arrays give 1.25 to 1.51 us at the three corners and 5.4 % spread.
 
-## Absolute spread 5.4 %, target 5 % (open)
+## Absolute spread 5.4 % to 6.1 %, target 5 % (open)
 
 The spread is set by the vbp mirror's ratio: a threshold shift on MPb moves the loop current by
 43 %/V at ss, -40 C, through MPz's ratio and MPg's copy. Attempts, each re-centred at tt:
@@ -166,6 +166,10 @@ correction stage's PMOS mirror MPcd/MPcm 2 %, MNz 1 %. A bigger MNg array moved 
 (6 x 6 gave 148 ppm/C at tt before a re-fit). The next step is the correction mirror as arrays and
 a wake that does not overshoot, so the vbp mirror can grow again.
 
+With the filtered line, the wider output cascodes and the wider Sooch diode in place, `make mc`
+(200 samples at ss, 1.62 V, -40 C, schematic netlists) reads 6.1 % for each sample's average
+output; every sample stays within 9.5 to 12.5 uA.
+
 ## The Sooch sink's headroom costs the output device's
 
 The Sooch sink MNsk works at vds = vcp, 0.095 V at ss, 1.62 V, -40 C, for 0.05 V of headroom. A
@@ -173,6 +177,10 @@ wider Sooch diode (MPs 4.5/4 for 3/4) raises vcp and gives the sink 0.114 V (0.1
 every PMOS mirror device under a cascode at vcp loses the same: the output device went from 0.024
 to -0.028 V (-0.008 V at 85 C). The change waits for the distribution mirror's own fix (R16: a
 cascode with less |Vgs|), which must then cover about 50 mV more; MPs stays 3/4 meanwhile.
+
+Fixed together: the output cascodes went from 40/0.5 to 80/0.5 and MPs to 4.5/4. The probes read
+0.106 V for the output stack and 0.114 V for the Sooch sink at ss, 1.62 V, -40 C, and 0.177 and
+0.186 V at 85 C (`signoff sim signoff/bowti_probes.toml probes --corner ss_cold`, `ss_hot`).
 
 ## Distribution mirror layout: shared guard-ring sides
 
