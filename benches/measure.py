@@ -313,6 +313,41 @@ def bench_leaf_outmir(folder):
     return lines, 0
 
 
+def running_current():
+    """The current the correction stage sinks from iref in the running macro, from SIGNOFF_IREF_RUN."""
+    text = os.environ.get("SIGNOFF_IREF_RUN", "")
+    try:
+        irun = float(text)
+    except ValueError:
+        raise DataError(f"SIGNOFF_IREF_RUN is {text!r}, not a current") from None
+    if not BAND[0] <= irun <= BAND[1]:
+        raise DataError(f"SIGNOFF_IREF_RUN is {text!r}, outside the running band 5..20 uA")
+    return irun
+
+
+def sink_error(isink, irun):
+    """The leaf's sink current against the macro's running value, in percent, signed."""
+    if not isink > 0:
+        raise DataError(f"sink current {isink / UA:g} uA: the stage must sink a positive current from iref")
+    return 100.0 * (isink - irun) / irun
+
+
+def bench_leaf_corr(folder):
+    """The correction stage alone at the macro's bias voltages: its iref sink against the running macro."""
+    vdd = supply()
+    irun = running_current()
+    names = ("isink", "viref", "vpc", "vnd")
+    isink, viref, vpc, vnd = read_point(os.path.join(folder, "leaf_corr.txt"), names)
+    for name, value in (("viref", viref), ("vpc", vpc), ("vnd", vnd)):
+        if not 0 < value < vdd:
+            raise DataError(f"leaf_corr.txt: {name} = {value:g} V, outside the supply 0..{vdd:g} V")
+    error = sink_error(isink, irun)
+    lines = figures("isink_ua", [isink], UA) + figures("irun_ua", [irun], UA)
+    lines += [f"note: sink against the running macro {error:+.3f} %, iref at {viref:.4g} V"]
+    lines += figures("err_pct", [abs(error)])
+    return lines, 0
+
+
 def bench_probes(folder):
     t, found = read_table(os.path.join(folder, "probes.txt"), OUTPUTS + ("iinj",), "time")
     start = last(t, 1 * US, "probes.txt")
@@ -712,6 +747,7 @@ BENCHES = {
     "noise_devices": bench_noise_devices,
     "compliance": bench_compliance,
     "leaf_outmir": bench_leaf_outmir,
+    "leaf_corr": bench_leaf_corr,
     "probes": bench_probes,
     "brownout": bench_brownout,
     "drift": bench_drift,

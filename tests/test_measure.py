@@ -31,9 +31,10 @@ def write(path, names, columns):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def run(bench, folder, vdd="1.8"):
+def run(bench, folder, vdd="1.8", **more):
     environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
     environment["SIGNOFF_VDD"] = vdd
+    environment.update({f"SIGNOFF_{key.upper()}": value for key, value in more.items()})
     result = subprocess.run([sys.executable, str(ROOT / "benches" / "measure.py"), bench, "--dir", str(folder)],
                             capture_output=True, text=True, env=environment, cwd=ROOT)
     return result
@@ -881,3 +882,63 @@ def test_leaf_missing_file_column_or_number_fails(tmp_path):
 def test_leaf_short_run_fails(tmp_path):
     case_leaf(tmp_path, fall=1e-6, stop=4e-6)
     assert run("leaf_outmir", tmp_path).returncode == 2
+
+# The correction stage alone: its iref sink against the running macro
+
+CORR = ("isink", "viref", "vpc", "vnd")
+
+
+def case_corr(folder, isink=10.1e-6, viref=0.54, vpc=0.73, vnd=0.71):
+    """One operating point as ngspice writes it after op (the first column is a branch current)."""
+    write(Path(folder) / "leaf_corr.txt", ("vsi#branch",) + CORR, [[isink], [isink], [viref], [vpc], [vnd]])
+
+
+def test_corr_known_answer(tmp_path):
+    case_corr(tmp_path)
+    result = run("leaf_corr", tmp_path, iref_run="10e-6")
+    assert result.returncode == 0
+    assert figures(result, "isink_ua") == pytest.approx([10.1], rel=1e-9)
+    assert figures(result, "irun_ua") == pytest.approx([10.0], rel=1e-9)
+    # +1 % against the running value: a factor of 2, or the sink as the reference (0.990 %), would miss
+    assert figures(result, "err_pct") == pytest.approx([1.0], abs=1e-6)
+    assert "+1.000 %" in result.stdout
+
+
+@pytest.mark.parametrize("isink, irun, signed", [(9.9e-6, 10e-6, -1.0), (10e-6, 9.9e-6, 1.0101)])
+def test_corr_error_keeps_its_sign_in_both_orders(isink, irun, signed, tmp_path):
+    assert measure.sink_error(isink, irun) == pytest.approx(signed, abs=1e-4)
+    case_corr(tmp_path, isink=isink)
+    result = run("leaf_corr", tmp_path, iref_run=repr(irun))
+    assert figures(result, "err_pct") == pytest.approx([abs(signed)], abs=1e-4)
+
+
+@pytest.mark.parametrize("isink", [0.0, -10e-6])
+def test_corr_dead_or_reversed_sink_fails(isink, tmp_path):
+    case_corr(tmp_path, isink=isink)
+    assert run("leaf_corr", tmp_path, iref_run="10e-6").returncode == 2
+
+
+def test_corr_node_outside_the_supply_fails(tmp_path):
+    case_corr(tmp_path, vnd=2.5)
+    assert run("leaf_corr", tmp_path, iref_run="10e-6").returncode == 2
+
+
+@pytest.mark.parametrize("irun", ["", "ten", "10", "nan", "-10e-6"])
+def test_corr_missing_or_garbled_running_value_fails(irun, tmp_path):
+    case_corr(tmp_path)
+    more = {"iref_run": irun} if irun else {}
+    assert run("leaf_corr", tmp_path, **more).returncode == 2
+
+
+def test_corr_missing_file_column_or_number_fails(tmp_path):
+    assert run("leaf_corr", tmp_path, iref_run="10e-6").returncode == 2
+    write(tmp_path / "leaf_corr.txt", ("vsi#branch", "isink", "viref", "vpc"), [[10e-6], [10e-6], [0.54], [0.73]])
+    assert run("leaf_corr", tmp_path, iref_run="10e-6").returncode == 2
+    case_corr(tmp_path)
+    path = tmp_path / "leaf_corr.txt"
+    lines = path.read_text().splitlines()
+    fields = lines[1].split()
+    fields[1] = "1.0e-05x"
+    lines[1] = " ".join(fields)
+    path.write_text("\n".join(lines) + "\n")
+    assert run("leaf_corr", tmp_path, iref_run="10e-6").returncode == 2

@@ -1,0 +1,41 @@
+* BOWTI leaf bench: the correction stage alone, the current it sinks from iref into the next stage
+
+* --- includes ---
+* signoff adds the models, .temp, .option seed, .param vdd and the leaf (extracted where drawn)
+
+* --- parameters ---
+* v1, vg, vcp and iref_run come from the corner: the leaf's bias inputs and the current it sinks
+* from iref in the running macro at that corner (op bench, mean of the last 1 us). v1 sets the
+* current through MNc near weak inversion, about 3 % per mV, so it is given to 10 uV.
+
+* --- sources ---
+Vdd vdd 0 DC {vdd}
+Vv1 v1 0 DC {v1}
+Vvg vg 0 DC {vg}
+Vvcp vcp 0 DC {vcp}
+Vena ena 0 DC {vdd}
+Venb enb 0 DC 0
+
+* --- device under test ---
+Xdut vdd 0 v1 vg vcp isk ena enb bowti_corr
+* the current sunk from iref, through a sense source
+Vsi iref isk 0
+
+* --- next stage: the distribution mirror's input, its 30/5 diode under the 40/0.5 cascode on vcp ---
+xmpin xin iref vdd vdd sky130_fd_pr__pfet_01v8 W=30 L=5 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 m=1
+xmpcin iref vcp xin vdd sky130_fd_pr__pfet_01v8 W=40 L=0.5 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 m=1
+
+* --- saved ---
+.save i(vsi) v(iref) v(xdut.vpc) v(xdut.vnd)
+
+.control
+op
+let isink = i(vsi)
+let viref = v(iref)
+let vpc = v(xdut.vpc)
+let vnd = v(xdut.vnd)
+set wr_singlescale
+set wr_vecnames
+wrdata leaf_corr.txt isink viref vpc vnd
+.endc
+.end
