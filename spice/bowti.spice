@@ -42,17 +42,6 @@ Cw_cas_sen vbp vss 5f
 
 * correction stage, sinks iref from the distribution mirror
 Xcor vdd vss v1 vg vcp iref ena enb bowti_corr
-* wire estimates of bowti_corr, dropped when it is drawn; its branches all end on iref
-* xo, the iref sink's drain, on iref through its cascode MNoc
-Cw_cor_xo iref vss 10f
-* vnd, the sink diode
-Cw_cor_vnd iref vss 20f
-* xm, the fold copy's drain
-Cw_cor_xm iref vss 5f
-* vpc, the branch diode
-Cw_cor_vpc iref vss 20f
-* xc, MNc's drain
-Cw_cor_xc iref vss 10f
 
 * distribution mirror
 Xout vdd vss iref vcp ena enb fast gp iout0 iout1 iout2 iout3 bowti_outmir
