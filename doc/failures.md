@@ -224,3 +224,22 @@ n-well: a lone 10 um metal2 line wholly over n-well extracted 170 aF to the subs
 to the well, and each 7.5/5 finger's gate, contact and via gave about 0.1 to 0.4 fF. Shortening
 gp's line cannot remove the fingers' share; a vdd shield under the gate contacts would need
 the contacts moved off metal1.
+
+## Correction stage layout: the generator's top corners
+
+With metal1 on all three of a ring's sides (viagl, viagr and viagt at 100 %), the kit's generator
+drew its own top corners with short mcon and metal1 slivers: a lone 10 x 10/1 PMOS row failed
+mcon.1, mcon.2 and met1.1 (4 errors; the 5/8 NMOS row likewise). The rows whose sources climb to
+the ring's top side keep their side metal at 90 %, and the dummy fingers' gate bars run up the
+sides to meet it; a first try that stopped them 1 um up left the tall MNc ring's left dummy gate
+floating (LVS: one net more in the layout).
+
+## Correction stage layout: narrow fingers move the sink's current
+
+MNc drawn as 8 fingers of 13/8 sank 1.15 % less than the schematic's single 104/8 at tt in the leaf
+bench (the schematic leaf matched the running macro to 0.01 %): the model's narrow-width terms
+raise each finger's threshold, and MNc sets the current directly, gated by v1 near weak inversion.
+A sweep of MNc alone gave -1.1 % (13/8), -0.5 % (26/8) and -0.2 % (52/8) against 104/8 at tt, and
+-2.1, -0.9 and -0.3 % at ss_cold; 52/8 fingers with end dummies exceed the generator's tap
+distance. MNc is now 4 fingers of 26/8: the leaf row reads 0.52, 0.95 and 0.15 % at tt, ss_cold
+and ff_hot. The matched pairs keep narrow fingers, where the ratio cancels the shift.
