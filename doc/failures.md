@@ -257,3 +257,22 @@ drawn device takes the model's default of 0.14/W squares where the xschem symbol
 with the model's rsh of 89.1/W + 443.5 ohm/sq that is 158 ohm less on each side of each 0.57 um
 unit. The schematic netlist with nrd/nrs removed gives the extracted vg to 0.02 mV. No drawing
 carries nrd/nrs: re-centring the loop on the extracted leaf is a circuit change, not made here.
+
+## Correction stage layout: the generator's top corners
+
+With metal1 on all three of a ring's sides (viagl, viagr and viagt at 100 %), the kit's generator
+drew its own top corners with short mcon and metal1 slivers: a lone 10 x 10/1 PMOS row failed
+mcon.1, mcon.2 and met1.1 (4 errors; the 5/8 NMOS row likewise). The rows whose sources climb to
+the ring's top side keep their side metal at 90 %, and the dummy fingers' gate bars run up the
+sides to meet it; a first try that stopped them 1 um up left the tall MNc ring's left dummy gate
+floating (LVS: one net more in the layout).
+
+## Correction stage layout: narrow fingers move the sink's current
+
+MNc drawn as 8 fingers of 13/8 sank 1.15 % less than the schematic's single 104/8 at tt in the leaf
+bench (the schematic leaf matched the running macro to 0.01 %): the model's narrow-width terms
+raise each finger's threshold, and MNc sets the current directly, gated by v1 near weak inversion.
+A sweep of MNc alone gave -1.1 % (13/8), -0.5 % (26/8) and -0.2 % (52/8) against 104/8 at tt, and
+-2.1, -0.9 and -0.3 % at ss_cold; 52/8 fingers with end dummies exceed the generator's tap
+distance. MNc is now 4 fingers of 26/8: the leaf row reads 0.52, 0.95 and 0.15 % at tt, ss_cold
+and ff_hot. The matched pairs keep narrow fingers, where the ratio cancels the shift.
