@@ -313,6 +313,34 @@ def bench_leaf_outmir(folder):
     return lines, 0
 
 
+def running_current():
+    """The loop's current in the running macro at this corner, from SIGNOFF_ILOOP_UA, in amperes."""
+    text = os.environ.get("SIGNOFF_ILOOP_UA", "")
+    try:
+        current = float(text) * UA
+    except ValueError:
+        raise DataError(f"SIGNOFF_ILOOP_UA is {text!r}, not a current") from None
+    if not math.isfinite(current) or current <= 0:
+        raise DataError(f"SIGNOFF_ILOOP_UA is {text!r}, not a positive current")
+    return current
+
+
+def bench_leaf_widlar(folder):
+    """The loop alone, closed on itself: its supply current against its value in the running macro."""
+    irun = running_current()
+    t, found = read_table(os.path.join(folder, "leaf_widlar.txt"), ("idd",), "time")
+    start = last(t, 5 * US, "leaf_widlar.txt")
+    idd = mean_over(t, found["idd"], t[-1] - 2 * US, t[-1])
+    lines = figures("idd_ua", [idd], UA) + figures("irun_ua", [irun], UA)
+    # running: near the macro's current, and settled over the last 5 us
+    held = deviation(t, found["idd"], start, t[-1], idd) <= SETTLE * abs(idd)
+    started = held and 0.5 * irun < idd < 2 * irun
+    lines.append(f"started = {int(started)}")
+    if not started:
+        return lines + ["note: the loop is not running at a steady current"], 1
+    return lines + figures("err_pct", [100.0 * (idd - irun) / irun]), 0
+
+
 def bench_probes(folder):
     t, found = read_table(os.path.join(folder, "probes.txt"), OUTPUTS + ("iinj",), "time")
     start = last(t, 1 * US, "probes.txt")
@@ -712,6 +740,7 @@ BENCHES = {
     "noise_devices": bench_noise_devices,
     "compliance": bench_compliance,
     "leaf_outmir": bench_leaf_outmir,
+    "leaf_widlar": bench_leaf_widlar,
     "probes": bench_probes,
     "brownout": bench_brownout,
     "drift": bench_drift,

@@ -881,3 +881,78 @@ def test_leaf_missing_file_column_or_number_fails(tmp_path):
 def test_leaf_short_run_fails(tmp_path):
     case_leaf(tmp_path, fall=1e-6, stop=4e-6)
     assert run("leaf_outmir", tmp_path).returncode == 2
+
+# The loop alone: its supply current against its value in the running macro
+
+
+def case_loop(folder, idd=12.0e-6, stop=20e-6, ring=0.0):
+    """The loop's supply current, started by a pull at 0.3 us, then flat; ring adds a decaying wobble."""
+    t = np.linspace(0, stop, 2001)
+    start = np.clip((t - 0.3e-6) / 1e-6, 0, 1)
+    wobble = ring * np.sin(2 * np.pi * t / 1e-6) * np.exp(-t / 50e-6)
+    # a 0.2 % tilt over the last 2 us tells the mean from the last sample
+    tilt = 0.002 * np.clip(t - (stop - 1e-6), -1e-6, 1e-6) / 1e-6
+    write(Path(folder) / "leaf_widlar.txt", ("time", "idd", "vbp", "v1"),
+          [t, idd * (start + wobble + tilt), np.full_like(t, 0.74), np.full_like(t, 0.59)])
+
+
+def run_loop(folder, irun="11.9"):
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    environment.update(SIGNOFF_VDD="1.8", SIGNOFF_ILOOP_UA=irun)
+    return subprocess.run([sys.executable, str(ROOT / "benches" / "measure.py"), "leaf_widlar", "--dir", str(folder)],
+                          capture_output=True, text=True, env=environment, cwd=ROOT)
+
+
+@pytest.mark.parametrize("idd, error", [(12.0e-6, 0.840336), (11.8e-6, -0.840336)])
+def test_loop_known_answer_keeps_its_sign(idd, error, tmp_path):
+    case_loop(tmp_path, idd=idd)
+    result = run_loop(tmp_path)
+    assert result.returncode == 0
+    # the mean of the last 2 us, not the last sample (0.2 % above)
+    assert figures(result, "idd_ua") == pytest.approx([idd / 1e-6], rel=1e-6)
+    assert figures(result, "irun_ua") == pytest.approx([11.9], rel=1e-9)
+    assert figures(result, "started") == [1]
+    # against the macro's value: a factor of 2, the leaf as the reference (0.833 %) or a swapped sign miss
+    assert figures(result, "err_pct") == pytest.approx([error], abs=1e-4)
+
+
+def test_loop_dead_or_runaway_fails(tmp_path):
+    for idd in (1e-12, 30e-6):
+        case_loop(tmp_path, idd=idd)
+        result = run_loop(tmp_path)
+        assert result.returncode == 1
+        assert figures(result, "started") == [0]
+        assert not figures(result, "err_pct")
+
+
+def test_loop_still_moving_fails(tmp_path):
+    case_loop(tmp_path, ring=0.05)
+    result = run_loop(tmp_path)
+    assert result.returncode == 1
+    assert not figures(result, "err_pct")
+
+
+@pytest.mark.parametrize("irun", ["", "11.9x", "0", "-11.9", "nan"])
+def test_loop_needs_the_running_current(irun, tmp_path):
+    case_loop(tmp_path)
+    assert run_loop(tmp_path, irun=irun).returncode == 2
+
+
+def test_loop_missing_file_column_or_number_fails(tmp_path):
+    assert run_loop(tmp_path).returncode == 2
+    t = np.linspace(0, 20e-6, 401)
+    write(tmp_path / "leaf_widlar.txt", ("time", "vbp"), [t, np.full_like(t, 0.74)])
+    assert run_loop(tmp_path).returncode == 2
+    case_loop(tmp_path)
+    path = tmp_path / "leaf_widlar.txt"
+    lines = path.read_text().splitlines()
+    fields = lines[1500].split()
+    fields[1] = "1.2e-05x"
+    lines[1500] = " ".join(fields)
+    path.write_text("\n".join(lines) + "\n")
+    assert run_loop(tmp_path).returncode == 2
+
+
+def test_loop_short_run_fails(tmp_path):
+    case_loop(tmp_path, stop=4e-6)
+    assert run_loop(tmp_path).returncode == 2

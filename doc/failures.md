@@ -224,3 +224,13 @@ n-well: a lone 10 um metal2 line wholly over n-well extracted 170 aF to the subs
 to the well, and each 7.5/5 finger's gate, contact and via gave about 0.1 to 0.4 fF. Shortening
 gp's line cannot remove the fingers' share; a vdd shield under the gate contacts would need
 the contacts moved off metal1.
+
+## Loop layout: MPz's unit split into fingers ran the loop 6 % high
+
+The first drawing split each 41/1 unit of MPz into four fingers of 10.25, so that MPb's and MPz's
+fingers nearly matched. The leaf bench (`signoff sim signoff/bowti_widlar.toml leaf --corner tt`)
+then read the loop's supply current 6.4 % above its value in the macro, against a 1 % row. The
+kit's models are not width-invariant: a probe of the schematic with only MPz refingered gave
++6.2 %, MNz as 15 um fingers +0.16 % and MNw as 16.3 um fingers -0.25 %. Each MPz unit is now one
+41 um finger, as the schematic has it; the row reads +0.17 % (tt), +0.28 % (ss_cold) and +0.30 %
+(ff_hot) on the extracted leaf.
