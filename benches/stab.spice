@@ -23,15 +23,6 @@ Cw_ztc_xg vg vss 5f
 
 * self-biased loop: the Widlar branch sets vbp, the diode branch v1; MNw's gate (v1w) is the loop break
 Xwid vdd vss v1w v1 vbp vcp vg ena enb bowti_widlar
-* wire estimates of bowti_widlar, dropped when it is drawn
-Cw_wid_vbp vbp vss 20f
-Cw_wid_v1 v1 vss 40f
-* xw, MNw's drain, on vbp through the cascode MNwc
-Cw_wid_xw vbp vss 10f
-* sw, MR's drain under MNw, on vbp with xw: the Widlar branch has no other port net
-Cw_wid_sw vbp vss 10f
-* xz, MPz's drain, on v1 through the cascode MPzc
-Cw_wid_xz v1 vss 5f
 
 * cascode bias and start-up injector
 Xcas vdd vss v1 vbp vcp ena enb bowti_casbias

@@ -234,3 +234,11 @@ kit's models are not width-invariant: a probe of the schematic with only MPz ref
 +6.2 %, MNz as 15 um fingers +0.16 % and MNw as 16.3 um fingers -0.25 %. Each MPz unit is now one
 41 um finger, as the schematic has it; the row reads +0.17 % (tt), +0.28 % (ss_cold) and +0.30 %
 (ff_hot) on the extracted leaf.
+
+## Two macro runs at once fell back to a wrong netlist
+
+`signoff sim signoff/bowti.toml drift` and `... startup`, started together with two other benches of
+the same configuration, named bowti_widlar as schematic although its layout key was set, and read
+9.85 uA at tt where the schematic reads 9.97 and the extracted leaf 10.05 (drift 108 ppm/C against
+106 and 96). Both runs extract the drawn leaves into the same build folder. Run one bench of a
+configuration with drawn leaves at a time; rerun one by one, every figure agreed.
