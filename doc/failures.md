@@ -241,4 +241,5 @@ kit's models are not width-invariant: a probe of the schematic with only MPz ref
 the same configuration, named bowti_widlar as schematic although its layout key was set, and read
 9.85 uA at tt where the schematic reads 9.97 and the extracted leaf 10.05 (drift 108 ppm/C against
 106 and 96). Both runs extract the drawn leaves into the same build folder. Run one bench of a
-configuration with drawn leaves at a time; rerun one by one, every figure agreed.
+configuration with drawn leaves at a time: rerun alone, both named the leaf extracted and read
+10.05 and 10.06 uA.
