@@ -276,3 +276,22 @@ A sweep of MNc alone gave -1.1 % (13/8), -0.5 % (26/8) and -0.2 % (52/8) against
 -2.1, -0.9 and -0.3 % at ss_cold; 52/8 fingers with end dummies exceed the generator's tap
 distance. MNc is now 4 fingers of 26/8: the leaf row reads 0.52, 0.95 and 0.15 % at tt, ss_cold
 and ff_hot. The matched pairs keep narrow fingers, where the ratio cancels the shift.
+
+## Loop layout: MPz's unit split into fingers ran the loop 6 % high
+
+The first drawing split each 41/1 unit of MPz into four fingers of 10.25, so that MPb's and MPz's
+fingers nearly matched. The leaf bench (`signoff sim signoff/bowti_widlar.toml leaf --corner tt`)
+then read the loop's supply current 6.4 % above its value in the macro, against a 1 % row. The
+kit's models are not width-invariant: a probe of the schematic with only MPz refingered gave
++6.2 %, MNz as 15 um fingers +0.16 % and MNw as 16.3 um fingers -0.25 %. Each MPz unit is now one
+41 um finger, as the schematic has it; the row reads +0.17 % (tt), +0.28 % (ss_cold) and +0.30 %
+(ff_hot) on the extracted leaf.
+
+## Two macro runs at once fell back to a wrong netlist
+
+`signoff sim signoff/bowti.toml drift` and `... startup`, started together with two other benches of
+the same configuration, named bowti_widlar as schematic although its layout key was set, and read
+9.85 uA at tt where the schematic reads 9.97 and the extracted leaf 10.05 (drift 108 ppm/C against
+106 and 96). Both runs extract the drawn leaves into the same build folder. Run one bench of a
+configuration with drawn leaves at a time: rerun alone, both named the leaf extracted and read
+10.05 and 10.06 uA.
