@@ -21,9 +21,9 @@ Xdut vdd 0 v1 vg vcp isk ena enb bowti_corr
 * the current sunk from iref, through a sense source
 Vsi iref isk 0
 
-* --- next stage: the distribution mirror's input, its 30/5 diode under the 40/0.5 cascode on vcp ---
+* --- next stage: the distribution mirror's input, its 30/5 diode under the 80/0.5 cascode on vcp ---
 xmpin xin iref vdd vdd sky130_fd_pr__pfet_01v8 W=30 L=5 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 m=1
-xmpcin iref vcp xin vdd sky130_fd_pr__pfet_01v8 W=40 L=0.5 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 m=1
+xmpcin iref vcp xin vdd sky130_fd_pr__pfet_01v8 W=80 L=0.5 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 m=1
 
 * --- saved ---
 .save i(vsi) v(iref) v(xdut.vpc) v(xdut.vnd)
