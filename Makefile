@@ -47,7 +47,7 @@ test: netlists layout unit signoff
 	@cat signoff/pending
 
 # skewed corners and fast at low supply; not part of CI, results go in doc/crossings.md
-crossings: netlists
+crossings: netlists layout
 	signoff run crossings/bowti_crossings.toml -j 4
 
 # the absolute spread under mismatch, 200 samples at ss 1.62 V -40 C; not part of CI (doc/mismatch.md)
