@@ -48,7 +48,7 @@ test: netlists layout unit signoff
 
 # skewed corners and fast at low supply; not part of CI, results go in doc/crossings.md
 crossings: netlists layout
-	signoff run crossings/bowti_crossings.toml -j 4
+	signoff run crossings/bowti_crossings.toml -j 4; status=$$?; signoff run crossings/bowti_crossings_probes.toml -j 4 && exit $$status
 
 # the absolute spread under mismatch, 200 samples at ss 1.62 V -40 C; not part of CI (doc/mismatch.md)
 mc: netlists

@@ -62,20 +62,20 @@ C {lab_pin.sym} 900 -1030 0 1 {name=l27 lab=lo}
 N 900 -1060 940 -1060 {lab=vdd}
 C {lab_pin.sym} 940 -1060 0 1 {name=l28 lab=vdd}
 T {3/5: 1/10 copy of an output device} 960 -1080 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 880 -960 0 0 {name=MNl W=2.62 L=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 880 -960 0 0 {name=MNl W=2.41 L=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 860 -960 0 0 {name=l29 lab=nd}
 C {lab_pin.sym} 900 -990 0 1 {name=l30 lab=lo}
 C {lab_pin.sym} 900 -930 0 1 {name=l31 lab=vss}
 N 900 -960 940 -960 {lab=vss}
 C {lab_pin.sym} 940 -960 0 1 {name=l32 lab=vss}
-T {2.62/6: 0.875 x MNd, lo falls below -12.5 % once settled} 960 -980 0 0 0.2 0.2 {}
+T {2.41/6: 0.805 x MNd, lo falls below -19.5 % once settled} 960 -980 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 880 -860 0 0 {name=MNlx W=0.42 L=12 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 860 -860 0 0 {name=l33 lab=nd}
 C {lab_pin.sym} 900 -890 0 1 {name=l34 lab=lo}
 C {lab_pin.sym} 900 -830 0 1 {name=l35 lab=lx}
 N 900 -860 940 -860 {lab=vss}
 C {lab_pin.sym} 940 -860 0 1 {name=l36 lab=vss}
-T {0.42/12: adds about 0.07 x while fast = 1, entry near -5.5 % (hysteresis)} 960 -880 0 0 0.2 0.2 {}
+T {0.42/12: adds about 0.07 x while fast = 1, entry at -12.5 % (hysteresis)} 960 -880 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 880 -760 0 0 {name=MNls W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 860 -760 0 0 {name=l37 lab=fast}
 C {lab_pin.sym} 900 -790 0 1 {name=l38 lab=lx}
