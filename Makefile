@@ -50,7 +50,7 @@ test: netlists layout unit signoff
 crossings: netlists layout
 	signoff run crossings/bowti_crossings.toml -j 4; status=$$?; signoff run crossings/bowti_crossings_probes.toml -j 4 && exit $$status
 
-# the absolute spread under mismatch, 200 samples at ss 1.62 V -40 C; not part of CI (doc/mismatch.md)
+# the absolute spread under mismatch, 200 samples at ss 1.62 V -40 C; not part of CI (doc/design_review.rst, R15)
 mc: netlists
 	signoff run crossings/bowti_mc.toml -j 4
 

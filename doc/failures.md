@@ -295,3 +295,22 @@ the same configuration, named bowti_widlar as schematic although its layout key 
 106 and 96). Both runs extract the drawn leaves into the same build folder. Run one bench of a
 configuration with drawn leaves at a time: rerun alone, both named the leaf extracted and read
 10.05 and 10.06 uA.
+
+## The bypass opens early after a start from every net at vdd, at ff, 1.62 V, 85 C (open)
+
+`make crossings`: in the start-up bench's run from every internal net at vdd, the loop overshoots
+to 3.6 times its current (32 uA at 0.15 us) and decays with a time constant near 0.25 us. The
+settle window compares a copy of the output current with a copy of the diode's current taken
+through a 0.15 us lag; at three times the current the diode's overdrive is large, so the lag's
+voltage shows only about 7 % in current and the window lets the delay start at 0.3 us. The
+delay's timer is charged by a copy of the same current and ran out at 1.2 us, with the loop 4 %
+high; the chain then holds that error for tens of microseconds. Fixes that would hold: a longer
+lag (with a shorter delay, so t_open stays under 2.5 us), or a timer current that does not follow
+the loop's overshoot. Not made yet; the three specification corners pass.
+
+## The window's low side entered at -5.5 %
+
+The first window entered only above 0.945 of the diode's current (the low comparator's sink was
+0.875 plus its 0.07 hysteresis leg), so under mismatch at sf, 1.62 V, -40 C, 6 of 100 samples
+never entered it and ended with the bypass closed. MNl is now 2.41/6 (0.805): the window enters
+between -12.5 % and +12.5 % and leaves beyond about +-19.5 %; all 100 samples open.
