@@ -63,31 +63,52 @@ corners and doc/failures.md what failed on the way.
 
 ## Results
 
-From `signoff run signoff/bowti.toml` on the schematic netlists (xschem/ netlisted into
-build/xschem), at tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C) and ff_hot (ff, 1.98 V, 85 C).
-Nothing is drawn yet, so no figure is from an extracted layout.
+From `signoff run signoff/bowti.toml` (extracted: bowti_outmir, bowti_widlar, bowti_ztc and
+bowti_corr from their layouts, the three undrawn leaves as schematics) and from `signoff sim
+signoff/bowti.toml BENCH --corner tt,ss_cold,ff_hot --schematic` (schematic: every leaf from
+xschem), at tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C) and ff_hot (ff, 1.98 V, 85 C). Each cell
+gives tt, then the worst of the three corners where the row is judged there.
 
-| row | limit | tt | worst corner | status |
+| row | limit | schematic: tt, worst | extracted: tt, worst | status |
 |---|---|---|---|---|
-| output current, typical | 9.5 to 10.5 uA | 9.80 | | met |
-| output current, every corner | 5 to 20 uA | 9.80 | 8.85 (ff_hot), 11.15 (ss_cold) | met |
-| drift, box, -40 to 85 C | 600 ppm/C | 153 | 300 (ss_cold) | met |
-| wake to 1 % | 2 us | 0.75 | 0.83 (ff_hot) | met |
-| mismatch 3 sigma, iout0/iout1, iout2/iout3 (50 samples) | 3 % | | 1.80, 2.20 (ss_cold) | met |
-| supply sensitivity | 4 %/V | 1.3 | 3.0 (ss_cold) | met |
-| output noise at 100 kHz | 5 pA/rtHz | 26.2 | | missed, pending |
-| supply current, enabled | 150 uA | 101 | | met |
-| supply current, asleep | 250 nA | | 3.5 (ff_hot) | met |
-| start-up from either rail and zero-current state | all start | 1 | 1 | met |
-| loop gain margin | 3 dB | 9.1 | 8.0 (ss_cold) | met |
+| output current, typical (tt only) | 9.5 to 10.5 uA | 9.87 | 9.74 | met |
+| output current, every corner | 5 to 20 uA | 9.87; 8.92 (ff_hot), 11.09 (ss_cold) | 9.74; 8.80 (ff_hot), 10.93 (ss_cold) | met |
+| drift, box, -40 to 85 C | 600 ppm/C | 108; 238 (ff_hot) | 123; 257 (ff_hot) | met |
+| wake to 1 % of the DC current | 2 us | 1.38; 1.54 (ff_hot) | 1.44; 1.60 (ff_hot) | met |
+| mismatch 3 sigma, iout0/iout1, iout2/iout3 (50 samples, ss_cold) | 3 % | 1.72, 1.91 | 2.14, 1.93 | met |
+| every mismatch sample starts (50, ss_cold) | all | 1 | 1 | met |
+| supply sensitivity | 4 %/V | 1.34; 2.67 (ss_cold) | 1.32; 2.46 (ss_cold) | met |
+| output noise at 100 kHz (tt) | 5 pA/rtHz | 1.98 | 1.96 | met |
+| supply current, enabled (tt) | 150 uA | 104.6 | 103.1 | met |
+| supply current, asleep (ff_hot) | 250 nA | 3.6 | 4.5 | met |
+| start-up from either rail and zero-current state | all start | 1; 1 | 1; 1 | met |
+| loop gain margin | 3 dB | 8.36; 7.81 (ss_cold) | 8.41; 7.87 (ss_cold) | met |
 | model against transistors | 1 % | | | not built, pending |
-| drift at typical (stretch) | 100 ppm/C | 153 | | missed |
-| supply rejection at 1 MHz (stretch) | 40 dB | 1.5 | -2.4 (ss_cold) | missed |
-| injector after start (project row) | 0.5 uA | 2e-7 | 1e-5 (ff_hot) | met |
-| headroom of the tightest stack (project rows) | > 0 V | 0.058 | 0.030 (ss_cold, output) | met |
+| drift at typical (stretch) | 100 ppm/C | 108 | 123 | missed, pending |
+| supply rejection at 1 MHz (stretch) | 40 dB | 25.3; 20.4 (ss_cold) | 22.2; 18.5 (ss_cold) | missed, pending |
+| bypass open after the enable edge, t_open (project row) | 2.5 us | 1.90; 2.00 (ff_hot) | 2.06; 2.18 (ff_hot) | met |
+| recovery from a 20 us dip to 1.2 V (project row) | 2 us | 1.10; 1.13 (ff_hot) | 1.14; 1.17 (ff_hot) | met |
+| every mismatch sample within 5 to 20 uA (50, ss_cold; project row) | 5 to 20 uA | 9.50 to 12.31 | 9.13 to 12.60 | met |
+| ZTC point of the MNz geometry (project row) | 0.6 to 1.2 V | 0.907; 0.922 | 0.907; 0.922 | met |
+| vg's steepest slope (project row) | -0.183 to -0.051 mV/K | -0.117; -0.082 (ss_cold) | -0.118; -0.082 (ss_cold) | met |
 
-The skewed corners are run outside CI (`make crossings`, doc/crossings.md). signoff/pending
-lists every row not met and every part not built yet, with its reason.
+The device probes (`signoff run signoff/bowti_probes.toml`, schematic leaves at tt, ss_cold, ss at
+1.62 V and 85 C, ff_hot): injector after start at most 1e-5 uA; the tightest stack keeps 0.106 V
+at ss, 1.62 V, -40 C (every stack at least 0.1 V at both temperatures). Output compliance, the
+highest output voltage with the current within 1 % of its value into the load: 1.37 V at ss_cold
+(0.25 V below the 1.62 V supply), 1.53 V at tt (`signoff sim signoff/bowti_probes.toml compliance
+--corner C`).
+
+Each drawn leaf passes its own configuration of kind analog (`signoff run signoff/bowti_LEAF.toml`:
+zero DRC errors, LVS match, one row on the leaf alone): bowti_outmir (worst branch error against
+the diode 0.22 %, at most 0.4 %), bowti_widlar (loop current against the running macro's 0.20 %,
+within +-0.78 %), bowti_ztc (vg's slope, as above), bowti_corr (iref sink against the running
+macro's 0.94 %, at most 1.1 %). bowti_outmir's configuration also catches its planted layout fault
+(a missing via on iref).
+
+The skewed corners and the mismatch spread are run outside CI (`make crossings`, `make mc`;
+doc/crossings.md, doc/design_review.rst). signoff/pending lists every row not met and every part
+not built yet, with its reason.
 
 ## Use
 
