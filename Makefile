@@ -27,7 +27,7 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 layout: $(LAYOUTS)
 
 # one Magic script a drawn leaf; each runs its own DRC and fails the build on any error
-build/mag/%.mag: mag/%.tcl
+build/mag/%.mag: mag/%.tcl mag/lib/paint.tcl
 	@mkdir -p build/mag
 	cd build/mag && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< > $*.log 2>&1 < /dev/null
 	@grep -q "^DRC errors: 0$$" build/mag/$*.log || { tail -20 build/mag/$*.log; echo "DRC errors in $*"; exit 1; }
