@@ -306,7 +306,10 @@ voltage shows only about 7 % in current and the window lets the delay start at 0
 delay's timer is charged by a copy of the same current and ran out at 1.2 us, with the loop 4 %
 high; the chain then holds that error for tens of microseconds. Fixes that would hold: a longer
 lag (with a shorter delay, so t_open stays under 2.5 us), or a timer current that does not follow
-the loop's overshoot. Not made yet; the three specification corners pass.
+the loop's overshoot. One attempt recorded: a lag capacitor three times larger (MPlag 9/5) with a
+shorter delay (MPct 6/6) still gave started = 0 at ff, 1.62 V, 85 C, and the wake at ff_hot then
+opened with the loop still off (18 us to settle within 1 %); reverted. The three specification
+corners pass.
 
 ## The window's low side entered at -5.5 %
 
