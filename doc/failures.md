@@ -308,8 +308,20 @@ high; the chain then holds that error for tens of microseconds. Fixes that would
 lag (with a shorter delay, so t_open stays under 2.5 us), or a timer current that does not follow
 the loop's overshoot. One attempt recorded: a lag capacitor three times larger (MPlag 9/5) with a
 shorter delay (MPct 6/6) still gave started = 0 at ff, 1.62 V, 85 C, and the wake at ff_hot then
-opened with the loop still off (18 us to settle within 1 %); reverted. The three specification
-corners pass.
+opened with the loop still off (18 us to settle within 1 %); reverted. Two more attempts, each run
+at ff_hot and at the crossings (`signoff sim crossings/bowti_crossings.toml wake --corner C`):
+
+- MPlag 9/5 with the delay at 7/7: the start from vdd at ff, 1.62 V, 85 C passed, t_open 1.96 us at
+  tt and 2.10 at ff_hot, but at ff, 1.62 V, 85 C the normal wake opened at 1.90 us with the loop
+  still 1 % high (9.2 us to settle within 1 %) and the brownout likewise (12.4 us).
+- The lag's resistance doubled (two 0.42/16 in series) with MPlag 9/5 and the delay at 5/5: at
+  sf, 1.62 V, -40 C the wake opened at 1.75 us and froze an error (18 us to settle).
+
+The loop settles with a time constant from about 0.23 us (tt) to 0.29 us (ff, 1.62 V, 85 C) and
+more at sf, 1.62 V, -40 C, while t_open must stay under 2.5 us: a fixed delay cannot serve every
+corner and every start, and the window's lag does not track the loop closely enough. The kept
+design (MPlag 3/5, MPct 8/8) meets the specification's three corners; the crossing misses stay
+open in signoff/pending.
 
 ## The window's low side entered at -5.5 %
 
