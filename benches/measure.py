@@ -13,6 +13,7 @@ OUTPUTS = ("i0", "i1", "i2", "i3")
 STATES = ("vdd", "vss", "zero")
 BAND = (5e-6, 20e-6)
 UA = US = 1e-6
+NS = 1e-9
 NA = 1e-9
 PA = 1e-12
 SETTLE = 0.01
@@ -777,6 +778,33 @@ def bench_leaf_ztc(folder):
     return figures("vg_slope_mv_per_k", [vg_slope(folder, "leaf_ztc.txt")], 1e-3), 0
 
 
+def enable_delays(t, ven, ena, enb, vdd):
+    """Delays from the driver's rising edge to ena rising and enb falling, each through vdd/2."""
+    edge = crossing(t, ven, 0.5 * vdd, rising=True)
+    if edge is None:
+        raise DataError(f"leaf_enbuf.txt: ven never rises through {0.5 * vdd:g} V")
+    asleep = t < edge
+    if not (asleep.any() and ena[asleep].max() < 0.1 * vdd and enb[asleep].min() > 0.9 * vdd):
+        raise DataError("leaf_enbuf.txt: the buffer is not asleep (ena low, enb high) before the edge")
+    if ena[-1] < 0.9 * vdd or enb[-1] > 0.1 * vdd:
+        return None
+    after = t >= edge
+    rise = crossing(t[after], ena[after], 0.5 * vdd, rising=True)
+    fall = crossing(t[after], enb[after], 0.5 * vdd, rising=False)
+    return rise - edge, fall - edge
+
+
+def bench_leaf_enbuf(folder):
+    """The enable buffer alone: the wake edge's delay to ena and enb, and the later of the two."""
+    vdd = supply()
+    t, found = read_table(os.path.join(folder, "leaf_enbuf.txt"), ("ven", "ena", "enb"), "time")
+    delays = enable_delays(t, found["ven"], found["ena"], found["enb"], vdd)
+    if delays is None:
+        return ["note: ena or enb did not reach its awake level by the end of the run"], 1
+    lines = figures("t_ena_ns", [delays[0]], NS) + figures("t_enb_ns", [delays[1]], NS)
+    return lines + figures("delay_ns", [max(delays)], NS), 0
+
+
 BENCHES = {
     "op": bench_op,
     "noise_devices": bench_noise_devices,
@@ -785,6 +813,7 @@ BENCHES = {
     "leaf_ztc": bench_leaf_ztc,
     "leaf_corr": bench_leaf_corr,
     "leaf_widlar": bench_leaf_widlar,
+    "leaf_enbuf": bench_leaf_enbuf,
     "probes": bench_probes,
     "brownout": bench_brownout,
     "drift": bench_drift,

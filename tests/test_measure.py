@@ -1065,3 +1065,70 @@ def test_loop_missing_file_column_or_number_fails(tmp_path):
 def test_loop_short_run_fails(tmp_path):
     case_loop(tmp_path, stop=4e-6)
     assert run_loop(tmp_path).returncode == 2
+
+
+# leaf_enbuf: the enable buffer alone, the wake edge's delay
+
+def case_enbuf(folder, t_ena=3e-9, t_enb=0.7e-9, vdd=1.8, ends=True, stop=60e-9):
+    """ven's 1 ns edge from 5 ns; ena and enb as 0.2 ns ramps centred at their delays after its middle."""
+    t = np.linspace(0, stop, 6001)
+    edge = 5.5e-9
+    ven = vdd * np.clip((t - 5e-9) / 1e-9, 0, 1)
+    ena = vdd * np.clip((t - edge - t_ena) / 0.2e-9 + 0.5, 0, 1)
+    enb = vdd * (1 - np.clip((t - edge - t_enb) / 0.2e-9 + 0.5, 0, 1))
+    if not ends:
+        ena = np.minimum(ena, 0.8 * vdd)
+    write(Path(folder) / "leaf_enbuf.txt", ("time", "ven", "ena", "enb"), [t, ven, ena, enb])
+
+
+def test_enbuf_known_delays(tmp_path):
+    case_enbuf(tmp_path)
+    result = run("leaf_enbuf", tmp_path)
+    assert result.returncode == 0
+    # from the driver's edge at vdd/2: a factor of 2, the other edge or the wrong level would miss
+    assert figures(result, "t_ena_ns") == pytest.approx([3.0], abs=0.01)
+    assert figures(result, "t_enb_ns") == pytest.approx([0.7], abs=0.01)
+    assert figures(result, "delay_ns") == pytest.approx([3.0], abs=0.01)
+
+
+@pytest.mark.parametrize("t_ena, t_enb", [(3e-9, 0.7e-9), (0.7e-9, 3e-9)])
+def test_enbuf_later_output_in_either_order(t_ena, t_enb, tmp_path):
+    case_enbuf(tmp_path, t_ena=t_ena, t_enb=t_enb)
+    assert figures(run("leaf_enbuf", tmp_path), "delay_ns") == pytest.approx([3.0], abs=0.01)
+
+
+def test_enbuf_reads_its_own_supply(tmp_path):
+    case_enbuf(tmp_path, vdd=1.62)
+    result = run("leaf_enbuf", tmp_path, vdd="1.62")
+    assert figures(result, "delay_ns") == pytest.approx([3.0], abs=0.01)
+
+
+def test_enbuf_output_short_of_its_level_fails(tmp_path):
+    case_enbuf(tmp_path, ends=False)
+    result = run("leaf_enbuf", tmp_path)
+    assert result.returncode == 1
+    assert not figures(result, "delay_ns")
+
+
+def test_enbuf_awake_before_the_edge_fails(tmp_path):
+    # ena and enb swapped: the buffer reads awake before en rises
+    t = np.linspace(0, 60e-9, 601)
+    ven = 1.8 * np.clip((t - 5e-9) / 1e-9, 0, 1)
+    write(tmp_path / "leaf_enbuf.txt", ("time", "ven", "ena", "enb"), [t, ven, 1.8 - ven, ven])
+    assert run("leaf_enbuf", tmp_path).returncode == 2
+
+
+def test_enbuf_missing_or_garbled_input_fails(tmp_path):
+    result = run("leaf_enbuf", tmp_path)
+    assert result.returncode == 2 and "leaf_enbuf.txt" in result.stderr
+    t = np.linspace(0, 60e-9, 601)
+    write(tmp_path / "leaf_enbuf.txt", ("time", "ena", "enb"), [t, t, t])
+    assert run("leaf_enbuf", tmp_path).returncode == 2
+    write(tmp_path / "leaf_enbuf.txt", ("time", "ven", "ena", "enb"), [t, np.zeros_like(t), t, t])
+    assert run("leaf_enbuf", tmp_path).returncode == 2
+    case_enbuf(tmp_path)
+    path = tmp_path / "leaf_enbuf.txt"
+    lines = path.read_text().splitlines()
+    lines[300] = lines[300].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    assert run("leaf_enbuf", tmp_path).returncode == 2
