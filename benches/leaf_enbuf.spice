@@ -22,6 +22,8 @@ Xdut vdd 0 en ena enb bowti_enbuf
 * Each switch has its drain and source where sleep leaves them (ena's PMOS and enb's NMOS at their own
 * rail, the filter chain and MNlag between iref, gp and ird, all pulled to vdd), so each gate
 * presents the charge it takes during the wake edge. Junction areas as the kit's symbols fill them.
+* Against the whole macro on its schematics at tt, ena's edge comes 3.04 ns after the driver's here and
+* 2.95 ns there.
 Cw_ena ena 0 60f
 Cw_enb enb 0 60f
 * ena: the filter chain (24 x 0.42/16) and MNlag in bowti_settle

@@ -103,8 +103,9 @@ Each drawn leaf passes its own configuration of kind analog (`signoff run signof
 zero DRC errors, LVS match, one row on the leaf alone): bowti_outmir (worst branch error against
 the diode 0.22 %, at most 0.4 %), bowti_widlar (loop current against the running macro's 0.20 %,
 within +-0.78 %), bowti_ztc (vg's slope, as above), bowti_corr (iref sink against the running
-macro's 0.94 %, at most 1.1 %). bowti_outmir's configuration also catches its planted layout fault
-(a missing via on iref).
+macro's 0.94 %, at most 1.1 %), bowti_enbuf (en's wake edge to the later of ena and enb into every
+leaf's switch gates, 4.71 ns at ss_cold, at most 9 ns). bowti_outmir's configuration also catches
+its planted layout fault (a missing via on iref).
 
 The skewed corners and the mismatch spread are run outside CI (`make crossings`, `make mc`;
 doc/crossings.md, doc/design_review.rst). signoff/pending lists every row not met and every part
