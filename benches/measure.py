@@ -376,6 +376,39 @@ def bench_leaf_widlar(folder):
     return lines + figures("err_pct", [100.0 * (idd - irun) / irun]), 0
 
 
+def running_vcp(vdd):
+    """The macro's vcp at this corner, from SIGNOFF_VCP_RUN, in volts inside the supply."""
+    text = os.environ.get("SIGNOFF_VCP_RUN", "")
+    try:
+        vcp = float(text)
+    except ValueError:
+        raise DataError(f"SIGNOFF_VCP_RUN is {text!r}, not a voltage") from None
+    if not (math.isfinite(vcp) and 0 < vcp < vdd):
+        raise DataError(f"SIGNOFF_VCP_RUN is {text!r}, outside the supply 0..{vdd:g} V")
+    return vcp
+
+
+# vcp counts as settled when it stays within this of its final value over the last 5 us
+VCP_HELD = 0.5e-3
+
+
+def bench_leaf_casbias(folder):
+    """The cascode bias alone at the macro's v1 and vbp: vcp after a wake against the running macro's."""
+    vdd = supply()
+    vrun = running_vcp(vdd)
+    t, found = read_table(os.path.join(folder, "leaf_casbias.txt"), ("vcp", "iinj"), "time")
+    start = last(t, 5 * US, "leaf_casbias.txt")
+    vcp = mean_over(t, found["vcp"], t[-1] - 1 * US, t[-1])
+    iinj = mean_over(t, found["iinj"], t[-1] - 1 * US, t[-1])
+    lines = figures("vcp_v", [vcp]) + figures("vcp_run_v", [vrun])
+    lines.append(f"note: injector current after start {iinj / UA:.3g} uA")
+    if not 0 < vcp < vdd:
+        return lines + [f"note: vcp = {vcp:g} V, outside the supply"], 1
+    if deviation(t, found["vcp"], start, t[-1], vcp) > VCP_HELD:
+        return lines + ["note: vcp has not settled over the last 5 us"], 1
+    return lines + figures("dvcp_mv", [vcp - vrun], 1e-3), 0
+
+
 def bench_probes(folder):
     t, found = read_table(os.path.join(folder, "probes.txt"), OUTPUTS + ("iinj",), "time")
     start = last(t, 1 * US, "probes.txt")
@@ -785,6 +818,7 @@ BENCHES = {
     "leaf_ztc": bench_leaf_ztc,
     "leaf_corr": bench_leaf_corr,
     "leaf_widlar": bench_leaf_widlar,
+    "leaf_casbias": bench_leaf_casbias,
     "probes": bench_probes,
     "brownout": bench_brownout,
     "drift": bench_drift,

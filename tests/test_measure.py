@@ -1065,3 +1065,60 @@ def test_loop_missing_file_column_or_number_fails(tmp_path):
 def test_loop_short_run_fails(tmp_path):
     case_loop(tmp_path, stop=4e-6)
     assert run_loop(tmp_path).returncode == 2
+
+# The cascode bias alone: vcp after a wake against its value in the running macro
+
+
+def case_cascode(folder, vcp=0.425, stop=30e-6, ring=0.0, iinj=2e-13):
+    """vcp from vdd in sleep, down after the wake at 1 us; ring adds a slow wobble that never settles."""
+    t = np.linspace(0, stop, 3001)
+    wake = np.exp(-np.clip(t - 1e-6, 0, None) / 0.5e-6)
+    wobble = ring * np.sin(2 * np.pi * t / 2e-6)
+    # a tilt of +-0.1 mV over the last 1 us: its mean there is zero, the last sample 0.1 mV high
+    tilt = 0.1e-3 * np.clip(t - (stop - 0.5e-6), -0.5e-6, 0.5e-6) / 0.5e-6
+    write(Path(folder) / "leaf_casbias.txt", ("time", "vcp", "iinj"),
+          [t, vcp + (1.8 - vcp) * wake + wobble + tilt, np.full_like(t, iinj)])
+
+
+@pytest.mark.parametrize("vcp, error", [(0.425, 5.0), (0.415, -5.0)])
+def test_cascode_known_answer_keeps_its_sign(vcp, error, tmp_path):
+    case_cascode(tmp_path, vcp=vcp)
+    result = run("leaf_casbias", tmp_path, vcp_run="0.42")
+    assert result.returncode == 0
+    # the mean of the last 1 us, not the last sample (0.1 mV high)
+    assert figures(result, "vcp_v") == pytest.approx([vcp], abs=1e-6)
+    assert figures(result, "vcp_run_v") == pytest.approx([0.42], abs=1e-9)
+    # in mV, leaf minus macro: a factor of 2, volts for millivolts or a swapped sign all miss
+    assert figures(result, "dvcp_mv") == pytest.approx([error], abs=1e-3)
+    assert "injector current after start 2e-07 uA" in result.stdout
+
+
+def test_cascode_unsettled_vcp_fails(tmp_path):
+    case_cascode(tmp_path, ring=2e-3)
+    result = run("leaf_casbias", tmp_path, vcp_run="0.42")
+    assert result.returncode == 1
+    assert not figures(result, "dvcp_mv")
+
+
+@pytest.mark.parametrize("vrun", ["", "low", "nan", "0", "-0.4", "1.9"])
+def test_cascode_missing_or_garbled_running_value_fails(vrun, tmp_path):
+    case_cascode(tmp_path)
+    more = {"vcp_run": vrun} if vrun else {}
+    assert run("leaf_casbias", tmp_path, **more).returncode == 2
+
+
+def test_cascode_missing_file_column_number_or_short_run_fails(tmp_path):
+    assert run("leaf_casbias", tmp_path, vcp_run="0.42").returncode == 2
+    t = np.linspace(0, 30e-6, 301)
+    write(tmp_path / "leaf_casbias.txt", ("time", "vcp"), [t, np.full_like(t, 0.42)])
+    assert run("leaf_casbias", tmp_path, vcp_run="0.42").returncode == 2
+    case_cascode(tmp_path)
+    path = tmp_path / "leaf_casbias.txt"
+    lines = path.read_text().splitlines()
+    fields = lines[2000].split()
+    fields[1] = "4.2e-01x"
+    lines[2000] = " ".join(fields)
+    path.write_text("\n".join(lines) + "\n")
+    assert run("leaf_casbias", tmp_path, vcp_run="0.42").returncode == 2
+    case_cascode(tmp_path, stop=4e-6)
+    assert run("leaf_casbias", tmp_path, vcp_run="0.42").returncode == 2
