@@ -54,8 +54,8 @@ proc gate_to_ring {x0 y0 type w l} {
 # metal3 columns between the rows (x)
 set xnsd 10.0
 set xsen 17.5
-set xvbp 18.3
-set xenb 19.1
+set xvbp 19.3
+set xenb 21.1
 set xvcp 26.5
 set pitch [expr {[ring_w 1 1] + 1.0}]
 

@@ -287,6 +287,15 @@ kit's models are not width-invariant: a probe of the schematic with only MPz ref
 41 um finger, as the schematic has it; the row reads +0.17 % (tt), +0.28 % (ss_cold) and +0.30 %
 (ff_hot) on the extracted leaf.
 
+## Cascode bias layout: three metal3 columns side by side slowed the wake
+
+The first drawing ran the columns of sen, vbp and enb up between the rows at a 0.8 um pitch. The
+extraction coupled enb to vbp by 3.1 fF, sen to vbp by 3.6 fF and enb to sen by 1.4 fF, and the
+macro's wake at tt (`signoff sim signoff/bowti.toml wake --corner tt`) went from 1.438 us (leaf as
+schematic) to 1.483 us, t_open from 2.06 to 2.11 us; deleting those three capacitors from the
+extracted netlist gave back 23 ns of the 45. The columns now stand 1.8 um apart (vbp at 19.3, enb at
+21.1): 1.7 and 2.1 fF, wake 1.477 us, t_open 2.10 us. Both rows were met throughout.
+
 ## Two macro runs at once fell back to a wrong netlist
 
 `signoff sim signoff/bowti.toml drift` and `... startup`, started together with two other benches of
