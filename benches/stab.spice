@@ -22,12 +22,6 @@ Xwid vdd vss v1w v1 vbp vcp vg ena enb bowti_widlar
 
 * cascode bias and start-up injector
 Xcas vdd vss v1 vbp vcp ena enb bowti_casbias
-* wire estimates of bowti_casbias, dropped when it is drawn
-Cw_cas_vcp vcp vss 30f
-* nsd, the Sooch sink's gate, on vcp, the drain of that sink
-Cw_cas_nsd vcp vss 10f
-* sen, the injector's gate, on vbp, the drain of that injector
-Cw_cas_sen vbp vss 5f
 
 * correction stage, sinks iref from the distribution mirror
 Xcor vdd vss v1 vg vcp iref ena enb bowti_corr
