@@ -338,3 +338,13 @@ The first window entered only above 0.945 of the diode's current (the low compar
 0.875 plus its 0.07 hysteresis leg), so under mismatch at sf, 1.62 V, -40 C, 6 of 100 samples
 never entered it and ended with the bypass closed. MNl is now 2.41/6 (0.805): the window enters
 between -12.5 % and +12.5 % and leaves beyond about +-19.5 %; all 100 samples open.
+
+## The planted fault went uncaught once its leaf was drawn
+
+The planted fault narrowed the start-up sense device MNsen in bowti_casbias's schematic. Once the
+leaf was drawn, the macro's benches simulated its extraction, so the patched schematic no longer
+reached any bench and the fault check failed (`signoff run signoff/bowti.toml`: no item of
+spec:iout_typical went from pass to fail). A missing via on MNsen's drain in the layout script
+instead stopped the loop outright (71 uA), which the benches' guard reports as no figure rather
+than a failed row. The fault is now a via left out of the MNg array in mag/bowti_ztc.tcl: the
+output reads 12.9 uA at tt and iout_typical fails.
