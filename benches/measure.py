@@ -838,6 +838,43 @@ def bench_leaf_enbuf(folder):
     return lines + figures("delay_ns", [max(delays)], NS), 0
 
 
+def settle_delay(t, ena, inw, fast, vdd):
+    """Window entry (inw's last rise through vdd/2 before the bypass opened) and the bypass opening
+    (fast's last fall through vdd/2), each after the wake (ena's rise through vdd/2); None where the
+    run ends with fast high."""
+    wake = crossing(t, ena, 0.5 * vdd, rising=True)
+    if wake is None:
+        raise DataError(f"leaf_settle.txt: ena never rises through {0.5 * vdd:g} V")
+    asleep = t < wake
+    if not (asleep.any() and fast[asleep].min() > 0.9 * vdd and inw[asleep].max() < 0.1 * vdd):
+        raise DataError("leaf_settle.txt: not asleep before the wake (fast high, inw low)")
+    opened = bypass_opened(t, fast, wake, vdd)
+    if opened is None:
+        return None
+    before = (t >= wake) & (t <= opened)
+    rises = np.nonzero((inw[before][:-1] < 0.5 * vdd) & (inw[before][1:] >= 0.5 * vdd))[0]
+    if not len(rises):
+        raise DataError("leaf_settle.txt: the bypass opened with no window entry before it")
+    tb, vb = t[before], inw[before]
+    k = int(rises[-1])
+    entry = tb[k] + (0.5 * vdd - vb[k]) / (vb[k + 1] - vb[k]) * (tb[k + 1] - tb[k])
+    if inw[(t >= entry) & (t <= opened)].min() < 0.5 * vdd:
+        raise DataError("leaf_settle.txt: inw fell between the entry and the opening")
+    return entry - wake, opened - wake
+
+
+def bench_leaf_settle(folder):
+    """The bypass hold alone: from the window's entry to fast's fall, after a wake."""
+    vdd = supply()
+    t, found = read_table(os.path.join(folder, "leaf_settle.txt"), ("ena", "inw", "fast"), "time")
+    times = settle_delay(t, found["ena"], found["inw"], found["fast"], vdd)
+    if times is None:
+        return ["note: ends awake with fast = 1 (the bypass never opened)"], 1
+    entry, opened = times
+    lines = figures("t_entry_us", [entry], US) + figures("t_open_us", [opened], US)
+    return lines + figures("delay_us", [opened - entry], US), 0
+
+
 BENCHES = {
     "op": bench_op,
     "noise_devices": bench_noise_devices,
@@ -848,6 +885,7 @@ BENCHES = {
     "leaf_widlar": bench_leaf_widlar,
     "leaf_enbuf": bench_leaf_enbuf,
     "leaf_casbias": bench_leaf_casbias,
+    "leaf_settle": bench_leaf_settle,
     "probes": bench_probes,
     "brownout": bench_brownout,
     "drift": bench_drift,

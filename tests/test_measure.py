@@ -1189,3 +1189,76 @@ def test_cascode_missing_file_column_number_or_short_run_fails(tmp_path):
     assert run("leaf_casbias", tmp_path, vcp_run="0.42").returncode == 2
     case_cascode(tmp_path, stop=4e-6)
     assert run("leaf_casbias", tmp_path, vcp_run="0.42").returncode == 2
+
+
+# The bypass hold alone: window entry to the bypass opening after a wake
+
+def case_settle(folder, entries=(1.45e-6,), leaves=(), fall=2.95e-6, vdd=1.8, stop=8e-6):
+    """ena up at 1 us; inw up at each entry and down at each leave (10 ns edges); fast down at fall."""
+    t = np.linspace(0, stop, 8001)
+    ena = vdd * np.clip((t - 1e-6) / 1e-9 + 0.5, 0, 1)
+    inw = np.zeros_like(t)
+    for edge in entries:
+        inw += vdd * np.clip((t - edge) / 10e-9 + 0.5, 0, 1)
+    for edge in leaves:
+        inw -= vdd * np.clip((t - edge) / 10e-9 + 0.5, 0, 1)
+    write(Path(folder) / "leaf_settle.txt", ("time", "ena", "inw", "fast", "tim"),
+          [t, ena, inw, bypass(t, fall, vdd), np.zeros_like(t)])
+
+
+def test_settle_known_delay(tmp_path):
+    case_settle(tmp_path)
+    result = run("leaf_settle", tmp_path)
+    assert result.returncode == 0
+    # each through vdd/2, counted from ena's rise; a factor of 2 or a swapped sign would miss
+    assert figures(result, "t_entry_us") == pytest.approx([0.45], abs=0.002)
+    assert figures(result, "t_open_us") == pytest.approx([1.955], abs=0.002)
+    assert figures(result, "delay_us") == pytest.approx([1.505], abs=0.002)
+
+
+@pytest.mark.parametrize("entries, leaves", [((1.2e-6, 1.6e-6), (1.4e-6,)), ((1.6e-6, 2.0e-6), (1.8e-6,))])
+def test_settle_counts_from_the_last_entry(entries, leaves, tmp_path):
+    # the window entered, left and entered again: the delay runs from the later entry
+    case_settle(tmp_path, entries=entries, leaves=leaves)
+    result = run("leaf_settle", tmp_path)
+    assert figures(result, "delay_us") == pytest.approx([2.955 - entries[-1] * 1e6], abs=0.002)
+
+
+def test_settle_reads_its_own_supply(tmp_path):
+    case_settle(tmp_path, vdd=1.62)
+    result = run("leaf_settle", tmp_path, vdd="1.62")
+    assert figures(result, "delay_us") == pytest.approx([1.505], abs=0.002)
+
+
+def test_settle_bypass_never_opened_fails(tmp_path):
+    case_settle(tmp_path, fall=None)
+    result = run("leaf_settle", tmp_path)
+    assert result.returncode == 1
+    assert not figures(result, "delay_us")
+
+
+def test_settle_opening_without_entry_fails(tmp_path):
+    case_settle(tmp_path, entries=())
+    assert run("leaf_settle", tmp_path).returncode == 2
+
+
+def test_settle_missing_or_garbled_input_fails(tmp_path):
+    result = run("leaf_settle", tmp_path)
+    assert result.returncode == 2 and "leaf_settle.txt" in result.stderr
+    t = np.linspace(0, 8e-6, 801)
+    write(tmp_path / "leaf_settle.txt", ("time", "ena", "fast"), [t, t, t])
+    assert run("leaf_settle", tmp_path).returncode == 2
+    # ena never rises
+    write(tmp_path / "leaf_settle.txt", ("time", "ena", "inw", "fast"),
+          [t, np.zeros_like(t), np.zeros_like(t), bypass(t, 3e-6)])
+    assert run("leaf_settle", tmp_path).returncode == 2
+    # awake before the wake: fast already low
+    write(tmp_path / "leaf_settle.txt", ("time", "ena", "inw", "fast"),
+          [t, 1.8 * (t > 1e-6), np.zeros_like(t), np.zeros_like(t)])
+    assert run("leaf_settle", tmp_path).returncode == 2
+    case_settle(tmp_path)
+    path = tmp_path / "leaf_settle.txt"
+    lines = path.read_text().splitlines()
+    lines[3000] = lines[3000].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    assert run("leaf_settle", tmp_path).returncode == 2

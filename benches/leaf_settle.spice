@@ -1,0 +1,47 @@
+* BOWTI leaf bench: the bypass hold alone, window entry to the bypass opening after a wake
+
+* --- includes ---
+* signoff adds the models, .temp, .option seed, .param vdd and the leaf (extracted where drawn)
+
+* --- options ---
+.option method=gear
+
+* --- parameters ---
+* irun (from the corner): the diode's current in the running macro at that corner (op bench, mean of
+* the last 1 us); iref's and gp's diodes each carry it from the wake on, so the window is entered as
+* soon as the lagged reference copy catches up, and the delay that follows is the leaf's own
+.param ton=1u tedge=1n
+
+* --- sources ---
+* the wake: ena rises and enb falls as the enable buffer drives them, both currents step with them
+Vdd vdd 0 DC {vdd}
+Vena ena 0 PWL(0 0 {ton} 0 {ton+tedge} {vdd})
+Venb enb 0 PWL(0 {vdd} {ton} {vdd} {ton+tedge} 0)
+Iiref iref 0 PWL(0 0 {ton} 0 {ton+tedge} {irun})
+Igp gp 0 PWL(0 0 {ton} 0 {ton+tedge} {irun})
+* the distribution mirror's input diode (30/5) on iref, and one of its 30/5 output devices as a
+* diode on gp: the same currents at the same gate levels as in the macro with gp settled
+xmpi iref iref vdd vdd sky130_fd_pr__pfet_01v8 W=30 L=5 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 m=1
+xmpg gp gp vdd vdd sky130_fd_pr__pfet_01v8 W=30 L=5 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 m=1
+
+* --- device under test ---
+Xdut vdd 0 iref gp ena enb fast bowti_settle
+
+* --- next stage: the bypass column's gates in bowti_outmir ---
+* 23 switches and dummies of 0.42/0.15 and MNb_gp, every gate on fast, contacts on the diode's node
+xbyp iref fast iref 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=24
+
+* --- saved ---
+.save v(ena) v(fast) v(xdut.inw) v(xdut.tim)
+
+.control
+tran 2n 8u 0 2n
+let ena = v(ena)
+let fast = v(fast)
+let inw = v(xdut.inw)
+let tim = v(xdut.tim)
+set wr_singlescale
+set wr_vecnames
+wrdata leaf_settle.txt ena inw fast tim
+.endc
+.end
