@@ -29,58 +29,58 @@ proc device {name x y type args} {
 # --- devices: name, kind, W, L, left strip, gate, right strip (widths as the schematic's units) ---
 # "-" is the row's own supply: the strip (or gate) is tied to the ring, and nothing goes to a track.
 set nrow {
+    mnhs  nfet 0.42 0.5  - fastb hx
+    mnhx  nfet 0.42 12   hi nd hx
     dn0   nfet 3    6    - - -
     mnd   nfet 3    6    - nd nd
     mnh   nfet 3.38 6    - nd hi
     mnl   nfet 2.41 6    - nd lo
     dn1   nfet 3    6    - - -
-    mnfl  nfet 0.42 6    - nd fl
-    mnhx  nfet 0.42 12   hi nd hx
-    mnhs  nfet 0.42 0.5  - fastb hx
     mnlx  nfet 0.42 12   lo nd lx
     mnls  nfet 0.42 0.5  - fast lx
-    mndz  nfet 0.42 0.5  - enb nd
     mnhz  nfet 0.42 0.5  - enb hi
-    mnlag nfet 0.42 16   iref ena ird
-    mnil  nfet 0.42 0.5  - lo lob
     mnn1  nfet 0.42 0.5  - hi inw
+    mnil  nfet 0.42 0.5  - lo lob
     mnn2  nfet 0.42 0.5  - lob inw
     mnn3  nfet 0.42 0.5  - enb inw
     mniw  nfet 0.42 0.5  - inw outw
+    mnfi  nfet 0.42 0.5  - fast fastb
+    mnf   nfet 0.42 0.5  fl schb fast
+    mnfl  nfet 0.42 6    - nd fl
+    mndz  nfet 0.42 0.5  - enb nd
+    mnsi  nfet 0.42 0.5  - sch schb
+    mnsf  nfet 0.42 0.5  sn sch vdd
+    mns2  nfet 0.42 0.5  sn tim sch
+    mns1  nfet 0.42 0.5  - tim sn
     mntd  nfet 1    0.15 - outw tim
     mpct  pfet 8    8    - tim -
-    mns1  nfet 0.42 0.5  - tim sn
-    mns2  nfet 0.42 0.5  sn tim sch
-    mnsf  nfet 0.42 0.5  sn sch vdd
-    mnsi  nfet 0.42 0.5  - sch schb
-    mnf   nfet 0.42 0.5  fl schb fast
-    mnfi  nfet 0.42 0.5  - fast fastb
+    mnlag nfet 0.42 16   iref ena ird
 }
 set prow {
+    mpn1  pfet 0.84 0.5  - hi n1
+    mpil  pfet 0.42 0.5  - lo lob
     dp0   pfet 3    5    - - -
     mpd   pfet 3    5    - ird nd
     mph   pfet 3    5    - gp hi
     mpl   pfet 3    5    - gp lo
     dp1   pfet 3    5    - - -
-    mplag pfet 3    5    - ird -
-    mprz  pfet 0.42 0.5  - ena ird
     mplz  pfet 0.42 0.5  - ena lo
-    mpil  pfet 0.42 0.5  - lo lob
-    mpn1  pfet 0.84 0.5  - hi n1
     mpn2  pfet 0.84 0.5  n1 lob n2
     mpn3  pfet 0.84 0.5  n2 enb inw
     mpiw  pfet 0.42 0.5  - inw outw
-    mpt   pfet 1.5  10   - iref tp
-    mpts  pfet 0.42 0.5  tp outw tim
-    mps1  pfet 0.42 0.5  - tim sp
-    mps2  pfet 0.42 0.5  sp tim sch
-    mpsf  pfet 0.42 0.5  sp sch vss
-    mpsi  pfet 0.42 0.5  - sch schb
-    mpf   pfet 0.84 0.5  - schb fast
     mpfi  pfet 0.42 0.5  - fast fastb
+    mpf   pfet 0.84 0.5  - schb fast
+    mpsi  pfet 0.42 0.5  - sch schb
+    mpsf  pfet 0.42 0.5  sp sch vss
+    mps2  pfet 0.42 0.5  sp tim sch
+    mps1  pfet 0.42 0.5  - tim sp
+    mpts  pfet 0.42 0.5  tp outw tim
+    mpt   pfet 1.5  10   - iref tp
+    mprz  pfet 0.42 0.5  - ena ird
+    mplag pfet 3    5    - ird -
 }
 # the channel's metal3 tracks, bottom to top, 0.7 apart
-set nets {vss nd hi lo fl hx lx fastb fast enb ena iref ird lob inw outw tim sn sch schb sp tp n2 n1 gp vdd}
+set nets {vss hi ena lo enb nd fl hx lx fastb iref fast gp ird lob inw outw tim sn sch schb sp tp n2 n1 vdd}
 set gap 0.9
 set gapwell 1.5
 set pitch 0.7
@@ -134,25 +134,35 @@ proc row {list side} {
         set gnext [expr {$inwell ? $::gapwell : $::gap}]
         if {$prev ne ""} {
             set g [expr {($inwell || $prev) ? $::gapwell : $::gap}]
-            if {$side eq "p"} {
-                # stubs at x + dx each, reaching down to their tracks
-                while 1 {
-                    set xs {}
-                    set ys {}
-                    foreach net [list $left $right $gate] dx [list 0.57 [expr {0.86 + $l}] [expr {$width + $gnext / 2}]] {
-                        if {$net ne "-"} {
-                            lappend xs [expr {$x + $g + $dx}]
-                            lappend ys $::track($net)
-                        }
+        } else {
+            set g 0.0
+        }
+        if {$side eq "p"} {
+            # stubs at x + dx each, reaching down to their tracks; the first ring also takes vdd's tie
+            while 1 {
+                set xs {}
+                set ys {}
+                foreach net [list $left $right $gate] dx [list 0.57 [expr {0.86 + $l}] [expr {$width + $gnext / 2}]] {
+                    if {$net ne "-"} {
+                        lappend xs [expr {$x + $g + $dx}]
+                        lappend ys $::track($net)
                     }
-                    if {![clash $xs $ys]} { break }
-                    set g [expr {$g + 0.1}]
                 }
+                if {$prev eq ""} {
+                    lappend xs [expr {$x + $g}]
+                    lappend ys $::track(vdd)
+                }
+                if {![clash $xs $ys]} { break }
+                set g [expr {$g + 0.1}]
             }
+        }
+        if {$prev ne ""} {
             # join the rings: a metal1 bar across the gap, inside every ring's side metal
             rect m1 [expr {$x - 0.115}] [expr {$ybar - 0.115}] [expr {$x + $g + 0.115}] [expr {$ybar + 0.115}]
-            set x [expr {$x + $g}]
+        } else {
+            set ::first($side) [expr {$x + $g}]
         }
+        set x [expr {$x + $g}]
         set prev $inwell
         eval device $name $x $y0 ${kind}_01v8 w $w l $l nf 1 $contacts guard 1 viagl 100 viagr 100
         set xl [expr {$x + 0.57}]
@@ -188,22 +198,22 @@ proc row {list side} {
         }
         set x [expr {$x + $width}]
     }
-    return $x
+    return [list $::first($side) $x]
 }
 # the supply ties (first ring of each row) are stubs too: vss from the NMOS row, vdd from the PMOS row
 set nstubs [list 0 $track(vss)]
-set xnend [row $nrow n]
-set xpend [row $prow p]
+lassign [row $nrow n] xn0 xnend
+lassign [row $prow p] xp0 xpend
 
 # the supplies' tracks: from the first ring of each row (vss from the NMOS row, vdd from the PMOS row)
-via1 0 [expr {$yn - 0.45}] v v
-vwire m2 0 [expr {$yn - 0.45}] $track(vss) 0.28
-via2 0 $track(vss) v
-reach vss 0
-via1 0 [expr {$yp + 0.45}] v v
-vwire m2 0 [expr {$yp + 0.45}] $track(vdd) 0.28
-via2 0 $track(vdd) v
-reach vdd 0
+via1 $xn0 [expr {$yn - 0.45}] v v
+vwire m2 $xn0 [expr {$yn - 0.45}] $track(vss) 0.28
+via2 $xn0 $track(vss) v
+reach vss $xn0
+via1 $xp0 [expr {$yp + 0.45}] v v
+vwire m2 $xp0 [expr {$yp + 0.45}] $track(vdd) 0.28
+via2 $xp0 $track(vdd) v
+reach vdd $xp0
 
 # the tracks: each from its first stub to its last
 foreach net $nets {
@@ -214,7 +224,7 @@ foreach net $nets {
 # one n-well under the PMOS row (MPct has its own, from its generator, held at vss)
 set hmax 0
 foreach {name kind w l left gate right} $prow { set hmax [expr {max($hmax, $w + 1.31)}] }
-rect nwell -0.265 [expr {$yp - 0.265}] [expr {$xpend + 0.265}] [expr {$yp + $hmax + 0.265}]
+rect nwell [expr {$xp0 - 0.265}] [expr {$yp - 0.265}] [expr {$xpend + 0.265}] [expr {$yp + $hmax + 0.265}]
 
 # --- labels: ports in the schematic's order, then every inner net, each on its track ---
 proc tracklabel {net} {
