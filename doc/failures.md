@@ -338,3 +338,16 @@ The first window entered only above 0.945 of the diode's current (the low compar
 0.875 plus its 0.07 hysteresis leg), so under mismatch at sf, 1.62 V, -40 C, 6 of 100 samples
 never entered it and ended with the bypass closed. MNl is now 2.41/6 (0.805): the window enters
 between -12.5 % and +12.5 % and leaves beyond about +-19.5 %; all 100 samples open.
+
+## The drawn settle leaf opens the bypass late (t_open 2.52 us at tt, 2.66 us at ff_hot)
+
+With bowti_settle drawn (two rows of single devices in their own rings and a 26-track metal3 channel
+between them, 150 um long), the macro's wake bench reads t_open 2.52 us at tt and 2.66 us at ff_hot
+against 1.90 and 1.99 us on the schematic; the row allows 2.5 us. The leaf bench shows where: the
+window is entered 0.24 us later (0.45 to 0.69 us after the wake at tt) and the delay after it is
+0.22 us longer (1.53 to 1.76 us). The channel's tracks add 15 to 30 fF to every slow node: hi and lo
+(each set by about 0.1 uA against a few fF of gates), fast (falls on the 0.42/6 starved sink), tim,
+nd and ird. Moving the hysteresis legs beside the window's sinks and spreading the tracks changed
+the figures by under 0.03 us. Not fixed: a compact layout with short hi, lo and fast wires (the
+window's devices, the logic and the driver in one block, no channel across the whole leaf) is next;
+the circuit is unchanged.
