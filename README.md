@@ -42,7 +42,7 @@ through 24 series NMOS devices of 0.42/16 (about 14 MOhm), and a 20/10 PMOS adds
 vdd, so the loop's noise reaches the outputs through a pole near 1 kHz. While fast = 1 a bypass
 shorts every fourth chain node and gp to the diode, so the line follows the loop at the diode's
 speed. bowti_settle holds fast = 1 whenever a 1/10 copy of the output current lies outside a
-window (+12.5 %, -5.5 % to enter, +19.5 %, -12.5 % to leave) around a lagged copy of the diode's,
+window (+-12.5 % to enter, about +-19.5 % to leave) around a lagged copy of the diode's,
 which keeps the window open while the loop still moves; once inside, a delay (a PMOS capacitor
 charged by a copy of iref, a Schmitt trigger) lets the loop settle, then fast falls slowly so the
 switches give their charge back to the diode. Leaving the window clears the delay at once.

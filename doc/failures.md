@@ -348,3 +348,17 @@ spec:iout_typical went from pass to fail). A missing via on MNsen's drain in the
 instead stopped the loop outright (71 uA), which the benches' guard reports as no figure rather
 than a failed row. The fault is now a via left out of the MNg array in mag/bowti_ztc.tcl: the
 output reads 12.9 uA at tt and iout_typical fails.
+
+## The drawn settle leaf opens the bypass late (t_open 2.52 us at tt, 2.66 us at ff_hot)
+
+With bowti_settle drawn (two rows of single devices in their own rings and a 26-track metal3 channel
+between them, 150 um long), the macro's wake bench reads t_open 2.52 us at tt and 2.66 us at ff_hot
+against 1.90 and 1.99 us on the schematic; the row allows 2.5 us. The leaf bench shows where: the
+window is entered 0.24 us later (0.45 to 0.69 us after the wake at tt) and the delay after it is
+0.22 us longer (1.53 to 1.76 us). The channel's tracks add 15 to 30 fF to every slow node: hi and lo
+(each set by about 0.1 uA against a few fF of gates), fast (falls on the 0.42/6 starved sink), tim,
+nd and ird. Moving the hysteresis legs beside the window's sinks and spreading the tracks changed
+the figures by under 0.03 us. Not fixed: a compact layout with short hi, lo and fast wires (the
+window's devices, the logic and the driver in one block, no channel across the whole leaf) is next;
+the circuit is unchanged. Until then signoff/bowti.toml keeps bowti_settle's schematic (the leaf
+has no layout key there), and its own configuration signs the drawing off alone.
