@@ -63,8 +63,8 @@ corners and doc/failures.md what failed on the way.
 
 ## Results
 
-From `signoff run signoff/bowti.toml` (extracted: bowti_outmir, bowti_widlar, bowti_ztc and
-bowti_corr from their layouts, the three undrawn leaves as schematics) and from `signoff sim
+From `signoff run signoff/bowti.toml` (extracted: bowti_outmir, bowti_widlar, bowti_ztc,
+bowti_corr, bowti_casbias and bowti_enbuf from their layouts, bowti_settle as its schematic) and from `signoff sim
 signoff/bowti.toml BENCH --corner tt,ss_cold,ff_hot --schematic` (schematic: every leaf from
 xschem), at tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C) and ff_hot (ff, 1.98 V, 85 C). Each cell
 gives tt, then the worst of the three corners where the row is judged there.
@@ -74,21 +74,21 @@ gives tt, then the worst of the three corners where the row is judged there.
 | output current, typical (tt only) | 9.5 to 10.5 uA | 9.87 | 9.74 | met |
 | output current, every corner | 5 to 20 uA | 9.87; 8.92 (ff_hot), 11.09 (ss_cold) | 9.74; 8.80 (ff_hot), 10.93 (ss_cold) | met |
 | drift, box, -40 to 85 C | 600 ppm/C | 108; 238 (ff_hot) | 123; 257 (ff_hot) | met |
-| wake to 1 % of the DC current | 2 us | 1.38; 1.54 (ff_hot) | 1.44; 1.60 (ff_hot) | met |
-| mismatch 3 sigma, iout0/iout1, iout2/iout3 (50 samples, ss_cold) | 3 % | 1.72, 1.91 | 2.14, 1.93 | met |
+| wake to 1 % of the DC current | 2 us | 1.38; 1.54 (ff_hot) | 1.48; 1.62 (ff_hot) | met |
+| mismatch 3 sigma, iout0/iout1, iout2/iout3 (50 samples, ss_cold) | 3 % | 1.72, 1.91 | 2.10, 1.92 | met |
 | every mismatch sample starts (50, ss_cold) | all | 1 | 1 | met |
 | supply sensitivity | 4 %/V | 1.34; 2.67 (ss_cold) | 1.32; 2.46 (ss_cold) | met |
-| output noise at 100 kHz (tt) | 5 pA/rtHz | 1.98 | 1.96 | met |
-| supply current, enabled (tt) | 150 uA | 104.6 | 103.1 | met |
+| output noise at 100 kHz (tt) | 5 pA/rtHz | 1.98 | 1.95 | met |
+| supply current, enabled (tt) | 150 uA | 104.6 | 103.0 | met |
 | supply current, asleep (ff_hot) | 250 nA | 3.6 | 4.5 | met |
 | start-up from either rail and zero-current state | all start | 1; 1 | 1; 1 | met |
 | loop gain margin | 3 dB | 8.36; 7.81 (ss_cold) | 8.41; 7.87 (ss_cold) | met |
 | model against transistors | 1 % | | | not built, pending |
 | drift at typical (stretch) | 100 ppm/C | 108 | 123 | missed, pending |
-| supply rejection at 1 MHz (stretch) | 40 dB | 25.3; 20.4 (ss_cold) | 22.2; 18.5 (ss_cold) | missed, pending |
-| bypass open after the enable edge, t_open (project row) | 2.5 us | 1.90; 2.00 (ff_hot) | 2.06; 2.18 (ff_hot) | met |
-| recovery from a 20 us dip to 1.2 V (project row) | 2 us | 1.10; 1.13 (ff_hot) | 1.14; 1.17 (ff_hot) | met |
-| every mismatch sample within 5 to 20 uA (50, ss_cold; project row) | 5 to 20 uA | 9.50 to 12.31 | 9.13 to 12.60 | met |
+| supply rejection at 1 MHz (stretch) | 40 dB | 25.3; 20.4 (ss_cold) | 22.3; 18.6 (ss_cold) | missed, pending |
+| bypass open after the enable edge, t_open (project row) | 2.5 us | 1.90; 2.00 (ff_hot) | 2.10; 2.21 (ff_hot) | met |
+| recovery from a 20 us dip to 1.2 V (project row) | 2 us | 1.10; 1.13 (ff_hot) | 1.15; 1.18 (ff_hot) | met |
+| every mismatch sample within 5 to 20 uA (50, ss_cold; project row) | 5 to 20 uA | 9.50 to 12.31 | 9.06 to 12.90 | met |
 | ZTC point of the MNz geometry (project row) | 0.6 to 1.2 V | 0.907; 0.922 | 0.907; 0.922 | met |
 | vg's steepest slope (project row) | -0.183 to -0.051 mV/K | -0.117; -0.082 (ss_cold) | -0.118; -0.082 (ss_cold) | met |
 
