@@ -2,7 +2,8 @@
 
 The skewed corners (R8), fast process at low supply and the mismatch spread at sf, 1.62 V, -40 C
 are run outside CI with `make crossings`, which runs `signoff run crossings/bowti_crossings.toml`
-(the four drawn leaves from their extraction, the others as schematics) and `signoff run
+(the six leaves that the macro's configuration runs from their layouts extracted, bowti_settle as
+its schematic) and `signoff run
 crossings/bowti_crossings_probes.toml` (the device probes, on the schematic leaves). The
 configurations carry their own rows with the specification's limits (output current, drift,
 start-up, wake) and the project's rows (t_open, brownout recovery, the mismatch samples, the
@@ -12,8 +13,8 @@ injector, the headroom of every stack, the ZTC point and vg's slope). The last r
 |---|---|---|---|---|---|---|---|---|
 | sf, 1.8 V, 27 C | 8.27 | 510 | 1 | 1.74 | 2.24 | 1.39 | -0.116 | 0.882 V |
 | fs, 1.8 V, 27 C | 11.11 | 276 | 1 | 1.27 | 1.96 | 0.98 | -0.118 | 0.932 V |
-| ff, 1.62 V, 85 C | 8.77 | 263 | **0** | 1.68 | 1.95 | 1.14 | -0.148 | 0.893 V |
-| sf, 1.62 V, -40 C | 7.98 | 524 | 1 | **2.37** | 2.30 | 1.14 | -0.116 | 0.882 V |
+| ff, 1.62 V, 85 C | 8.77 | 263 | **0** | 1.68 | 1.95 | 1.13 | -0.148 | 0.893 V |
+| sf, 1.62 V, -40 C | 7.98 | 524 | 1 | **2.37** | 2.31 | 1.12 | -0.116 | 0.882 V |
 
 Mismatch at sf, 1.62 V, -40 C: every output of 100 samples lies within 6.23 to 9.57 uA (row 5 to
 20 uA), and every sample opened its bypass. The probes: injector after start at most 8e-6 uA;
