@@ -2,15 +2,18 @@
 # Run from build/mag: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
 #
 # Floor plan (um, the NMOS rings' tops on y = 0):
-#   the NMOS row below, gate contacts on top: the window's sinks dummy | MNd MNh MNl | dummy (one
-#   orientation), then MNfl, the hysteresis legs, the sleep pull-downs, the lag, and the logic in
-#   signal order; MPct (a PMOS whose n-well is held at vss) sits in this row in a well of its own.
-#   The PMOS row above in one n-well, gate contacts below: dummy | MPd MPh MPl | dummy, then MPlag,
-#   the sleep pull-ups and the logic.
-#   Between the rows a channel of metal3 tracks, one per net. Each source or drain strip goes to its
-#   track on a metal2 stub; each gate leaves its pad on metal1, jogs into the gap right of its ring
-#   and goes to its track on metal2. A strip on its own row's supply is bridged to the ring instead,
-#   and the rings of a row are joined by metal1 bars across the gaps.
+#   the NMOS row below, gate contacts on top, in signal order so each slow net stays short: the lag
+#   (MNlag), the hi side (MNhx, MNhz, MNn1), the window's sinks dummy | MNh MNd MNl | dummy (one
+#   orientation), the lo side (MNil, MNlx), MNfl, the fast driver, the logic, the timer and the
+#   Schmitt trigger; MPct (a PMOS whose n-well is held at vss) sits in this row in a well of its own.
+#   The PMOS row above in one n-well, gate contacts below, each group over its NMOS partners ("to"
+#   starts a group no left of an NMOS device): MPt, the lag's MPrz and MPlag, the NOR's series
+#   devices, dummy | MPh MPd MPl | dummy, the lo side, the driver, the timer and the Schmitt trigger.
+#   Between the rows a channel of metal3 tracks; nets that do not meet share a track end to end, and
+#   the slow nets (hi, lo, fast, tim, ird, nd) have no neighbour beside them over their length.
+#   Each source or drain strip goes to its track on a metal2 stub; each gate leaves its pad on metal1,
+#   jogs into the gap right of its ring and goes to its track on metal2. A strip on its own row's
+#   supply is bridged to the ring instead, and the rings of a row are joined by metal1 bars.
 
 # start from nothing: a cell left from an earlier run would be loaded and painted over
 file delete -force bowti_settle.mag
@@ -29,66 +32,89 @@ proc device {name x y type args} {
 # --- devices: name, kind, W, L, left strip, gate, right strip (widths as the schematic's units) ---
 # "-" is the row's own supply: the strip (or gate) is tied to the ring, and nothing goes to a track.
 set nrow {
+    mnlag nfet 0.42 16   iref ena ird
     mnhs  nfet 0.42 0.5  - fastb hx
-    mnhx  nfet 0.42 12   hi nd hx
-    dn0   nfet 3    6    - - -
-    mnd   nfet 3    6    - nd nd
-    mnh   nfet 3.38 6    - nd hi
-    mnl   nfet 2.41 6    - nd lo
-    dn1   nfet 3    6    - - -
-    mnlx  nfet 0.42 12   lo nd lx
-    mnls  nfet 0.42 0.5  - fast lx
+    mnhx  nfet 0.42 12   hx nd hi
     mnhz  nfet 0.42 0.5  - enb hi
     mnn1  nfet 0.42 0.5  - hi inw
+    dn0   nfet 3    6    - - -
+    mnh   nfet 3.38 6    - nd hi
+    mnd   nfet 3    6    - nd nd
+    mnl   nfet 2.41 6    - nd lo
+    dn1   nfet 3    6    - - -
     mnil  nfet 0.42 0.5  - lo lob
+    mnlx  nfet 0.42 12   lo nd lx
+    mnfl  nfet 0.42 6    - nd fl
+    mndz  nfet 0.42 0.5  - enb nd
+    mnls  nfet 0.42 0.5  - fast lx
+    mnf   nfet 0.42 0.5  fl schb fast
+    mnfi  nfet 0.42 0.5  - fast fastb
     mnn2  nfet 0.42 0.5  - lob inw
     mnn3  nfet 0.42 0.5  - enb inw
     mniw  nfet 0.42 0.5  - inw outw
-    mnfi  nfet 0.42 0.5  - fast fastb
-    mnf   nfet 0.42 0.5  fl schb fast
-    mnfl  nfet 0.42 6    - nd fl
-    mndz  nfet 0.42 0.5  - enb nd
-    mnsi  nfet 0.42 0.5  - sch schb
-    mnsf  nfet 0.42 0.5  sn sch vdd
-    mns2  nfet 0.42 0.5  sn tim sch
-    mns1  nfet 0.42 0.5  - tim sn
     mntd  nfet 1    0.15 - outw tim
+    mns1  nfet 0.42 0.5  - tim sn
+    mns2  nfet 0.42 0.5  sn tim sch
     mpct  pfet 8    8    - tim -
-    mnlag nfet 0.42 16   iref ena ird
+    mnsf  nfet 0.42 0.5  sn sch vdd
+    mnsi  nfet 0.42 0.5  - sch schb
 }
 set prow {
-    mpn1  pfet 0.84 0.5  - hi n1
-    mpil  pfet 0.42 0.5  - lo lob
-    dp0   pfet 3    5    - - -
-    mpd   pfet 3    5    - ird nd
-    mph   pfet 3    5    - gp hi
-    mpl   pfet 3    5    - gp lo
-    dp1   pfet 3    5    - - -
-    mplz  pfet 0.42 0.5  - ena lo
-    mpn2  pfet 0.84 0.5  n1 lob n2
-    mpn3  pfet 0.84 0.5  n2 enb inw
-    mpiw  pfet 0.42 0.5  - inw outw
-    mpfi  pfet 0.42 0.5  - fast fastb
-    mpf   pfet 0.84 0.5  - schb fast
-    mpsi  pfet 0.42 0.5  - sch schb
-    mpsf  pfet 0.42 0.5  sp sch vss
-    mps2  pfet 0.42 0.5  sp tim sch
-    mps1  pfet 0.42 0.5  - tim sp
-    mpts  pfet 0.42 0.5  tp outw tim
     mpt   pfet 1.5  10   - iref tp
     mprz  pfet 0.42 0.5  - ena ird
     mplag pfet 3    5    - ird -
+    to    mnhx - - - - -
+    mpn3  pfet 0.84 0.5  inw enb n2
+    mpn2  pfet 0.84 0.5  n2 lob n1
+    mpn1  pfet 0.84 0.5  n1 hi -
+    to    dn0 - - - - -
+    dp0   pfet 3    5    - - -
+    mph   pfet 3    5    - gp hi
+    mpd   pfet 3    5    - ird nd
+    mpl   pfet 3    5    - gp lo
+    dp1   pfet 3    5    - - -
+    mplz  pfet 0.42 0.5  - ena lo
+    mpil  pfet 0.42 0.5  - lo lob
+    to    mnls - - - - -
+    mpf   pfet 0.84 0.5  - schb fast
+    mpfi  pfet 0.42 0.5  - fast fastb
+    mpiw  pfet 0.42 0.5  - inw outw
+    to    mntd - - - - -
+    mpts  pfet 0.42 0.5  tp outw tim
+    mps1  pfet 0.42 0.5  - tim sp
+    mps2  pfet 0.42 0.5  sp tim sch
+    mpsf  pfet 0.42 0.5  sp sch vss
+    mpsi  pfet 0.42 0.5  - sch schb
 }
-# the channel's metal3 tracks, bottom to top, 0.7 apart
-set nets {vss hi ena lo enb nd fl hx lx fastb iref fast gp ird lob inw outw tim sn sch schb sp tp n2 n1 vdd}
+# the channel's metal3 tracks, bottom to top, 0.7 apart; nets on one track lie end to end. The
+# slow nets come first, each with an empty track or a net that does not overlap it on either side
+set tracks {
+    {hi lo fast tim iref hx n2}
+    {}
+    {ird schb}
+    {sch outw}
+    {nd sn n1}
+    {vdd sp}
+    {tp vss}
+    {inw}
+    {enb}
+    {fastb}
+    {lob}
+    {ena lx}
+    {gp fl}
+}
 set gap 0.9
 set gapwell 1.5
 set pitch 0.7
 set yn 0.0
 set yt0 [expr {$yn + 1.3}]
-set yp [expr {$yt0 + $pitch * ([llength $nets] - 1) + 1.3}]
+set yp [expr {$yt0 + $pitch * ([llength $tracks] - 1) + 1.3}]
+set nets {}
 set k 0
-foreach net $nets { set track($net) [expr {$yt0 + $pitch * $k}]; incr k }
+foreach t $tracks {
+    foreach net $t { set track($net) [expr {$yt0 + $pitch * $k}]; lappend nets $net }
+    incr k
+}
 
 # every point where a net meets the channel: x of each metal2 stub, per net
 proc reach {net x} { lappend ::reach($net) $x }
@@ -107,8 +133,12 @@ proc clash {xs ys} {
 }
 proc row {list side} {
     set x 0.0
+    set xend 0.0
+    set xbar 0.0
     set prev ""
     foreach {name kind w l left gate right} $list {
+        # "to DEVICE": start the next device no left of that device of the NMOS row
+        if {$name eq "to"} { set x [expr {max($x, $::pos($kind) - $::gap)}]; set xbar $xend; continue }
         set width [expr {1.43 + $l}]
         set inwell [expr {$side eq "n" && $kind eq "pfet"}]
         if {$kind eq "nfet"} { set h [expr {$w + 1.26}] } else { set h [expr {$w + 1.31}] }
@@ -138,7 +168,7 @@ proc row {list side} {
             set g 0.0
         }
         if {$side eq "p"} {
-            # stubs at x + dx each, reaching down to their tracks; the first ring also takes vdd's tie
+            # stubs at x + dx each, reaching down to their tracks; one ring also takes vdd's tie
             while 1 {
                 set xs {}
                 set ys {}
@@ -148,7 +178,7 @@ proc row {list side} {
                         lappend ys $::track($net)
                     }
                 }
-                if {$prev eq ""} {
+                if {$name eq $::tie(vdd)} {
                     lappend xs [expr {$x + $g}]
                     lappend ys $::track(vdd)
                 }
@@ -158,11 +188,12 @@ proc row {list side} {
         }
         if {$prev ne ""} {
             # join the rings: a metal1 bar across the gap, inside every ring's side metal
-            rect m1 [expr {$x - 0.115}] [expr {$ybar - 0.115}] [expr {$x + $g + 0.115}] [expr {$ybar + 0.115}]
+            rect m1 [expr {$xbar - 0.115}] [expr {$ybar - 0.115}] [expr {$x + $g + 0.115}] [expr {$ybar + 0.115}]
         } else {
             set ::first($side) [expr {$x + $g}]
         }
         set x [expr {$x + $g}]
+        set ::pos($name) $x
         set prev $inwell
         eval device $name $x $y0 ${kind}_01v8 w $w l $l nf 1 $contacts guard 1 viagl 100 viagr 100
         set xl [expr {$x + 0.57}]
@@ -197,33 +228,47 @@ proc row {list side} {
             if {$side eq "n"} { lappend ::nstubs $xg $::track($gate) }
         }
         set x [expr {$x + $width}]
+        set xend $x
+        set xbar $x
     }
     return [list $::first($side) $x]
 }
-# the supply ties (first ring of each row) are stubs too: vss from the NMOS row, vdd from the PMOS row
-set nstubs [list 0 $track(vss)]
+# the supplies reach the channel once each, where the other row needs them: vss from the left side
+# of one NMOS ring (below MPsf), vdd from the left side of one PMOS ring (above MNsf); the ties are
+# stubs like the others, the NMOS one placed before the PMOS row
+array set tie {vss mpct vdd mpsi}
+set nstubs {}
 lassign [row $nrow n] xn0 xnend
+lappend nstubs $pos($tie(vss)) $track(vss)
 lassign [row $prow p] xp0 xpend
-
-# the supplies' tracks: from the first ring of each row (vss from the NMOS row, vdd from the PMOS row)
-via1 $xn0 [expr {$yn - 0.45}] v v
-vwire m2 $xn0 [expr {$yn - 0.45}] $track(vss) 0.28
-via2 $xn0 $track(vss) v
-reach vss $xn0
-via1 $xp0 [expr {$yp + 0.45}] v v
-vwire m2 $xp0 [expr {$yp + 0.45}] $track(vdd) 0.28
-via2 $xp0 $track(vdd) v
-reach vdd $xp0
+set xt $pos($tie(vss))
+via1 $xt [expr {$yn - 0.45}] v v
+vwire m2 $xt [expr {$yn - 0.45}] $track(vss) 0.28
+via2 $xt $track(vss) v
+reach vss $xt
+set xt $pos($tie(vdd))
+via1 $xt [expr {$yp + 0.45}] v v
+vwire m2 $xt [expr {$yp + 0.45}] $track(vdd) 0.28
+via2 $xt $track(vdd) v
+reach vdd $xt
 
 # the tracks: each from its first stub to its last
 foreach net $nets {
     set xs [lsort -real $reach($net)]
     hwire m3 $track($net) [expr {[lindex $xs 0] - 0.17}] [expr {[lindex $xs end] + 0.17}] 0.34
+    set span($net) [list [lindex $xs 0] [lindex $xs end]]
+}
+# nets that share a track must lie at least 1.2 apart, or they would short
+foreach t $tracks {
+    set spans [lsort -real -index 0 [lmap net $t {set span($net)}]]
+    foreach a [lrange $spans 0 end-1] b [lrange $spans 1 end] {
+        if {[lindex $b 0] - [lindex $a 1] < 1.2} { puts "DRC errors: tracks $t overlap"; quit -noprompt }
+    }
 }
 
 # one n-well under the PMOS row (MPct has its own, from its generator, held at vss)
 set hmax 0
-foreach {name kind w l left gate right} $prow { set hmax [expr {max($hmax, $w + 1.31)}] }
+foreach {name kind w l left gate right} $prow { if {$name eq "to"} continue; set hmax [expr {max($hmax, $w + 1.31)}] }
 rect nwell [expr {$xp0 - 0.265}] [expr {$yp - 0.265}] [expr {$xpend + 0.265}] [expr {$yp + $hmax + 0.265}]
 
 # --- labels: ports in the schematic's order, then every inner net, each on its track ---
