@@ -349,7 +349,7 @@ instead stopped the loop outright (71 uA), which the benches' guard reports as n
 than a failed row. The fault is now a via left out of the MNg array in mag/bowti_ztc.tcl: the
 output reads 12.9 uA at tt and iout_typical fails.
 
-## The drawn settle leaf opens the bypass late (t_open 2.52 us at tt, 2.66 us at ff_hot)
+## The drawn settle leaf opens the bypass late (t_open 2.52 us at tt, 2.66 us at ff_hot; now 2.27 and 2.35)
 
 With bowti_settle drawn (two rows of single devices in their own rings and a 26-track metal3 channel
 between them, 150 um long), the macro's wake bench reads t_open 2.52 us at tt and 2.66 us at ff_hot
@@ -358,7 +358,22 @@ window is entered 0.24 us later (0.45 to 0.69 us after the wake at tt) and the d
 0.22 us longer (1.53 to 1.76 us). The channel's tracks add 15 to 30 fF to every slow node: hi and lo
 (each set by about 0.1 uA against a few fF of gates), fast (falls on the 0.42/6 starved sink), tim,
 nd and ird. Moving the hysteresis legs beside the window's sinks and spreading the tracks changed
-the figures by under 0.03 us. Not fixed: a compact layout with short hi, lo and fast wires (the
-window's devices, the logic and the driver in one block, no channel across the whole leaf) is next;
-the circuit is unchanged. Until then signoff/bowti.toml keeps bowti_settle's schematic (the leaf
-has no layout key there), and its own configuration signs the drawing off alone.
+the figures by under 0.03 us.
+
+Second drawing (partly fixed): the devices now stand in signal order with each PMOS group over its
+NMOS partners, nets that do not meet share a track end to end (13 tracks instead of 26, so every
+stub is half as long), the slow nets have no neighbour beside them over their length, and the
+supplies reach the channel once each, where the other row needs them. The leaf is 153 x 25 um
+(3858 um2; 33.5 um high before). Wire capacitance per node (fF, before -> after): hi 23.5 -> 10.5,
+lo 24.3 -> 9.7, fast 14.3 -> 7.3, nd 45.1 -> 37.4, tim 27.4 -> 15.4, ird 29.8 -> 16.1. Most of what
+is left is the devices' own gate pads beside their rings (nd 25 fF and tim 9 fF to vss). The
+macro's wake bench with this extraction reads t_open 2.27 us at tt and 2.35 us at ff_hot, against
+2.06 and 2.18 with the leaf's schematic and the other leaves drawn: under the 2.5 us row, but above
+the 2.3 us kept as margin at ff_hot. At ff_hot, removing every wire capacitance of the leaf gives
+2.23 us, removing only tim's and ird's 2.25, only hi's and lo's 2.33: tim and ird now carry most
+of the delay. Not fixed yet: the logic nets (inw, enb, lob, fastb, ena, tp) still run across the
+whole leaf and hold the channel at 13 tracks; a timer block with MPct, MPt and MPts together, and
+the lag (MNlag, MPlag, MPrz) under MPd, would shorten tim and ird. The circuit is unchanged. Until
+then signoff/bowti.toml keeps bowti_settle's schematic (the leaf has no layout key there), and its
+own configuration signs the drawing off alone (settle_delay 1.57 us at tt, 1.47 at ss_cold, 1.70
+at ff_hot).
