@@ -27,6 +27,9 @@ Xl3 ld3 vdd 0 load
 * --- saved ---
 .save i(vs0) i(vs1) i(vs2) i(vs3)
 
+* more Newton iterations a point: a sweep point that needs ngspice's transient fallback can land
+* on an unsettled state (seen at one temperature with the drawn settle leaf)
+.option itl1=500 itl2=500
 .control
 dc vdd 1.62 1.98 10m
 let i0 = i(vs0)
