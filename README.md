@@ -63,10 +63,9 @@ corners and doc/failures.md what failed on the way.
 
 ## Results
 
-From `signoff run signoff/bowti.toml` (extracted: bowti_outmir, bowti_widlar, bowti_ztc,
-bowti_corr, bowti_casbias and bowti_enbuf from their layouts, bowti_settle as its schematic) and from `signoff sim
-signoff/bowti.toml BENCH --corner tt,ss_cold,ff_hot --schematic` (schematic: every leaf from
-xschem), at tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C) and ff_hot (ff, 1.98 V, 85 C). Each cell
+From `signoff run signoff/bowti.toml` (extracted: every leaf from its layout; the inter-block
+wires are still estimates, as the top is not drawn) and from `signoff sim signoff/bowti.toml
+BENCH --corner tt,ss_cold,ff_hot --schematic` (schematic: every leaf from xschem), at tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C) and ff_hot (ff, 1.98 V, 85 C). Each cell
 gives tt, then the worst of the three corners where the row is judged there.
 
 | row | limit | schematic: tt, worst | extracted: tt, worst | status |
@@ -85,10 +84,10 @@ gives tt, then the worst of the three corners where the row is judged there.
 | loop gain margin | 3 dB | 8.36; 7.81 (ss_cold) | 8.41; 7.87 (ss_cold) | met |
 | model against transistors | 1 % | | | not built, pending |
 | drift at typical (stretch) | 100 ppm/C | 108 | 123 | missed, pending |
-| supply rejection at 1 MHz (stretch) | 40 dB | 25.3; 20.4 (ss_cold) | 22.3; 18.6 (ss_cold) | missed, pending |
-| bypass open after the enable edge, t_open (project row) | 2.5 us | 1.90; 2.00 (ff_hot) | 2.10; 2.21 (ff_hot) | met |
+| supply rejection at 1 MHz (stretch) | 40 dB | 25.3; 20.4 (ss_cold) | 21.8; 18.2 (ss_cold) | missed, pending |
+| bypass open after the enable edge, t_open (project row) | 2.5 us | 1.90; 2.00 (ff_hot) | 2.27; 2.35 (ff_hot) | met |
 | recovery from a 20 us dip to 1.2 V (project row) | 2 us | 1.10; 1.13 (ff_hot) | 1.15; 1.18 (ff_hot) | met |
-| every mismatch sample within 5 to 20 uA (50, ss_cold; project row) | 5 to 20 uA | 9.50 to 12.31 | 9.06 to 12.90 | met |
+| every mismatch sample within 5 to 20 uA (50, ss_cold; project row) | 5 to 20 uA | 9.50 to 12.31 | 9.05 to 12.90 | met |
 | ZTC point of the MNz geometry (project row) | 0.6 to 1.2 V | 0.907; 0.922 | 0.907; 0.922 | met |
 | vg's steepest slope (project row) | -0.183 to -0.051 mV/K | -0.117; -0.082 (ss_cold) | -0.118; -0.082 (ss_cold) | met |
 
@@ -103,9 +102,12 @@ Each drawn leaf passes its own configuration of kind analog (`signoff run signof
 zero DRC errors, LVS match, one row on the leaf alone): bowti_outmir (worst branch error against
 the diode 0.22 %, at most 0.4 %), bowti_widlar (loop current against the running macro's 0.20 %,
 within +-0.78 %), bowti_ztc (vg's slope, as above), bowti_corr (iref sink against the running
-macro's 0.94 %, at most 1.1 %), bowti_enbuf (en's wake edge to the later of ena and enb into every
-leaf's switch gates, 4.71 ns at ss_cold, at most 9 ns). bowti_outmir's configuration also catches
-its planted layout fault (a missing via on iref).
+macro's 0.94 %, at most 1.1 %), bowti_casbias (vcp after a wake against the running macro's,
+within -14 to +6 mV), bowti_enbuf (en's wake edge to the later of ena and enb into every leaf's
+switch gates, 4.71 ns at ss_cold, at most 9 ns) and bowti_settle (window entry to the bypass
+opening, at least 0.5 us: 1.57 us at tt). bowti_outmir's configuration also catches its planted
+layout fault (a missing via on iref); signoff/bowti.toml catches a via left out of the MNg array
+(iout 12.9 uA at tt).
 
 The skewed corners and the mismatch spread are run outside CI (`make crossings`, `make mc`;
 doc/crossings.md, doc/design_review.rst). signoff/pending lists every row not met and every part
