@@ -273,12 +273,4 @@ foreach {name layer x1 y1 x2 y2} [list \
 }
 
 # --- check and write ---
-select top cell
-drc style drc(full)
-drc check
-drc catchup
-set errors [drc list count total]
-puts "DRC errors: $errors"
-if {$errors > 0} { foreach {why boxes} [drc listall why] { puts "  $why: [llength $boxes] ([lindex $boxes 0])" } }
-writeall force
-quit -noprompt
+check_and_write

@@ -17,32 +17,12 @@ units internal
 
 # --- helpers: microns to internal units (5 nm), rectangles and vias ---
 source [file join [file dirname [info script]] lib paint.tcl]
-# via1 on a gate contact: metal1 over the whole contact, at least 0.32 wide
-proc gvia {x y half} {
-    if {$half < 0.16} { set half 0.16 }
-    rect m1 [expr {$x - $half}] [expr {$y - 0.13}] [expr {$x + $half}] [expr {$y + 0.13}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-    rect m2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
-}
 # a kit device with its guard ring's lower-left corner at (x, y), gate contacts on top, metal1 on the
 # ring's sides
 proc device {name x y type w l nf} {
     box values [u $x] [u $y] [u $x] [u $y]
     magic::gencell sky130::sky130_fd_pr__$type $name w $w l $l nf $nf topc 1 botc 0 guard 1 \
         viagl 100 viagr 100
-}
-# from a device's ring corner x0: strip s, finger f's centre, the gate contact's height over y0 and
-# the ring's width
-proc strip {x0 l s} { return [expr {$x0 + 0.57 + ($l + 0.29) * $s}] }
-proc finger {x0 l f} { return [expr {$x0 + 0.57 + ($l + 0.29) * ($f + 0.5)}] }
-proc gate_y {y0 w type} { return [expr {$y0 + 0.475 + $w + ($type eq "pfet_01v8" ? 0.32 : 0.275)}] }
-proc ring_w {l nf} { return [expr {1.14 + ($l + 0.29) * $nf}] }
-proc ring_h {w type} { return [expr {$w + ($type eq "pfet_01v8" ? 1.31 : 1.26)}] }
-# a strip joined to the ring side beside it in metal1 (a source on the body's net)
-proc strip_to_ring {xs xr y0 w} {
-    set x1 [expr {min($xs, $xr) - 0.115}]
-    set x2 [expr {max($xs, $xr) + 0.115}]
-    rect m1 $x1 [expr {$y0 + 0.475}] $x2 [expr {$y0 + 0.475 + $w}]
 }
 # every gate of a device shorted to both ring sides in metal1 (a dummy)
 proc gates_to_ring {x0 y0 type w l nf} {
@@ -300,12 +280,4 @@ foreach {name layer x1 y1 x2 y2} [list \
 }
 
 # --- check and write ---
-select top cell
-drc style drc(full)
-drc check
-drc catchup
-set errors [drc list count total]
-puts "DRC errors: $errors"
-if {$errors > 0} { foreach {why boxes} [drc listall why] { puts "  $why: [llength $boxes] ([lindex $boxes 0])" } }
-writeall force
-quit -noprompt
+check_and_write
