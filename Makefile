@@ -9,7 +9,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 LAYOUTS := $(patsubst mag/%.tcl,build/mag/%.mag,$(wildcard mag/*.tcl))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(wildcard signoff/*.toml)
-CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+CONFIGS := $(filter-out %.limits.toml %.corners.toml,$(CONFIGS))
 
 .DELETE_ON_ERROR:
 .PHONY: all netlists layout sim test unit signoff crossings mc clean

@@ -7,8 +7,8 @@
 .option method=gear
 
 * --- parameters ---
-* v1 and vbp (from the corner): the leaf's inputs at their running values in the macro; vcp_run, the
-* macro's vcp there, is read by the measurement. The leaf sleeps until twake, then wakes as in the
+* v1 and vbp (from the corner, signoff/bowti_leaf.corners.toml): the leaf's inputs at their running
+* values in the macro; vcp, the macro's vcp there, is read by the measurement (SIGNOFF_VCP). The leaf sleeps until twake, then wakes as in the
 * macro: vcp starts from vdd, where MPsw held it, and is read over the run's last 1 us.
 .param twake=1u tedge=1n
 

@@ -4,8 +4,8 @@
 * signoff adds the models, .temp, .option seed, .param vdd and the leaf (extracted where drawn)
 
 * --- parameters ---
-* v1, vg, vcp and iref_run come from the corner: the leaf's bias inputs and the current it sinks
-* from iref in the running macro at that corner (op bench, mean of the last 1 us). v1 sets the
+* v1, vg, vcp and iref come from the corner (signoff/bowti_leaf.corners.toml): the leaf's bias
+* inputs and the current it sinks from iref in the running macro at that corner. v1 sets the
 * current through MNc near weak inversion, about 3 % per mV, so it is given to 10 uV.
 
 * --- sources ---

@@ -8,11 +8,11 @@
 .option method=gear
 
 * --- parameters ---
-* iref: the correction stage's sink, ideal; vcp (from the corner, about 0.34 V at tt): the cascode
-* bias at its running value in the macro
+* iref and vcp (from the corner, signoff/bowti_leaf.corners.toml): the correction stage's sink, here
+* ideal, and the cascode bias, each at its running value in the macro
 * tfast: the bypass opens here; the chain (about 14 MOhm on about 5 pF) settles its injection with a time
 * constant near 70 us, so the run lasts over five of them and the outputs are read over its last 5 us
-.param iref=10u tfast=10u tedge=10n
+.param tfast=10u tedge=10n
 
 * --- sources ---
 Vdd vdd 0 DC {vdd}

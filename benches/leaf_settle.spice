@@ -7,8 +7,8 @@
 .option method=gear
 
 * --- parameters ---
-* irun (from the corner): the diode's current in the running macro at that corner (op bench, mean of
-* the last 1 us); iref's and gp's diodes each carry it from the wake on, so the window is entered as
+* iref (from the corner, signoff/bowti_leaf.corners.toml): the diode's current in the running macro
+* at that corner; iref's and gp's diodes each carry it from the wake on, so the window is entered as
 * soon as the lagged reference copy catches up, and the delay that follows is the leaf's own
 .param ton=1u tedge=1n
 
@@ -17,8 +17,8 @@
 Vdd vdd 0 DC {vdd}
 Vena ena 0 PWL(0 0 {ton} 0 {ton+tedge} {vdd})
 Venb enb 0 PWL(0 {vdd} {ton} {vdd} {ton+tedge} 0)
-Iiref iref 0 PWL(0 0 {ton} 0 {ton+tedge} {irun})
-Igp gp 0 PWL(0 0 {ton} 0 {ton+tedge} {irun})
+Iiref iref 0 PWL(0 0 {ton} 0 {ton+tedge} {iref})
+Igp gp 0 PWL(0 0 {ton} 0 {ton+tedge} {iref})
 * the distribution mirror's input diode (30/5) on iref, and one of its 30/5 output devices as a
 * diode on gp: the same currents at the same gate levels as in the macro with gp settled
 xmpi iref iref vdd vdd sky130_fd_pr__pfet_01v8 W=30 L=5 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 m=1

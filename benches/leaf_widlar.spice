@@ -7,7 +7,8 @@
 .option method=gear
 
 * --- parameters ---
-* vg and vcp (from the corner): the ZTC level and the cascode bias at their running values in the macro
+* vg and vcp (from the corner, signoff/bowti_leaf.corners.toml): the ZTC level and the cascode bias at
+* their running values in the macro; iloop, the leaf's supply current there, is read by the measurement
 * tpull: the start-up pull on vbp, as the injector gives it, ends here
 .param tpull=0.3u tedge=10n
 

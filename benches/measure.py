@@ -314,16 +314,17 @@ def bench_leaf_outmir(folder):
     return lines, 0
 
 
-def running_current():
-    """The current the correction stage sinks from iref in the running macro, from SIGNOFF_IREF_RUN."""
-    text = os.environ.get("SIGNOFF_IREF_RUN", "")
+def corner_value(name, what, low, high, unit=""):
+    """A corner parameter from SIGNOFF_<NAME> (signoff/bowti_leaf.corners.toml), inside low..high."""
+    key = f"SIGNOFF_{name}"
+    text = os.environ.get(key, "")
     try:
-        irun = float(text)
+        value = float(text)
     except ValueError:
-        raise DataError(f"SIGNOFF_IREF_RUN is {text!r}, not a current") from None
-    if not BAND[0] <= irun <= BAND[1]:
-        raise DataError(f"SIGNOFF_IREF_RUN is {text!r}, outside the running band 5..20 uA")
-    return irun
+        raise DataError(f"{key} is {text!r}, not {what}") from None
+    if not (math.isfinite(value) and low < value < high):
+        raise DataError(f"{key} is {text!r}, outside {low:g}..{high:g}{unit}")
+    return value
 
 
 def sink_error(isink, irun):
@@ -336,7 +337,8 @@ def sink_error(isink, irun):
 def bench_leaf_corr(folder):
     """The correction stage alone at the macro's bias voltages: its iref sink against the running macro."""
     vdd = supply()
-    irun = running_current()
+    # the current the stage sinks from iref in the running macro, within the running band
+    irun = corner_value("IREF", "a current", BAND[0], BAND[1], " A")
     names = ("isink", "viref", "vpc", "vnd")
     isink, viref, vpc, vnd = read_point(os.path.join(folder, "leaf_corr.txt"), names)
     for name, value in (("viref", viref), ("vpc", vpc), ("vnd", vnd)):
@@ -349,21 +351,10 @@ def bench_leaf_corr(folder):
     return lines, 0
 
 
-def loop_running_current():
-    """The loop's current in the running macro at this corner, from SIGNOFF_ILOOP_UA, in amperes."""
-    text = os.environ.get("SIGNOFF_ILOOP_UA", "")
-    try:
-        current = float(text) * UA
-    except ValueError:
-        raise DataError(f"SIGNOFF_ILOOP_UA is {text!r}, not a current") from None
-    if not math.isfinite(current) or current <= 0:
-        raise DataError(f"SIGNOFF_ILOOP_UA is {text!r}, not a positive current")
-    return current
-
-
 def bench_leaf_widlar(folder):
     """The loop alone, closed on itself: its supply current against its value in the running macro."""
-    irun = loop_running_current()
+    # the loop's supply current in the running macro
+    irun = corner_value("ILOOP", "a current", 0.0, math.inf, " A")
     t, found = read_table(os.path.join(folder, "leaf_widlar.txt"), ("idd",), "time")
     start = last(t, 5 * US, "leaf_widlar.txt")
     idd = mean_over(t, found["idd"], t[-1] - 2 * US, t[-1])
@@ -377,18 +368,6 @@ def bench_leaf_widlar(folder):
     return lines + figures("err_pct", [100.0 * (idd - irun) / irun]), 0
 
 
-def running_vcp(vdd):
-    """The macro's vcp at this corner, from SIGNOFF_VCP_RUN, in volts inside the supply."""
-    text = os.environ.get("SIGNOFF_VCP_RUN", "")
-    try:
-        vcp = float(text)
-    except ValueError:
-        raise DataError(f"SIGNOFF_VCP_RUN is {text!r}, not a voltage") from None
-    if not (math.isfinite(vcp) and 0 < vcp < vdd):
-        raise DataError(f"SIGNOFF_VCP_RUN is {text!r}, outside the supply 0..{vdd:g} V")
-    return vcp
-
-
 # vcp counts as settled when it stays within this of its final value over the last 5 us
 VCP_HELD = 0.5e-3
 
@@ -396,7 +375,8 @@ VCP_HELD = 0.5e-3
 def bench_leaf_casbias(folder):
     """The cascode bias alone at the macro's v1 and vbp: vcp after a wake against the running macro's."""
     vdd = supply()
-    vrun = running_vcp(vdd)
+    # the macro's vcp at this corner, inside the supply
+    vrun = corner_value("VCP", "a voltage", 0.0, vdd, " V")
     t, found = read_table(os.path.join(folder, "leaf_casbias.txt"), ("vcp", "iinj"), "time")
     start = last(t, 5 * US, "leaf_casbias.txt")
     vcp = mean_over(t, found["vcp"], t[-1] - 1 * US, t[-1])

@@ -943,7 +943,7 @@ def case_corr(folder, isink=10.1e-6, viref=0.54, vpc=0.73, vnd=0.71):
 
 def test_corr_known_answer(tmp_path):
     case_corr(tmp_path)
-    result = run("leaf_corr", tmp_path, iref_run="10e-6")
+    result = run("leaf_corr", tmp_path, iref="10e-6")
     assert result.returncode == 0
     assert figures(result, "isink_ua") == pytest.approx([10.1], rel=1e-9)
     assert figures(result, "irun_ua") == pytest.approx([10.0], rel=1e-9)
@@ -956,32 +956,32 @@ def test_corr_known_answer(tmp_path):
 def test_corr_error_keeps_its_sign_in_both_orders(isink, irun, signed, tmp_path):
     assert measure.sink_error(isink, irun) == pytest.approx(signed, abs=1e-4)
     case_corr(tmp_path, isink=isink)
-    result = run("leaf_corr", tmp_path, iref_run=repr(irun))
+    result = run("leaf_corr", tmp_path, iref=repr(irun))
     assert figures(result, "err_pct") == pytest.approx([abs(signed)], abs=1e-4)
 
 
 @pytest.mark.parametrize("isink", [0.0, -10e-6])
 def test_corr_dead_or_reversed_sink_fails(isink, tmp_path):
     case_corr(tmp_path, isink=isink)
-    assert run("leaf_corr", tmp_path, iref_run="10e-6").returncode == 2
+    assert run("leaf_corr", tmp_path, iref="10e-6").returncode == 2
 
 
 def test_corr_node_outside_the_supply_fails(tmp_path):
     case_corr(tmp_path, vnd=2.5)
-    assert run("leaf_corr", tmp_path, iref_run="10e-6").returncode == 2
+    assert run("leaf_corr", tmp_path, iref="10e-6").returncode == 2
 
 
 @pytest.mark.parametrize("irun", ["", "ten", "10", "nan", "-10e-6"])
 def test_corr_missing_or_garbled_running_value_fails(irun, tmp_path):
     case_corr(tmp_path)
-    more = {"iref_run": irun} if irun else {}
+    more = {"iref": irun} if irun else {}
     assert run("leaf_corr", tmp_path, **more).returncode == 2
 
 
 def test_corr_missing_file_column_or_number_fails(tmp_path):
-    assert run("leaf_corr", tmp_path, iref_run="10e-6").returncode == 2
+    assert run("leaf_corr", tmp_path, iref="10e-6").returncode == 2
     write(tmp_path / "leaf_corr.txt", ("vsi#branch", "isink", "viref", "vpc"), [[10e-6], [10e-6], [0.54], [0.73]])
-    assert run("leaf_corr", tmp_path, iref_run="10e-6").returncode == 2
+    assert run("leaf_corr", tmp_path, iref="10e-6").returncode == 2
     case_corr(tmp_path)
     path = tmp_path / "leaf_corr.txt"
     lines = path.read_text().splitlines()
@@ -989,7 +989,7 @@ def test_corr_missing_file_column_or_number_fails(tmp_path):
     fields[1] = "1.0e-05x"
     lines[1] = " ".join(fields)
     path.write_text("\n".join(lines) + "\n")
-    assert run("leaf_corr", tmp_path, iref_run="10e-6").returncode == 2
+    assert run("leaf_corr", tmp_path, iref="10e-6").returncode == 2
 
 # The loop alone: its supply current against its value in the running macro
 
@@ -1005,11 +1005,8 @@ def case_loop(folder, idd=12.0e-6, stop=20e-6, ring=0.0):
           [t, idd * (start + wobble + tilt), np.full_like(t, 0.74), np.full_like(t, 0.59)])
 
 
-def run_loop(folder, irun="11.9"):
-    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
-    environment.update(SIGNOFF_VDD="1.8", SIGNOFF_ILOOP_UA=irun)
-    return subprocess.run([sys.executable, str(ROOT / "benches" / "measure.py"), "leaf_widlar", "--dir", str(folder)],
-                          capture_output=True, text=True, env=environment, cwd=ROOT)
+def run_loop(folder, irun="11.9e-6"):
+    return run("leaf_widlar", folder, iloop=irun)
 
 
 @pytest.mark.parametrize("idd, error", [(12.0e-6, 0.840336), (11.8e-6, -0.840336)])
@@ -1150,7 +1147,7 @@ def case_cascode(folder, vcp=0.425, stop=30e-6, ring=0.0, iinj=2e-13):
 @pytest.mark.parametrize("vcp, error", [(0.425, 5.0), (0.415, -5.0)])
 def test_cascode_known_answer_keeps_its_sign(vcp, error, tmp_path):
     case_cascode(tmp_path, vcp=vcp)
-    result = run("leaf_casbias", tmp_path, vcp_run="0.42")
+    result = run("leaf_casbias", tmp_path, vcp="0.42")
     assert result.returncode == 0
     # the mean of the last 1 us, not the last sample (0.1 mV high)
     assert figures(result, "vcp_v") == pytest.approx([vcp], abs=1e-6)
@@ -1162,7 +1159,7 @@ def test_cascode_known_answer_keeps_its_sign(vcp, error, tmp_path):
 
 def test_cascode_unsettled_vcp_fails(tmp_path):
     case_cascode(tmp_path, ring=2e-3)
-    result = run("leaf_casbias", tmp_path, vcp_run="0.42")
+    result = run("leaf_casbias", tmp_path, vcp="0.42")
     assert result.returncode == 1
     assert not figures(result, "dvcp_mv")
 
@@ -1170,15 +1167,15 @@ def test_cascode_unsettled_vcp_fails(tmp_path):
 @pytest.mark.parametrize("vrun", ["", "low", "nan", "0", "-0.4", "1.9"])
 def test_cascode_missing_or_garbled_running_value_fails(vrun, tmp_path):
     case_cascode(tmp_path)
-    more = {"vcp_run": vrun} if vrun else {}
+    more = {"vcp": vrun} if vrun else {}
     assert run("leaf_casbias", tmp_path, **more).returncode == 2
 
 
 def test_cascode_missing_file_column_number_or_short_run_fails(tmp_path):
-    assert run("leaf_casbias", tmp_path, vcp_run="0.42").returncode == 2
+    assert run("leaf_casbias", tmp_path, vcp="0.42").returncode == 2
     t = np.linspace(0, 30e-6, 301)
     write(tmp_path / "leaf_casbias.txt", ("time", "vcp"), [t, np.full_like(t, 0.42)])
-    assert run("leaf_casbias", tmp_path, vcp_run="0.42").returncode == 2
+    assert run("leaf_casbias", tmp_path, vcp="0.42").returncode == 2
     case_cascode(tmp_path)
     path = tmp_path / "leaf_casbias.txt"
     lines = path.read_text().splitlines()
@@ -1186,9 +1183,9 @@ def test_cascode_missing_file_column_number_or_short_run_fails(tmp_path):
     fields[1] = "4.2e-01x"
     lines[2000] = " ".join(fields)
     path.write_text("\n".join(lines) + "\n")
-    assert run("leaf_casbias", tmp_path, vcp_run="0.42").returncode == 2
+    assert run("leaf_casbias", tmp_path, vcp="0.42").returncode == 2
     case_cascode(tmp_path, stop=4e-6)
-    assert run("leaf_casbias", tmp_path, vcp_run="0.42").returncode == 2
+    assert run("leaf_casbias", tmp_path, vcp="0.42").returncode == 2
 
 
 # The bypass hold alone: window entry to the bypass opening after a wake

@@ -100,7 +100,7 @@ highest output voltage with the current within 1 % of its value into the load: 1
 
 Each drawn leaf passes its own configuration of kind analog (`signoff run signoff/bowti_LEAF.toml`:
 zero DRC errors, LVS match, one row on the leaf alone): bowti_outmir (worst branch error against
-the diode 0.22 %, at most 0.4 %), bowti_widlar (loop current against the running macro's 0.20 %,
+the diode 0.24 %, at most 0.4 %), bowti_widlar (loop current against the running macro's 0.20 %,
 within +-0.78 %), bowti_ztc (vg's slope, as above), bowti_corr (iref sink against the running
 macro's 0.94 %, at most 1.1 %), bowti_casbias (vcp after a wake against the running macro's,
 within -14 to +6 mV), bowti_enbuf (en's wake edge to the later of ena and enb into every leaf's
@@ -139,7 +139,7 @@ means that all that failed is on the pending list.
 | mag/ | one Magic script a drawn leaf, run by `make layout` into build/mag |
 | spice/bowti.spice | the top, joining the leaves, with the wire-load estimates of undrawn leaves and inter-block wires |
 | benches/ | one ngspice deck a bench, the output load, and measure.py, which turns each bench's data into figures |
-| signoff/ | the configurations (the macro's rows; the DC probes; one a drawn leaf), the copy of the specification's limits, and the pending list |
+| signoff/ | the configurations (the macro's rows; the DC probes; one a drawn leaf), the leaves' shared corners with the running macro's levels (bowti_leaf.corners.toml), the copy of the specification's limits, and the pending list |
 | crossings/ | the configurations for the skewed corners and the 200-sample mismatch run, outside CI |
 | tests/ | tests of measure.py and of the stab bench's netlist; tests/faults holds the planted faults |
 | doc/ | ZTC table, design review, noise by device, crossings, failures |
