@@ -14,14 +14,13 @@
 .param tramp=1u tdip=20u tback=40u tedge=1n vlow=1.2 dip=0
 
 * --- sources ---
+* the dip comes through the supply's own source, with 1 ns edges
 Vdd vdd 0 PWL(0 {(1-dip)*vdd} {tramp} {vdd} {tdip} {vdd} {tdip+tedge} {vlow} {tback} {vlow} {tback+tedge} {vdd})
-* dut supply sense: the dip reaches the dut through the supply's own source
-Vsdd vdd vdut 0
 * en driver on the supply, so the pin dips with it
 Ren vdd en 2k
 
 * --- device under test ---
-Xdut vdut 0 en out0 out1 out2 out3 bowti
+Xdut vdd 0 en out0 out1 out2 out3 bowti
 
 * output sense and loads
 Vs0 out0 ld0 0

@@ -57,7 +57,7 @@ Xl2 ld2 vdd 0 load
 Xl3 ld3 vdd 0 load
 
 * running state
-.nodeset v(vbp)=0.733 v(v1)=0.595 v(vg)=0.88 v(vcp)=0.34
+.nodeset v(vbp)=0.740 v(v1)=0.592 v(vg)=0.918 v(vcp)=0.419
 
 .control
 op

@@ -1,11 +1,5 @@
-* BOWTI top: the six leaves joined, with the wire-load estimates of inter-block wires and of the
-* leaves not yet drawn (a leaf's block goes when it is drawn: its extraction replaces it)
-*
-* A net inside a leaf has no name here (ngspice takes no Xleaf.net on an element line), and a port
-* only for a wire estimate would outlive the estimate. So an estimate on a leaf's internal net is
-* kept on the nearest port net of the same branch, named beside it: each leaf's total load stays,
-* its place moves by a device or two. Each such net already carries far more device capacitance
-* than the 5 to 20 fF moved onto it.
+* BOWTI top: the seven leaves joined, with wire-load estimates for the inter-block wires until the
+* top is drawn (each leaf's own wiring comes from its extracted layout)
 
 .subckt bowti vdd vss en iout0 iout1 iout2 iout3
 
