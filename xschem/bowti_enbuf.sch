@@ -32,11 +32,11 @@ C {lab_pin.sym} 500 -650 0 1 {name=l10 lab=vdd}
 C {lab_pin.sym} 500 -590 0 1 {name=l11 lab=ena}
 N 500 -620 540 -620 {lab=vdd}
 C {lab_pin.sym} 540 -620 0 1 {name=l12 lab=vdd}
-T {3/0.35: 100 fF in 1.5 ns at ss, L for low leak} 560 -640 0 0 0.2 0.2 {}
+T {3/0.35: ena carries the filter chain's gates (about 1.4 pF): 4.7 ns at ss_cold (leaf row, 9 ns); L for low leak} 560 -640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 480 -520 0 0 {name=MN2 W=1 L=0.35 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 460 -520 0 0 {name=l13 lab=enb}
 C {lab_pin.sym} 500 -550 0 1 {name=l14 lab=ena}
 C {lab_pin.sym} 500 -490 0 1 {name=l15 lab=vss}
 N 500 -520 540 -520 {lab=vss}
 C {lab_pin.sym} 540 -520 0 1 {name=l16 lab=vss}
-T {1/0.35: 100 fF in 1 ns at ss, L for low leak} 560 -540 0 0 0.2 0.2 {}
+T {1/0.35: pulls ena low at sleep, where time does not count; L for low leak} 560 -540 0 0 0.2 0.2 {}
