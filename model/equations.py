@@ -1,0 +1,186 @@
+"""BOWTI's model equations (doc/model.md).
+
+The loop settles where the Widlar branch carries the current that sets its own gate:
+
+    I  = Iw(V1(I), Vg(I))                 the crossing, solved for the branch current I
+    V1(I)   MNz's diode voltage at the copy MPz gives of I           (pside bench)
+    Vg(I)   the MNg array's voltage at the copy MPg gives of I        (pside bench)
+    Iw(v1, vg)  MNw gated by v1 over the triode MR gated by vg         (branch bench)
+
+and the outputs carry the correction stage's current through the distribution mirror:
+
+    iout = M * Ic(v1*, vg*)               Ic: corr bench;  M: outmir bench
+
+T0 = d ln Iw(V1(I), Vg(I)) / d ln I at the crossing is the loop's return ratio: a change that moves
+the branch's current by x moves the loop's by x / (1 - T0).
+
+Mismatch enters as shifts of the same curves: a device's gate-source offset at fixed current (its
+standard deviation from the Pelgrom coefficients of the block Monte Carlo) moves v1, vg, the
+branch's inputs or a copy's ratio. Noise enters the same way, in the spectrum (noise.py)."""
+
+from dataclasses import dataclass, field
+
+import numpy as np
+
+# the sweeps of the block benches (benches/model/*.spice); the temperatures are the drift bench's
+TEMPS = np.arange(-40.0, 85.0 + 1e-9, 5.0)
+IW = np.arange(0.5e-6, 8e-6 + 1e-12, 0.025e-6)
+V1W = np.arange(0.40, 0.80 + 1e-9, 0.004)
+VG = np.arange(0.80, 1.06 + 1e-9, 0.02)
+DV1 = np.arange(-4e-3, 4e-3 + 1e-9, 1e-3)
+
+
+class ModelError(Exception):
+    """The loop has no crossing inside the benches' sweeps, or a curve is out of its range."""
+
+
+@dataclass
+class Blocks:
+    """Block curves at one corner. pside arrays are [temperature, branch current] over TEMPS x IW;
+    ln_iw is [vg, temperature, v1w] over VG x TEMPS x V1W."""
+    v1: np.ndarray
+    vg: np.ndarray
+    vbp: np.ndarray
+    vcp: np.ndarray
+    ln_iw: np.ndarray
+
+
+@dataclass
+class Shifts:
+    """Mismatch of one or many samples (arrays broadcast together; zero is the nominal circuit).
+    d_*: a device's gate-source offset at fixed current (V); e_*: a copy's relative error."""
+    d_mnz: np.ndarray = 0.0
+    d_mng: np.ndarray = 0.0
+    d_mnw: np.ndarray = 0.0
+    d_mr: np.ndarray = 0.0
+    e_mpz: np.ndarray = 0.0
+    e_mpg: np.ndarray = 0.0
+    d_mnc: np.ndarray = 0.0
+    e_fold: np.ndarray = 0.0
+    e_out: list = field(default_factory=lambda: [0.0, 0.0, 0.0, 0.0])
+
+
+def interp_rows(x, xs, rows):
+    """Linear interpolation of each row of ROWS (over XS) at X, X an array or a scalar."""
+    x = np.asarray(x, dtype=float)
+    step = xs[1] - xs[0]
+    pos = np.clip((x - xs[0]) / step, 0.0, len(xs) - 1.000001)
+    low = pos.astype(int)
+    frac = pos - low
+    return rows[..., low] * (1.0 - frac) + rows[..., low + 1] * frac
+
+
+def quadratic(x, xs, values):
+    """Three-point (Lagrange) interpolation of VALUES [len(xs), ...] over the even grid XS at X."""
+    x = np.asarray(x, dtype=float)
+    step = xs[1] - xs[0]
+    mid = np.clip(np.rint((x - xs[0]) / step).astype(int), 1, len(xs) - 2)
+    u = (x - xs[mid]) / step
+    index = np.arange(values.shape[-1]) if values.ndim > 1 else None
+    pick = (lambda k: values[k, index]) if index is not None else (lambda k: values[k])
+    return (pick(mid - 1) * u * (u - 1) / 2 - pick(mid) * (u - 1) * (u + 1)
+            + pick(mid + 1) * u * (u + 1) / 2)
+
+
+def branch_ln_current(blocks, t, v1, vg):
+    """ln Iw(v1, vg) at temperature index t: linear in v1 on the 4 mV grid (ln Iw is nearly
+    linear there, MNw being in weak inversion), quadratic in vg on the 20 mV grid. Inputs beyond
+    the grid are held at its edge: crossing() keeps its answer inside."""
+    v1 = np.clip(np.asarray(v1, dtype=float), V1W[0], V1W[-1])
+    vg = np.clip(np.asarray(vg, dtype=float), VG[0], VG[-1])
+    rows = interp_rows(v1, V1W, blocks.ln_iw[:, t, :])   # [vg grid, samples]
+    return quadratic(vg, VG, rows if rows.ndim > 1 else rows[:, None])
+
+
+def loop_residual(blocks, t, ln_i, shifts):
+    """ln Iw(V1(I), Vg(I)) - ln I: positive where the branch would carry more than I."""
+    current = np.exp(ln_i)
+    v1 = np.interp(current * (1 + shifts.e_mpz), IW, blocks.v1[t]) + shifts.d_mnz
+    vg = np.interp(current * (1 + shifts.e_mpg), IW, blocks.vg[t]) + shifts.d_mng
+    ln_iw = branch_ln_current(blocks, t, v1 - shifts.d_mnw, vg - shifts.d_mr)
+    return np.ravel(ln_iw) - ln_i, v1, vg
+
+
+def bracket(blocks, t):
+    """The branch currents whose v1 and vg both lie inside the branch bench's grid (one step in)."""
+    inside = ((blocks.v1[t] > V1W[1]) & (blocks.v1[t] < V1W[-2])
+              & (blocks.vg[t] > VG[1]) & (blocks.vg[t] < VG[-2]))
+    if not np.any(inside):
+        raise ModelError(f"no branch current keeps v1 and vg inside the branch grid at {TEMPS[t]:g} C")
+    index = np.flatnonzero(inside)
+    return IW[index[0]], IW[index[-1]]
+
+
+def crossing(blocks, t, shifts=None, samples=1):
+    """The loop's branch current I and its levels v1, vg at temperature index t, by bisection on
+    ln I (the residual falls through zero where T0 < 1)."""
+    shifts = shifts or Shifts()
+    first, last = bracket(blocks, t)
+    low = np.full(samples, np.log(first))
+    high = np.full(samples, np.log(last))
+    f_low = loop_residual(blocks, t, low, shifts)[0]
+    f_high = loop_residual(blocks, t, high, shifts)[0]
+    if np.any(f_low <= 0) or np.any(f_high >= 0):
+        raise ModelError(f"no crossing inside {first:.3g}..{last:.3g} A at {TEMPS[t]:g} C")
+    for _ in range(50):
+        mid = 0.5 * (low + high)
+        above = loop_residual(blocks, t, mid, shifts)[0] > 0
+        low = np.where(above, mid, low)
+        high = np.where(above, high, mid)
+    ln_i = 0.5 * (low + high)
+    _, v1, vg = loop_residual(blocks, t, ln_i, shifts)
+    return np.exp(ln_i), v1, vg
+
+
+def return_ratio(blocks, t, current):
+    """T0 = d ln Iw / d ln I along the cut loop at its crossing (central difference, 0.5 %)."""
+    step = 0.005
+    ln_i = np.log(current)
+    up = loop_residual(blocks, t, np.atleast_1d(ln_i + step), Shifts())[0] + ln_i + step
+    down = loop_residual(blocks, t, np.atleast_1d(ln_i - step), Shifts())[0] + ln_i - step
+    return float((up - down)[0] / (2 * step))
+
+
+def loop_levels(blocks):
+    """The crossing at every temperature: branch current, v1, vg, vbp, vcp and T0."""
+    levels = {name: np.zeros(len(TEMPS)) for name in ("iw", "v1", "vg", "vbp", "vcp", "t0")}
+    for t in range(len(TEMPS)):
+        current, v1, vg = crossing(blocks, t)
+        levels["iw"][t] = current[0]
+        levels["v1"][t] = v1[0]
+        levels["vg"][t] = vg[0]
+        levels["vbp"][t] = np.interp(current[0], IW, blocks.vbp[t])
+        levels["vcp"][t] = np.interp(current[0], IW, blocks.vcp[t])
+        levels["t0"][t] = return_ratio(blocks, t, current[0])
+    return levels
+
+
+def correction_current(corr, t, v1_offset):
+    """Ic at temperature index t for v1 moved by V1_OFFSET from the crossing (ln Ic linear in v1
+    across the corr bench's 1 mV steps). CORR is [temperature, DV1]."""
+    return np.exp(np.interp(v1_offset, DV1, np.log(corr[t])))
+
+
+def output_current(corr, ratio, t, v1_offset=0.0, shifts=None):
+    """Each output: the mirror's ratio M times the correction stage's current, with mismatch."""
+    shifts = shifts or Shifts()
+    ic = correction_current(corr, t, v1_offset - shifts.d_mnc) * (1 + shifts.e_fold)
+    return [ratio[t] * ic * (1 + error) for error in shifts.e_out]
+
+
+def drift_ppm(temps, current):
+    """Box drift (ppm/C) as the drift bench prints it: (max - min) / (value at 27 C * 125 C)."""
+    current = np.asarray(current, dtype=float)
+    typical = np.interp(27.0, temps, current)
+    return float((current.max() - current.min()) / (typical * (temps[-1] - temps[0])) * 1e6)
+
+
+def worst_error_pct(model, transistors):
+    """The worst of |model - transistors| / transistors, in %."""
+    model = np.asarray(model, dtype=float)
+    transistors = np.asarray(transistors, dtype=float)
+    if model.shape != transistors.shape or model.size == 0:
+        raise ModelError(f"model ({model.shape}) and transistors ({transistors.shape}) differ in length")
+    if np.any(transistors <= 0):
+        raise ModelError("a transistor-level current that is not positive")
+    return float(np.max(np.abs(model - transistors) / transistors) * 100)
