@@ -11,8 +11,9 @@ and the outputs carry the correction stage's current through the distribution mi
 
     iout = M * Ic(v1*, vg*)               Ic: corr bench;  M: outmir bench
 
-T0 = d ln Iw(V1(I), Vg(I)) / d ln I at the crossing is the loop's return ratio: a change that moves
-the branch's current by x moves the loop's by x / (1 - T0).
+The loop has two paths, through v1 (a_v1) and through vg (a_vg), each d ln Iw / d ln I at the
+crossing: a change that moves the branch's current by x moves the loop's by x / (1 - a_v1 - a_vg).
+Cut at MNw's gate (as the stab bench cuts it) its return ratio is T0 = a_v1 / (1 - a_vg).
 
 Mismatch enters as shifts of the same curves: a device's gate-source offset at fixed current (its
 standard deviation from the Pelgrom coefficients of the block Monte Carlo) moves v1, vg, the
@@ -132,18 +133,26 @@ def crossing(blocks, t, shifts=None, samples=1):
     return np.exp(ln_i), v1, vg
 
 
-def return_ratio(blocks, t, current):
-    """T0 = d ln Iw / d ln I along the cut loop at its crossing (central difference, 0.5 %)."""
-    step = 0.005
-    ln_i = np.log(current)
-    up = loop_residual(blocks, t, np.atleast_1d(ln_i + step), Shifts())[0] + ln_i + step
-    down = loop_residual(blocks, t, np.atleast_1d(ln_i - step), Shifts())[0] + ln_i - step
-    return float((up - down)[0] / (2 * step))
+def loop_gains(blocks, t, current):
+    """The loop's two paths at its crossing: a_v1 (through MNz's v1 into MNw's gate) and a_vg
+    (through MNg's vg into MR), each d ln Iw / d ln I; T0 at MNw's gate, where the stab bench and
+    the noise_loop bench cut it, is a_v1 / (1 - a_vg) (the vg path stays closed there)."""
+    step, dv = 0.005, 1e-3
+    up, down = current * np.exp(step), current * np.exp(-step)
+    dv1 = (np.interp(up, IW, blocks.v1[t]) - np.interp(down, IW, blocks.v1[t])) / (2 * step)
+    dvg = (np.interp(up, IW, blocks.vg[t]) - np.interp(down, IW, blocks.vg[t])) / (2 * step)
+    v1 = np.interp(current, IW, blocks.v1[t])
+    vg = np.interp(current, IW, blocks.vg[t])
+    by_v1 = (branch_ln_current(blocks, t, v1 + dv, vg) - branch_ln_current(blocks, t, v1 - dv, vg)) / (2 * dv)
+    by_vg = (branch_ln_current(blocks, t, v1, vg + dv) - branch_ln_current(blocks, t, v1, vg - dv)) / (2 * dv)
+    a_v1 = float(np.ravel(by_v1)[0] * dv1)
+    a_vg = float(np.ravel(by_vg)[0] * dvg)
+    return a_v1, a_vg, a_v1 / (1.0 - a_vg)
 
 
 def loop_levels(blocks):
     """The crossing at every temperature: branch current, v1, vg, vbp, vcp and T0."""
-    levels = {name: np.zeros(len(TEMPS)) for name in ("iw", "v1", "vg", "vbp", "vcp", "t0")}
+    levels = {name: np.zeros(len(TEMPS)) for name in ("iw", "v1", "vg", "vbp", "vcp", "a_v1", "a_vg", "t0")}
     for t in range(len(TEMPS)):
         current, v1, vg = crossing(blocks, t)
         levels["iw"][t] = current[0]
@@ -151,7 +160,7 @@ def loop_levels(blocks):
         levels["vg"][t] = vg[0]
         levels["vbp"][t] = np.interp(current[0], IW, blocks.vbp[t])
         levels["vcp"][t] = np.interp(current[0], IW, blocks.vcp[t])
-        levels["t0"][t] = return_ratio(blocks, t, current[0])
+        levels["a_v1"][t], levels["a_vg"][t], levels["t0"][t] = loop_gains(blocks, t, current[0])
     return levels
 
 

@@ -44,12 +44,15 @@ class Runner:
         if os.path.abspath(source) != os.path.abspath(target):
             shutil.copyfile(source, target)
 
-    def write_levels(self, functions):
-        """levels.spice: one .func NAME(t) = pwl(t, ...) a level, over temperature."""
-        lines = ["* the model's levels against temperature, written for the block benches"]
+    def write_levels(self, functions, params=None):
+        """levels.spice: one .func NAME(t) = pwl(t, ...) a level over temperature, and .param lines
+        for levels at the corner's own temperature."""
+        lines = ["* the model's levels, written for the block benches"]
         for name, (temps, values) in functions.items():
             points = ", ".join(f"{t:g}, {v:.9g}" for t, v in zip(temps, values))
             lines.append(f".func {name}(t) = pwl(t, {points})")
+        for name, value in (params or {}).items():
+            lines.append(f".param {name} = {value:.9g}")
         with open(os.path.join(self.folder, "levels.spice"), "w") as handle:
             handle.write("\n".join(lines) + "\n")
 
