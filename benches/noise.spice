@@ -47,17 +47,18 @@ let i3 = i(vs3)
 set wr_singlescale
 set wr_vecnames
 wrdata noise_op.txt i0 i1 i2 i3
-* each run leaves its spectrum plot just before its integrated one
-noise v(p0) vdd dec 20 1k 10meg
+* each run leaves its spectrum plot just before its integrated one; from 100 Hz for the datasheet's
+* spectrum (benches/plots.py), on the same points a decade as from 1 kHz, so 100 kHz is a point of both
+noise v(p0) vdd dec 20 100 10meg
 setplot previous
 set spec0 = $curplot
-noise v(p1) vdd dec 20 1k 10meg
+noise v(p1) vdd dec 20 100 10meg
 setplot previous
 set spec1 = $curplot
-noise v(p2) vdd dec 20 1k 10meg
+noise v(p2) vdd dec 20 100 10meg
 setplot previous
 set spec2 = $curplot
-noise v(p3) vdd dec 20 1k 10meg
+noise v(p3) vdd dec 20 100 10meg
 setplot previous
 set spec3 = $curplot
 setplot $spec0

@@ -1,4 +1,4 @@
-* BOWTI psrr: output current response to the supply, 1 kHz to 100 MHz
+* BOWTI psrr: output current response to the supply, 100 Hz to 100 MHz
 
 * --- includes ---
 * signoff adds the models, .temp, .option seed, .param vdd and the leaf cells
@@ -36,8 +36,9 @@ let i3 = i(vs3)
 set wr_singlescale
 set wr_vecnames
 wrdata psrr_op.txt i0 i1 i2 i3
-* A per V of supply
-ac dec 20 1k 100meg
+* A per V of supply; from 100 Hz for the datasheet's curve (benches/plots.py), on the same points a
+* decade as from 1 kHz, so 1 MHz is a point of both
+ac dec 20 100 100meg
 let a0 = i(vs0)
 let a1 = i(vs1)
 let a2 = i(vs2)
