@@ -12,7 +12,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml %.corners.toml,$(CONFIGS))
 
 .DELETE_ON_ERROR:
-.PHONY: all netlists layout sim test unit signoff crossings mc clean
+.PHONY: all netlists layout sim test unit signoff crossings mc datasheet clean
 
 all: netlists layout
 
@@ -53,6 +53,33 @@ crossings: netlists layout
 # the absolute spread under mismatch, 200 samples at ss 1.62 V -40 C; not part of CI (doc/design_review.rst, R15)
 mc: netlists
 	signoff run crossings/bowti_mc.toml -j 4
+
+# the datasheet's plots (doc/img/*.png), drawn by benches/plots.py from runs into build/datasheet: the
+# drift bench at every corner and wake, noise and psrr at tt on the drawn leaves' extraction, make mc's
+# 200 mismatch samples, and a picture of the top cell's layout (bowti once drawn, else bowti_outmir).
+# Not part of CI; matplotlib goes into a venv under build/. Two simulations at a time, one run at a time.
+DATASHEET := build/datasheet
+VENV := build/venv
+LAYOUT_TOP := $(if $(wildcard mag/bowti.tcl),bowti,bowti_outmir)
+LYP := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
+
+$(VENV)/bin/python:
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet matplotlib numpy
+
+datasheet: netlists layout $(VENV)/bin/python
+	@mkdir -p $(DATASHEET) doc/img
+	signoff sim signoff/bowti.toml drift --corner tt,ss_cold,ff_hot -j 2 --out $(DATASHEET)/drift
+	signoff sim signoff/bowti.toml wake noise psrr --corner tt -j 2 --out $(DATASHEET)/tt
+	@# exits 1 where the spread misses its 5 % design target; plots.py checks every sample's figures
+	signoff sim crossings/bowti_mc.toml mismatch -j 2 --out $(DATASHEET)/mc || test $$? -eq 1
+	rm -f $(DATASHEET)/$(LAYOUT_TOP).gds
+	cd build/mag && printf 'load $(LAYOUT_TOP)\ngds write ../datasheet/$(LAYOUT_TOP).gds\nquit -noprompt\n' \
+		| magic -dnull -noconsole -rcfile $(MAGICRC) > ../datasheet/gds.log 2>&1
+	@test -s $(DATASHEET)/$(LAYOUT_TOP).gds || { tail -20 $(DATASHEET)/gds.log; echo "no GDS of $(LAYOUT_TOP)"; exit 1; }
+	QT_QPA_PLATFORM=offscreen klayout -z -nc -rx -r benches/layout_png.py -rd gds=$(DATASHEET)/$(LAYOUT_TOP).gds \
+		-rd lyp=$(LYP) -rd png=$(DATASHEET)/layout_raw.png
+	$(VENV)/bin/python benches/plots.py --runs $(DATASHEET) --out doc/img --model build/model/model.json
 
 clean:
 	rm -rf build
