@@ -33,6 +33,9 @@ build/mag/%.mag: mag/%.tcl mag/lib/paint.tcl
 	@grep -q "^DRC errors: 0$$" build/mag/$*.log || { tail -20 build/mag/$*.log; echo "DRC errors in $*"; exit 1; }
 	@test -s $@ || { echo "no layout for $*"; exit 1; }
 
+# the top places the drawn leaves: they are built first
+build/mag/bowti.mag: $(filter-out build/mag/bowti.mag,$(LAYOUTS))
+
 sim: netlists
 	signoff sim signoff/bowti.toml op --corner tt
 
