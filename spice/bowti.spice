@@ -1,5 +1,6 @@
-* BOWTI top: the seven leaves joined, with wire-load estimates for the inter-block wires until the
-* top is drawn (each leaf's own wiring comes from its extracted layout)
+* BOWTI top: the seven leaves joined. The top is drawn (mag/bowti.tcl): its extraction gives the
+* inter-block wires, and each leaf's own wiring comes from the leaf's layout, so no wire estimate
+* stands here (LVS refuses ideal elements)
 
 .subckt bowti vdd vss en iout0 iout1 iout2 iout3
 
@@ -23,15 +24,5 @@ Xout vdd vss iref vcp ena enb fast gp iout0 iout1 iout2 iout3 bowti_outmir
 
 * bypass of the filtered gate line
 Xset vdd vss iref gp ena enb fast bowti_settle
-
-* inter-block wires, until the top is drawn
-* vbp, v1 and vcp run across four blocks; ena and enb reach every block
-Cw_vbp vbp vss 30f
-Cw_v1 v1 vss 40f
-Cw_vg vg vss 20f
-Cw_vcp vcp vss 50f
-Cw_iref iref vss 20f
-Cw_ena ena vss 60f
-Cw_enb enb vss 60f
 
 .ends bowti
