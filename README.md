@@ -136,10 +136,19 @@ means that all that failed is on the pending list.
 | path | what |
 |---|---|
 | xschem/ | the seven leaf schematics and symbols |
-| mag/ | one Magic script a drawn leaf, run by `make layout` into build/mag |
-| spice/bowti.spice | the top, joining the leaves, with the wire-load estimates of undrawn leaves and inter-block wires |
+| mag/ | one Magic script a drawn leaf, and bowti.tcl, the top that places them, run by `make layout` into build/mag |
+| spice/bowti.spice | the top, joining the leaves: the drawn top's LVS reference, with no wire estimate (the extraction of mag/bowti.tcl gives the wires) |
 | benches/ | one ngspice deck a bench, the output load, and measure.py, which turns each bench's data into figures |
-| signoff/ | the configurations (the macro's rows; the DC probes; one a drawn leaf), the leaves' shared corners with the running macro's levels (bowti_leaf.corners.toml), the copy of the specification's limits, and the pending list |
+| signoff/ | the configurations (the macro's rows; the DC probes; one a drawn leaf; the drawn top), the leaves' shared corners with the running macro's levels (bowti_leaf.corners.toml), the copy of the specification's limits, and the pending list |
 | crossings/ | the configurations for the skewed corners and the 200-sample mismatch run, outside CI |
 | tests/ | tests of measure.py and of the stab bench's netlist; tests/faults holds the planted faults |
 | doc/ | ZTC table, design review, noise by device, crossings, failures |
+
+The top (mag/bowti.tcl) places the seven drawn leaves, bowti_settle under the distribution mirror
+and bowti_widlar, bowti_corr, bowti_ztc and bowti_casbias above it, and joins their pins by
+hand-placed metal3 and metal4 paths; vss and vdd come on metal5 from straps on the left and right
+edges, and gp runs to bowti_settle over a metal3 plate on vdd. signoff/bowti_top.toml signs it off
+alone (DRC, LVS against spice/bowti.spice over the leaves' schematics, extraction, and the every-corner
+output current on the extracted macro); signoff/bowti.toml simulates its extraction in every bench.
+`signoff run signoff/bowti_top.toml` (extracted top, tt, ss_cold, ff_hot): 164.45 x 197.07 um
+(32408 um2), output current 9.73, 10.93 and 8.79 uA.

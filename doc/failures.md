@@ -385,3 +385,58 @@ disagreed by 1.5 % (10.15 to 10.30 uA against a smooth 9.76), an operating point
 reached only by its transient fallback (signoff noted it). The sweep now allows 500 Newton
 iterations a point (`.option itl1=500 itl2=500`, also in psens): the same run reads 123.0 ppm/C
 and the outputs agree to 1e-10 at every point.
+
+## Top layout: first DRC and LVS runs
+
+The first build of mag/bowti.tcl had 2 DRC errors (met1.2): the via pad on bowti_corr's vdd bar
+stood 0.065 um from a finger strip that stops short of the bar; the stack now sits on a strip that
+joins the bar. The first LVS found gp's and iref's devices on vdd and the mirror's well as a net of
+its own, from three slips: the metal3 plate under gp was drawn as a path, which runs on by half its
+width past each end, so it touched gp's track in bowti_settle and the mirror's iref line (it is now
+a rectangle, 0.43 um clear of both); the mirror's vdd line ends at x = 117.8 and the stack for the
+vdd strap stood at x = 140 on nothing (it now lands on the capacitor's vdd line at y = 9.5); and
+vbp landed on bowti_casbias's sen column, 1.8 um left of its vbp column (the column is at the vbp
+label's offset, 19.3 um).
+
+## Top's LVS reference: the leaves' subcircuits
+
+With the top alone in [library] and spice/bowti.spice as its schematic, `signoff extract` stopped:
+"the schematic of bowti has no .subckt bowti_enbuf, which bowti uses". signoff takes a cell's
+subcircuits from its own file, the other listed cells or the kit, so signoff/bowti_top.toml lists
+the seven leaves with their xschem netlists and gives the top its schematic in a [[cell]] of its
+own. Each leaf is then checked there again (about 20 s of the 40 s run).
+
+## Top layout: every build rebuilt the top
+
+The shared closing check ends in `writeall force`, which wrote every leaf and device cell again
+after the top: the leaves were then newer than build/mag/bowti.mag, `make layout` rebuilt the top
+each time, and the top's run rewrote files that other scripts make. The top now marks every other
+cell read-only before the check; Magic prints "cannot be written" for each and writes the top alone.
+
+## Top layout: gp's wire to bowti_settle adds capacitance to vss
+
+gp leaves the mirror for bowti_settle on 45 um of metal4 across the free corner, over substrate.
+Over a 1 um metal3 strip on vdd, extraction gave gp 3.1 fF more to vss than the two leaves alone
+(16.0 fF against 12.9). A lone copy of the wire showed why: Magic sends part of each metal4 edge's
+fringe to the substrate unless the shield reaches its 8 um fringe halo beside the edge (no shield
+3.7 fF, 3 um 3.1, 8 um 2.4, 16 um 1.8; an n-well strip in place of the shield did no better). The
+plate is now 16 um wide: the top adds 1.4 fF to vss (gp 14.3 fF to vss, 66 fF of wiring to vdd,
+`signoff extract signoff/bowti_top.toml bowti`). It is part of the open gp budget above.
+
+## Top layout: t_open 46 ns later than with the wire estimates
+
+`signoff sim signoff/bowti.toml wake --corner tt` on the first drawing of the top read t_open
+2.316 us against 2.27 with the estimates (t_wake 1.472 us against 1.48). fast had no estimate, and
+the top added 6.3 fF to it: 61 um of metal4 from the top end of the bypass gates' line, about
+6 ns a femtofarad. fast now leaves from the line's foot, nearest bowti_settle, and lands on the
+near end of its track (36 um, 4.1 fF): t_open 2.303 us. The other 33 ns are not traced to one net;
+every estimated net came out lighter than its estimate (vcp 22 fF against 50, v1 22 against 40).
+
+## The stab bench's wire loads no longer match the top (open)
+
+benches/stab.spice joins the leaves as spice/bowti.spice does, with the top's wire estimates line
+for line, and tests/test_stab_netlist.py holds the two equal. The estimates have left the top (the
+drawn top's extraction replaces them, and LVS refuses ideal elements), so three of its tests fail
+("wire loads differ"). The stab bench cannot use the extracted top, which joins v1w to v1; it needs
+loads of its own, such as the top's extracted inter-block wiring (added to the leaves' own, in fF:
+vbp 13.8, v1 22.4, vg 13.6, vcp 22.4, iref 19.0, ena 43.6, enb 51.2), and the test a rule for them.
