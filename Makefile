@@ -55,7 +55,17 @@ crossings: netlists layout
 
 # the absolute spread under mismatch, 200 samples at ss 1.62 V -40 C; not part of CI (doc/design_review.rst, R15)
 mc: netlists
-	signoff run crossings/bowti_mc.toml -j 4
+	signoff run crossings/bowti_mc.toml -j 2
+
+# what CI cannot run, from the model (model/, doc/model.md): the model bench nominal at the three
+# corners, then 200 samples of its pairs at ss_cold for the Pelgrom coefficients; a 10,000-sample
+# mismatch estimate checked against make mc's 200 samples (run make mc first) and the noise spectrum
+# checked against the macro's .noise. Not part of CI; two simulations at a time.
+MODEL := build/model
+model: netlists layout
+	signoff sim signoff/bowti.toml model --corner tt,ss_cold,ff_hot -j 2 --out $(MODEL)/nominal
+	signoff sim signoff/bowti.toml model --corner ss_cold --samples 200 -j 2 --out $(MODEL)/samples
+	python3 -m model report $(MODEL)/nominal/spec/model $(MODEL)/samples/spec/model build/signoff/bowti_mc/report.json $(MODEL)/model.json
 
 # the datasheet's plots (doc/img/*.png), drawn by benches/plots.py from runs into build/datasheet: the
 # drift bench at every corner and wake, noise and psrr at tt on the drawn leaves' extraction, make mc's

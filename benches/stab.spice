@@ -9,7 +9,7 @@ Vdd vdd 0 DC {vdd}
 Ren vdd en 2k
 
 * --- device under test ---
-* the leaves and wire estimates of spice/bowti.spice, line for line, except MNw's gate: v1w, not v1
+* the leaves of spice/bowti.spice, line for line, except MNw's gate: v1w, not v1
 Vss vss 0 0
 * enable buffer
 Xbuf vdd vss en ena enb bowti_enbuf
@@ -32,15 +32,16 @@ Xout vdd vss iref vcp ena enb fast gp iout0 iout1 iout2 iout3 bowti_outmir
 * bypass of the filtered gate line
 Xset vdd vss iref gp ena enb fast bowti_settle
 
-* inter-block wires, until the top is drawn
-* vbp, v1 and vcp run across four blocks; ena and enb reach every block
-Cw_vbp vbp vss 30f
-Cw_v1 v1 vss 40f
-Cw_vg vg vss 20f
-Cw_vcp vcp vss 50f
-Cw_iref iref vss 20f
-Cw_ena ena vss 60f
-Cw_enb enb vss 60f
+* inter-block wires: the drawn top's extraction (mag/bowti.tcl, `signoff extract`), each net's added
+* capacitance lumped to vss; this bench opens the loop, so it joins the leaves itself and cannot
+* simulate the extracted top
+Cw_vbp vbp vss 13.8f
+Cw_v1 v1 vss 22.4f
+Cw_vg vg vss 13.6f
+Cw_vcp vcp vss 22.4f
+Cw_iref iref vss 19.0f
+Cw_ena ena vss 43.6f
+Cw_enb enb vss 51.2f
 
 * loop break: series voltage probe from the driver (v1) to the load (v1w), shunt current probe at v1w
 Vinj v1w v1 DC 0 AC 1

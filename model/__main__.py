@@ -7,11 +7,13 @@ python3 -m model bench
     85 C; it also records the pairs' gm/I and the noise spectrum, model against the macro's .noise.
     A Monte Carlo sample run (signoff's seed set) simulates the pairs bench alone: one sample of
     each pair's offset.
-python3 -m model report RUNS [MC_REPORT]
-    What CI cannot run (make model): from RUNS, the folders of `signoff sim signoff/bowti.toml model`
-    (a nominal ss_cold run with its samples, a nominal tt run), the Pelgrom coefficients, a
-    10,000-sample mismatch estimate at ss_cold, -40 C, and the noise spectrum from 100 Hz to 10 MHz
-    at tt; each checked against the transistors (MC_REPORT: make mc's report.json)."""
+python3 -m model report NOMINAL SAMPLES MC_REPORT OUT
+    What CI cannot run (make model): from NOMINAL, the folders of the nominal runs of
+    `signoff sim signoff/bowti.toml model` (tt, ss_cold, ff_hot), and SAMPLES, those of its
+    Monte Carlo samples at ss_cold, the Pelgrom coefficients, a 10,000-sample mismatch estimate at
+    ss_cold, -40 C, and the noise spectrum from 100 Hz to 10 MHz at tt, each checked against the
+    transistors (MC_REPORT: make mc's report.json; the macro's .noise). OUT: the model's curves for
+    the datasheet (JSON)."""
 
 import glob
 import json
@@ -162,11 +164,11 @@ def mc_figures(path):
     return figures
 
 
-def report(runs, mc_report=None, samples=10000, seed=1):
+def report(nominal, sample_runs, mc_report, out, samples=10000, seed=1):
     failed = []
-    record = load_record(os.path.join(runs, "ss_cold"))
-    curves, corr, ratio = load_blocks(os.path.join(runs, "ss_cold"))
-    offsets, count = sample_offsets(runs, "ss_cold")
+    record = load_record(os.path.join(nominal, "ss_cold"))
+    curves, corr, ratio = load_blocks(os.path.join(nominal, "ss_cold"))
+    offsets, count = sample_offsets(sample_runs, "ss_cold")
     print(f"Pelgrom coefficients from {count} samples of the pairs bench (ss, 1.62 V, -40 C):")
     sigmas = {}
     for name, (area, what) in mismatch.GEOMETRIES.items():
@@ -202,7 +204,7 @@ def report(runs, mc_report=None, samples=10000, seed=1):
                   f"{abs(transistor_value):.4g}: {verdict} (within {SPREAD_TOLERANCE:.0%})")
             if verdict != "agrees":
                 failed.append(name)
-    typical = load_record(os.path.join(runs, "tt"))
+    typical = load_record(os.path.join(nominal, "tt"))
     print(f"Noise at iout0, tt, 27 C, 100 Hz to 10 MHz (pA/rtHz): model (block contributions) against "
           f"the macro's .noise")
     frequency = np.array(typical["noise_f_hz"])
@@ -215,10 +217,18 @@ def report(runs, mc_report=None, samples=10000, seed=1):
               f"{off_db:+5.2f} dB  {verdict}")
         if verdict != "agrees":
             failed.append(f"noise at {point:g} Hz")
-    summary = {"mismatch": figures, "sigmas_v": sigmas, "samples": samples, "pair_samples": count,
+    corners = {name: load_record(os.path.join(nominal, name)) for name in ("tt", "ss_cold", "ff_hot")}
+    print("Output current against temperature, model against the transistors (worst error, drift):")
+    for name, found in corners.items():
+        print(f"  {name:8s} err {found['err_pct']:.3f} %  drift model {eq.drift_ppm(eq.TEMPS, found['iout']):.0f}, "
+              f"transistors {eq.drift_ppm(eq.TEMPS, found['iout_macro']):.0f} ppm/C")
+    summary = {"temp_c": eq.TEMPS.tolist(),
+               "iout_ua": {name: (np.array(found["iout"]) * 1e6).tolist() for name, found in corners.items()},
                "noise_f_hz": typical["noise_f_hz"], "noise_pa": (np.array(typical["noise_model"]) * 1e12).tolist(),
+               "mismatch": figures, "sigmas_v": sigmas, "samples": samples, "pair_samples": count,
                "failed": failed}
-    with open(os.path.join(runs, "report.json"), "w") as handle:
+    os.makedirs(os.path.dirname(os.path.abspath(out)), exist_ok=True)
+    with open(out, "w") as handle:
         json.dump(summary, handle, indent=1)
     if failed:
         print("model report: not checked or disagrees: " + "; ".join(failed))
@@ -231,8 +241,8 @@ def main(argv):
     try:
         if argv[1:2] == ["bench"] and len(argv) == 2:
             return bench()
-        if argv[1:2] == ["report"] and len(argv) in (3, 4):
-            return report(argv[2], argv[3] if len(argv) == 4 else None)
+        if argv[1:2] == ["report"] and len(argv) == 6:
+            return report(*argv[2:6])
     except (TableError, eq.ModelError, ValueError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

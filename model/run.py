@@ -18,10 +18,25 @@ DECKS = os.path.join(ROOT, "benches", "model")
 FAILED = re.compile(r"^\s*(error|fatal)\b|aborted|timestep too small|no convergence", re.I | re.M)
 # project files the decks include by their bare names
 PROJECT_FILES = {
-    "bowti.spice": os.path.join(ROOT, "spice", "bowti.spice"),
     "load.spice": os.path.join(ROOT, "benches", "load.spice"),
     "running.spice": os.path.join(ROOT, "benches", "running.spice"),
 }
+
+
+def flat_top(netlist):
+    """True where the netlist's top, bowti, is one flat extracted cell (no leaf instances)."""
+    inside, leaves = False, 0
+    for line in open(netlist):
+        words = line.lower().split()
+        if words[:2] == [".subckt", "bowti"]:
+            inside = True
+        elif inside and words[:1] == [".ends"]:
+            return leaves == 0
+        elif inside and words and words[0].startswith("x") and words[-1].startswith("bowti_"):
+            leaves += 1
+    if not inside:
+        raise TableError(f"{netlist}: no .subckt bowti (list the top in the model bench's cells)")
+    return leaves == 0
 
 
 class Runner:
@@ -38,11 +53,21 @@ class Runner:
         self._place(netlist, "cells.spice")
         for name, path in PROJECT_FILES.items():
             self._place(path, name)
+        if flat_top(netlist):
+            self._flatten_names("running.spice")
 
     def _place(self, source, name):
         target = os.path.join(self.folder, name)
         if os.path.abspath(source) != os.path.abspath(target):
             shutil.copyfile(source, target)
+
+    def _flatten_names(self, name):
+        """Node names inside the top, v(xdut.INSTANCE.NET), as a flat extraction writes them:
+        v(xdut.INSTANCE_NET)."""
+        path = os.path.join(self.folder, name)
+        text = open(path).read()
+        with open(path, "w") as handle:
+            handle.write(re.sub(r"v\(xdut\.(\w+)\.(\w+)\)", r"v(xdut.\1_\2)", text))
 
     def write_levels(self, functions, params=None):
         """levels.spice: one .func NAME(t) = pwl(t, ...) a level over temperature, and .param lines

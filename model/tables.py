@@ -36,7 +36,10 @@ def read_wrdata(path, names):
                 raise TableError(f"{path}:{number}: data before any header")
             if len(fields) != len(header):
                 raise TableError(f"{path}:{number}: {len(fields)} fields, header has {len(header)}")
-            values = [float(field) for field in fields]
+            try:
+                values = [float(field) for field in fields]
+            except ValueError:
+                raise TableError(f"{path}:{number}: not a number in {line.strip()[:60]!r}") from None
             if not all(math.isfinite(value) for value in values):
                 raise TableError(f"{path}:{number}: a value that is not finite")
             rows.append(values)

@@ -10,6 +10,8 @@ TOP = ROOT / "spice" / "bowti.spice"
 STAB = ROOT / "benches" / "stab.spice"
 WIDLAR_SYMBOL = ROOT / "xschem" / "bowti_widlar.sym"
 # every leaf the top joins; a deck that lacks one is not the macro
+# the nets that run between leaves and carry the top's wires in the stab bench
+INTER_BLOCK = {"vbp", "v1", "vg", "vcp", "iref", "ena", "enb"}
 LEAVES = {"bowti_enbuf", "bowti_ztc", "bowti_widlar", "bowti_casbias", "bowti_corr", "bowti_outmir", "bowti_settle"}
 
 
@@ -101,10 +103,14 @@ def differences(top_lines, stab_lines, position):
             found.append(f"{name}: top {expected.get(name)} against stab {stab.get(name)}")
     if list(expected) != list(stab):
         found.append(f"instance order: top {list(expected)} against stab {list(stab)}")
-    # the wire estimates beside the top instances load the stab bench too
+    # the top is the drawn top's LVS reference and carries no wire load; the stab bench loads every
+    # net that runs between leaves with the top's extracted wires
     top_loads, stab_loads = elements(top_lines, "cw_"), elements(stab_lines, "cw_")
-    if top_loads != stab_loads:
-        found.append(f"wire loads differ: top {top_loads} against stab {stab_loads}")
+    if top_loads:
+        found.append(f"the top carries wire loads {sorted(top_loads)}: LVS refuses them")
+    loaded = {fields[0] for fields in stab_loads.values() if len(fields) == 3 and fields[1] == "vss"}
+    if loaded != INTER_BLOCK:
+        found.append(f"stab loads {sorted(loaded)} to vss, expected the inter-block nets {sorted(INTER_BLOCK)}")
     return found
 
 
@@ -156,3 +162,10 @@ def test_garbled_text_fails(tmp_path):
     deck.write_text("\x00\x17 not a deck\n+ stray continuation\n")
     with pytest.raises(NetlistError):
         instances(body(deck))
+
+
+def test_dropped_wire_load_is_found(tmp_path):
+    deck = tmp_path / "stab.spice"
+    deck.write_text(re.sub(r"(?m)^Cw_vcp .*$", "", STAB.read_text()))
+    found = differences(body(TOP, "bowti"), body(deck), v1w_position())
+    assert len(found) == 1 and "inter-block" in found[0]

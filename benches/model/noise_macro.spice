@@ -3,8 +3,8 @@
 
 * --- includes ---
 .include header.spice
+* cells.spice holds the top, bowti (its extraction where drawn), and the leaves
 .include cells.spice
-.include bowti.spice
 .include load.spice
 .include running.spice
 

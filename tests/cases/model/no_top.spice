@@ -1,0 +1,2 @@
+.subckt bowti_enbuf vdd vss en ena enb
+.ends
