@@ -60,7 +60,10 @@ def run_noise(runner, levels, temp):
         "noise_loop.spice", ["noise_loop_op.txt", "noise_loop_t0.txt", "noise_loop.txt"])
     (corr,) = runner.simulate("noise_corr.spice", ["noise_corr.txt"])
     mirror_h, mirror = runner.simulate("noise_outmir.spice", ["noise_outmir_h.txt", "noise_outmir.txt"])
-    (macro,) = runner.simulate("noise_macro.spice", ["noise_macro.txt"])
+    macro_op, macro = runner.simulate("noise_macro.spice", ["noise_macro_op.txt", "noise_macro.txt"])
+    fast = read_wrdata(macro_op, ("fast",))["fast"][0]
+    if fast > runner.vdd / 2:
+        raise TableError(f"the macro's noise run sits with its bypass closed (fast = {fast:.3g} V)")
     t0 = read_wrdata(loop_t0, ("t0re", "t0im"))
     h = read_wrdata(mirror_h, ("hre", "him"))
     tables = {"v1": read_wrdata(loop, ("vn",)), "corr": read_wrdata(corr, ("in",)),
@@ -185,6 +188,14 @@ def report(nominal, sample_runs, mc_report, out, samples=10000, seed=1):
           f"{figures['d01_3sigma_pct']:.2f} % (iout0/iout1), {figures['d23_3sigma_pct']:.2f} % (iout2/iout3); "
           f"average output {figures['mean_ua']:.2f} uA, sigma/mean {figures['sigma_over_mean'] * 100:.2f} %, "
           f"{figures['min_ua']:.2f} to {figures['max_ua']:.2f} uA")
+    print("  sigma/mean with one geometry's mismatch alone (the others held):")
+    shares = {}
+    for name, (_, what) in mismatch.GEOMETRIES.items():
+        alone = {key: (value if key == name else 0.0) for key, value in sigmas.items()}
+        found = mismatch.summary(mismatch.outputs(curves, corr, ratio, t, mismatch.draw(
+            alone, record["gm_over_i"], samples, seed), samples))
+        shares[name] = found["sigma_over_mean"]
+        print(f"    {what:28s} {found['sigma_over_mean'] * 100:5.2f} %")
     transistors = mc_figures(mc_report)
     if transistors is None:
         print(f"make mc's report ({mc_report}) is missing: the spread is not checked")
@@ -225,7 +236,7 @@ def report(nominal, sample_runs, mc_report, out, samples=10000, seed=1):
     summary = {"temp_c": eq.TEMPS.tolist(),
                "iout_ua": {name: (np.array(found["iout"]) * 1e6).tolist() for name, found in corners.items()},
                "noise_f_hz": typical["noise_f_hz"], "noise_pa": (np.array(typical["noise_model"]) * 1e12).tolist(),
-               "mismatch": figures, "sigmas_v": sigmas, "samples": samples, "pair_samples": count,
+               "mismatch": figures, "spread_alone": shares, "sigmas_v": sigmas, "samples": samples, "pair_samples": count,
                "failed": failed}
     os.makedirs(os.path.dirname(os.path.abspath(out)), exist_ok=True)
     with open(out, "w") as handle:

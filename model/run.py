@@ -23,20 +23,36 @@ PROJECT_FILES = {
 }
 
 
-def flat_top(netlist):
-    """True where the netlist's top, bowti, is one flat extracted cell (no leaf instances)."""
-    inside, leaves = False, 0
+def top_nets(netlist):
+    """The nets of the top, bowti, where it is one flat extracted cell; None where it joins leaf
+    instances (a schematic top)."""
+    inside, nets, leaves = False, set(), 0
     for line in open(netlist):
         words = line.lower().split()
         if words[:2] == [".subckt", "bowti"]:
             inside = True
+            nets.update(words[2:])
         elif inside and words[:1] == [".ends"]:
-            return leaves == 0
-        elif inside and words and words[0].startswith("x") and words[-1].startswith("bowti_"):
-            leaves += 1
-    if not inside:
-        raise TableError(f"{netlist}: no .subckt bowti (list the top in the model bench's cells)")
-    return leaves == 0
+            return None if leaves else nets
+        elif inside and words and words[0].startswith("x"):
+            if words[-1].startswith("bowti_"):
+                leaves += 1
+            nets.update(word for word in words[1:] if "=" not in word)
+    raise TableError(f"{netlist}: no .subckt bowti (list the top in the model bench's cells)")
+
+
+def flat_top(netlist):
+    """True where the netlist's top, bowti, is one flat extracted cell (no leaf instances)."""
+    return top_nets(netlist) is not None
+
+
+def flat_name(nets, instance, net):
+    """A leaf's inner net in a flat extraction: INSTANCE_NET, or NET where Magic kept the leaf's
+    own label; None where Magic named it by position only."""
+    for name in (f"{instance}_{net}", net):
+        if name.lower() in nets:
+            return name
+    return None
 
 
 class Runner:
@@ -53,21 +69,28 @@ class Runner:
         self._place(netlist, "cells.spice")
         for name, path in PROJECT_FILES.items():
             self._place(path, name)
-        if flat_top(netlist):
-            self._flatten_names("running.spice")
+        nets = top_nets(netlist)
+        if nets is not None:
+            self._flatten_names("running.spice", nets)
 
     def _place(self, source, name):
         target = os.path.join(self.folder, name)
         if os.path.abspath(source) != os.path.abspath(target):
             shutil.copyfile(source, target)
 
-    def _flatten_names(self, name):
-        """Node names inside the top, v(xdut.INSTANCE.NET), as a flat extraction writes them:
-        v(xdut.INSTANCE_NET)."""
+    def _flatten_names(self, name, nets):
+        """Node sets inside a leaf, v(xdut.INSTANCE.NET)=VALUE, as the flat extraction of the top
+        names the net (flat_name); one it named by position only is dropped (a start guess, not a
+        level: the noise deck checks the state it reached)."""
         path = os.path.join(self.folder, name)
         text = open(path).read()
+
+        def rename(found):
+            flat = flat_name(nets, found.group(1), found.group(2))
+            return f"v(xdut.{flat})={found.group(3)}" if flat else ""
+
         with open(path, "w") as handle:
-            handle.write(re.sub(r"v\(xdut\.(\w+)\.(\w+)\)", r"v(xdut.\1_\2)", text))
+            handle.write(re.sub(r"v\(xdut\.(\w+)\.(\w+)\)=(\S+)", rename, text))
 
     def write_levels(self, functions, params=None):
         """levels.spice: one .func NAME(t) = pwl(t, ...) a level over temperature, and .param lines

@@ -8,7 +8,7 @@ import pytest
 
 from model import equations as eq, mismatch, noise
 from model.__main__ import read_pairs
-from model.run import Runner, flat_top
+from model.run import Runner, flat_name, flat_top, top_nets
 from model.tables import TableError, grid, read_wrdata
 
 CASES = Path(__file__).resolve().parent / "cases" / "model"
@@ -180,6 +180,13 @@ def test_flat_top():
     assert not flat_top(str(CASES / "hier_top.spice"))
     with pytest.raises(TableError, match="no .subckt bowti"):
         flat_top(str(CASES / "no_top.spice"))
+
+
+def test_flat_names():
+    nets = top_nets(str(CASES / "flat_top.spice"))
+    assert flat_name(nets, "xbuf", "ena") == "ena"
+    assert flat_name({"xset_tim", "tim"}, "xset", "tim") == "xset_tim"
+    assert flat_name(nets, "xset", "tim") is None
 
 
 def test_runner_without_header_fails(tmp_path):

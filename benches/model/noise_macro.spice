@@ -31,6 +31,10 @@ H0 p0 0 Vs0 1
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+op
+* the state the noise is taken in: the bypass must be open (fast low)
+let fast = v(xdut.fast)
+wrdata noise_macro_op.txt fast
 noise v(p0) Vdd dec 10 100 10meg
 setplot previous
 let in = onoise_spectrum
