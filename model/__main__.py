@@ -120,7 +120,8 @@ def bench():
     with open(os.path.join(folder, "model.json"), "w") as handle:
         json.dump(record, handle, indent=1)
     np.savez(os.path.join(folder, "blocks.npz"), v1=curves.v1, vg=curves.vg, vbp=curves.vbp,
-             vcp=curves.vcp, ln_iw=curves.ln_iw, corr=corr, ratio=levels["ratio"])
+             vcp=curves.vcp, ln_iw=curves.ln_iw, v1_centre=curves.v1_centre,
+             vg_centre=curves.vg_centre, corr=corr, ratio=levels["ratio"])
     at_temp = int(np.argmin(np.abs(eq.TEMPS - temp)))
     print(f"note: drift, model {eq.drift_ppm(eq.TEMPS, levels['iout']):.0f} ppm/C, transistors "
           f"{eq.drift_ppm(eq.TEMPS, macro):.0f} ppm/C; T0 at MNw's gate {levels['t0'][at_temp]:.3f} "
@@ -134,7 +135,8 @@ def bench():
 
 def load_blocks(folder):
     data = np.load(os.path.join(folder, "blocks.npz"))
-    curves = eq.Blocks(v1=data["v1"], vg=data["vg"], vbp=data["vbp"], vcp=data["vcp"], ln_iw=data["ln_iw"])
+    curves = eq.Blocks(v1=data["v1"], vg=data["vg"], vbp=data["vbp"], vcp=data["vcp"], ln_iw=data["ln_iw"],
+                       v1_centre=data["v1_centre"], vg_centre=data["vg_centre"])
     return curves, data["corr"], data["ratio"]
 
 
@@ -182,18 +184,20 @@ def report(nominal, sample_runs, mc_report, out, samples=10000, seed=1):
               f"gm/I {record['gm_over_i'][name]:5.1f} /V")
     t = int(np.argmin(np.abs(eq.TEMPS - record["temp"])))
     shifts = mismatch.draw(sigmas, record["gm_over_i"], samples, seed)
-    currents = mismatch.outputs(curves, corr, ratio, t, shifts, samples)
+    currents, outside = mismatch.outputs(curves, corr, ratio, t, shifts, samples)
     figures = mismatch.summary(currents)
+    figures["outside_window"] = outside
     print(f"Model, {samples} samples at ss, 1.62 V, {eq.TEMPS[t]:g} C: branch 3 sigma "
           f"{figures['d01_3sigma_pct']:.2f} % (iout0/iout1), {figures['d23_3sigma_pct']:.2f} % (iout2/iout3); "
           f"average output {figures['mean_ua']:.2f} uA, sigma/mean {figures['sigma_over_mean'] * 100:.2f} %, "
-          f"{figures['min_ua']:.2f} to {figures['max_ua']:.2f} uA")
+          f"{figures['min_ua']:.2f} to {figures['max_ua']:.2f} uA; {outside} samples' crossings beyond the "
+          f"branch bench's window (held at its edge)")
     print("  sigma/mean with one geometry's mismatch alone (the others held):")
     shares = {}
     for name, (_, what) in mismatch.GEOMETRIES.items():
         alone = {key: (value if key == name else 0.0) for key, value in sigmas.items()}
         found = mismatch.summary(mismatch.outputs(curves, corr, ratio, t, mismatch.draw(
-            alone, record["gm_over_i"], samples, seed), samples))
+            alone, record["gm_over_i"], samples, seed), samples)[0])
         shares[name] = found["sigma_over_mean"]
         print(f"    {what:28s} {found['sigma_over_mean'] * 100:5.2f} %")
     transistors = mc_figures(mc_report)

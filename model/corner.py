@@ -10,24 +10,44 @@ from . import equations as eq
 from .tables import TableError, grid, read_wrdata
 
 
+# the branch bench's first, coarse window: centred on mid-range levels, steps eight times the fine
+# ones (32 mV of v1w, 80 mV of vg), wide enough for every corner's crossing
+COARSE = {"v1_centre": 0.60, "vg_centre": 0.94, "v1_scale": 8.0, "vg_scale": 8.0}
+
+
 def blocks(runner):
+    """The loop's curves: the pside bench, then the branch bench on a coarse window, the crossing
+    found there, and the branch bench again on a fine window centred on it."""
     (pside,) = runner.simulate("pside.spice", ["pside.txt"])
     columns = read_wrdata(pside, ("v1", "vg", "vbp", "vcp"))
     shape = (len(eq.TEMPS), len(eq.IW))
     _check_sweep(columns["scale"], eq.IW, shape, pside)
-    (branch,) = runner.simulate("branch.spice", ["branch.txt"])
-    table = read_wrdata(branch, ("iw", "vgs"))
+    curves = {name: grid(columns[name], shape, pside) for name in ("v1", "vg", "vbp", "vcp")}
+    flat = np.ones(len(eq.TEMPS))
+    coarse = branch(runner, curves, COARSE["v1_centre"] * flat, COARSE["vg_centre"] * flat,
+                    COARSE["v1_scale"], COARSE["vg_scale"])
+    levels = [eq.crossing(coarse, t) for t in range(len(eq.TEMPS))]
+    v1_centre = np.array([level[1][0] for level in levels])
+    vg_centre = np.array([level[2][0] for level in levels])
+    return branch(runner, curves, v1_centre, vg_centre, 1.0, 1.0)
+
+
+def branch(runner, curves, v1_centre, vg_centre, v1_scale, vg_scale):
+    runner.write_levels({"v1c_t": (eq.TEMPS, v1_centre), "vgc_t": (eq.TEMPS, vg_centre)},
+                        {"v1_scale": v1_scale, "vg_scale": vg_scale})
+    (path,) = runner.simulate("branch.spice", ["branch.txt"])
+    table = read_wrdata(path, ("iw", "dvgs"))
     shape3 = (len(eq.VG), len(eq.TEMPS), len(eq.V1W))
-    _check_sweep(table["scale"], eq.V1W, shape3, branch)
-    vgs = grid(table["vgs"], shape3, branch)[:, 0, 0]
-    if not np.allclose(vgs, eq.VG, atol=1e-6):
-        raise TableError(f"{branch}: vg steps {vgs} are not the model's {eq.VG}")
-    current = grid(table["iw"], shape3, branch)
+    _check_sweep(table["scale"], eq.V1W, shape3, path)
+    steps = grid(table["dvgs"], shape3, path)[:, 0, 0]
+    if not np.allclose(steps, eq.VG, atol=1e-9):
+        raise TableError(f"{path}: vg steps {steps} are not the model's {eq.VG}")
+    current = grid(table["iw"], shape3, path)
     if np.any(current <= 0):
-        raise TableError(f"{branch}: a branch current that is not positive")
-    return eq.Blocks(v1=grid(columns["v1"], shape, pside), vg=grid(columns["vg"], shape, pside),
-                     vbp=grid(columns["vbp"], shape, pside), vcp=grid(columns["vcp"], shape, pside),
-                     ln_iw=np.log(current))
+        raise TableError(f"{path}: a branch current that is not positive")
+    return eq.Blocks(ln_iw=np.log(current), v1_centre=np.asarray(v1_centre, dtype=float),
+                     vg_centre=np.asarray(vg_centre, dtype=float), v1_scale=v1_scale,
+                     vg_scale=vg_scale, **curves)
 
 
 def _check_sweep(scale, inner, shape, path):

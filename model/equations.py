@@ -25,9 +25,10 @@ import numpy as np
 
 # the sweeps of the block benches (benches/model/*.spice); the temperatures are the drift bench's
 TEMPS = np.arange(-40.0, 85.0 + 1e-9, 5.0)
-IW = np.arange(0.5e-6, 8e-6 + 1e-12, 0.025e-6)
-V1W = np.arange(0.40, 0.80 + 1e-9, 0.004)
-VG = np.arange(0.80, 1.06 + 1e-9, 0.02)
+IW = np.arange(0.8e-6, 6e-6 + 1e-12, 0.05e-6)
+# the branch bench's window around its centre (times its scale): v1w offsets, vg offsets
+V1W = np.arange(-0.024, 0.024 + 1e-9, 0.004)
+VG = np.arange(-0.04, 0.04 + 1e-9, 0.01)
 DV1 = np.arange(-4e-3, 4e-3 + 1e-9, 1e-3)
 
 
@@ -38,12 +39,25 @@ class ModelError(Exception):
 @dataclass
 class Blocks:
     """Block curves at one corner. pside arrays are [temperature, branch current] over TEMPS x IW;
-    ln_iw is [vg, temperature, v1w] over VG x TEMPS x V1W."""
+    ln_iw is [vg, temperature, v1w] over the branch bench's window: v1w = v1_centre[t] +
+    v1_scale * V1W, vg = vg_centre[t] + vg_scale * VG."""
     v1: np.ndarray
     vg: np.ndarray
     vbp: np.ndarray
     vcp: np.ndarray
     ln_iw: np.ndarray
+    v1_centre: np.ndarray
+    vg_centre: np.ndarray
+    v1_scale: float = 1.0
+    vg_scale: float = 1.0
+
+    def window(self, t):
+        """The branch window's v1w and vg bounds at temperature index t (one step inside)."""
+        v1_step, vg_step = self.v1_scale * (V1W[1] - V1W[0]), self.vg_scale * (VG[1] - VG[0])
+        return (self.v1_centre[t] + self.v1_scale * V1W[0] + v1_step,
+                self.v1_centre[t] + self.v1_scale * V1W[-1] - v1_step,
+                self.vg_centre[t] + self.vg_scale * VG[0] + vg_step,
+                self.vg_centre[t] + self.vg_scale * VG[-1] - vg_step)
 
 
 @dataclass
@@ -84,13 +98,13 @@ def quadratic(x, xs, values):
 
 
 def branch_ln_current(blocks, t, v1, vg):
-    """ln Iw(v1, vg) at temperature index t: linear in v1 on the 4 mV grid (ln Iw is nearly
-    linear there, MNw being in weak inversion), quadratic in vg on the 20 mV grid. Inputs beyond
-    the grid are held at its edge: crossing() keeps its answer inside."""
-    v1 = np.clip(np.asarray(v1, dtype=float), V1W[0], V1W[-1])
-    vg = np.clip(np.asarray(vg, dtype=float), VG[0], VG[-1])
-    rows = interp_rows(v1, V1W, blocks.ln_iw[:, t, :])   # [vg grid, samples]
-    return quadratic(vg, VG, rows if rows.ndim > 1 else rows[:, None])
+    """ln Iw(v1, vg) at temperature index t: linear in v1 on the window's 4 mV steps (ln Iw is
+    nearly linear there, MNw being in weak inversion), quadratic in vg on its 10 mV steps. Inputs
+    beyond the window are held at its edge: crossing() keeps its answer inside."""
+    x = (np.asarray(v1, dtype=float) - blocks.v1_centre[t]) / blocks.v1_scale
+    y = (np.asarray(vg, dtype=float) - blocks.vg_centre[t]) / blocks.vg_scale
+    rows = interp_rows(np.clip(x, V1W[0], V1W[-1]), V1W, blocks.ln_iw[:, t, :])   # [vg grid, samples]
+    return quadratic(np.clip(y, VG[0], VG[-1]), VG, rows if rows.ndim > 1 else rows[:, None])
 
 
 def loop_residual(blocks, t, ln_i, shifts):
@@ -103,12 +117,15 @@ def loop_residual(blocks, t, ln_i, shifts):
 
 
 def bracket(blocks, t):
-    """The branch currents whose v1 and vg both lie inside the branch bench's grid (one step in)."""
-    inside = ((blocks.v1[t] > V1W[1]) & (blocks.v1[t] < V1W[-2])
-              & (blocks.vg[t] > VG[1]) & (blocks.vg[t] < VG[-2]))
+    """The pside currents whose v1 and vg both lie inside the branch window (one step in)."""
+    v1_low, v1_high, vg_low, vg_high = blocks.window(t)
+    inside = ((blocks.v1[t] > v1_low) & (blocks.v1[t] < v1_high)
+              & (blocks.vg[t] > vg_low) & (blocks.vg[t] < vg_high))
     if not np.any(inside):
-        raise ModelError(f"no branch current keeps v1 and vg inside the branch grid at {TEMPS[t]:g} C")
+        raise ModelError(f"no branch current keeps v1 and vg inside the branch window at {TEMPS[t]:g} C")
     index = np.flatnonzero(inside)
+    if np.any(np.diff(index) != 1):
+        raise ModelError(f"the pside curve leaves and re-enters the branch window at {TEMPS[t]:g} C")
     return IW[index[0]], IW[index[-1]]
 
 

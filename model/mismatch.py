@@ -59,10 +59,16 @@ def draw(sigmas, gm_over_i, samples, seed):
 
 
 def outputs(blocks, corr, ratio, t, shifts, samples):
-    """The four output currents of every sample at temperature index t."""
+    """The four output currents of every sample at temperature index t, and how many samples'
+    crossings fell outside the branch bench's window (their branch current is extrapolated)."""
     nominal_v1 = eq.crossing(blocks, t)[1][0]
-    _, v1, _ = eq.crossing(blocks, t, shifts, samples)
-    return np.array(eq.output_current(corr, ratio, t, v1 - nominal_v1, shifts))
+    _, v1, vg = eq.crossing(blocks, t, shifts, samples)
+    v1_low, v1_high, vg_low, vg_high = blocks.window(t)
+    branch_v1 = v1 - shifts.d_mnw
+    branch_vg = vg - shifts.d_mr
+    outside = int(np.count_nonzero((branch_v1 < v1_low) | (branch_v1 > v1_high)
+                                   | (branch_vg < vg_low) | (branch_vg > vg_high)))
+    return np.array(eq.output_current(corr, ratio, t, v1 - nominal_v1, shifts)), outside
 
 
 def summary(currents):

@@ -20,11 +20,15 @@ def synthetic_blocks(slope_v1=0.03, slope_vg=0.02, branch_v1=0.06, branch_vg=0.1
     x = np.log(eq.IW / 1e-6)
     v1 = np.tile(0.5 + slope_v1 * x, (len(eq.TEMPS), 1))
     vg = np.tile(0.9 + slope_vg * x, (len(eq.TEMPS), 1))
-    gate, level = np.meshgrid(eq.V1W, eq.VG)          # [vg, v1w]
+    # the branch window: centred at 0.53 V and 0.92 V, steps four times the fine ones
+    v1_centre, vg_centre, scale_v1, scale_vg = 0.53, 0.92, 4.0, 4.0
+    gate, level = np.meshgrid(v1_centre + scale_v1 * eq.V1W, vg_centre + scale_vg * eq.VG)   # [vg, v1w]
     ln_iw = np.log(scale) + (gate - 0.5) / branch_v1 + (level - 0.9) / branch_vg
     ln_iw = np.repeat(ln_iw[:, None, :], len(eq.TEMPS), axis=1)
     flat = np.zeros_like(v1)
-    return eq.Blocks(v1=v1, vg=vg, vbp=flat, vcp=flat, ln_iw=ln_iw)
+    ones = np.ones(len(eq.TEMPS))
+    return eq.Blocks(v1=v1, vg=vg, vbp=flat, vcp=flat, ln_iw=ln_iw, v1_centre=v1_centre * ones,
+                     vg_centre=vg_centre * ones, v1_scale=scale_v1, vg_scale=scale_vg)
 
 
 # the known crossing: x = ln 1.5 + 0.5 x + 0.2 x, so x = ln 1.5 / 0.3

@@ -23,8 +23,8 @@ Xcas vdd 0 v1 vbp vcp ena enb bowti_casbias
 
 .control
 set num_threads=1
-* 0.5 to 8 uA covers the branch at every corner; -40 to 85 C in the drift bench's steps
-dc Iw 0.5u 8u 0.025u temp -40 85 5
+* 0.8 to 6 uA covers the branch at every corner (2.2 to 2.6 uA running); -40 to 85 C in the drift bench's steps
+dc Iw 0.8u 6u 0.05u temp -40 85 5
 let v1 = v(v1)
 let vg = v(vg)
 let vbp = v(vbp)

@@ -432,11 +432,35 @@ the top added 6.3 fF to it: 61 um of metal4 from the top end of the bypass gates
 near end of its track (36 um, 4.1 fF): t_open 2.303 us. The other 33 ns are not traced to one net;
 every estimated net came out lighter than its estimate (vcp 22 fF against 50, v1 22 against 40).
 
-## The stab bench's wire loads no longer match the top (open)
+## The stab bench's wire loads no longer matched the top
 
-benches/stab.spice joins the leaves as spice/bowti.spice does, with the top's wire estimates line
-for line, and tests/test_stab_netlist.py holds the two equal. The estimates have left the top (the
-drawn top's extraction replaces them, and LVS refuses ideal elements), so three of its tests fail
-("wire loads differ"). The stab bench cannot use the extracted top, which joins v1w to v1; it needs
-loads of its own, such as the top's extracted inter-block wiring (added to the leaves' own, in fF:
-vbp 13.8, v1 22.4, vg 13.6, vcp 22.4, iref 19.0, ena 43.6, enb 51.2), and the test a rule for them.
+benches/stab.spice joined the leaves as spice/bowti.spice does, with the top's wire estimates line
+for line, and tests/test_stab_netlist.py held the two equal. The estimates left the top (the drawn
+top's extraction replaces them, and LVS refuses ideal elements), so three of its tests failed
+("wire loads differ"). The stab bench cannot use the extracted top, which joins v1w to v1. It now
+loads the seven inter-block nets with the top's extracted wiring, each net's added capacitance
+lumped to vss (fF: vbp 13.8, v1 22.4, vg 13.6, vcp 22.4, iref 19.0, ena 43.6, enb 51.2), and the
+test holds that the top carries no wire load and the stab bench loads exactly those nets.
+
+## The model's macro decks could not find a leaf's inner net in the flat top
+
+With the top drawn, signoff hands the model's command one flat extraction of bowti, where a net
+inside a leaf is named INSTANCE_NET (xset_tim) in one build and by its own label (tim) or by its
+position (net_103_645_107_975) in another: the running-state nodeset `v(xdut.xset.tim)` then failed
+(".nodeset syntax error"), and the macro deck ran nothing. The runner now renames each leaf-inner
+nodeset to the name the flat top has and drops it where Magic named the net by position; the
+.noise deck checks that the macro reached its running state (fast low) before it takes the
+spectrum, so a dropped start guess cannot pass unseen.
+
+## A planted fault that moved the top's wires
+
+The first circuit fault for the model drew the correction device MNc at L = 6 instead of 8 (in the
+schematic and in mag/bowti_corr.tcl, with the strip positions that follow). Both leaves passed DRC
+and LVS, and the corr leaf bench sank 22 to 25 % more, as expected; the whole macro, though, ran at
+73 uA, while the model, from the same leaves, gave 12.0 uA (err_pct 84 %). The shorter MNc made
+bowti_corr narrower, its pins moved under the top's hand-placed wires, and the top (not compared by
+LVS in signoff/bowti.toml, only in signoff/bowti_top.toml) joined them elsewhere. A fault must be a
+slip the whole macro carries as it would be drawn, so the planted one keeps the geometry: a finger
+of MNc lost to a strip on the wrong net (tests/faults/mnc_finger.patch), 7.33 uA at tt with the
+model agreeing within 0.07 %. The top's dependence on each leaf's outline stays: a leaf redrawn to
+another size needs the top's script checked by `signoff run signoff/bowti_top.toml`.
