@@ -51,7 +51,7 @@ test: netlists layout unit signoff
 
 # skewed corners and fast at low supply; not part of CI, results go in doc/crossings.md
 crossings: netlists layout
-	signoff run crossings/bowti_crossings.toml -j 4; status=$$?; signoff run crossings/bowti_crossings_probes.toml -j 4 && exit $$status
+	signoff run crossings/bowti_crossings.toml -j 2; status=$$?; signoff run crossings/bowti_crossings_probes.toml -j 2 && exit $$status
 
 # the absolute spread under mismatch, 200 samples at ss 1.62 V -40 C; not part of CI (doc/design_review.rst, R15)
 mc: netlists

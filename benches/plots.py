@@ -311,6 +311,15 @@ def supply(run):
     return ", ".join(run["where"].split(", ")[:2])
 
 
+def spectrum_axes(axes, band, ylabel):
+    """Log frequency axes over BAND with a grid and the legend."""
+    axes.set_xlim(*band)
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel(ylabel)
+    axes.grid(alpha=0.3, which="both")
+    axes.legend(fontsize=7)
+
+
 def title(axes, what, run):
     axes.set_title(f"{what}\n{run}", fontsize=8.5, loc="left")
 
@@ -334,7 +343,7 @@ def plot_drift(plt, runs, out, model):
     axes.set_ylabel("iout0 (uA)")
     axes.grid(alpha=0.3)
     if model:
-        axes.plot([], [], color="0.3", linestyle="--", label="model (build/model/model.json), each corner")
+        axes.plot([], [], color="0.3", linestyle="--", label="model (make model), each corner")
     axes.legend(fontsize=7, loc="upper center", bbox_to_anchor=(0.5, -0.17), ncol=2, frameon=False)
     title(axes, "Output current iout0 against temperature; the drift is the box method's, -40 to 85 C",
           f"signoff sim signoff/bowti.toml drift --corner {','.join(CORNERS)}; {', '.join(sorted(netlists))}")
@@ -352,18 +361,14 @@ def plot_noise(plt, runs, out, model):
     axes.loglog(f, density / PA, label="iout0, .noise")
     if model:
         axes.loglog(model["noise_f_hz"], model["noise"] / PA, linestyle="--", color="C0",
-                    label="model (build/model/model.json)")
+                    label="model (make model)")
     axes.plot(points, np.array(values) / PA, "o", color="C0", markersize=4)
     for point, value in zip(points, values):
         axes.annotate(f"{value / PA:.3g}", (point, value / PA), textcoords="offset points",
                       xytext=(5, -10) if point < 1e7 else (-5, 6), ha="left" if point < 1e7 else "right",
                       fontsize=7)
     axes.plot([1e5], [5], "v", color="C3", label="row: at most 5 pA/rtHz at 100 kHz")
-    axes.set_xlim(*NOISE_BAND)
-    axes.set_xlabel("frequency (Hz)")
-    axes.set_ylabel("output noise (pA/rtHz)")
-    axes.grid(alpha=0.3, which="both")
-    axes.legend(fontsize=7)
+    spectrum_axes(axes, NOISE_BAND, "output noise (pA/rtHz)")
     title(axes, "Output current noise density of iout0 (the filter's pole near 1 kHz)",
           f"signoff sim signoff/bowti.toml noise --corner tt ({run['where']}); {run['netlist']}")
     figure.tight_layout()
@@ -424,11 +429,7 @@ def plot_psrr(plt, runs, out):
     for point, value in zip(points, values):
         axes.annotate(f"{value:.1f} dB", (point, value), textcoords="offset points", xytext=(4, 4), fontsize=7)
     axes.plot([1e6], [40], "^", color="C3", label="stretch row: at least 40 dB at 1 MHz")
-    axes.set_xlim(*PSRR_BAND)
-    axes.set_xlabel("frequency (Hz)")
-    axes.set_ylabel("supply rejection (dB)")
-    axes.grid(alpha=0.3, which="both")
-    axes.legend(fontsize=7)
+    spectrum_axes(axes, PSRR_BAND, "supply rejection (dB)")
     title(axes, "Supply rejection of iout0: -20 log10((diout/iout) per V of supply)",
           f"signoff sim signoff/bowti.toml psrr --corner tt ({run['where']}); {run['netlist']}")
     figure.tight_layout()

@@ -63,18 +63,21 @@ corners and doc/failures.md what failed on the way.
 
 ## Results
 
-From `signoff run signoff/bowti.toml` (extracted: every leaf from its layout; the inter-block
-wires are still estimates, as the top is not drawn) and from `signoff sim signoff/bowti.toml
-BENCH --corner tt,ss_cold,ff_hot --schematic` (schematic: every leaf from xschem), at tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C) and ff_hot (ff, 1.98 V, 85 C). Each cell
-gives tt, then the worst of the three corners where the row is judged there.
+Extracted: `signoff run signoff/bowti.toml`, every bench on the extraction of the drawn top
+(mag/bowti.tcl, with every leaf and the inter-block wires from layout). Schematic: `signoff sim
+signoff/bowti.toml BENCH --corner tt,ss_cold,ff_hot --schematic` (every leaf from xschem), run
+before the top was drawn, with the inter-block wire estimates it then carried. Model: the model
+bench (`python3 -m model bench`, model/, doc/model.md) in the same extracted run. Corners: tt
+(1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C), ff_hot (ff, 1.98 V, 85 C). Each cell gives tt, then the
+worst of the three corners where the row is judged there. doc/datasheet.md has the curves.
 
 | row | limit | schematic: tt, worst | extracted: tt, worst | status |
 |---|---|---|---|---|
-| output current, typical (tt only) | 9.5 to 10.5 uA | 9.87 | 9.74 | met |
-| output current, every corner | 5 to 20 uA | 9.87; 8.92 (ff_hot), 11.09 (ss_cold) | 9.74; 8.80 (ff_hot), 10.93 (ss_cold) | met |
-| drift, box, -40 to 85 C | 600 ppm/C | 108; 238 (ff_hot) | 123; 257 (ff_hot) | met |
-| wake to 1 % of the DC current | 2 us | 1.38; 1.54 (ff_hot) | 1.48; 1.62 (ff_hot) | met |
-| mismatch 3 sigma, iout0/iout1, iout2/iout3 (50 samples, ss_cold) | 3 % | 1.72, 1.91 | 2.10, 1.92 | met |
+| output current, typical (tt only) | 9.5 to 10.5 uA | 9.87 | 9.73 | met |
+| output current, every corner | 5 to 20 uA | 9.87; 8.92 (ff_hot), 11.09 (ss_cold) | 9.73; 8.79 (ff_hot), 10.93 (ss_cold) | met |
+| drift, box, -40 to 85 C | 600 ppm/C | 108; 238 (ff_hot) | 123; 253 (ff_hot) | met |
+| wake to 1 % of the DC current | 2 us | 1.38; 1.54 (ff_hot) | 1.47; 1.62 (ff_hot) | met |
+| mismatch 3 sigma, iout0/iout1, iout2/iout3 (50 samples, ss_cold) | 3 % | 1.72, 1.91 | 2.14, 1.98 | met |
 | every mismatch sample starts (50, ss_cold) | all | 1 | 1 | met |
 | supply sensitivity | 4 %/V | 1.34; 2.67 (ss_cold) | 1.32; 2.46 (ss_cold) | met |
 | output noise at 100 kHz (tt) | 5 pA/rtHz | 1.98 | 1.95 | met |
@@ -82,14 +85,18 @@ gives tt, then the worst of the three corners where the row is judged there.
 | supply current, asleep (ff_hot) | 250 nA | 3.6 | 4.5 | met |
 | start-up from either rail and zero-current state | all start | 1; 1 | 1; 1 | met |
 | loop gain margin | 3 dB | 8.36; 7.81 (ss_cold) | 8.41; 7.87 (ss_cold) | met |
-| model against transistors | 1 % | | | not built, pending |
+| model against transistors, I(T) worst error | 1 % | | 0.068; 0.123 (ff_hot) | met |
 | drift at typical (stretch) | 100 ppm/C | 108 | 123 | missed, pending |
-| supply rejection at 1 MHz (stretch) | 40 dB | 25.3; 20.4 (ss_cold) | 21.8; 18.2 (ss_cold) | missed, pending |
-| bypass open after the enable edge, t_open (project row) | 2.5 us | 1.90; 2.00 (ff_hot) | 2.27; 2.35 (ff_hot) | met |
-| recovery from a 20 us dip to 1.2 V (project row) | 2 us | 1.10; 1.13 (ff_hot) | 1.15; 1.18 (ff_hot) | met |
-| every mismatch sample within 5 to 20 uA (50, ss_cold; project row) | 5 to 20 uA | 9.50 to 12.31 | 9.05 to 12.90 | met |
+| supply rejection at 1 MHz (stretch) | 40 dB | 25.3; 20.4 (ss_cold) | 21.6; 18.2 (ss_cold) | missed, pending |
+| bypass open after the enable edge, t_open (project row) | 2.5 us | 1.90; 2.00 (ff_hot) | 2.30; 2.39 (ff_hot) | met |
+| recovery from a 20 us dip to 1.2 V (project row) | 2 us | 1.10; 1.13 (ff_hot) | 1.13; 1.13 (ff_hot) | met |
+| every mismatch sample within 5 to 20 uA (50, ss_cold; project row) | 5 to 20 uA | 9.50 to 12.31 | 8.91 to 12.53 | met |
 | ZTC point of the MNz geometry (project row) | 0.6 to 1.2 V | 0.907; 0.922 | 0.907; 0.922 | met |
 | vg's steepest slope (project row) | -0.183 to -0.051 mV/K | -0.117; -0.082 (ss_cold) | -0.118; -0.082 (ss_cold) | met |
+
+That run ended SIGNOFF PASS and caught its three planted faults (a via left out of the MNg array,
+iout 12.9 uA; a lost finger of the correction device MNc, 7.33 uA at tt with the model following
+it within 0.07 %; bowti_settle's delay capacitor ten times too large, t_open 15.45 us at tt).
 
 The device probes (`signoff run signoff/bowti_probes.toml`, schematic leaves at tt, ss_cold, ss at
 1.62 V and 85 C, ff_hot): injector after start at most 1e-5 uA; the tightest stack keeps 0.106 V
@@ -106,8 +113,9 @@ macro's 0.94 %, at most 1.1 %), bowti_casbias (vcp after a wake against the runn
 within -14 to +6 mV), bowti_enbuf (en's wake edge to the later of ena and enb into every leaf's
 switch gates, 4.71 ns at ss_cold, at most 9 ns) and bowti_settle (window entry to the bypass
 opening, at least 0.5 us: 1.57 us at tt). bowti_outmir's configuration also catches its planted
-layout fault (a missing via on iref); signoff/bowti.toml catches a via left out of the MNg array
-(iout 12.9 uA at tt).
+layout fault (a missing via on iref). signoff/bowti_top.toml signs off the drawn top alone: DRC,
+LVS against spice/bowti.spice over the leaves, and the output current at every corner on the
+extracted macro (9.73, 10.93 and 8.79 uA).
 
 The skewed corners and the mismatch spread are run outside CI (`make crossings`, `make mc`;
 doc/crossings.md, doc/design_review.rst). signoff/pending lists every row not met and every part
@@ -124,8 +132,11 @@ Two commands do all the set-up on a fresh machine, from the repository root:
 
 Outside CI: `make crossings` (skewed process, fast process at low supply, 100 mismatch samples at
 sf, 1.62 V, -40 C; doc/crossings.md), `make mc` (200 mismatch samples at ss, 1.62 V, -40 C,
-with the spread's sigma over mean) and `make datasheet` (the plots in doc/img, about 10 minutes;
-it needs KLayout for the layout picture and installs matplotlib into a venv under build/).
+with the spread's sigma over mean and the branch mismatch), `make model` (after `make mc`: the
+model's Pelgrom coefficients, its 10,000-sample mismatch estimate and its noise spectrum, each
+checked against the transistors; doc/model.md) and `make datasheet` (the plots in doc/img, about
+10 minutes; it needs KLayout for the layout picture and installs matplotlib into a venv under
+build/).
 
 The project needs ngspice, xschem and Magic with the sky130A PDK ($PDK_ROOT), netgen, Python 3
 with NumPy and pytest, and `signoff`, the sign-off tool that judges the figures against the
