@@ -10,9 +10,9 @@ from . import equations as eq
 from .tables import TableError, grid, read_wrdata
 
 
-# the branch bench's first, coarse window: centred on mid-range levels, steps eight times the fine
-# ones (32 mV of v1w, 80 mV of vg), wide enough for every corner's crossing
-COARSE = {"v1_centre": 0.60, "vg_centre": 0.94, "v1_scale": 8.0, "vg_scale": 8.0}
+# the branch bench's first, coarse window: centred on mid-range levels, with steps of 32 mV of v1w
+# and 50 mV of vg (+-192 mV and +-250 mV), wide enough for every corner's crossing
+COARSE = {"v1_centre": 0.60, "vg_centre": 0.94, "v1_scale": 8.0, "vg_scale": 2.5}
 
 
 def blocks(runner):

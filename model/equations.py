@@ -28,7 +28,7 @@ TEMPS = np.arange(-40.0, 85.0 + 1e-9, 5.0)
 IW = np.arange(0.8e-6, 6e-6 + 1e-12, 0.05e-6)
 # the branch bench's window around its centre (times its scale): v1w offsets, vg offsets
 V1W = np.arange(-0.024, 0.024 + 1e-9, 0.004)
-VG = np.arange(-0.04, 0.04 + 1e-9, 0.01)
+VG = np.arange(-0.10, 0.10 + 1e-9, 0.02)
 DV1 = np.arange(-4e-3, 4e-3 + 1e-9, 1e-3)
 
 
@@ -99,7 +99,7 @@ def quadratic(x, xs, values):
 
 def branch_ln_current(blocks, t, v1, vg):
     """ln Iw(v1, vg) at temperature index t: linear in v1 on the window's 4 mV steps (ln Iw is
-    nearly linear there, MNw being in weak inversion), quadratic in vg on its 10 mV steps. Inputs
+    nearly linear there, MNw being in weak inversion), quadratic in vg on its 20 mV steps. Inputs
     beyond the window are held at its edge: crossing() keeps its answer inside."""
     x = (np.asarray(v1, dtype=float) - blocks.v1_centre[t]) / blocks.v1_scale
     y = (np.asarray(vg, dtype=float) - blocks.vg_centre[t]) / blocks.vg_scale

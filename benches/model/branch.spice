@@ -4,7 +4,7 @@
 
 * --- includes ---
 * levels.spice, written by the model: the window's centre, v1c_t and vgc_t (functions of
-* temperature), and its step scales, v1_scale and vg_scale (1 for 4 mV and 10 mV steps; the model
+* temperature), and its step scales, v1_scale and vg_scale (1 for 4 mV and 20 mV steps; the model
 * first runs a coarse window to find the crossing, then a fine one around it)
 .include header.spice
 .include cells.spice
@@ -33,9 +33,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set appendwrite
-* vg offsets of -40 to 40 mV in 10 mV steps, v1w offsets of -24 to 24 mV in 4 mV steps (times the
+* vg offsets of -100 to 100 mV in 20 mV steps, v1w offsets of -24 to 24 mV in 4 mV steps (times the
 * scales), -40 to 85 C in the drift bench's steps
-foreach dvg -0.04 -0.03 -0.02 -0.01 0 0.01 0.02 0.03 0.04
+foreach dvg -0.10 -0.08 -0.06 -0.04 -0.02 0 0.02 0.04 0.06 0.08 0.10
   alter vdvg dc = $dvg
   dc Vdv1 -0.024 0.024 0.004 temp -40 85 5
   let iw = i(vss)

@@ -85,7 +85,7 @@ worst of the three corners where the row is judged there. doc/datasheet.md has t
 | supply current, asleep (ff_hot) | 250 nA | 3.6 | 4.5 | met |
 | start-up from either rail and zero-current state | all start | 1; 1 | 1; 1 | met |
 | loop gain margin | 3 dB | 8.36; 7.81 (ss_cold) | 8.41; 7.87 (ss_cold) | met |
-| model against transistors, I(T) worst error | 1 % | | 0.068; 0.123 (ff_hot) | met |
+| model against transistors, I(T) worst error | 1 % | | 0.070; 0.112 (ff_hot) | met |
 | drift at typical (stretch) | 100 ppm/C | 108 | 123 | missed, pending |
 | supply rejection at 1 MHz (stretch) | 40 dB | 25.3; 20.4 (ss_cold) | 21.6; 18.2 (ss_cold) | missed, pending |
 | bypass open after the enable edge, t_open (project row) | 2.5 us | 1.90; 2.00 (ff_hot) | 2.30; 2.39 (ff_hot) | met |
@@ -96,7 +96,7 @@ worst of the three corners where the row is judged there. doc/datasheet.md has t
 
 That run ended SIGNOFF PASS and caught its three planted faults (a via left out of the MNg array,
 iout 12.9 uA; a lost finger of the correction device MNc, 7.33 uA at tt with the model following
-it within 0.07 %; bowti_settle's delay capacitor ten times too large, t_open 15.45 us at tt).
+it within 0.1 % (`signoff sim signoff/bowti.toml op model --corner tt` on the patched copy); bowti_settle's delay capacitor ten times too large, t_open 15.45 us at tt).
 
 The device probes (`signoff run signoff/bowti_probes.toml`, schematic leaves at tt, ss_cold, ss at
 1.62 V and 85 C, ff_hot): injector after start at most 1e-5 uA; the tightest stack keeps 0.106 V

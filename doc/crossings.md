@@ -2,7 +2,7 @@
 
 The skewed corners (R8), fast process at low supply and the mismatch spread at sf, 1.62 V, -40 C
 are run outside CI with `make crossings`, which runs `signoff run crossings/bowti_crossings.toml`
-(every leaf from its extracted layout, the inter-block wires as estimates) and `signoff run
+(the extraction of the drawn top: every leaf and the wires between them from layout) and `signoff run
 crossings/bowti_crossings_probes.toml` (the device probes, on the schematic leaves). The
 configurations carry their own rows with the specification's limits (output current, drift,
 start-up, wake) and the project's rows (t_open, brownout recovery, the mismatch samples, the
@@ -10,20 +10,21 @@ injector, the headroom of every stack, the ZTC point and vg's slope). The last r
 
 | corner | iout (uA) | drift (ppm/C) | start-up | wake (us) | t_open (us) | brownout (us) | vg slope (mV/K) | V_ZTC,n |
 |---|---|---|---|---|---|---|---|---|
-| sf, 1.8 V, 27 C | 8.27 | 510 | 1 | 1.78 | 2.45 | 1.40 | -0.116 | 0.882 V |
-| fs, 1.8 V, 27 C | 11.11 | 276 | 1 | 1.30 | 2.16 | 0.98 | -0.118 | 0.932 V |
-| ff, 1.62 V, 85 C | 8.77 | 263 | **0** | 1.72 | 2.15 | 1.15 | -0.148 | 0.893 V |
-| sf, 1.62 V, -40 C | 7.98 | 524 | 1 | 1.83 | **2.55** | 1.14 | -0.116 | 0.882 V |
+| sf, 1.8 V, 27 C | 8.27 | 510 | 1 | 1.77 | 2.49 | 1.38 | -0.116 | 0.882 V |
+| fs, 1.8 V, 27 C | 11.11 | 276 | 1 | 1.30 | 2.20 | 0.97 | -0.118 | 0.932 V |
+| ff, 1.62 V, 85 C | 8.77 | 263 | **0** | 1.72 | 2.18 | 1.11 | -0.148 | 0.893 V |
+| sf, 1.62 V, -40 C | 7.98 | 524 | 1 | 1.82 | **2.59** | 1.09 | -0.116 | 0.882 V |
 
-Mismatch at sf, 1.62 V, -40 C: every output of 100 samples lies within 6.19 to 9.91 uA (row 5 to
-20 uA), and every sample opened its bypass. The probes: injector after start at most 8e-6 uA;
+Mismatch at sf, 1.62 V, -40 C: every output of 100 samples lies within 5.76 to 9.57 uA (row 5 to
+20 uA; 6.19 to 9.91 uA before the top was drawn), and every sample opened its bypass. The probes: injector after start at most 8e-6 uA;
 the tightest stack keeps 0.100 V (the loop) at sf, 1.62 V, -40 C, every other 0.103 V or more.
 
 Two rows miss at the crossings, both outside the specification's three corners, and both stay in
 signoff/pending:
 
-- t_open at sf, 1.62 V, -40 C: 2.55 us against 2.5 us. The drawn settle leaf's wiring adds about
-  0.2 us everywhere (doc/failures.md), and the loop settles slowest at slow NMOS and low supply.
+- t_open at sf, 1.62 V, -40 C: 2.59 us against 2.5 us (2.55 us before the top was drawn). The
+  drawn settle leaf's wiring adds about 0.2 us everywhere (doc/failures.md), the top's wires about
+  30 ns more, and the loop settles slowest at slow NMOS and low supply.
   (Before the settle leaf was drawn, t_open there was 2.30 us and the wake 2.37 us against 2 us,
   because the bypass opened before the loop had settled; with the later opening the wake is met.)
 - Start-up at ff, 1.62 V, 85 C: the run from every internal net at vdd opens the bypass while the

@@ -44,8 +44,8 @@ bench in the extracted run and from `make model`. Each cell gives tt, then the w
 |---|---|---|---|---|
 | output current at tt | 9.5 to 10.5 uA | 9.87 | 9.73 | 9.71 (model bench, tt, 27 C; its own macro deck's DC: 9.71) |
 | output current, every corner | 5 to 20 uA | 8.92 (ff_hot) to 11.09 (ss_cold) | 8.79 (ff_hot) to 10.93 (ss_cold) | 8.79 (ff_hot) to 10.92 (ss_cold), at each corner's temperature |
-| drift, box, -40 to 85 C | 600 ppm/C | 108; 238 (ff_hot) | 123; 253 (ff_hot) | 130; 263 (ff_hot) |
-| model against transistors, worst error of I(T) | 1 % | | 0.068; 0.123 (ff_hot) | |
+| drift, box, -40 to 85 C | 600 ppm/C | 108; 238 (ff_hot) | 123; 253 (ff_hot) | 130; 262 (ff_hot) |
+| model against transistors, worst error of I(T) | 1 % | | 0.070; 0.112 (ff_hot) | |
 | wake to 1 % of the DC current | 2 us | 1.38; 1.54 (ff_hot) | 1.47; 1.62 (ff_hot) | |
 | bypass open after the en edge, t_open (project row) | 2.5 us | 1.90; 2.00 (ff_hot) | 2.30; 2.39 (ff_hot) | |
 | recovery from a 20 us dip to 1.2 V (project row) | 2 us | 1.10; 1.13 (ff_hot) | 1.13; 1.13 (tt) | |
@@ -56,7 +56,7 @@ bench in the extracted run and from `make model`. Each cell gives tt, then the w
 | supply current, enabled, tt | 150 uA | 104.6 | 103.0 | |
 | supply current, asleep, ff_hot | 250 nA | 3.6 | 4.5 | |
 | start-up from either rail and from the zero-current state | all start | every run | every run | |
-| loop gain margin | 3 dB | 8.36; 7.81 (ss_cold) | 8.41; 7.87 (ss_cold) | 8.43 at tt (T0 = 0.379) |
+| loop gain margin | 3 dB | 8.36; 7.81 (ss_cold) | 8.41; 7.87 (ss_cold) | 8.38; 7.92 (ss_cold) (T0 = 0.381, 0.402) |
 | drift at tt (stretch) | 100 ppm/C | 108 | 123 (missed) | 130 |
 | supply rejection at 1 MHz (stretch) | 40 dB | 25.3; 20.4 (ss_cold) | 21.6; 18.2 (ss_cold) (missed) | |
 
@@ -107,14 +107,19 @@ The drawn top (`make layout`, mag/bowti.tcl over the seven leaves), drawn by KLa
 
 - Absolute spread across process: 8.79 uA (ff_hot) to 10.93 uA (ss_cold) at the signed-off corners
   (extracted), and 7.98 uA (sf, 1.62 V, -40 C) to 11.11 uA (fs, 1.8 V, 27 C) at the skewed corners
-  (`make crossings`, run before the top was drawn; doc/crossings.md). Across mismatch: sigma/mean
+  (`make crossings`, on the drawn top; doc/crossings.md). Across mismatch: sigma/mean
   6.12 % in 200 samples at ss, 1.62 V, -40 C (design target 5 %, open), every output 9.23 to
-  13.52 uA; 100 samples at sf, 1.62 V, -40 C put every output within 6.19 to 9.91 uA. Together the
+  13.52 uA; 100 samples at sf, 1.62 V, -40 C put every output within 5.76 to 9.57 uA. Together the
   outputs stay well inside the downstream stages' 5 to 20 uA, but they are not a precision current:
   a user that needs 10 uA within a few percent must trim.
 - Branch matching: 3 sigma of iout0/iout1 2.14 % and of iout2/iout3 1.98 % in 50 samples at
   ss_cold (extracted); 2.00 % and 1.96 % in 200 (make mc); the model's 10,000 samples give 1.87 %
   and 1.90 %.
+- The model's estimates (`make model`, doc/model.md): over 10,000 mismatch samples at ss, 1.62 V,
+  -40 C, sigma/mean 6.52 % (make mc, 200 samples of the transistors: 6.12 %), every average output
+  within 9.09 to 13.02 uA; MPb and the MNg array carry most of the spread (5.0 % and 4.6 % each
+  alone). Its noise spectrum at tt lies within 0.4 dB of the macro's .noise from 100 Hz to 10 MHz
+  (153 against 158 pA/rtHz at 100 Hz, 2.01 against 1.95 at 100 kHz).
 - Output compliance: 1.37 V at ss, 1.62 V, -40 C (0.25 V below the supply), 1.53 V at tt.
 - Overshoot at wake: the outputs overshoot while the loop starts. At tt, iout0 peaks at 15.0 uA
   0.43 us after the en edge, 55 % above its DC value of 9.71 uA, and is within 1 % from 1.47 us.

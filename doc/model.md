@@ -26,7 +26,7 @@ The crossing is found by bisection on ln I at each temperature of the drift benc
 5 C steps). The loop has two paths, through v1 (a_v1) and through vg (a_vg), each d ln Iw / d ln I:
 a change that moves the branch by x moves the loop by x / (1 - a_v1 - a_vg). Cut at MNw's gate, as
 the stab bench cuts it, the return ratio is T0 = a_v1 / (1 - a_vg). At tt the block curves give
-T0 = 0.379, and the .ac of the cut loop (noise_loop bench) gives 0.380 at 100 Hz.
+T0 = 0.381, and the .ac of the cut loop (noise_loop bench) gives 0.380 at 100 Hz.
 
 Noise (model/noise.py): the open loop's noise at v1 (the noise_loop bench: MNz, the branch, the
 copies and MNg all inside), closed through 1/|1 - T0(f)|, times the correction stage's gc = dIc/dv1;
@@ -52,9 +52,9 @@ its pairs at ss_cold, then `python3 -m model report`; run `make mc` first) gave:
 
 | corner | err_pct | drift, model | drift, transistors (model bench's macro deck) |
 |---|---|---|---|
-| tt | 0.068 % | 131 ppm/C | 123 ppm/C |
-| ss_cold | 0.043 % | 124 ppm/C | 123 ppm/C |
-| ff_hot | 0.123 % | 263 ppm/C | 253 ppm/C |
+| tt | 0.070 % | 130 ppm/C | 123 ppm/C |
+| ss_cold | 0.041 % | 123 ppm/C | 123 ppm/C |
+| ff_hot | 0.112 % | 262 ppm/C | 253 ppm/C |
 
 Pelgrom coefficients from 200 samples of the pairs bench at ss, 1.62 V, -40 C (one device's sigma
 times the square root of its drawn area):
@@ -67,7 +67,7 @@ times the square root of its drawn area):
 | MNg | 4 x 4 of 0.57/0.5 | 13.82 | 7.3 | 4.64 % |
 | MNc | 104/8 | 3.27 | 21.6 | 0.23 % |
 | MNd, MNo | 20/8 | 3.13 | 12.6 | 0.44 % |
-| MPb | 2 x 2 of 10/1 | 8.09 | 17.5 | 5.02 % |
+| MPb | 2 x 2 of 10/1 | 8.09 | 17.5 | 5.03 % |
 | MPz, MPg | 2 x 2 of 41/1 | 9.35 | 17.6 | 2.35 % |
 | MPcd, MPcm | 40/1 | 6.06 | 18.7 | 2.53 % |
 | MPm | 30/5 | 5.60 | 9.8 | 0.50 % |
@@ -79,7 +79,7 @@ on the schematic leaves, crossings/bowti_mc.toml):
 |---|---|---|
 | iout0/iout1, 3 sigma | 1.87 % | 2.00 % |
 | iout2/iout3, 3 sigma | 1.90 % | 1.96 % |
-| sigma/mean of the average output | 6.51 % | 6.12 % |
+| sigma/mean of the average output | 6.52 % | 6.12 % |
 | average output, range | 9.09 to 13.02 uA (mean 10.91) | 9.28 to 13.47 uA (mean 11.09) |
 
 The absolute spread is the loop's: MPb (the branch's small diode, 40 um2) and the MNg array (short
@@ -97,7 +97,8 @@ noise_macro deck, the same analysis as the noise bench):
 
 `make model` checks each figure: the spread and the branch mismatch within 30 % of make mc's, the
 noise within 1.5 dB at every point from 100 Hz to 10 MHz; it exits non-zero where one disagrees or
-where make mc has not been run. In this run every figure agreed.
+where make mc has not been run. In this run every figure agreed, and no sample's crossing fell
+outside the branch bench's window (the report counts those it would have to hold at the edge).
 
 ## Limits of the model
 
@@ -106,5 +107,5 @@ where make mc has not been run. In this run every figure agreed.
 - The mismatch of the cascodes is left out, and an array's offset is taken as its area's (the pairs
   bench draws each array whole, so its own arrangement is in the coefficient).
 - The pairs run at each device's design current, not at every corner's.
-- The model's drift differs from the transistors' by up to 10 ppm/C: err_pct judges the current,
-  and 0.12 % over 125 C is 10 ppm/C of slope.
+- The model's drift differs from the transistors' by up to 9 ppm/C: err_pct judges the current,
+  and 0.11 % over 125 C is 9 ppm/C of slope.
