@@ -29,7 +29,7 @@ IW = np.arange(0.8e-6, 6e-6 + 1e-12, 0.05e-6)
 # the branch bench's window around its centre (times its scale): v1w offsets, vg offsets
 V1W = np.arange(-0.024, 0.024 + 1e-9, 0.004)
 VG = np.arange(-0.10, 0.10 + 1e-9, 0.02)
-DV1 = np.arange(-4e-3, 4e-3 + 1e-9, 1e-3)
+DV1 = np.arange(-0.03, 0.03 + 1e-9, 0.002)
 
 
 class ModelError(Exception):
@@ -183,7 +183,12 @@ def loop_levels(blocks):
 
 def correction_current(corr, t, v1_offset):
     """Ic at temperature index t for v1 moved by V1_OFFSET from the crossing (ln Ic linear in v1
-    across the corr bench's 1 mV steps). CORR is [temperature, DV1]."""
+    across the corr bench's 2 mV steps). CORR is [temperature, DV1]. An offset beyond the sweep
+    raises: held at the edge it would flatten the spread."""
+    v1_offset = np.asarray(v1_offset, dtype=float)
+    if np.any(np.abs(v1_offset) > DV1[-1]):
+        raise ModelError(f"v1 moved {np.max(np.abs(v1_offset)) * 1e3:.1f} mV from the crossing, beyond "
+                         f"the corr bench's {DV1[-1] * 1e3:.0f} mV")
     return np.exp(np.interp(v1_offset, DV1, np.log(corr[t])))
 
 

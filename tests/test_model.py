@@ -92,6 +92,9 @@ def test_output_current_follows_v1_and_the_ratio():
     found = eq.output_current(corr, ratio, 0, 0.0, shifts)
     assert found[0] == pytest.approx(10.1e-6 * math.exp(-0.02) * 1.01, rel=1e-9)
     assert found[3] == pytest.approx(10.1e-6 * math.exp(-0.02) * 0.99, rel=1e-9)
+    # beyond the corr bench's sweep the current is not held at its edge: it fails
+    with pytest.raises(eq.ModelError, match="beyond"):
+        eq.output_current(corr, ratio, 0, eq.DV1[-1] + 1e-3)
 
 
 def test_noise_known_answer():

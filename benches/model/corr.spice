@@ -27,8 +27,9 @@ Xcor vdd 0 v1 vg vcp iref ena enb bowti_corr
 
 .control
 set num_threads=1
-* v1 from 4 mV below to 4 mV above the crossing: the current and its slope
-dc Vv1 -4m 4m 1m temp -40 85 5
+* v1 from 30 mV below to 30 mV above the crossing, in 2 mV steps: the current, its slope and its
+* reach under mismatch (the loop moves v1 by about 4 mV a sigma at ss_cold)
+dc Vv1 -30m 30m 2m temp -40 85 5
 let iref = i(vsref)
 set wr_singlescale
 set wr_vecnames

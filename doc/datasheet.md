@@ -116,10 +116,10 @@ The drawn top (`make layout`, mag/bowti.tcl over the seven leaves), drawn by KLa
   ss_cold (extracted); 2.00 % and 1.96 % in 200 (make mc); the model's 10,000 samples give 1.87 %
   and 1.90 %.
 - The model's estimates (`make model`, doc/model.md): over 10,000 mismatch samples at ss, 1.62 V,
-  -40 C, sigma/mean 6.52 % (make mc, 200 samples of the transistors: 6.12 %), every average output
-  within 9.09 to 13.02 uA; MPb and the MNg array carry most of the spread (5.0 % and 4.6 % each
-  alone). Its noise spectrum at tt lies within 0.4 dB of the macro's .noise from 100 Hz to 10 MHz
-  (153 against 158 pA/rtHz at 100 Hz, 2.01 against 1.95 at 100 kHz).
+  -40 C, sigma/mean 5.93 % (make mc, 200 samples of the transistors: 6.12 %), every average output
+  within 8.46 to 13.50 uA; MPb, the MNg array and the fold's MPcd/MPcm carry most of the spread.
+  Its noise spectrum at tt lies within 0.4 dB of the macro's .noise from 100 Hz to 10 MHz (153
+  against 158 pA/rtHz at 100 Hz, 2.01 against 1.95 at 100 kHz).
 - Output compliance: 1.37 V at ss, 1.62 V, -40 C (0.25 V below the supply), 1.53 V at tt.
 - Overshoot at wake: the outputs overshoot while the loop starts. At tt, iout0 peaks at 15.0 uA
   0.43 us after the en edge, 55 % above its DC value of 9.71 uA, and is within 1 % from 1.47 us.

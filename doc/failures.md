@@ -464,3 +464,16 @@ slip the whole macro carries as it would be drawn, so the planted one keeps the 
 of MNc lost to a strip on the wrong net (tests/faults/mnc_finger.patch), 7.33 uA at tt with the
 model agreeing within 0.07 %. The top's dependence on each leaf's outline stays: a leaf redrawn to
 another size needs the top's script checked by `signoff run signoff/bowti_top.toml`.
+
+## The model's first mismatch estimate agreed with the transistors by accident
+
+The first `make model` gave sigma/mean 6.5 % against make mc's 6.1 %, yet the estimate did not
+scale with the Pelgrom coefficients: 6.5 % at full size, 0.87 % at one tenth (a linear model gives
+0.65 %). Two slips, nearly cancelling. The correction stage's table covered v1 only 4 mV either
+side of the crossing, and the model held the current at the table's edge beyond it, while the loop
+moves v1 by about 4 mV a sigma at ss_cold: the spread was flattened. And the pairs bench wrote its
+arrays with m and no mult, where the kit scales a device's mismatch by 1/sqrt(w l mult): the m
+copies shared one offset, so each array's coefficient came out sqrt(m) too large (MNg 13.8 mV um
+instead of 6.9). The corr bench now sweeps v1 30 mV either side in 2 mV steps and an offset beyond
+it fails the model; the pairs carry mult as xschem writes it. The estimate is now linear (5.93 %,
+2.96 %, 0.59 % at one, one half and one tenth) and 5.93 % against 6.12 %.

@@ -61,14 +61,14 @@ times the square root of its drawn area):
 
 | device | geometry | A (mV um) | gm/I (1/V) | sigma/mean of the output, this device alone |
 |---|---|---|---|---|
-| MNz | 2 x 2 of 30/1 | 5.08 | 23.4 | 1.60 % |
-| MNw | 326/2 | 3.18 | 31.1 | 0.18 % |
-| MR | 2 x 2 of 1.2/4 | 5.60 | 8.2 | 1.01 % |
-| MNg | 4 x 4 of 0.57/0.5 | 13.82 | 7.3 | 4.64 % |
+| MNz | 2 x 2 of 30/1 | 3.59 | 23.4 | 1.13 % |
+| MNw | 326/2 | 3.18 | 31.1 | 0.17 % |
+| MR | 2 x 2 of 1.2/4 | 3.96 | 8.2 | 0.72 % |
+| MNg | 4 x 4 of 0.57/0.5 | 6.87 | 7.3 | 2.56 % |
 | MNc | 104/8 | 3.27 | 21.6 | 0.23 % |
 | MNd, MNo | 20/8 | 3.13 | 12.6 | 0.44 % |
-| MPb | 2 x 2 of 10/1 | 8.09 | 17.5 | 5.03 % |
-| MPz, MPg | 2 x 2 of 41/1 | 9.35 | 17.6 | 2.35 % |
+| MPb | 2 x 2 of 10/1 | 5.72 | 17.5 | 4.14 % |
+| MPz, MPg | 2 x 2 of 41/1 | 6.61 | 17.6 | 1.66 % |
 | MPcd, MPcm | 40/1 | 6.06 | 18.7 | 2.53 % |
 | MPm | 30/5 | 5.60 | 9.8 | 0.50 % |
 
@@ -79,13 +79,16 @@ on the schematic leaves, crossings/bowti_mc.toml):
 |---|---|---|
 | iout0/iout1, 3 sigma | 1.87 % | 2.00 % |
 | iout2/iout3, 3 sigma | 1.90 % | 1.96 % |
-| sigma/mean of the average output | 6.52 % | 6.12 % |
-| average output, range | 9.09 to 13.02 uA (mean 10.91) | 9.28 to 13.47 uA (mean 11.09) |
+| sigma/mean of the average output | 5.93 % | 6.12 % |
+| average output, range | 8.46 to 13.50 uA (mean 10.91) | 9.28 to 13.47 uA (mean 11.09) |
 
-The absolute spread is the loop's: MPb (the branch's small diode, 40 um2) and the MNg array (short
-0.57/0.5 units, A = 13.8 mV um, the worst coefficient of the macro) set most of it; the design target
-of 5 % stays open (signoff/pending), and these two devices are where the next attempt should spend
-area.
+The estimate is linear in the coefficients (5.93 %, 2.96 % and 0.59 % at one, one half and one
+tenth of them). The absolute spread is the loop's and the fold's: MPb (the branch's small diode,
+40 um2) sets the most, then the MNg array (short 0.57/0.5 units, A = 6.9 mV um, the worst
+coefficient of the macro) and the fold's PMOS pair MPcd/MPcm. With the same coefficients the model
+gives 5.16 % with MPb at twice its area, 4.83 % with MPcd and MPcm at twice theirs as well, and
+4.48 % with the MNg array doubled too: the 5 % design target (open, signoff/pending) wants area in
+those three places, and a larger vbp mirror has already cost the wake once (doc/failures.md).
 
 Noise at iout0, tt, 27 C (pA/rtHz), the model against the macro's .noise (the model bench's
 noise_macro deck, the same analysis as the noise bench):
