@@ -18,12 +18,14 @@ Ren en_drv en 2k
 * --- device under test ---
 Xdut vdd 0 en ena enb bowti_enbuf
 
-* --- next stage: every leaf's gates on ena and enb, and the top's wire estimates ---
+* --- next stage: every leaf's gates on ena and enb, and the top's wires ---
 * Each switch has its drain and source where sleep leaves them (ena's PMOS and enb's NMOS at their own
 * rail, the filter chain and MNlag between iref, gp and ird, all pulled to vdd), so each gate
 * presents the charge it takes during the wake edge. Junction areas as the kit's symbols fill them.
 * Against the whole macro on its schematics at tt, ena's edge comes 3.04 ns after the driver's here and
 * 2.95 ns there.
+* the top's wires on ena and enb: 60 fF each, above what the drawn top's extraction adds (43.6 fF on
+* ena, 51.2 fF on enb)
 Cw_ena ena 0 60f
 Cw_enb enb 0 60f
 * ena: the filter chain (24 x 0.42/16) and MNlag in bowti_settle

@@ -118,8 +118,8 @@ LVS against spice/bowti.spice over the leaves, and the output current at every c
 extracted macro (9.73, 10.93 and 8.79 uA).
 
 The skewed corners and the mismatch spread are run outside CI (`make crossings`, `make mc`;
-doc/crossings.md, doc/design_review.rst). signoff/pending lists every row not met and every part
-not built yet, with its reason.
+doc/crossings.md, doc/design_review.rst). signoff/pending lists every row and design target not
+met, with its best figure, its reason and where its attempts are recorded.
 
 ## Use
 
