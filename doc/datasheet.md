@@ -137,5 +137,5 @@ The drawn top (`make layout`, mag/bowti.tcl over the seven leaves), drawn by KLa
 signoff/pending lists every figure not met, each with its reason and attempts: the two stretch rows
 above (drift at tt 123 against 100 ppm/C; supply rejection 21.6 dB against 40 dB at 1 MHz), and the
 design targets that the specification does not set (t_open 2.30 to 2.39 us against a 2 us target,
-the 6.12 % spread against 5 %, gp's capacitance to vss, two misses at the skewed corners in
-doc/crossings.md).
+the 6.12 % spread against 5 %, gp's capacitance to vss, the bypass's +0.45 % opening step against
+0.3 %, two misses at the skewed corners in doc/crossings.md).
