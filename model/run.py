@@ -5,10 +5,9 @@ leaves, extracted where drawn, from $SIGNOFF_NETLIST) and whatever project file 
 runner links or copies them beside it. Nothing is cached: every call simulates."""
 
 import os
+import re
 import shutil
 import subprocess
-
-import re
 
 from .tables import TableError
 
@@ -16,43 +15,14 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DECKS = os.path.join(ROOT, "benches", "model")
 # an ngspice error line, or an analysis it gave up
 FAILED = re.compile(r"^\s*(error|fatal)\b|aborted|timestep too small|no convergence", re.I | re.M)
+# a start guess on a net inside a leaf, v(xdut.INSTANCE.NET)=VALUE: the flat extraction of the top
+# names such a net differently from build to build (INSTANCE_NET, the leaf's label, or by position)
+LEAF_NODESET = re.compile(r"\s*v\(xdut\.\w+\.\w+\)=\S+")
 # project files the decks include by their bare names
 PROJECT_FILES = {
     "load.spice": os.path.join(ROOT, "benches", "load.spice"),
     "running.spice": os.path.join(ROOT, "benches", "running.spice"),
 }
-
-
-def top_nets(netlist):
-    """The nets of the top, bowti, where it is one flat extracted cell; None where it joins leaf
-    instances (a schematic top)."""
-    inside, nets, leaves = False, set(), 0
-    for line in open(netlist):
-        words = line.lower().split()
-        if words[:2] == [".subckt", "bowti"]:
-            inside = True
-            nets.update(words[2:])
-        elif inside and words[:1] == [".ends"]:
-            return None if leaves else nets
-        elif inside and words and words[0].startswith("x"):
-            if words[-1].startswith("bowti_"):
-                leaves += 1
-            nets.update(word for word in words[1:] if "=" not in word)
-    raise TableError(f"{netlist}: no .subckt bowti (list the top in the model bench's cells)")
-
-
-def flat_top(netlist):
-    """True where the netlist's top, bowti, is one flat extracted cell (no leaf instances)."""
-    return top_nets(netlist) is not None
-
-
-def flat_name(nets, instance, net):
-    """A leaf's inner net in a flat extraction: INSTANCE_NET, or NET where Magic kept the leaf's
-    own label; None where Magic named it by position only."""
-    for name in (f"{instance}_{net}", net):
-        if name.lower() in nets:
-            return name
-    return None
 
 
 class Runner:
@@ -69,28 +39,20 @@ class Runner:
         self._place(netlist, "cells.spice")
         for name, path in PROJECT_FILES.items():
             self._place(path, name)
-        nets = top_nets(netlist)
-        if nets is not None:
-            self._flatten_names("running.spice", nets)
+        self._drop_leaf_nodesets("running.spice")
 
     def _place(self, source, name):
         target = os.path.join(self.folder, name)
         if os.path.abspath(source) != os.path.abspath(target):
             shutil.copyfile(source, target)
 
-    def _flatten_names(self, name, nets):
-        """Node sets inside a leaf, v(xdut.INSTANCE.NET)=VALUE, as the flat extraction of the top
-        names the net (flat_name); one it named by position only is dropped (a start guess, not a
-        level: the noise deck checks the state it reached)."""
+    def _drop_leaf_nodesets(self, name):
+        """The running state's start guesses on the top's own nets only (LEAF_NODESET): the macro
+        reaches its running state without the others, and the noise deck checks that it did."""
         path = os.path.join(self.folder, name)
-        text = open(path).read()
-
-        def rename(found):
-            flat = flat_name(nets, found.group(1), found.group(2))
-            return f"v(xdut.{flat})={found.group(3)}" if flat else ""
-
+        text = LEAF_NODESET.sub("", open(path).read())
         with open(path, "w") as handle:
-            handle.write(re.sub(r"v\(xdut\.(\w+)\.(\w+)\)=(\S+)", rename, text))
+            handle.write(text)
 
     def write_levels(self, functions, params=None):
         """levels.spice: one .func NAME(t) = pwl(t, ...) a level over temperature, and .param lines

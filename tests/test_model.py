@@ -8,7 +8,7 @@ import pytest
 
 from model import equations as eq, mismatch, noise
 from model.__main__ import read_pairs
-from model.run import Runner, flat_name, flat_top, top_nets
+from model.run import LEAF_NODESET, Runner
 from model.tables import TableError, grid, read_wrdata
 
 CASES = Path(__file__).resolve().parent / "cases" / "model"
@@ -182,22 +182,15 @@ def test_grid_wrong_count_fails():
         grid(np.zeros(5), (2, 3))
 
 
-def test_flat_top():
-    assert flat_top(str(CASES / "flat_top.spice"))
-    assert not flat_top(str(CASES / "hier_top.spice"))
-    with pytest.raises(TableError, match="no .subckt bowti"):
-        flat_top(str(CASES / "no_top.spice"))
-
-
-def test_flat_names():
-    nets = top_nets(str(CASES / "flat_top.spice"))
-    assert flat_name(nets, "xbuf", "ena") == "ena"
-    assert flat_name({"xset_tim", "tim"}, "xset", "tim") == "xset_tim"
-    assert flat_name(nets, "xset", "tim") is None
+def test_leaf_nodesets_are_dropped():
+    line = ".nodeset v(xdut.fast)=0 v(xdut.xset.tim)={vdd} v(xdut.vbp)=0.740"
+    assert LEAF_NODESET.sub("", line) == ".nodeset v(xdut.fast)=0 v(xdut.vbp)=0.740"
 
 
 def test_runner_without_header_fails(tmp_path):
+    present = tmp_path / "present.spice"
+    present.write_text("* a file\n")
     with pytest.raises(TableError, match="no header"):
-        Runner(str(tmp_path / "run"), None, str(CASES / "flat_top.spice"), "1.8")
+        Runner(str(tmp_path / "run"), None, str(present), "1.8")
     with pytest.raises(TableError, match="no netlist"):
-        Runner(str(tmp_path / "run"), str(CASES / "flat_top.spice"), str(tmp_path / "nothing.spice"), "1.8")
+        Runner(str(tmp_path / "run"), str(present), str(tmp_path / "nothing.spice"), "1.8")

@@ -1,2 +1,0 @@
-.subckt bowti_enbuf vdd vss en ena enb
-.ends

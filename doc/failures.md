@@ -447,10 +447,12 @@ test holds that the top carries no wire load and the stab bench loads exactly th
 With the top drawn, signoff hands the model's command one flat extraction of bowti, where a net
 inside a leaf is named INSTANCE_NET (xset_tim) in one build and by its own label (tim) or by its
 position (net_103_645_107_975) in another: the running-state nodeset `v(xdut.xset.tim)` then failed
-(".nodeset syntax error"), and the macro deck ran nothing. The runner now renames each leaf-inner
-nodeset to the name the flat top has and drops it where Magic named the net by position; the
-.noise deck checks that the macro reached its running state (fast low) before it takes the
-spectrum, so a dropped start guess cannot pass unseen.
+(".nodeset syntax error"), and the macro deck ran nothing. A first mend renamed each such nodeset
+to whatever the flat top called the net; the start guesses on the top's own nets turned out to be
+enough (without the one on tim, the macro's DC currents at tt agree to 1e-9 and the bypass stays
+open at tt, ss_cold and ff_hot), so the runner now simply drops the nodesets inside leaves, and
+the .noise deck checks that the macro reached its running state (fast low) before it takes the
+spectrum.
 
 ## A planted fault that moved the top's wires
 
