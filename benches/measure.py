@@ -41,6 +41,11 @@ def parse(path):
                 if all(is_number(field) for field in header):
                     raise DataError(f"{name}: no header line (is wr_vecnames set?)")
                 continue
+            if not any(is_number(field) for field in fields):
+                # a run appended to the file (set appendwrite) repeats the header
+                if [field.lower() for field in fields] != header:
+                    raise DataError(f"{name}:{number}: header {' '.join(fields)} differs from the first")
+                continue
             if len(fields) != len(header):
                 raise DataError(f"{name}:{number}: {len(fields)} fields where the header names {len(header)}")
             try:

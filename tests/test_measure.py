@@ -297,6 +297,16 @@ def test_reader_takes_complex_pairs_and_names(tmp_path):
     assert list(found["a0"]) == [1 + 2j, 3 - 4j] and list(found["i0"]) == [5.0, 6.0]
 
 
+def test_reader_skips_an_appended_runs_header(tmp_path):
+    text = " v-sweep  iw\n 0.4  1e-06\n v-sweep  iw\n 0.4  3e-06\n"
+    (tmp_path / "t.txt").write_text(text)
+    header, data = measure.parse(tmp_path / "t.txt")
+    assert header == ["v-sweep", "iw"] and list(data[:, 1]) == [1e-06, 3e-06]
+    (tmp_path / "t.txt").write_text(text.replace(" v-sweep  iw\n 0.4  3e-06", " v-sweep  vg\n 0.4  3e-06"))
+    with pytest.raises(measure.DataError, match="differs from the first"):
+        measure.parse(tmp_path / "t.txt")
+
+
 def test_committed_ngspice_layout():
     result = run("psrr", CASES / "psrr_tt")
     assert result.returncode == 0, result.stderr

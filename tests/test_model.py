@@ -159,7 +159,7 @@ def test_read_pairs_garbled_fails(tmp_path):
     write_pairs(tmp_path / "pairs.txt")
     text = (tmp_path / "pairs.txt").read_text().replace("mpm_b", "mpx_b")
     (tmp_path / "pairs.txt").write_text(text)
-    with pytest.raises(TableError, match="no column mpm_b"):
+    with pytest.raises(TableError, match="missing column .mpm_b."):
         read_pairs(str(tmp_path / "pairs.txt"))
 
 
@@ -171,7 +171,7 @@ def test_read_wrdata_appended_runs():
 
 @pytest.mark.parametrize("case, message", [
     ("missing.txt", "missing"), ("garbled.txt", "not a number"),
-    ("other_header.txt", "differs"), ("short_row.txt", "fields"), ("nan.txt", "finite")])
+    ("other_header.txt", "differs"), ("short_row.txt", "fields"), ("nan.txt", "NaN")])
 def test_read_wrdata_bad_input_fails(case, message):
     with pytest.raises(TableError, match=message):
         read_wrdata(str(CASES / case), ("iw", "vgs"))
