@@ -12,14 +12,10 @@
 #   crosses gp or the filter chain. Pins: en and iout0..iout3 on the left edge, vss and vdd on the
 #   straps.
 
-# start from nothing: a cell left from an earlier run would be loaded and painted over
-file delete -force bowti.mag
-load bowti
-catch {cellname delete (UNNAMED)}
-units internal
+source [file join [file dirname [info script]] lib paint.tcl]
+begin bowti
 
 # --- microns to internal units and rectangles (mag/lib/paint.tcl); placing, via stacks, paths ---
-source [file join [file dirname [info script]] lib paint.tcl]
 
 # a leaf with its origin at (x, y), and a point of a leaf in the top's coordinates
 proc place {cell inst x y} {

@@ -10,21 +10,9 @@
 #   MNsen 9/1, Minj 2/0.5, MNsoff and MNsw, their sources on their rings.
 #   Metal2 runs along the rows, metal3 climbs between them: nsd, vcp, sen, vbp and enb.
 
-# start from nothing: a cell left from an earlier run would be loaded and painted over
-file delete -force bowti_casbias.mag
-load bowti_casbias
-catch {cellname delete (UNNAMED)}
-units internal
-
-# --- helpers: microns to internal units (5 nm), rectangles and vias ---
 source [file join [file dirname [info script]] lib paint.tcl]
-# a kit device with its guard ring's lower-left corner at (x, y), gate contacts on top, metal1 on the
-# ring's sides
-proc device {name x y type w l nf} {
-    box values [u $x] [u $y] [u $x] [u $y]
-    magic::gencell sky130::sky130_fd_pr__$type $name w $w l $l nf $nf topc 1 botc 0 guard 1 \
-        viagl 100 viagr 100
-}
+begin bowti_casbias
+
 # a one-finger dummy: its gate to both ring sides in metal1
 proc gate_to_ring {x0 y0 type w l} {
     set y [gate_y $y0 $w $type]
@@ -48,7 +36,7 @@ set ygp [gate_y 0 21 pfet_01v8]
 set k 0
 foreach kind {D S1 S2 S2 S1 D} {
     set x0 [expr {$k * $pitch}]
-    device mpssc$k $x0 0 pfet_01v8 21 1 1
+    rowdevice mpssc$k $x0 0 pfet_01v8 21 1 1
     set xs [strip $x0 1 0]
     set xd [strip $x0 1 1]
     via1 $x0 $ypv
@@ -70,7 +58,7 @@ via2 $xnsd $ynsdp
 
 # MPs 4.5/4: the Sooch diode, source vdd, gate and drain vcp
 set xs0 [expr {6 * $pitch}]
-device mps $xs0 0 pfet_01v8 4.5 4 1
+rowdevice mps $xs0 0 pfet_01v8 4.5 4 1
 set xsd [strip $xs0 4 1]
 set ygs [gate_y 0 4.5 pfet_01v8]
 via1 $xs0 $ypv
@@ -84,7 +72,7 @@ vwire m2 $xsd $yvcp $ygs 0.26
 
 # MPsw 1/0.15: vcp to vdd in sleep, its source on its ring, the ring joined to MPs's
 set xw0 [expr {$xs0 + [ring_w 4 1] + 1.0}]
-device mpsw $xw0 0 pfet_01v8 1 0.15 1
+rowdevice mpsw $xw0 0 pfet_01v8 1 0.15 1
 strip_to_ring [strip $xw0 0.15 0] $xw0 0 1
 via1 [strip $xw0 0.15 1] $yvcp v v
 set yena [gate_y 0 1 pfet_01v8]
@@ -95,7 +83,7 @@ via2 $xvcp $yvcp
 
 # MPpu1..3: one 0.42/8 device of three fingers, strips vdd pu1 pu2 sen, gates on enb
 set ypu 24.0
-device mppu 0 $ypu pfet_01v8 0.42 8 3
+rowdevice mppu 0 $ypu pfet_01v8 0.42 8 3
 strip_to_ring [strip 0 8 0] 0 $ypu 0.42
 # its ring down onto the first dummy's ring (vdd)
 vwire m1 0 [expr {[ring_h 21 pfet_01v8] - 0.3}] [expr {$ypu + 0.3}] 0.23
@@ -119,7 +107,7 @@ set ygn [gate_y $yn 20 nfet_01v8]
 set k 0
 foreach kind {D sk sd D} {
     set x0 [expr {$k * $pitch}]
-    device mn$kind$k $x0 $yn nfet_01v8 20 1 1
+    rowdevice mn$kind$k $x0 $yn nfet_01v8 20 1 1
     set xs [strip $x0 1 0]
     set xd [strip $x0 1 1]
     via1 $x0 $yvss
@@ -144,10 +132,10 @@ set ysen0 $yn
 set yinj0 [expr {$yn + 12.0}]
 set yoff0 [expr {$yn + 16.0}]
 set ysw0 [expr {$ygn - 0.975}]
-device mnsen $xr0 $ysen0 nfet_01v8 9 1 1
-device minj $xr0 $yinj0 nfet_01v8 2 0.5 1
-device mnsoff $xr0 $yoff0 nfet_01v8 0.42 0.5 1
-device mnsw $xr0 $ysw0 nfet_01v8 1 0.15 1
+rowdevice mnsen $xr0 $ysen0 nfet_01v8 9 1 1
+rowdevice minj $xr0 $yinj0 nfet_01v8 2 0.5 1
+rowdevice mnsoff $xr0 $yoff0 nfet_01v8 0.42 0.5 1
+rowdevice mnsw $xr0 $ysw0 nfet_01v8 1 0.15 1
 strip_to_ring [strip $xr0 1 0] $xr0 $ysen0 9
 strip_to_ring [strip $xr0 0.5 0] $xr0 $yinj0 2
 strip_to_ring [strip $xr0 0.5 0] $xr0 $yoff0 0.42
@@ -208,22 +196,16 @@ foreach {name layer x1 y1 x2 y2} [list \
     sen metal2 [expr {$xsen - 1.0}] [expr {$ysenp - 0.16}] [expr {$xsen - 0.7}] [expr {$ysenp + 0.16}] \
     pu1 metal1 [expr {[strip 0 8 1] - 0.1}] [expr {$ypu + 0.6}] [expr {[strip 0 8 1] + 0.1}] [expr {$ypu + 0.77}] \
     pu2 metal1 [expr {[strip 0 8 2] - 0.1}] [expr {$ypu + 0.6}] [expr {[strip 0 8 2] + 0.1}] [expr {$ypu + 0.77}]] {
-    box values [u $x1] [u $y1] [u $x2] [u $y2]
-    label $name c $layer
+    tag $name $layer $x1 $y1 $x2 $y2
 }
-set n 0
-foreach {name layer x1 y1 x2 y2} [list \
+ports [list \
     vdd metal2 1.0 [expr {$ypv - 0.16}] 1.3 [expr {$ypv + 0.16}] \
     vss metal2 1.0 [expr {$yvss - 0.16}] 1.3 [expr {$yvss + 0.16}] \
     v1 metal2 [expr {$xr0 + 2.8}] [expr {$yv1 - 0.13}] [expr {$xr0 + 3.1}] [expr {$yv1 + 0.13}] \
     vbp metal2 [expr {$xvbp - 1.0}] [expr {$ygp - 0.13}] [expr {$xvbp - 0.7}] [expr {$ygp + 0.13}] \
     vcp metal2 [expr {$xvcp + 0.5}] [expr {$yvcp - 0.16}] [expr {$xvcp + 0.8}] [expr {$yvcp + 0.16}] \
     ena metal2 [expr {[finger $xw0 0.15 0] - 0.16}] [expr {$yena - 0.13}] [expr {[finger $xw0 0.15 0] + 0.16}] [expr {$yena + 0.13}] \
-    enb metal2 [expr {$xenb - 1.0}] [expr {$yenp - 0.13}] [expr {$xenb - 0.7}] [expr {$yenp + 0.13}]] {
-    box values [u $x1] [u $y1] [u $x2] [u $y2]
-    label $name c $layer
-    port make [incr n]
-}
+    enb metal2 [expr {$xenb - 1.0}] [expr {$yenp - 0.13}] [expr {$xenb - 0.7}] [expr {$yenp + 0.13}]]
 
 # --- check and write ---
 check_and_write

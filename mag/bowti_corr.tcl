@@ -13,26 +13,10 @@
 # Metal2 runs along, metal3 climbs: xo from MNo down to MNoc, vpc from MNcc up to MPcd, vnd from
 # MPcmc and MNsw up to the sink diode; xc runs on metal2 from MNc straight into MNcc.
 
-# start from nothing: a cell left from an earlier run would be loaded and painted over
-file delete -force bowti_corr.mag
-load bowti_corr
-catch {cellname delete (UNNAMED)}
-units internal
-
-# --- helpers: microns to internal units (5 nm), rectangles, vias and labels ---
 source [file join [file dirname [info script]] lib paint.tcl]
-# a kit device with its guard ring's lower-left corner at (x, y)
-proc device {name x y type args} {
-    box values [u $x] [u $y] [u $x] [u $y]
-    eval magic::gencell sky130::sky130_fd_pr__$type $name $args
-}
-# a net name on a piece of metal
-proc tag {name layer x1 y1 x2 y2} {
-    box values [u $x1] [u $y1] [u $x2] [u $y2]
-    label $name c $layer
-}
-# strip s of a row of fingers of length l whose ring starts at x0 (source and drain contacts)
-proc xs {x0 l s} { return [expr {$x0 + 0.57 + ($l + 0.29) * $s}] }
+begin bowti_corr
+
+# --- helpers of this leaf (mag/lib/paint.tcl has the shared ones) ---
 # a strip's metal1 stretched from y1 to y2 (onto a gate bar or the ring's top side)
 proc stretch {x y1 y2} { rect m1 [expr {$x - 0.115}] $y1 [expr {$x + 0.115}] $y2 }
 # a row of nf fingers with gate contacts below (pad centre yp above the ring): one bar over the
@@ -40,9 +24,9 @@ proc stretch {x y1 y2} { rect m1 [expr {$x - 0.115}] $y1 [expr {$x + 0.115}] $y2
 proc gatebars {x0 y0 l nf width yp} {
     set y1 [expr {$y0 + $yp - 0.115}]
     set y2 [expr {$y0 + $yp + 0.115}]
-    rect m1 [expr {[xs $x0 $l 1] + 0.165}] $y1 [expr {[xs $x0 $l [expr {$nf - 1}]] - 0.165}] $y2
-    rect m1 [expr {$x0 - 0.115}] $y1 [expr {[xs $x0 $l 1] - 0.165}] $y2
-    rect m1 [expr {[xs $x0 $l [expr {$nf - 1}]] + 0.165}] $y1 [expr {$x0 + $width + 0.115}] $y2
+    rect m1 [expr {[strip $x0 $l 1] + 0.165}] $y1 [expr {[strip $x0 $l [expr {$nf - 1}]] - 0.165}] $y2
+    rect m1 [expr {$x0 - 0.115}] $y1 [expr {[strip $x0 $l 1] - 0.165}] $y2
+    rect m1 [expr {[strip $x0 $l [expr {$nf - 1}]] + 0.165}] $y1 [expr {$x0 + $width + 0.115}] $y2
     # up the ring's sides, where their metal1 stops short of the corners
     rect m1 [expr {$x0 - 0.115}] $y1 [expr {$x0 + 0.115}] [expr {$y0 + 3.0}]
     rect m1 [expr {$x0 + $width - 0.115}] $y1 [expr {$x0 + $width + 0.115}] [expr {$y0 + 3.0}]
@@ -57,9 +41,9 @@ set wc [expr {6 * 8.29 + 1.14}]
 set hc [expr {26 + 1.26}]
 device mnc 0 0 nfet_01v8 w 26 l 8 nf 6 topc 0 botc 1 guard 1 viagl 90 viagr 90 viagt 100
 gatebars 0 0 8 6 $wc 0.51
-foreach s {0 1 3 5 6} { stretch [xs 0 8 $s] [expr {$hc - 0.5}] $hc }
+foreach s {0 1 3 5 6} { stretch [strip 0 8 $s] [expr {$hc - 0.5}] $hc }
 set yl2 2.0
-foreach s {2 4} { via1 [xs 0 8 $s] $yl2 }
+foreach s {2 4} { via1 [strip 0 8 $s] $yl2 }
 
 # --- right, bottom: MNcc (6 x 10/0.5) and MNoc (10 x 10/0.5), gate contacts on top (vg) ---
 # even strips on the source (xc, xo) at yl2, odd strips on the drain (vpc, iref)
@@ -70,17 +54,17 @@ set yvpc 5.0
 set yir 8.0
 foreach {name x0 nf} [list mncc $xcc 6 mnoc $xoc 10] {
     device $name $x0 0 nfet_01v8 w 10 l 0.5 nf $nf topc 1 botc 0 guard 1 viagb 100
-    rect m1 [expr {[xs $x0 0.5 0] + 0.165}] [expr {$ytop - 0.115}] [expr {[xs $x0 0.5 $nf] - 0.165}] [expr {$ytop + 0.115}]
-    for {set s 0} {$s <= $nf} {incr s 2} { via1 [xs $x0 0.5 $s] $yl2 }
+    rect m1 [expr {[strip $x0 0.5 0] + 0.165}] [expr {$ytop - 0.115}] [expr {[strip $x0 0.5 $nf] - 0.165}] [expr {$ytop + 0.115}]
+    for {set s 0} {$s <= $nf} {incr s 2} { via1 [strip $x0 0.5 $s] $yl2 }
 }
 # xc: MNc's drains straight into MNcc's sources
-hwire m2 $yl2 [expr {[xs 0 8 2] - 0.16}] [expr {[xs $xcc 0.5 6] + 0.16}]
+hwire m2 $yl2 [expr {[strip 0 8 2] - 0.16}] [expr {[strip $xcc 0.5 6] + 0.16}]
 # xo along MNoc's sources
-hwire m2 $yl2 [expr {[xs $xoc 0.5 0] - 0.16}] [expr {[xs $xoc 0.5 10] + 0.16}]
-foreach s {1 3 5} { via1 [xs $xcc 0.5 $s] $yvpc }
-hwire m2 $yvpc [expr {[xs $xcc 0.5 1] - 0.16}] [expr {[xs $xcc 0.5 5] + 0.16}]
-foreach s {1 3 5 7 9} { via1 [xs $xoc 0.5 $s] $yir }
-hwire m2 $yir [expr {[xs $xoc 0.5 1] - 0.16}] [expr {[xs $xoc 0.5 9] + 0.16}]
+hwire m2 $yl2 [expr {[strip $xoc 0.5 0] - 0.16}] [expr {[strip $xoc 0.5 10] + 0.16}]
+foreach s {1 3 5} { via1 [strip $xcc 0.5 $s] $yvpc }
+hwire m2 $yvpc [expr {[strip $xcc 0.5 1] - 0.16}] [expr {[strip $xcc 0.5 5] + 0.16}]
+foreach s {1 3 5 7 9} { via1 [strip $xoc 0.5 $s] $yir }
+hwire m2 $yir [expr {[strip $xoc 0.5 1] - 0.16}] [expr {[strip $xoc 0.5 9] + 0.16}]
 # vg: both gate bars on one metal2 line
 set xvg1 55.0
 set xvg2 61.5
@@ -125,11 +109,11 @@ set xp [expr {$xsw + 3.0}]
 set wp [expr {10 * 1.29 + 1.14}]
 device mpcdm $xp $y3 pfet_01v8 w 10 l 1 nf 10 topc 0 botc 1 guard 1 viagl 90 viagr 90 viagt 100
 gatebars $xp $y3 1 10 $wp 0.515
-foreach s {0 1 3 5 7 9 10} { stretch [xs $xp 1 $s] [expr {$y3 + $hp - 0.5}] [expr {$y3 + $hp}] }
+foreach s {0 1 3 5 7 9 10} { stretch [strip $xp 1 $s] [expr {$y3 + $hp - 0.5}] [expr {$y3 + $hp}] }
 # MPcd's drains (strips 2 and 8) onto the gate bar: the diode vpc, reached by the vpc line at strip 2
-foreach s {2 8} { stretch [xs $xp 1 $s] [expr {$y3 + 0.5}] [expr {$y3 + 1.0}] }
-via1 [xs $xp 1 2] $yvpc3
-hwire m2 $yvpc3 [expr {$xsw + 0.41}] [expr {[xs $xp 1 2] + 0.16}]
+foreach s {2 8} { stretch [strip $xp 1 $s] [expr {$y3 + 0.5}] [expr {$y3 + 1.0}] }
+via1 [strip $xp 1 2] $yvpc3
+hwire m2 $yvpc3 [expr {$xsw + 0.41}] [expr {[strip $xp 1 2] + 0.16}]
 # vpc climbs on metal3 from MNcc's drains
 set xvpc 55.7
 via2 $xvpc $yvpc
@@ -143,18 +127,18 @@ device mpcmc $xcm $y3 pfet_01v8 w 10 l 0.5 nf 2 topc 1 botc 0 guard 1 viagl 100 
 rect m1 [expr {$xp + $wp - 0.1}] [expr {$y3 + 1.0}] [expr {$xcm + 0.115}] [expr {$y3 + 1.2}]
 # xm: MPcm's drains (strips 4 and 6) to MPcmc's sources
 set yxm [expr {$y3 + 6.0}]
-foreach x [list [xs $xp 1 4] [xs $xp 1 6] [xs $xcm 0.5 0] [xs $xcm 0.5 2]] { via1 $x $yxm }
-hwire m2 $yxm [expr {[xs $xp 1 4] - 0.16}] [expr {[xs $xcm 0.5 2] + 0.16}]
+foreach x [list [strip $xp 1 4] [strip $xp 1 6] [strip $xcm 0.5 0] [strip $xcm 0.5 2]] { via1 $x $yxm }
+hwire m2 $yxm [expr {[strip $xp 1 4] - 0.16}] [expr {[strip $xcm 0.5 2] + 0.16}]
 # vcp: MPcmc's gate bar
 set yvcp [expr {$y3 + 10.795}]
-rect m1 [expr {[xs $xcm 0.5 0] + 0.165}] [expr {$yvcp - 0.115}] [expr {[xs $xcm 0.5 2] - 0.165}] [expr {$yvcp + 0.115}]
-via1 [xs $xcm 0.5 1] $yvcp h
-hwire m2 $yvcp [expr {[xs $xcm 0.5 1] - 0.16}] [expr {[xs $xcm 0.5 1] + 1.5}]
+rect m1 [expr {[strip $xcm 0.5 0] + 0.165}] [expr {$yvcp - 0.115}] [expr {[strip $xcm 0.5 2] - 0.165}] [expr {$yvcp + 0.115}]
+via1 [strip $xcm 0.5 1] $yvcp h
+hwire m2 $yvcp [expr {[strip $xcm 0.5 1] - 0.16}] [expr {[strip $xcm 0.5 1] + 1.5}]
 rect nwell [expr {$xsw - 0.265}] [expr {$y3 - 0.265}] [expr {$xcm + 2.72 + 0.265}] [expr {$y3 + $hp + 0.265}]
 # vnd: MPcmc's drain out to the metal3 line from MNsw
 set yvnd [expr {$y3 + 3.0}]
-via1 [xs $xcm 0.5 1] $yvnd
-hwire m2 $yvnd [expr {[xs $xcm 0.5 1] - 0.16}] [expr {$xvnd + 0.185}]
+via1 [strip $xcm 0.5 1] $yvnd
+hwire m2 $yvnd [expr {[strip $xcm 0.5 1] - 0.16}] [expr {$xvnd + 0.185}]
 via2 $xvnd $yvnd
 
 # --- top: MNd and MNo, 10 fingers of 5/8, pairs d o o d (drain strips 2 4 6 8) ---
@@ -163,19 +147,19 @@ set h4 6.26
 set wrow [expr {10 * 8.29 + 1.14}]
 device mndo 0 $y4 nfet_01v8 w 5 l 8 nf 10 topc 0 botc 1 guard 1 viagl 90 viagr 90 viagt 100
 gatebars 0 $y4 8 10 $wrow 0.51
-foreach s {0 1 3 5 7 9 10} { stretch [xs 0 8 $s] [expr {$y4 + $h4 - 0.5}] [expr {$y4 + $h4}] }
+foreach s {0 1 3 5 7 9 10} { stretch [strip 0 8 $s] [expr {$y4 + $h4 - 0.5}] [expr {$y4 + $h4}] }
 # MNd's drains (strips 2 and 8) onto the gate bar: the diode vnd, reached at strip 8
-foreach s {2 8} { stretch [xs 0 8 $s] [expr {$y4 + 0.5}] [expr {$y4 + 1.0}] }
+foreach s {2 8} { stretch [strip 0 8 $s] [expr {$y4 + 0.5}] [expr {$y4 + 1.0}] }
 set yvnd4 [expr {$y4 + 2.0}]
-via1 [xs 0 8 8] $yvnd4
-hwire m2 $yvnd4 [expr {[xs 0 8 8] - 0.16}] [expr {$xvnd + 0.185}]
+via1 [strip 0 8 8] $yvnd4
+hwire m2 $yvnd4 [expr {[strip 0 8 8] - 0.16}] [expr {$xvnd + 0.185}]
 via2 $xvnd $yvnd4
 vwire m3 $xvnd $yns $yvnd4 0.34
 # MNo's drains (strips 4 and 6): xo, down on metal3 to MNoc's sources
 set yxo [expr {$y4 + 4.0}]
-set xxo [xs $xoc 0.5 5]
-foreach s {4 6} { via1 [xs 0 8 $s] $yxo }
-hwire m2 $yxo [expr {[xs 0 8 4] - 0.16}] [expr {$xxo + 0.185}]
+set xxo [strip $xoc 0.5 5]
+foreach s {4 6} { via1 [strip 0 8 $s] $yxo }
+hwire m2 $yxo [expr {[strip 0 8 4] - 0.16}] [expr {$xxo + 0.185}]
 via2 $xxo $yxo
 via2 $xxo $yl2
 vwire m3 $xxo $yl2 $yxo 0.34
@@ -190,8 +174,7 @@ tag xo metal2 45 [expr {$yxo - 0.16}] 45.3 [expr {$yxo + 0.16}]
 tag xm metal2 67 [expr {$yxm - 0.16}] 67.3 [expr {$yxm + 0.16}]
 
 # --- ports, in the schematic's order ---
-set n 0
-foreach {name layer x1 y1 x2 y2} [list \
+ports [list \
     vdd metal1 62 [expr {$y3 + $hp - 0.115}] 62.3 [expr {$y3 + $hp + 0.115}] \
     vss metal1 60 -0.115 60.3 0.115 \
     v1 metal1 20 0.395 20.3 0.625 \
@@ -199,11 +182,7 @@ foreach {name layer x1 y1 x2 y2} [list \
     vcp metal2 [expr {$xcm + 2.2}] [expr {$yvcp - 0.16}] [expr {$xcm + 2.5}] [expr {$yvcp + 0.16}] \
     iref metal2 63 [expr {$yir - 0.16}] 63.3 [expr {$yir + 0.16}] \
     ena metal2 [expr {$xsw + 1.5}] [expr {$yena - 0.16}] [expr {$xsw + 1.8}] [expr {$yena + 0.16}] \
-    enb metal2 [expr {$xns + 1.5}] [expr {$yenb - 0.16}] [expr {$xns + 1.8}] [expr {$yenb + 0.16}]] {
-    box values [u $x1] [u $y1] [u $x2] [u $y2]
-    label $name c $layer
-    port make [incr n]
-}
+    enb metal2 [expr {$xns + 1.5}] [expr {$yenb - 0.16}] [expr {$xns + 1.8}] [expr {$yenb + 0.16}]]
 
 # --- check and write ---
 check_and_write

@@ -9,19 +9,8 @@
 #   of a row are joined by a bar (vss below, vdd above). enb crosses the gap on metal1 into MP2's
 #   and MN2's gate line.
 
-# start from nothing: a cell left from an earlier run would be loaded and painted over
-file delete -force bowti_enbuf.mag
-load bowti_enbuf
-catch {cellname delete (UNNAMED)}
-units internal
-
-# --- helpers: microns to internal units (5 nm), rectangles and vias ---
 source [file join [file dirname [info script]] lib paint.tcl]
-# a kit device with its guard ring's lower-left corner at (x, y)
-proc device {name x y type args} {
-    box values [u $x] [u $y] [u $x] [u $y]
-    eval magic::gencell sky130::sky130_fd_pr__$type $name $args
-}
+begin bowti_enbuf
 
 # --- devices: one finger each at the schematic's W; rings 1.78 wide, 2.26 (nfet) and 4.31 (pfet) high ---
 # column k's centre line xc(k); the NMOS centre at yn, the PMOS centre at yp. The rows stand 4.47
@@ -68,17 +57,12 @@ rect nwell [expr {[xc 0] - 1.155}] [expr {$yp - 2.42}] [expr {[xc 1] + 1.155}] [
 
 # --- ports, in the schematic's order ---
 set xj [expr {([xc 0] + [xc 1]) / 2}]
-set n 0
-foreach {name layer x1 y1 x2 y2} [list \
+ports [list \
     vdd metal1 [expr {$xj - 0.1}] [expr {$yp - 0.115}] [expr {$xj + 0.1}] [expr {$yp + 0.115}] \
     vss metal1 [expr {$xj - 0.1}] [expr {$yn - 0.115}] [expr {$xj + 0.1}] [expr {$yn + 0.115}] \
     en metal1 [expr {[xc 0] - 0.155}] [expr {$ymid - 0.13}] [expr {[xc 0] + 0.155}] [expr {$ymid + 0.13}] \
     ena metal2 [expr {[xc 1] + 0.19}] [expr {$ymid - 0.13}] [expr {[xc 1] + 0.45}] [expr {$ymid + 0.13}] \
-    enb metal1 [expr {$xj - 0.1}] [expr {$ymid - 0.13}] [expr {$xj + 0.1}] [expr {$ymid + 0.13}]] {
-    box values [u $x1] [u $y1] [u $x2] [u $y2]
-    label $name c $layer
-    port make [incr n]
-}
+    enb metal1 [expr {$xj - 0.1}] [expr {$ymid - 0.13}] [expr {$xj + 0.1}] [expr {$ymid + 0.13}]]
 
 # --- check and write ---
 check_and_write

@@ -8,19 +8,8 @@
 #   the filter chain (24 x 0.42/16, stacked, a snake) and its bypass column below, on the right
 #   (switches at r[4], r[8], ... r[20] and gp).
 
-# start from nothing: a cell left from an earlier run would be loaded and painted over
-file delete -force bowti_outmir.mag
-load bowti_outmir
-catch {cellname delete (UNNAMED)}
-units internal
-
-# --- helpers: microns to internal units (5 nm), rectangles and vias ---
 source [file join [file dirname [info script]] lib paint.tcl]
-# a kit device with its guard ring's lower-left corner at (x, y)
-proc device {name x y type args} {
-    box values [u $x] [u $y] [u $x] [u $y]
-    eval magic::gencell sky130::sky130_fd_pr__$type $name $args
-}
+begin bowti_outmir
 
 # --- the mirror row: 22 fingers of 7.5/5 (W = 4 x 7.5 = 30 per device, L = 5 as drawn) ---
 # strip s at xs(s), finger f's gate contact (bottom) centred at xg(f); drains on even strips 2..20
@@ -253,8 +242,7 @@ vwire m2 90.0 $yvb $yc0 0.28
 via1 90.0 $yc0 h
 
 # --- ports, in the schematic's order ---
-set n 0
-foreach {name layer x1 y1 x2 y2} [list \
+ports [list \
     vdd metal2 60 [expr {$yvdd - 0.16}] 60.3 [expr {$yvdd + 0.16}] \
     vss metal1 85 [expr {$yc0 + 29.165}] 85.3 [expr {$yc0 + 29.395}] \
     iref metal2 60 [expr {$yir - 0.16}] 60.3 [expr {$yir + 0.16}] \
@@ -266,11 +254,7 @@ foreach {name layer x1 y1 x2 y2} [list \
     iout0 metal3 [expr {[lindex $casx 0] + 4.63}] [expr {$dy + 22}] [expr {[lindex $casx 0] + 4.97}] [expr {$dy + 22.34}] \
     iout1 metal3 [expr {[lindex $casx 1] + 4.63}] [expr {$dy + 22}] [expr {[lindex $casx 1] + 4.97}] [expr {$dy + 22.34}] \
     iout2 metal3 [expr {[lindex $casx 2] + 4.63}] [expr {$dy + 22}] [expr {[lindex $casx 2] + 4.97}] [expr {$dy + 22.34}] \
-    iout3 metal3 [expr {[lindex $casx 3] + 4.63}] [expr {$dy + 22}] [expr {[lindex $casx 3] + 4.97}] [expr {$dy + 22.34}]] {
-    box values [u $x1] [u $y1] [u $x2] [u $y2]
-    label $name c $layer
-    port make [incr n]
-}
+    iout3 metal3 [expr {[lindex $casx 3] + 4.63}] [expr {$dy + 22}] [expr {[lindex $casx 3] + 4.97}] [expr {$dy + 22.34}]]
 
 # --- check and write ---
 check_and_write

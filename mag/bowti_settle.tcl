@@ -15,19 +15,8 @@
 #   jogs into the gap right of its ring and goes to its track on metal2. A strip on its own row's
 #   supply is bridged to the ring instead, and the rings of a row are joined by metal1 bars.
 
-# start from nothing: a cell left from an earlier run would be loaded and painted over
-file delete -force bowti_settle.mag
-load bowti_settle
-catch {cellname delete (UNNAMED)}
-units internal
-
-# --- helpers: microns to internal units (5 nm), rectangles and vias ---
 source [file join [file dirname [info script]] lib paint.tcl]
-# a kit device with its guard ring's lower-left corner at (x, y)
-proc device {name x y type args} {
-    box values [u $x] [u $y] [u $x] [u $y]
-    eval magic::gencell sky130::sky130_fd_pr__$type $name $args
-}
+begin bowti_settle
 
 # --- devices: name, kind, W, L, left strip, gate, right strip (widths as the schematic's units) ---
 # "-" is the row's own supply: the strip (or gate) is tied to the ring, and nothing goes to a track.

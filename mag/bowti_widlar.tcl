@@ -9,21 +9,9 @@
 #   NMOS row below: MNz (8 x 15/1, end fingers shorted to vss) | dummy | MNw (20 x 16.3/2) | dummy.
 #   Nets run as metal2 tracks through each row and metal3 columns between the rows.
 
-# start from nothing: a cell left from an earlier run would be loaded and painted over
-file delete -force bowti_widlar.mag
-load bowti_widlar
-catch {cellname delete (UNNAMED)}
-units internal
-
-# --- helpers: microns to internal units (5 nm), rectangles and vias ---
 source [file join [file dirname [info script]] lib paint.tcl]
-# a kit device with its guard ring's lower-left corner at (x, y), gate contacts on top, metal1 on the
-# ring's sides
-proc device {name x y type w l nf} {
-    box values [u $x] [u $y] [u $x] [u $y]
-    magic::gencell sky130::sky130_fd_pr__$type $name w $w l $l nf $nf topc 1 botc 0 guard 1 \
-        viagl 100 viagr 100
-}
+begin bowti_widlar
+
 # every gate of a device shorted to both ring sides in metal1 (a dummy)
 proc gates_to_ring {x0 y0 type w l nf} {
     set y [gate_y $y0 $w $type]
@@ -53,7 +41,7 @@ foreach kind $row {
         set w 41
         set y0 0
     }
-    device p[llength $units] $x $y0 pfet_01v8 $w 1 1
+    rowdevice p[llength $units] $x $y0 pfet_01v8 $w 1 1
     lappend units [list $kind $x $y0 $w]
     # the ring's sides on vdd
     via1 $x $ypv
@@ -99,7 +87,7 @@ hwire m2 $ypz1 [expr {[strip $first 1 1] - 0.16}] [expr {[strip $last 1 1] + 0.1
 
 # MPzc 20/0.5 (2 x 10): sources xz on the outer strips, drain v1 in the middle, gates on vcp
 set xzc $x
-device mpzc $xzc $yb pfet_01v8 10 0.5 2
+rowdevice mpzc $xzc $yb pfet_01v8 10 0.5 2
 via1 $xzc $ypv
 via1 [expr {$xzc + [ring_w 0.5 2]}] $ypv
 foreach s {0 2} { via1 [strip $xzc 0.5 $s] $yxz }
@@ -112,7 +100,7 @@ hwire m2 $yxz [expr {[strip $xz2 1 1] - 0.16}] [expr {[strip $xzc 0.5 2] + 0.16}
 # MPsw 1/0.15: vbp to vdd in sleep, its source on the ring, beside MPzc at the vbp track's height
 set xsw [expr {$xzc + [ring_w 0.5 2] + $gap}]
 set ypsw [expr {$yvbp - 0.975}]
-device mpsw $xsw $ypsw pfet_01v8 1 0.15 1
+rowdevice mpsw $xsw $ypsw pfet_01v8 1 0.15 1
 strip_to_ring [strip $xsw 0.15 0] $xsw $ypsw 1
 via1 [strip $xsw 0.15 1] $yvbp v v
 set yena [gate_y $ypsw 1 pfet_01v8]
@@ -130,7 +118,7 @@ rect nwell -0.265 -0.265 [expr {$xwell + 0.265}] [expr {[ring_h 41 pfet_01v8] + 
 # MNwc 20/0.5 (2 x 10): drain vbp in the middle, sources xw outside, gates on vg
 set yxwt [expr {$yb + 3.0}]
 set xwc [expr {$xwell + 1.6}]
-device mnwc $xwc $yb nfet_01v8 10 0.5 2
+rowdevice mnwc $xwc $yb nfet_01v8 10 0.5 2
 via1 [strip $xwc 0.5 1] $yvbp
 foreach s {0 2} { via1 [strip $xwc 0.5 $s] $yxwt }
 set ygw [gate_y $yb 10 nfet_01v8]
@@ -142,7 +130,7 @@ via2 $xxw $yxwt
 
 # MR: 2 x 2 of 1.2/4 as four fingers, strips vss mr1 sw mr1 vss, gates on vg
 set xmr [expr {$xwc + [ring_w 0.5 2] + $gap}]
-device mr $xmr $yb nfet_01v8 1.2 4 4
+rowdevice mr $xmr $yb nfet_01v8 1.2 4 4
 strip_to_ring [strip $xmr 4 0] $xmr $yb 1.2
 strip_to_ring [strip $xmr 4 4] [expr {$xmr + [ring_w 4 4]}] $yb 1.2
 set ymr1 [expr {$yb + 0.8}]
@@ -169,7 +157,7 @@ via2 $xvss [expr {$yb - 1.0}] v
 
 # MNsw 1/0.15 above MR's left end: v1 to vss in sleep, its drain on the v1 track
 set yns [expr {$yv1 - 0.975}]
-device mnsw $xmr $yns nfet_01v8 1 0.15 1
+rowdevice mnsw $xmr $yns nfet_01v8 1 0.15 1
 strip_to_ring [strip $xmr 0.15 1] [expr {$xmr + [ring_w 0.15 1]}] $yns 1
 via1 [strip $xmr 0.15 0] $yv1 v v
 set yenb [gate_y $yns 1 nfet_01v8]
@@ -191,7 +179,7 @@ set yv1s [expr {$yn + 7.5}]
 set x 0.0
 set nrow {}
 foreach {name w l nf} {mnz 15 1 10 dw0 16.3 2 2 mnw 16.3 2 20 dw1 16.3 2 2} {
-    device $name $x $yn nfet_01v8 $w $l $nf
+    rowdevice $name $x $yn nfet_01v8 $w $l $nf
     lappend nrow [list $name $x $w $l $nf]
     via1 $x $yvss
     via1 [expr {$x + [ring_w $l $nf]}] $yvss
@@ -260,11 +248,9 @@ foreach {name layer x1 y1 x2 y2} [list \
     sw metal2 30 [expr {$ysw_t - 0.16}] 30.3 [expr {$ysw_t + 0.16}] \
     mr1 metal2 [expr {$xmr + 6}] [expr {$ymr1 - 0.16}] [expr {$xmr + 6.3}] [expr {$ymr1 + 0.16}] \
     mnz1 metal2 [expr {$xmnz + 5}] [expr {$ymnz1 - 0.16}] [expr {$xmnz + 5.3}] [expr {$ymnz1 + 0.16}]] {
-    box values [u $x1] [u $y1] [u $x2] [u $y2]
-    label $name c $layer
+    tag $name $layer $x1 $y1 $x2 $y2
 }
-set n 0
-foreach {name layer x1 y1 x2 y2} [list \
+ports [list \
     vdd metal2 20 [expr {$ypv - 0.16}] 20.3 [expr {$ypv + 0.16}] \
     vss metal2 20 [expr {$yvss - 0.16}] 20.3 [expr {$yvss + 0.16}] \
     v1w metal2 30 [expr {$yn + 16.89}] 30.3 [expr {$yn + 17.21}] \
@@ -273,11 +259,7 @@ foreach {name layer x1 y1 x2 y2} [list \
     vcp metal2 [expr {[finger $xzc 0.5 0] + 0.2}] [expr {$ygc - 0.13}] [expr {[finger $xzc 0.5 0] + 0.5}] [expr {$ygc + 0.13}] \
     vg metal2 [expr {$xvg - 0.16}] [expr {$yb + 5}] [expr {$xvg + 0.16}] [expr {$yb + 5.3}] \
     ena metal2 [expr {[finger $xsw 0.15 0] - 0.16}] [expr {$yena - 0.13}] [expr {[finger $xsw 0.15 0] + 0.16}] [expr {$yena + 0.13}] \
-    enb metal2 [expr {[finger $xmr 0.15 0] - 0.16}] [expr {$yenb - 0.13}] [expr {[finger $xmr 0.15 0] + 0.16}] [expr {$yenb + 0.13}]] {
-    box values [u $x1] [u $y1] [u $x2] [u $y2]
-    label $name c $layer
-    port make [incr n]
-}
+    enb metal2 [expr {[finger $xmr 0.15 0] - 0.16}] [expr {$yenb - 0.13}] [expr {[finger $xmr 0.15 0] + 0.16}] [expr {$yenb + 0.13}]]
 
 # --- check and write ---
 check_and_write

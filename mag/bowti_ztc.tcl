@@ -9,23 +9,8 @@
 #     MPg2 = mpg1-xg in common centroid; MPgc (20/0.5, two fingers) on its right in the same n-well,
 #     MNsw beyond it; vg runs from MPgc's drain to MNsw's drain and down to MNg's gate line.
 
-# start from nothing: a cell left from an earlier run would be loaded and painted over
-file delete -force bowti_ztc.mag
-load bowti_ztc
-catch {cellname delete (UNNAMED)}
-units internal
-
-# --- helpers: microns to internal units (5 nm), rectangles and vias ---
 source [file join [file dirname [info script]] lib paint.tcl]
-# a kit device with its guard ring's lower-left corner at (x, y)
-proc device {name x y type args} {
-    box values [u $x] [u $y] [u $x] [u $y]
-    eval magic::gencell sky130::sky130_fd_pr__$type $name $args
-}
-proc label_at {name layer x1 y1 x2 y2} {
-    box values [u $x1] [u $y1] [u $x2] [u $y2]
-    label $name c $layer
-}
+begin bowti_ztc
 
 # --- MNg: 18 fingers of 0.57/0.5, pitch 0.79; strip s at xn(s), finger f's gate pad centred at xn(f) + 0.395 ---
 proc xn {s} { return [expr {0.57 + 0.79 * $s}] }
@@ -116,22 +101,18 @@ vwire m2 $xgc $ygl [expr {$yvg + 0.16}]
 via1 $xgc $ygl h
 
 # --- labels: internal nets by their schematic names, then the ports in the schematic's order ---
-label_at mng1 metal2 7.0 [expr {$yline(mng1) - 0.16}] 7.3 [expr {$yline(mng1) + 0.16}]
-label_at mng2 metal2 7.0 [expr {$yline(mng2) - 0.16}] 7.3 [expr {$yline(mng2) + 0.16}]
-label_at mng3 metal2 7.0 [expr {$yline(mng3) - 0.16}] 7.3 [expr {$yline(mng3) + 0.16}]
-label_at mpg1 metal2 4.0 [expr {$ypl(mpg1) - 0.16}] 4.3 [expr {$ypl(mpg1) + 0.16}]
-label_at xg metal2 9.5 [expr {$ypl(xg) - 0.16}] 9.8 [expr {$ypl(xg) + 0.16}]
-set n 0
-foreach {name layer x1 y1 x2 y2} [list \
+tag mng1 metal2 7.0 [expr {$yline(mng1) - 0.16}] 7.3 [expr {$yline(mng1) + 0.16}]
+tag mng2 metal2 7.0 [expr {$yline(mng2) - 0.16}] 7.3 [expr {$yline(mng2) + 0.16}]
+tag mng3 metal2 7.0 [expr {$yline(mng3) - 0.16}] 7.3 [expr {$yline(mng3) + 0.16}]
+tag mpg1 metal2 4.0 [expr {$ypl(mpg1) - 0.16}] 4.3 [expr {$ypl(mpg1) + 0.16}]
+tag xg metal2 9.5 [expr {$ypl(xg) - 0.16}] 9.8 [expr {$ypl(xg) + 0.16}]
+ports [list \
     vdd metal2 6.0 [expr {$ypl(vdd) - 0.16}] 6.3 [expr {$ypl(vdd) + 0.16}] \
     vss metal2 7.0 [expr {$yline(vss) - 0.16}] 7.3 [expr {$yline(vss) + 0.16}] \
     vbp metal1 4.0 $gp0 4.3 $gp1 \
     vcp metal1 [expr {$xc + 1.2}] [expr {$yp + 10.68}] [expr {$xc + 1.5}] [expr {$yp + 10.91}] \
     vg metal2 [expr {$xgc - 0.16}] 2.0 [expr {$xgc + 0.16}] 2.3 \
-    enb metal2 [expr {$xw + 1.3}] [expr {$yenb - 0.16}] [expr {$xw + 1.6}] [expr {$yenb + 0.16}]] {
-    label_at $name $layer $x1 $y1 $x2 $y2
-    port make [incr n]
-}
+    enb metal2 [expr {$xw + 1.3}] [expr {$yenb - 0.16}] [expr {$xw + 1.6}] [expr {$yenb + 0.16}]]
 
 # --- check and write ---
 check_and_write

@@ -1,7 +1,38 @@
-# Helpers shared by the leaf scripts: microns to Magic's internal units (5 nm), rectangles, wires
-# and the two via stacks, each drawn directly (the kit's via helpers paint nothing under `units
-# microns`); the geometry of single-finger rows; and the closing DRC and write. Sourced by every
-# mag/bowti_*.tcl; run under `units internal`.
+# Helpers shared by the layout scripts: the cell's start, the kit's device generator, microns to
+# Magic's internal units (5 nm), rectangles, wires and the two via stacks, each drawn directly (the
+# kit's via helpers paint nothing under `units microns`); the geometry of single-finger rows; and
+# the closing DRC and write. Sourced by every mag/bowti*.tcl.
+
+# start CELL from nothing (a cell left from an earlier run would be loaded and painted over), in
+# internal units: the generator's guard ring collapses under `units microns`
+proc begin {cell} {
+    file delete -force $cell.mag
+    load $cell
+    catch {cellname delete (UNNAMED)}
+    units internal
+}
+# a kit device with its guard ring's lower-left corner at (x, y)
+proc device {name x y type args} {
+    box values [u $x] [u $y] [u $x] [u $y]
+    eval magic::gencell sky130::sky130_fd_pr__$type $name $args
+}
+# a net name on a piece of metal
+proc tag {name layer x1 y1 x2 y2} {
+    box values [u $x1] [u $y1] [u $x2] [u $y2]
+    label $name c $layer
+}
+# the cell's ports, each a name, a layer and a box, numbered in the schematic's .subckt order
+proc ports {list} {
+    set n 0
+    foreach {name layer x1 y1 x2 y2} $list {
+        tag $name $layer $x1 $y1 $x2 $y2
+        port make [incr n]
+    }
+}
+# a device of a row: gate contacts on top, metal1 on the ring's left and right sides
+proc rowdevice {name x y type w l nf} {
+    device $name $x $y $type w $w l $l nf $nf topc 1 botc 0 guard 1 viagl 100 viagr 100
+}
 
 proc u {x} { return [expr {int(round($x * 200))}] }
 proc rect {layer x1 y1 x2 y2} {
