@@ -11,8 +11,15 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml %.corners.toml,$(CONFIGS))
 
+# Python packages the measurement code, the model and the tests import go into a virtual environment
+# under build/ (a stock Debian interpreter refuses pip into the system); its bin leads PATH, so the
+# benches' post scripts (python3 benches/measure.py) run in it too
+VENV := build/venv
+PY_PACKAGES := numpy pytest
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
 .DELETE_ON_ERROR:
-.PHONY: all netlists layout sim test unit signoff crossings mc datasheet clean
+.PHONY: all netlists layout venv sim test unit signoff crossings mc datasheet clean
 
 all: netlists layout
 
@@ -26,6 +33,13 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 
 layout: $(LAYOUTS)
 
+venv: $(VENV)/.installed
+
+$(VENV)/.installed:
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install --quiet $(PY_PACKAGES)
+	@touch $@
+
 # one Magic script a drawn leaf; each runs its own DRC and fails the build on any error
 build/mag/%.mag: mag/%.tcl mag/lib/paint.tcl
 	@mkdir -p build/mag
@@ -36,13 +50,14 @@ build/mag/%.mag: mag/%.tcl mag/lib/paint.tcl
 # the top places the drawn leaves: they are built first
 build/mag/bowti.mag: $(filter-out build/mag/bowti.mag,$(LAYOUTS))
 
-sim: netlists
+# the op bench on what bowti.toml simulates: the leaves' netlists and the drawn layouts
+sim: netlists layout venv
 	signoff sim signoff/bowti.toml op --corner tt
 
-unit:
+unit: venv
 	python3 -m pytest -q tests
 
-signoff: netlists layout
+signoff: netlists layout venv
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
 test: netlists layout unit signoff
@@ -50,11 +65,11 @@ test: netlists layout unit signoff
 	@cat signoff/pending
 
 # skewed corners and fast at low supply; not part of CI, results go in doc/crossings.md
-crossings: netlists layout
+crossings: netlists layout venv
 	signoff run crossings/bowti_crossings.toml -j 2; status=$$?; signoff run crossings/bowti_crossings_probes.toml -j 2 && exit $$status
 
 # the absolute spread under mismatch, 200 samples at ss 1.62 V -40 C; not part of CI (doc/design_review.rst, R15)
-mc: netlists
+mc: netlists layout venv
 	signoff run crossings/bowti_mc.toml -j 2
 
 # what CI cannot run, from the model (model/, doc/model.md): the model bench nominal at the three
@@ -62,7 +77,7 @@ mc: netlists
 # mismatch estimate checked against make mc's 200 samples (run make mc first) and the noise spectrum
 # checked against the macro's .noise. Not part of CI; two simulations at a time.
 MODEL := build/model
-model: netlists layout
+model: netlists layout venv
 	signoff sim signoff/bowti.toml model --corner tt,ss_cold,ff_hot -j 2 --out $(MODEL)/nominal
 	signoff sim signoff/bowti.toml model --corner ss_cold --samples 200 -j 2 --out $(MODEL)/samples
 	python3 -m model report $(MODEL)/nominal/spec/model $(MODEL)/samples/spec/model build/signoff/bowti_mc/report.json $(MODEL)/model.json
@@ -72,15 +87,10 @@ model: netlists layout
 # 200 mismatch samples, and a picture of the top cell's layout (bowti once drawn, else bowti_outmir).
 # Not part of CI; matplotlib goes into a venv under build/. Two simulations at a time, one run at a time.
 DATASHEET := build/datasheet
-VENV := build/venv
 LAYOUT_TOP := $(if $(wildcard mag/bowti.tcl),bowti,bowti_outmir)
 LYP := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 
-$(VENV)/bin/python:
-	python3 -m venv $(VENV)
-	$(VENV)/bin/pip install --quiet matplotlib numpy
-
-datasheet: netlists layout $(VENV)/bin/python
+datasheet: netlists layout venv
 	@mkdir -p $(DATASHEET) doc/img
 	signoff sim signoff/bowti.toml drift --corner tt,ss_cold,ff_hot -j 2 --out $(DATASHEET)/drift
 	signoff sim signoff/bowti.toml wake noise psrr --corner tt -j 2 --out $(DATASHEET)/tt
@@ -92,6 +102,7 @@ datasheet: netlists layout $(VENV)/bin/python
 	@test -s $(DATASHEET)/$(LAYOUT_TOP).gds || { tail -20 $(DATASHEET)/gds.log; echo "no GDS of $(LAYOUT_TOP)"; exit 1; }
 	QT_QPA_PLATFORM=offscreen klayout -z -nc -rx -r benches/layout_png.py -rd gds=$(DATASHEET)/$(LAYOUT_TOP).gds \
 		-rd lyp=$(LYP) -rd png=$(DATASHEET)/layout_raw.png
+	$(VENV)/bin/python -m pip install --quiet matplotlib
 	$(VENV)/bin/python benches/plots.py --runs $(DATASHEET) --out doc/img --model build/model/model.json
 
 clean:

@@ -125,7 +125,9 @@ met, with its best figure, its reason and where its attempts are recorded.
 
 Two commands do all the set-up on a fresh machine, from the repository root:
 
-- `make sim` netlists the leaves and runs the macro at typical, printing its op figures.
+- `make sim` netlists the leaves, builds the layouts the configuration simulates (the drawn leaves
+  and the top) and a Python environment under build/venv (NumPy, pytest), then runs the macro at
+  typical, printing its op figures.
 - `make test` runs all that CI runs: the netlists and the layouts from source (`make netlists`,
   `make layout`), the tests of the measurement code (`python3 -m pytest tests`), `signoff run` on
   each configuration in signoff/, and the pending list.
