@@ -17,6 +17,7 @@ NS = 1e-9
 NA = 1e-9
 PA = 1e-12
 SETTLE = 0.01
+CODES = (0, 1, 2, 3)
 
 
 class DataError(Exception):
@@ -240,11 +241,20 @@ def bypass_lines(t, fast, start, vdd, name="fast_fell_us"):
 
 # Running-state guard
 
-def outside(values, where):
-    """Reason why an output lies outside 5..20 uA, or None."""
-    for name, value in zip(OUTPUTS, values):
-        if not BAND[0] <= value <= BAND[1]:
-            return f"{name} = {value / UA:.4g} uA {where}, outside 5..20 uA"
+def scale(code):
+    """An output's current at this code against its receive current (code 1): (3 + code) quarters."""
+    if code not in CODES:
+        raise DataError(f"code {code!r} is not one of {CODES}")
+    return (3 + code) / 4
+
+
+def outside(values, where, codes=(1, 1, 1, 1)):
+    """Reason why an output lies outside its running band (5..20 uA at code 1, scaled with the
+    output's code), or None."""
+    for name, value, code in zip(OUTPUTS, values, codes):
+        low, high = BAND[0] * scale(code), BAND[1] * scale(code)
+        if not low <= value <= high:
+            return f"{name} = {value / UA:.4g} uA {where}, outside {low / UA:.4g}..{high / UA:.4g} uA"
     return None
 
 
@@ -434,19 +444,38 @@ def bench_drift(folder):
     return lines + figures("tc_ppm", drift), 0
 
 
+# the wake bench's runs: receive (code 1, the datasheet's curve) first, then every output at code 0
+# and at code 3 (the steered quarters' gates on gp at both ends of the ladder)
+WAKE_RUNS = (("wake", 1), ("wake_c0", 0), ("wake_c3", 3))
+
+
 def bench_wake(folder):
+    lines, status = [], 0
+    for stem, code in WAKE_RUNS:
+        extra, failed = wake_run(folder, stem, code)
+        lines += extra
+        if failed:
+            return lines, failed
+    return lines, status
+
+
+def wake_run(folder, stem, code):
     vdd = supply()
-    dc = read_point(os.path.join(folder, "wake_op.txt"), OUTPUTS)
-    lines = figures("iout_ua", dc, UA)
-    reason = outside(dc, "at the DC operating point with en high")
+    dc = read_point(os.path.join(folder, f"{stem}_op.txt"), OUTPUTS)
+    # the receive run's currents are the bench's iout_ua; the other codes' go into a note
+    if code == 1:
+        lines = figures("iout_ua", dc, UA)
+    else:
+        lines = [f"note: {stem}: every output at code {code}, " + " ".join(f"{i / UA:.4g}" for i in dc) + " uA"]
+    reason = outside(dc, "at the DC operating point with en high", (code,) * 4)
     if reason:
         return halted(lines, reason)
-    t, found = read_table(os.path.join(folder, "wake.txt"), ("ven",) + OUTPUTS + ("fast",), "time")
+    t, found = read_table(os.path.join(folder, f"{stem}.txt"), ("ven",) + OUTPUTS + ("fast",), "time")
     edge = crossing(t, found["ven"], 0.5 * vdd, rising=True)
     if edge is None:
-        raise DataError(f"wake.txt: ven never rises through {0.5 * vdd:g} V")
+        raise DataError(f"{stem}.txt: ven never rises through {0.5 * vdd:g} V")
     if t[-1] < edge + 20 * US:
-        raise DataError(f"wake.txt ends {(t[-1] - edge) / US:g} us after the enable edge, needs 20 us")
+        raise DataError(f"{stem}.txt ends {(t[-1] - edge) / US:g} us after the enable edge, needs 20 us")
     # against the DC current: an error frozen by an early opening never settles
     wake = [settling(t, found[name], edge, value) for name, value in zip(OUTPUTS, dc)]
     extra, status = bypass_lines(t, found["fast"], edge, vdd, "t_open_us")
@@ -516,7 +545,23 @@ def bench_psens(folder):
     for name, typical in zip(OUTPUTS, iout):
         change = at(x, found[name], 1.98, "psens.txt") - at(x, found[name], 1.62, "psens.txt")
         sensitivity.append(100 * abs(change) / (typical * 0.36))
-    return lines + figures("pct_per_v", sensitivity), 0
+    lines += figures("pct_per_v", sensitivity)
+    return lines + figures("slope_max", [local_slope(x, found[name], typical) for name, typical
+                                         in zip(OUTPUTS, iout)]), 0
+
+
+# the local slope is taken over steps of this much supply: finer, the sweep's own solver noise shows
+SLOPE_STEP = 0.02
+
+
+def local_slope(v, current, typical, low=1.62, high=1.98, step=SLOPE_STEP):
+    """Steepest magnitude of the current's slope against the supply over low..high, in %/V of the
+    typical current, each slope over one step of supply."""
+    if not typical > 0:
+        raise DataError(f"typical current {typical / UA:g} uA: must be positive")
+    points = np.arange(low, high + step / 2, step)
+    values = np.interp(points, v, current)
+    return float(np.max(np.abs(np.diff(values))) / step / typical * 100)
 
 
 def spectrum(folder, stem, names):
@@ -609,7 +654,22 @@ def bench_psrr(folder):
         return halted(lines, reason)
     rejection = [-20 * math.log10(loglog_at(f, found[name], 1e6, "psrr.txt") / typical)
                  for name, typical in zip(responses, iout)]
-    return lines + figures("psrr_db", rejection), 0
+    band = [band_rejection(f, found[name], typical) for name, typical in zip(responses, iout)]
+    return lines + figures("psrr_db", rejection) + figures("band_db", band), 0
+
+
+# the band judged by psrr_band: the worst rejection from 10 kHz to 300 kHz
+BAND_HZ = (1e4, 3e5)
+
+
+def band_rejection(f, response, typical, band=BAND_HZ):
+    """Worst (least) rejection over the band, in dB against the output's DC current, from the sweep's
+    points inside it and its two ends."""
+    covers(f, band[0], band[1], "psrr.txt band")
+    inside = (f > band[0]) & (f < band[1])
+    worst = max([loglog_at(f, response, band[0], "psrr.txt"), loglog_at(f, response, band[1], "psrr.txt")]
+                + [float(v) for v in np.abs(response[inside])])
+    return -20 * math.log10(worst / typical)
 
 
 def return_ratio(tv, ti):
@@ -725,6 +785,204 @@ def bench_mismatch(folder):
         lines += figures("d23_pct", [200 * (i2 - i3) / (i2 + i3)])
         # the sample's absolute current, one value a sample for the spread's statistic
         lines += figures("iavg_ua", [(i0 + i1 + i2 + i3) / 4], UA)
+        # the code-3 to code-1 ratio of each output, from two operating points of the same sample
+        one = read_point(os.path.join(folder, "mismatch_c1.txt"), OUTPUTS)
+        three = read_point(os.path.join(folder, "mismatch_c3.txt"), OUTPUTS)
+        reason = outside(one, "at the code-1 operating point") or \
+            outside(three, "at the code-3 operating point", (3,) * 4)
+        if reason:
+            return halted(lines, reason)
+        for k, (low, high) in enumerate(zip(one, three)):
+            lines += figures(f"ratio3_{k}_pct", [ratio_error(high, low, 3)])
+    return lines, 0
+
+
+def ratio_error(current, receive, code):
+    """An output's current at a code against (3 + code)/4 times its code-1 current, in percent, signed."""
+    if not receive > 0:
+        raise DataError(f"code-1 current {receive / UA:g} uA: must be positive")
+    return 100.0 * (current / (scale(code) * receive) - 1)
+
+
+def bench_ratio(folder):
+    """Every code on every output: the currents, each against (3 + code)/4 times the output's
+    code-1 current, and the supply current at code 0 and code 3."""
+    names = OUTPUTS + ("idd",)
+    points = {code: read_point(os.path.join(folder, f"ratio_{code}.txt"), names) for code in CODES}
+    lines, status = [], 0
+    for code in CODES:
+        iout = points[code][:4]
+        lines += [f"note: every output at code {code}"] + figures("iout_ua", iout, UA)
+        reason = outside(iout, f"at code {code}", (code,) * 4)
+        if reason:
+            return halted(lines, reason)
+    receive = points[1][:4]
+    for code in (0, 2, 3):
+        lines += figures("error_pct", [ratio_error(value, base, code)
+                                       for value, base in zip(points[code][:4], receive)])
+    for code in (0, 3):
+        idd = points[code][4]
+        if idd <= 0:
+            raise DataError(f"ratio_{code}.txt: idd = {idd / UA:g} uA; the supply current drawn is positive as named")
+        lines += figures("idd_ua", [idd], UA)
+    return lines, status
+
+
+def pulse(t, v, vdd, what):
+    """Start and end (through vdd/2) of the first low pulse of a driver that starts high."""
+    fall = crossing(t, v, 0.5 * vdd, rising=False)
+    if fall is None:
+        raise DataError(f"{what}: the driver never falls through {0.5 * vdd:g} V")
+    rise = crossing(t[t > fall], v[t > fall], 0.5 * vdd, rising=True)
+    if rise is None:
+        raise DataError(f"{what}: the driver never rises again after its fall")
+    return fall, rise
+
+
+# a glitch bench's pulse: 10 ns at half the supply, within the driver's own 1 ns edges
+GLITCH = (9.5 * NS, 10.5 * NS)
+
+
+def bench_glitch(folder):
+    """A 10 ns low pulse on en, awake: each output's largest excursion from its current before it."""
+    vdd = supply()
+    t, found = read_table(os.path.join(folder, "glitch.txt"), ("ven",) + OUTPUTS + ("fast",), "time")
+    fall, rise = pulse(t, found["ven"], vdd, "glitch.txt")
+    if not GLITCH[0] <= rise - fall <= GLITCH[1]:
+        raise DataError(f"glitch.txt: the pulse lasts {(rise - fall) / NS:g} ns, not 10 ns")
+    if fall - t[0] < 1 * US or t[-1] - rise < 3 * US:
+        raise DataError("glitch.txt: needs 1 us before the pulse and 3 us after it")
+    before = [mean_over(t, found[name], fall - 1 * US, fall) for name in OUTPUTS]
+    lines = figures("iout_ua", before, UA)
+    reason = outside(before, "over the 1 us before the pulse")
+    if reason:
+        return halted(lines, reason)
+    excursion = [100 * deviation(t, found[name], fall, t[-1], value) / value
+                 for name, value in zip(OUTPUTS, before)]
+    lines += figures("dev_pct", excursion)
+    slept = segment(t, found["fast"], fall, t[-1])[1].max() > 0.5 * vdd
+    lines.append(f"note: the bypass {'closed' if slept else 'stayed open'} after the pulse")
+    return lines, 0
+
+
+# the supply steps: (name, the supply before, after); en high throughout
+STEPS = (("step_dn", 1.8, 1.62), ("step_up", 1.62, 1.98))
+
+
+def bench_supplystep(folder):
+    """10 ns supply steps with en high: each output's time from the step to within 1 % of its DC
+    current at the new supply."""
+    lines, status = [], 0
+    for stem, before, after in STEPS:
+        dc = read_point(os.path.join(folder, f"{stem}_op.txt"), OUTPUTS)
+        lines += [f"note: {stem}: {before:g} to {after:g} V"] + figures("iout_ua", dc, UA)
+        reason = outside(dc, f"at the DC operating point at {after:g} V")
+        if reason:
+            return halted(lines, reason)
+        t, found = read_table(os.path.join(folder, f"{stem}.txt"), ("supply",) + OUTPUTS + ("fast",), "time")
+        supply_trace = found["supply"]
+        if abs(supply_trace[0] - before) > 1e-3 or abs(supply_trace[-1] - after) > 1e-3:
+            raise DataError(f"{stem}.txt: the supply runs {supply_trace[0]:g} to {supply_trace[-1]:g} V, "
+                            f"not {before:g} to {after:g} V")
+        edge = crossing(t, supply_trace, 0.5 * (before + after), rising=after > before)
+        if edge is None:
+            raise DataError(f"{stem}.txt: the supply never steps")
+        if t[-1] < edge + 10 * US:
+            raise DataError(f"{stem}.txt ends {(t[-1] - edge) / US:g} us after the step, needs 10 us")
+        lines += figures("t_step_us", [settling(t, found[name], edge, value)
+                                       for name, value in zip(OUTPUTS, dc)], US)
+        extra, failed = bypass_lines(t, found["fast"], edge, after)
+        lines += extra
+        status = status or failed
+    return lines, status
+
+
+# the mode changes: (run, codes before, codes after), each at 8 MHz and at 50 MHz; one output, three
+# with one unchanged, all four, between code 1 and code 3 in both directions
+MODE_CASES = (
+    ("one_up", (1, 1, 1, 1), (3, 1, 1, 1)),
+    ("one_dn", (3, 1, 1, 1), (1, 1, 1, 1)),
+    ("three_up", (1, 1, 1, 1), (3, 3, 3, 1)),
+    ("three_dn", (3, 3, 3, 1), (1, 1, 1, 1)),
+    ("four_up", (1, 1, 1, 1), (3, 3, 3, 3)),
+    ("four_dn", (3, 3, 3, 3), (1, 1, 1, 1)),
+)
+MODE_CLOCKS = (("8m", 8e6), ("50m", 50e6))
+# the operating points the runs end at, by their codes
+MODE_POINTS = {(1, 1, 1, 1): "mode_1111", (3, 1, 1, 1): "mode_3111", (3, 3, 3, 1): "mode_3331",
+               (3, 3, 3, 3): "mode_3333"}
+
+
+def mode_sequence(t, vtx, hold, vdd, period, what):
+    """The tx-equivalent edge, and a check that hold rose three cycles after it and fell later."""
+    edge = crossing(t, vtx, 0.5 * vdd, rising=True)
+    if edge is None:
+        raise DataError(f"{what}: the tx-equivalent edge never rises")
+    up = crossing(t, hold, 0.5 * vdd, rising=True)
+    if up is None or abs(up - edge - 3 * period) > 0.25 * period:
+        raise DataError(f"{what}: hold does not rise three cycles after the tx edge")
+    down = crossing(t[t > up], hold[t > up], 0.5 * vdd, rising=False)
+    if down is None:
+        raise DataError(f"{what}: hold never falls")
+    return edge
+
+
+def bench_modechange(folder):
+    """Codes changed under hold with the control logic's sequence: the changed outputs' time to 1 % of
+    their new current, the unchanged outputs' largest excursion and their time back within 1 %, and
+    the bypass's opening, each from the tx-equivalent edge."""
+    vdd = supply()
+    points = {}
+    for codes, stem in MODE_POINTS.items():
+        points[codes] = read_point(os.path.join(folder, f"{stem}.txt"), OUTPUTS)
+        reason = outside(points[codes], f"at the operating point of codes {codes}", codes)
+        if reason:
+            return halted(figures("iout_ua", points[codes], UA), reason)
+    lines, status = figures("iout_ua", points[(1, 1, 1, 1)], UA), 0
+    for clock, frequency in MODE_CLOCKS:
+        for case, before, after in MODE_CASES:
+            stem = f"mode_{case}_{clock}"
+            t, found = read_table(os.path.join(folder, f"{stem}.txt"), ("vtx", "vhold") + OUTPUTS + ("fast",), "time")
+            edge = mode_sequence(t, found["vtx"], found["vhold"], vdd, 1 / frequency, f"{stem}.txt")
+            if t[-1] < edge + 5 * US:
+                raise DataError(f"{stem}.txt ends {(t[-1] - edge) / US:g} us after the tx edge, needs 5 us")
+            final = points[after]
+            changed = [k for k in range(4) if before[k] != after[k]]
+            kept = [k for k in range(4) if before[k] == after[k]]
+            lines.append(f"note: {stem}: codes {before} to {after}")
+            lines += figures("t_change_us", [settling(t, found[OUTPUTS[k]], edge, final[k]) for k in changed], US)
+            lines += figures("dev_pct", [100 * deviation(t, found[OUTPUTS[k]], edge, t[-1], final[k]) / final[k]
+                                         for k in kept])
+            lines += figures("t_kept_us", [settling(t, found[OUTPUTS[k]], edge, final[k]) for k in kept], US)
+            extra, failed = bypass_lines(t, found["fast"], edge, vdd, "t_open_us")
+            lines += extra
+            status = status or failed
+    return lines, status
+
+
+def bench_caps(folder):
+    """Each output's capacitance at its operating voltage with the load removed, from the current an
+    AC drive of that output alone draws, and gp's share off vdd when the supply moves."""
+    vdd = supply()
+    iout = read_point(os.path.join(folder, "caps_op.txt"), OUTPUTS)
+    lines = figures("iout_ua", iout, UA)
+    reason = outside(iout, "at the loaded operating point")
+    if reason:
+        return halted(lines, reason)
+    cout = []
+    for k in range(4):
+        f, found = read_table(os.path.join(folder, f"caps_{k}.txt"), ("y",), "frequency")
+        y = np.asarray(found["y"], complex)
+        if not np.iscomplexobj(found["y"]):
+            raise DataError(f"caps_{k}.txt: the admittance is not complex")
+        omega = 2 * np.pi * f[-1]
+        if y[-1].imag <= 0:
+            raise DataError(f"caps_{k}.txt: the output is not capacitive ({y[-1].imag:g} S imaginary)")
+        cout.append(y[-1].imag / omega)
+    lines += figures("cout_ff", cout, 1e-15)
+    f, found = read_table(os.path.join(folder, "caps_gp.txt"), ("gp",), "frequency")
+    gain = loglog_at(f, 1 - np.asarray(found["gp"], complex), 1e5, "caps_gp.txt")
+    lines += figures("gp_off_pct", [100 * gain])
     return lines, 0
 
 
@@ -883,6 +1141,11 @@ BENCHES = {
     "startup": bench_startup,
     "mismatch": bench_mismatch,
     "ztc": bench_ztc,
+    "ratio": bench_ratio,
+    "glitch": bench_glitch,
+    "supplystep": bench_supplystep,
+    "modechange": bench_modechange,
+    "caps": bench_caps,
 }
 
 

@@ -4,6 +4,8 @@
 * signoff adds the models (mismatch on), .temp, .option seed, .param vdd and the leaf cells
 .include spice/bowti.spice
 .include benches/load.spice
+.include benches/rx.spice
+.include benches/running.spice
 
 * --- options ---
 .option method=gear
@@ -18,7 +20,8 @@ Ven en_drv 0 PWL(0 0 {ton} 0 {ton+tedge} {vdd})
 Ren en_drv en 2k
 
 * --- device under test ---
-Xdut vdd 0 en out0 out1 out2 out3 bowti
+Xdut vdd 0 en hold code0[0] code0[1] code1[0] code1[1] code2[0] code2[1] code3[0] code3[1]
++ out0 out1 out2 out3 bowti
 
 * output sense and loads
 Vs0 out0 ld0 0
@@ -44,5 +47,21 @@ let fast = v(xdut.fast)
 set wr_singlescale
 set wr_vecnames
 wrdata mismatch.txt ven i0 i1 i2 i3 fast
+
+* the code-3 to code-1 ratio of the same sample, from two operating points (running.spice's start
+* guesses), every output at the code
+foreach code 1 3
+  alterparam code0=$code
+  alterparam code1=$code
+  alterparam code2=$code
+  alterparam code3=$code
+  reset
+  op
+  let i0 = i(vs0)
+  let i1 = i(vs1)
+  let i2 = i(vs2)
+  let i3 = i(vs3)
+  wrdata mismatch_c{$code}.txt i0 i1 i2 i3
+end
 .endc
 .end

@@ -4,6 +4,7 @@
 * signoff adds the models, .temp, .option seed, .param vdd and the leaf cells
 .include spice/bowti.spice
 .include benches/load.spice
+.include benches/rx.spice
 .include benches/running.spice
 
 * --- sources ---
@@ -12,7 +13,8 @@ Vdd vdd 0 DC {vdd}
 Ren vdd en 2k
 
 * --- device under test ---
-Xdut vdd 0 en out0 out1 out2 out3 bowti
+Xdut vdd 0 en hold code0[0] code0[1] code1[0] code1[1] code2[0] code2[1] code3[0] code3[1]
++ out0 out1 out2 out3 bowti
 
 * output sense and loads
 Vs0 out0 ld0 0

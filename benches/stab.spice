@@ -3,6 +3,7 @@
 * --- includes ---
 * signoff adds the models, .temp, .option seed, .param vdd and the leaf cells
 .include benches/load.spice
+.include benches/rx.spice
 
 * --- sources ---
 Vdd vdd 0 DC {vdd}
@@ -13,6 +14,10 @@ Ren vdd en 2k
 Vss vss 0 0
 * enable buffer
 Xbuf vdd vss en ena enb bowti_enbuf
+
+* input buffers on vdd for hold and the eight code bits
+Xin vdd vss hold code0[0] code0[1] code1[0] code1[1] code2[0] code2[1] code3[0] code3[1] holdi
++ sel0_0 sel0_1 sel1_0 sel1_1 sel2_0 sel2_1 sel3_0 sel3_1 bowti_inbuf
 
 * ZTC level: MNg on a loop copy gives the triode gate level vg
 Xztc vdd vss vbp vcp vg enb bowti_ztc
@@ -27,10 +32,11 @@ Xcas vdd vss v1 vbp vcp ena enb bowti_casbias
 Xcor vdd vss v1 vg vcp iref ena enb bowti_corr
 
 * distribution mirror
-Xout vdd vss iref vcp ena enb fast gp iout0 iout1 iout2 iout3 bowti_outmir
+Xout vdd vss iref vcp ena enb fast gp iout0 iout1 iout2 iout3
++ sel0_0 sel0_1 sel1_0 sel1_1 sel2_0 sel2_1 sel3_0 sel3_1 bowti_outmir
 
 * bypass of the filtered gate line
-Xset vdd vss iref gp ena enb fast bowti_settle
+Xset vdd vss iref gp ena enb fast holdi bowti_settle
 
 * inter-block wires: the drawn top's extraction (mag/bowti.tcl, `signoff extract`), each net's added
 * capacitance lumped to vss; this bench opens the loop, so it joins the leaves itself and cannot

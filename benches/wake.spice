@@ -1,9 +1,11 @@
-* BOWTI wake: output currents after the enable edge, against the DC current of the same deck
+* BOWTI wake: output currents after the enable edge, against the DC current of the same deck; every
+* output at code 1 (receive), then at code 0 and at code 3
 
 * --- includes ---
 * signoff adds the models, .temp, .option seed, .param vdd and the leaf cells
 .include spice/bowti.spice
 .include benches/load.spice
+.include benches/rx.spice
 .include benches/running.spice
 
 * --- options ---
@@ -19,7 +21,8 @@ Ven en_drv 0 PWL(0 {(1-asleep)*vdd} {ton} {(1-asleep)*vdd} {ton+tedge} {vdd})
 Ren en_drv en 2k
 
 * --- device under test ---
-Xdut vdd 0 en out0 out1 out2 out3 bowti
+Xdut vdd 0 en hold code0[0] code0[1] code1[0] code1[1] code2[0] code2[1] code3[0] code3[1]
++ out0 out1 out2 out3 bowti
 
 * output sense and loads
 Vs0 out0 ld0 0
@@ -59,5 +62,32 @@ let i2 = i(vs2)
 let i3 = i(vs3)
 let fast = v(xdut.fast)
 wrdata wake.txt ven i0 i1 i2 i3 fast
+
+* the same at code 0 and at code 3 on every output: the steered quarters load gp alike at every code
+foreach code 0 3
+  alterparam code0=$code
+  alterparam code1=$code
+  alterparam code2=$code
+  alterparam code3=$code
+  alterparam asleep=0
+  reset
+  op
+  let i0 = i(vs0)
+  let i1 = i(vs1)
+  let i2 = i(vs2)
+  let i3 = i(vs3)
+  let fast = v(xdut.fast)
+  wrdata wake_c{$code}_op.txt i0 i1 i2 i3 fast
+  alterparam asleep=1
+  reset
+  tran 10n 40u 0 10n
+  let ven = v(en_drv)
+  let i0 = i(vs0)
+  let i1 = i(vs1)
+  let i2 = i(vs2)
+  let i3 = i(vs3)
+  let fast = v(xdut.fast)
+  wrdata wake_c{$code}.txt ven i0 i1 i2 i3 fast
+end
 .endc
 .end

@@ -22,6 +22,7 @@ LEAF_NODESET = re.compile(r"\s*v\(xdut\.\w+\.\w+\)=\S+")
 PROJECT_FILES = {
     "load.spice": os.path.join(ROOT, "benches", "load.spice"),
     "running.spice": os.path.join(ROOT, "benches", "running.spice"),
+    "rx.spice": os.path.join(ROOT, "benches", "rx.spice"),
 }
 
 

@@ -101,8 +101,11 @@ def case_wake(folder, currents=RUN, edge=EDGE, stop=25 * US, opens=1.5 * US, dc=
     ven = np.clip((t - (edge - 5e-9)) / 10e-9, 0, 1) * 1.8
     outputs = [settle(t, edge, i, tau, overshoot=k == 3) for k, (i, tau) in enumerate(zip(currents, TAUS))]
     fast = np.where(t < edge, 1.8, bypass(t, None if opens is None else edge + opens))
-    case_point(folder / "wake_op.txt", currents if dc is None else dc)
-    write(folder / "wake.txt", ("time", "ven", "i0", "i1", "i2", "i3", "fast"), [t, ven, *outputs, fast])
+    # the receive run, then every output at code 0 and at code 3: the same shapes, scaled
+    for stem, factor in (("wake", 1.0), ("wake_c0", 0.75), ("wake_c3", 1.5)):
+        case_point(folder / f"{stem}_op.txt", [factor * i for i in (currents if dc is None else dc)])
+        write(folder / f"{stem}.txt", ("time", "ven", "i0", "i1", "i2", "i3", "fast"),
+              [t, ven, *[factor * i for i in outputs], fast])
 
 
 def case_sleep(folder, currents=RUN, stop=10 * US, fall=2 * US):
@@ -181,6 +184,9 @@ def case_mismatch(folder, currents=(10.1e-6, 9.9e-6, 9.8e-6, 10.2e-6), ring=Fals
     if ring:
         outputs[2] = outputs[2] * (1 + 0.03 * np.exp(-((t - 18.5 * US) / (0.2 * US)) ** 2))
     write(folder / "mismatch.txt", ("time", "ven", "i0", "i1", "i2", "i3", "fast"), [t, ven, *outputs, bypass(t, fall)])
+    # the two operating points of the ratio: output k's code-3 current 1.5 (1 + k %) times its code-1
+    case_point(folder / "mismatch_c1.txt", currents)
+    case_point(folder / "mismatch_c3.txt", [1.5 * i * (1 + 0.01 * k) for k, i in enumerate(currents)])
 
 
 def case_brownout(folder, currents=RUN, dc=None, stop=80 * US, fall=1.2 * US):
@@ -384,7 +390,7 @@ def test_wake_exponential_settling(tmp_path):
     case_wake(tmp_path)
     wake = figures(run("wake", tmp_path), "t_wake_us")
     expected = [tau * math.log(100) / US for tau in TAUS[:3]] + [TAUS[3] * math.log(5) / US]
-    assert wake == pytest.approx(expected, rel=2e-3)
+    assert wake == pytest.approx(expected * 3, rel=2e-3)
 
 
 def test_wake_counts_from_the_rising_edge(tmp_path):
@@ -535,6 +541,8 @@ def test_mismatch_signed(tmp_path):
     assert figures(result, "d01_pct") == pytest.approx([2.0], rel=1e-6)
     assert figures(result, "d23_pct") == pytest.approx([-4.0], rel=1e-6)
     assert figures(result, "iavg_ua") == pytest.approx([10.0], rel=1e-6)
+    for k in range(4):
+        assert figures(result, f"ratio3_{k}_pct") == pytest.approx([k], abs=1e-6)
 
 
 def test_mismatch_unsettled_sample(tmp_path):
@@ -695,7 +703,7 @@ def test_wake_opening_known_answer(tmp_path):
     case_wake(tmp_path, opens=1.5 * US)
     result = run("wake", tmp_path)
     assert result.returncode == 0
-    assert figures(result, "t_open_us") == pytest.approx([1.505], abs=2e-3)
+    assert figures(result, "t_open_us") == pytest.approx([1.505] * 3, abs=2e-3)
 
 
 def test_wake_frozen_error_never_settles(tmp_path):
@@ -1269,3 +1277,196 @@ def test_settle_missing_or_garbled_input_fails(tmp_path):
     lines[3000] = lines[3000].replace("e", "x", 1)
     path.write_text("\n".join(lines) + "\n")
     assert run("leaf_settle", tmp_path).returncode == 2
+
+
+# Transmit mode and supply rejection through the band
+
+def case_ratio(folder, currents=RUN, errors=(0.0, 0.0, 0.0, 0.0), idd=(120e-6, 121e-6)):
+    """Every output at each code: (3 + code)/4 of its code-1 current, code 3 off by errors[k] percent."""
+    for code in range(4):
+        factor = (3 + code) / 4 * (1 + (0.01 * np.array(errors) if code == 3 else np.zeros(4)))
+        supply_current = {0: idd[0], 3: idd[1]}.get(code, 120e-6)
+        write(folder / f"ratio_{code}.txt", ("v-sweep", "i0", "i1", "i2", "i3", "idd"),
+              [[0.0, 1.8], *[[0.0, f * i] for f, i in zip(factor, currents)], [0.0, supply_current]])
+
+
+def test_ratio_known_errors(tmp_path):
+    case_ratio(tmp_path, errors=(0.5, -0.8, 0.0, 2.0))
+    result = run("ratio", tmp_path)
+    assert result.returncode == 0
+    errors = figures(result, "error_pct")
+    assert errors[:8] == pytest.approx([0.0] * 8, abs=1e-6)
+    assert errors[8:] == pytest.approx([0.5, -0.8, 0.0, 2.0], abs=1e-6)
+    assert figures(result, "idd_ua") == pytest.approx([120.0, 121.0], rel=1e-6)
+    assert figures(result, "iout_ua")[:4] == pytest.approx([0.75 * i / US for i in RUN], rel=1e-6)
+
+
+def test_ratio_guard_scales_with_the_code(tmp_path):
+    # 16 uA at code 3 is 1.5 x 10.67: inside the code-3 band, but outside 5..20 only at code 3 x 1.34
+    case_ratio(tmp_path, currents=(13.4e-6, 10e-6, 10e-6, 10e-6))
+    result = run("ratio", tmp_path)
+    assert result.returncode == 0 and max(figures(result, "iout_ua")) == pytest.approx(20.1, rel=1e-6)
+    case_ratio(tmp_path, currents=(DEAD[0], 10e-6, 10e-6, 10e-6))
+    result = run("ratio", tmp_path)
+    assert result.returncode == 1 and "guard" in result.stdout and not figures(result, "error_pct")
+
+
+def test_ratio_missing_code_fails(tmp_path):
+    case_ratio(tmp_path)
+    (tmp_path / "ratio_2.txt").unlink()
+    assert run("ratio", tmp_path).returncode == 2
+
+
+def case_glitch(folder, width=10e-9, dips=(0.0, 0.01, 0.0, -0.03)):
+    """Awake 2 us, en's driver low for width, output k dips by dips[k] for 0.2 us after the pulse."""
+    t = np.sort(np.concatenate((np.linspace(0, 6 * US, 601), 2 * US + np.linspace(0, 0.3 * US, 301))))
+    ven = 1.8 * np.clip(np.abs(t - (2 * US + width / 2)) / 1e-9 - width / 2e-9 + 0.5, 0, 1)
+    bump = np.where((t > 2 * US) & (t < 2.2 * US), 1.0, 0.0)
+    outputs = [i * (1 + d * bump) for i, d in zip(RUN, dips)]
+    write(folder / "glitch.txt", ("time", "ven", "i0", "i1", "i2", "i3", "fast"), [t, ven, *outputs, np.zeros_like(t)])
+
+
+def test_glitch_known_excursions(tmp_path):
+    case_glitch(tmp_path)
+    result = run("glitch", tmp_path)
+    assert result.returncode == 0
+    assert figures(result, "dev_pct") == pytest.approx([0.0, 1.0, 0.0, 3.0], abs=1e-6)
+
+
+def test_glitch_wrong_pulse_fails(tmp_path):
+    case_glitch(tmp_path, width=20e-9)
+    result = run("glitch", tmp_path)
+    assert result.returncode == 2 and "not 10 ns" in result.stderr
+
+
+def case_step(folder, stem, before, after, taus=(0.1, 0.2, 0.3, 0.4), dc=RUN, stop=21 * US, opens=1 * US):
+    """The supply steps at 1 us; outputs start 5 % off dc and approach it with taus (us)."""
+    t = np.arange(0, stop + 1e-12, 5e-9)
+    supply_trace = np.interp(t, [0, 1 * US, 1.01 * US, stop], [before, before, after, after])
+    outputs = [np.where(t < 1.005 * US, 1.05 * i, i * (1 + 0.05 * np.exp(-(t - 1.005 * US) / (tau * US))))
+               for i, tau in zip(dc, taus)]
+    fast = np.where(t < 1.005 * US, 0.0, bypass(t, None if opens is None else 1.005 * US + opens, after))
+    case_point(folder / f"{stem}_op.txt", dc)
+    write(folder / f"{stem}.txt", ("time", "supply", "i0", "i1", "i2", "i3", "fast"), [t, supply_trace, *outputs, fast])
+
+
+def test_supplystep_known_settling(tmp_path):
+    case_step(tmp_path, "step_dn", 1.8, 1.62)
+    case_step(tmp_path, "step_up", 1.62, 1.98, taus=(0.5, 0.6, 0.7, 0.8))
+    result = run("supplystep", tmp_path)
+    assert result.returncode == 0
+    expected = [tau * math.log(5) for tau in (0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8)]
+    assert figures(result, "t_step_us") == pytest.approx(expected, rel=2e-2)
+
+
+def test_supplystep_swapped_direction_fails(tmp_path):
+    case_step(tmp_path, "step_dn", 1.62, 1.8)
+    case_step(tmp_path, "step_up", 1.62, 1.98)
+    assert run("supplystep", tmp_path).returncode == 2
+
+
+def test_supplystep_bypass_never_reopening_fails(tmp_path):
+    case_step(tmp_path, "step_dn", 1.8, 1.62)
+    case_step(tmp_path, "step_up", 1.62, 1.98, opens=None)
+    assert run("supplystep", tmp_path).returncode == 1
+
+
+MODE_CASES = measure.MODE_CASES
+
+
+def case_mode(folder, tau_changed=0.3, dip=0.015, period_scale=1.0, opens=1.6 * US):
+    """Each run: tx at 1 us, hold three cycles later, the changed outputs move to their new current
+    with tau_changed (us) from the code's edge, the unchanged ones dip by dip for 0.1 us."""
+    for codes, stem in measure.MODE_POINTS.items():
+        case_point(folder / f"{stem}.txt", [(3 + c) / 4 * i for c, i in zip(codes, RUN)])
+    for clock, frequency in measure.MODE_CLOCKS:
+        period = period_scale / frequency
+        t = np.sort(np.concatenate((np.arange(0, 7 * US + 1e-12, 5e-9), 1 * US + np.arange(1, 40) * period / 4)))
+        tx = 1 * US
+        vtx = 1.8 * np.clip((t - tx) / 1e-9, 0, 1)
+        up, code_edge, down = tx + 3 * period, tx + 5 * period, tx + 9 * period
+        vhold = 1.8 * np.clip((t - up) / 1e-9, 0, 1) * np.clip((down - t) / 1e-9 + 1, 0, 1)
+        for case, before, after in MODE_CASES:
+            outputs = []
+            for k, i in enumerate(RUN):
+                old, new = (3 + before[k]) / 4 * i, (3 + after[k]) / 4 * i
+                if before[k] != after[k]:
+                    outputs.append(np.where(t < code_edge, old,
+                                            new + (old - new) * np.exp(-(t - code_edge) / (tau_changed * US))))
+                else:
+                    outputs.append(old * (1 - dip * ((t > code_edge) & (t < code_edge + 0.1 * US))))
+            fast = np.where(t < up, 0.0, bypass(t, tx + opens))
+            write(folder / f"mode_{case}_{clock}.txt", ("time", "vtx", "vhold", "i0", "i1", "i2", "i3", "fast"),
+                  [t, vtx, vhold, *outputs, fast])
+
+
+def test_modechange_known_answers(tmp_path):
+    case_mode(tmp_path)
+    result = run("modechange", tmp_path)
+    assert result.returncode == 0
+    changes = figures(result, "t_change_us")
+    # per clock: 1 + 1 + 3 + 3 + 4 + 4 changed outputs
+    assert len(changes) == 32
+    for clock_index, frequency in enumerate((8e6, 50e6)):
+        # the code's edge is five cycles after tx; from there ln(100 x |step| / new) time constants
+        for value in changes[16 * clock_index:16 * (clock_index + 1)]:
+            assert 5 / frequency / US < value < 5 / frequency / US + 0.3 * math.log(100 * 0.5 / 0.75) + 0.01
+    deviations = figures(result, "dev_pct")
+    # unchanged outputs: three in each one_* run, one in each three_* run, none in four_*
+    assert len(deviations) == 16 and deviations == pytest.approx([1.5] * 16, abs=1e-6)
+    # back within 1 % when the 1.5 % dip ends, 0.1 us after the code's edge
+    kept = figures(result, "t_kept_us")
+    assert kept == pytest.approx([5 / 8e6 / US + 0.1] * 8 + [5 / 50e6 / US + 0.1] * 8, abs=0.01)
+    assert figures(result, "t_open_us") == pytest.approx([1.605] * 12, abs=2e-3)
+
+
+def test_modechange_hold_at_the_wrong_cycle_fails(tmp_path):
+    case_mode(tmp_path, period_scale=2.0)
+    result = run("modechange", tmp_path)
+    assert result.returncode == 2 and "three cycles" in result.stderr
+
+
+def test_modechange_missing_run_fails(tmp_path):
+    case_mode(tmp_path)
+    (tmp_path / "mode_three_dn_50m.txt").unlink()
+    assert run("modechange", tmp_path).returncode == 2
+
+
+def case_caps(folder, caps=(10e-15, 12e-15, 14e-15, 16e-15), conductance=1e-9, gp_share=0.002):
+    case_point(folder / "caps_op.txt", RUN)
+    f = np.logspace(6, 7, 11)
+    for k, c in enumerate(caps):
+        write(folder / f"caps_{k}.txt", ("frequency", "y"), [f, conductance + 2j * np.pi * f * c])
+    f = np.logspace(3, 6, 31)
+    write(folder / "caps_gp.txt", ("frequency", "gp"), [f, (1 - gp_share) * np.ones_like(f) + 0j])
+
+
+def test_caps_known_answers(tmp_path):
+    case_caps(tmp_path)
+    result = run("caps", tmp_path)
+    assert result.returncode == 0
+    assert figures(result, "cout_ff") == pytest.approx([10, 12, 14, 16], rel=1e-6)
+    assert figures(result, "gp_off_pct") == pytest.approx([0.2], rel=1e-6)
+
+
+def test_caps_inductive_output_fails(tmp_path):
+    case_caps(tmp_path, caps=(10e-15, -12e-15, 14e-15, 16e-15))
+    assert run("caps", tmp_path).returncode == 2
+
+
+def test_psrr_band_is_the_worst_point(tmp_path):
+    case_psrr(tmp_path)
+    # the responses rise with frequency (f / 1 MHz): the band's worst point is its top, 300 kHz
+    expected = [-20 * math.log10(g * 0.3) for g in REJECTION]
+    assert figures(run("psrr", tmp_path), "band_db") == pytest.approx(expected, abs=1e-3)
+
+
+def test_psens_local_slope_finds_a_knee(tmp_path):
+    v = np.linspace(1.5, 2.1, 601)
+    # output 0 flat but for a knee: +10 %/V below 1.70 V; the others straight, slopes of 1..3 %/V
+    knee = np.where(v < 1.70, 0.10 * (v - 1.70), 0.0)
+    columns = [RUN[0] * (1 + knee)] + [i * (1 + s * (v - 1.8)) for i, s in zip(RUN[1:], (0.01, -0.02, 0.03))]
+    write(tmp_path / "psens.txt", ("v-sweep", "i0", "i1", "i2", "i3"), [v] + columns)
+    result = run("psens", tmp_path)
+    assert figures(result, "slope_max") == pytest.approx([10.0, 1.0, 2.0, 3.0], rel=1e-3)
+    assert figures(result, "pct_per_v")[0] == pytest.approx(10 * 0.08 / 0.36, rel=1e-3)

@@ -12,7 +12,7 @@ WIDLAR_SYMBOL = ROOT / "xschem" / "bowti_widlar.sym"
 # every leaf the top joins; a deck that lacks one is not the macro
 # the nets that run between leaves and carry the top's wires in the stab bench
 INTER_BLOCK = {"vbp", "v1", "vg", "vcp", "iref", "ena", "enb"}
-LEAVES = {"bowti_enbuf", "bowti_ztc", "bowti_widlar", "bowti_casbias", "bowti_corr", "bowti_outmir", "bowti_settle"}
+LEAVES = {"bowti_enbuf", "bowti_ztc", "bowti_widlar", "bowti_casbias", "bowti_corr", "bowti_outmir", "bowti_settle", "bowti_inbuf"}
 
 
 class NetlistError(Exception):

@@ -6,6 +6,7 @@
 * cells.spice holds the top, bowti (its extraction where drawn), and the leaves
 .include cells.spice
 .include load.spice
+.include rx.spice
 .include running.spice
 
 * --- sources ---
@@ -13,7 +14,8 @@ Vdd vdd 0 DC {vdd}
 Ren vdd en 2k
 
 * --- device under test ---
-Xdut vdd 0 en out0 out1 out2 out3 bowti
+Xdut vdd 0 en hold code0[0] code0[1] code1[0] code1[1] code2[0] code2[1] code3[0] code3[1]
++ out0 out1 out2 out3 bowti
 Vs0 out0 ld0 0
 Vs1 out1 ld1 0
 Vs2 out2 ld2 0
