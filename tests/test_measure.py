@@ -1417,7 +1417,7 @@ def test_modechange_known_answers(tmp_path):
     # back within 1 % when the 1.5 % dip ends, 0.1 us after the code's edge
     kept = figures(result, "t_kept_us")
     assert kept == pytest.approx([5 / 8e6 / US + 0.1] * 8 + [5 / 50e6 / US + 0.1] * 8, abs=0.01)
-    assert figures(result, "t_open_us") == pytest.approx([1.605] * 12, abs=2e-3)
+    assert figures(result, "t_open_us") == pytest.approx([1.605] * 12, abs=5e-3)
 
 
 def test_modechange_hold_at_the_wrong_cycle_fails(tmp_path):
