@@ -1,4 +1,5 @@
-* BOWTI leaf bench: the enable buffer alone, en's wake edge to ena and enb into every leaf's switch gates
+* BOWTI leaf bench: the enable buffer alone into every leaf's switch gates: en's wake edge, a short low
+* pulse on en that must change nothing, and a long low that must put the macro to sleep
 
 * --- includes ---
 * signoff adds the models, .temp, .option seed, .param vdd and the leaf (extracted where drawn)
@@ -8,11 +9,15 @@
 
 * --- parameters ---
 .param ton=5n tedge=1n
+* the low pulse (tglitch wide through half the supply) from tpulse, the long low from toff
+.param tpulse=60n tglitch=10n toff=150n
 
 * --- sources ---
-* en from sleep to awake through the macro's 2 kOhm source with a 1 ns edge
+* en through the macro's 2 kOhm source with 1 ns edges: asleep, the wake edge, awake, the low pulse,
+* awake again, then low to the end of the run (150 ns, half again the 100 ns in which it must be asleep)
 Vdd vdd 0 DC {vdd}
-Ven en_drv 0 PWL(0 0 {ton} 0 {ton+tedge} {vdd})
+Ven en_drv 0 PWL(0 0 {ton} 0 {ton+tedge} {vdd} {tpulse} {vdd} {tpulse+tedge} 0 {tpulse+tglitch} 0
++ {tpulse+tglitch+tedge} {vdd} {toff} {vdd} {toff+tedge} 0)
 Ren en_drv en 2k
 
 * --- device under test ---
@@ -53,7 +58,7 @@ xmpn3 vdd enb vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 nf=1 ad=0.2436 as=0.2
 .save v(en_drv) v(ena) v(enb)
 
 .control
-tran 5p 60n 0 20p
+tran 5p 300n 0 20p
 let ven = v(en_drv)
 let ena = v(ena)
 let enb = v(enb)

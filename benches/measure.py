@@ -796,8 +796,20 @@ def bench_leaf_ztc(folder):
     return figures("vg_slope_mv_per_k", [vg_slope(folder, "leaf_ztc.txt")], 1e-3), 0
 
 
+def driver_edges(t, ven, vdd):
+    """Times of ven's crossings of vdd/2, each with its direction (True rising)."""
+    level = 0.5 * vdd
+    above = ven >= level
+    edges = []
+    for k in np.nonzero(above[1:] != above[:-1])[0]:
+        time = t[k] + (level - ven[k]) / (ven[k + 1] - ven[k]) * (t[k + 1] - t[k])
+        edges.append((float(time), bool(above[k + 1])))
+    return edges
+
+
 def enable_delays(t, ven, ena, enb, vdd):
-    """Delays from the driver's rising edge to ena rising and enb falling, each through vdd/2."""
+    """Delays from the driver's rising edge to ena rising and enb falling, each through vdd/2; None where
+    the buffer is not awake (ena above 90 %, enb below 10 % of vdd) by the end of t."""
     edge = crossing(t, ven, 0.5 * vdd, rising=True)
     if edge is None:
         raise DataError(f"leaf_enbuf.txt: ven never rises through {0.5 * vdd:g} V")
@@ -812,15 +824,60 @@ def enable_delays(t, ven, ena, enb, vdd):
     return rise - edge, fall - edge
 
 
+def entered(x, v, level, below):
+    """Where v last enters the side of level it ends on (below or above), or None if it ends outside."""
+    outside = v > level if below else v < level
+    places = np.nonzero(outside)[0]
+    if not len(places):
+        return float(x[0])
+    k = int(places[-1])
+    if k == len(v) - 1:
+        return None
+    return float(x[k] + (level - v[k]) / (v[k + 1] - v[k]) * (x[k + 1] - x[k]))
+
+
+def sleep_times(t, ena, enb, start, vdd):
+    """After the driver's falling edge at start: the later of ena falling and enb rising through vdd/2, and
+    the time after which ena stays below 10 % and enb above 90 % of vdd; None where the run ends awake."""
+    xs, a = segment(t, ena, start, t[-1])
+    b = segment(t, enb, start, t[-1])[1]
+    low, high = entered(xs, a, 0.1 * vdd, below=True), entered(xs, b, 0.9 * vdd, below=False)
+    if low is None or high is None:
+        return None
+    fall = crossing(xs - start, a, 0.5 * vdd, rising=False)
+    rise = crossing(xs - start, b, 0.5 * vdd, rising=True)
+    if fall is None or rise is None:
+        raise DataError("leaf_enbuf.txt: ena and enb are not awake when en falls for sleep")
+    return max(fall, rise), max(low, high) - start
+
+
 def bench_leaf_enbuf(folder):
-    """The enable buffer alone: the wake edge's delay to ena and enb, and the later of the two."""
+    """The enable buffer alone: the wake edge's delay to ena and enb, and the later of the two; the largest
+    move of ena or enb (% of vdd) under the low pulse that follows; after the long low at the end, the
+    fall delay (later of ena and enb through vdd/2) and the time to full sleep."""
     vdd = supply()
     t, found = read_table(os.path.join(folder, "leaf_enbuf.txt"), ("ven", "ena", "enb"), "time")
-    delays = enable_delays(t, found["ven"], found["ena"], found["enb"], vdd)
+    ven, ena, enb = found["ven"], found["ena"], found["enb"]
+    edges = driver_edges(t, ven, vdd)
+    if [rising for _, rising in edges] != [True, False, True, False]:
+        raise DataError("leaf_enbuf.txt: ven must rise (wake), fall and rise (the low pulse) and fall (sleep) "
+                        f"through {0.5 * vdd:g} V; it crosses {len(edges)} times")
+    (wake, _), (low, _), (high, _), (sleep, _) = edges
+    before = t < low
+    delays = enable_delays(t[before], ven[before], ena[before], enb[before], vdd)
     if delays is None:
-        return ["note: ena or enb did not reach its awake level by the end of the run"], 1
+        return ["note: ena or enb did not reach its awake level before the low pulse"], 1
     lines = figures("t_ena_ns", [delays[0]], NS) + figures("t_enb_ns", [delays[1]], NS)
-    return lines + figures("delay_ns", [max(delays)], NS), 0
+    lines += figures("delay_ns", [max(delays)], NS)
+    # the pulse and all that follows it up to the sleep edge; ena rests at vdd and enb at vss
+    xs, a = segment(t, ena, low, sleep)
+    b = segment(t, enb, low, sleep)[1]
+    moved = max(float(np.max(np.abs(vdd - a))), float(np.max(np.abs(b))))
+    lines += figures("pulse_ns", [high - low], NS) + figures("glitch_dev_pct", [100 * moved / vdd])
+    times = sleep_times(t, ena, enb, sleep, vdd)
+    if times is None:
+        return lines + ["note: ena or enb did not reach its sleep level by the end of the run"], 1
+    return lines + figures("fall_delay_ns", [times[0]], NS) + figures("sleep_ns", [times[1]], NS), 0
 
 
 def settle_delay(t, ena, inw, fast, vdd):

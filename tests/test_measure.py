@@ -1074,21 +1074,33 @@ def test_loop_short_run_fails(tmp_path):
     assert run_loop(tmp_path).returncode == 2
 
 
-# leaf_enbuf: the enable buffer alone, the wake edge's delay
+# leaf_enbuf: the enable buffer alone, the wake edge's delay, the low pulse and the sleep edge
 
-def case_enbuf(folder, t_ena=3e-9, t_enb=0.7e-9, vdd=1.8, ends=True, stop=60e-9):
-    """ven's 1 ns edge from 5 ns; ena and enb as 0.2 ns ramps centred at their delays after its middle."""
-    t = np.linspace(0, stop, 6001)
-    edge = 5.5e-9
-    ven = vdd * np.clip((t - 5e-9) / 1e-9, 0, 1)
-    ena = vdd * np.clip((t - edge - t_ena) / 0.2e-9 + 0.5, 0, 1)
-    enb = vdd * (1 - np.clip((t - edge - t_enb) / 0.2e-9 + 0.5, 0, 1))
-    if not ends:
-        ena = np.minimum(ena, 0.8 * vdd)
+def ramp(t, centre, width, rising):
+    """0 to 1 (or 1 to 0) linearly over width, centred at centre."""
+    up = np.clip((t - centre) / width + 0.5, 0, 1)
+    return up if rising else 1 - up
+
+
+def case_enbuf(folder, t_ena=3e-9, t_enb=0.7e-9, fall_a=30e-9, fall_b=28e-9, bump=0.05, vdd=1.8,
+               awake=True, asleep=True, stop=300e-9):
+    """ven: 1 ns edges centred at 5.5 ns (wake), 60.5 and 70.5 ns (the 10 ns low pulse) and 150.5 ns
+    (sleep). ena and enb: 0.2 ns ramps at their wake delays, a triangular bump of bump x vdd on enb
+    over 65..75 ns, then 2 ns ramps at their fall delays after 150.5 ns."""
+    t = np.linspace(0, stop, 30001)
+    ven = vdd * (ramp(t, 5.5e-9, 1e-9, True) - ramp(t, 60.5e-9, 1e-9, True) + ramp(t, 70.5e-9, 1e-9, True)
+                 - ramp(t, 150.5e-9, 1e-9, True))
+    ena = vdd * (ramp(t, 5.5e-9 + t_ena, 0.2e-9, True) - ramp(t, 150.5e-9 + fall_a, 2e-9, True))
+    enb = vdd * (ramp(t, 5.5e-9 + t_enb, 0.2e-9, False) + ramp(t, 150.5e-9 + fall_b, 2e-9, True))
+    enb += bump * vdd * np.clip(1 - np.abs(t - 70e-9) / 5e-9, 0, 1)
+    if not awake:
+        ena = np.where(t < 100e-9, np.minimum(ena, 0.8 * vdd), ena)
+    if not asleep:
+        ena = np.where(t > 150e-9, np.maximum(ena, 0.2 * vdd), ena)
     write(Path(folder) / "leaf_enbuf.txt", ("time", "ven", "ena", "enb"), [t, ven, ena, enb])
 
 
-def test_enbuf_known_delays(tmp_path):
+def test_enbuf_known_figures(tmp_path):
     case_enbuf(tmp_path)
     result = run("leaf_enbuf", tmp_path)
     assert result.returncode == 0
@@ -1096,33 +1108,74 @@ def test_enbuf_known_delays(tmp_path):
     assert figures(result, "t_ena_ns") == pytest.approx([3.0], abs=0.01)
     assert figures(result, "t_enb_ns") == pytest.approx([0.7], abs=0.01)
     assert figures(result, "delay_ns") == pytest.approx([3.0], abs=0.01)
+    assert figures(result, "pulse_ns") == pytest.approx([10.0], abs=0.01)
+    assert figures(result, "glitch_dev_pct") == pytest.approx([5.0], abs=0.01)
+    assert figures(result, "fall_delay_ns") == pytest.approx([30.0], abs=0.01)
+    # ena's 2 ns ramp passes 10 % of vdd 0.8 ns after its middle
+    assert figures(result, "sleep_ns") == pytest.approx([30.8], abs=0.01)
 
 
-@pytest.mark.parametrize("t_ena, t_enb", [(3e-9, 0.7e-9), (0.7e-9, 3e-9)])
-def test_enbuf_later_output_in_either_order(t_ena, t_enb, tmp_path):
-    case_enbuf(tmp_path, t_ena=t_ena, t_enb=t_enb)
-    assert figures(run("leaf_enbuf", tmp_path), "delay_ns") == pytest.approx([3.0], abs=0.01)
+@pytest.mark.parametrize("t_ena, t_enb, fall_a, fall_b", [(3e-9, 0.7e-9, 30e-9, 28e-9), (0.7e-9, 3e-9, 28e-9, 30e-9)])
+def test_enbuf_later_output_in_either_order(t_ena, t_enb, fall_a, fall_b, tmp_path):
+    case_enbuf(tmp_path, t_ena=t_ena, t_enb=t_enb, fall_a=fall_a, fall_b=fall_b)
+    result = run("leaf_enbuf", tmp_path)
+    assert figures(result, "delay_ns") == pytest.approx([3.0], abs=0.01)
+    assert figures(result, "fall_delay_ns") == pytest.approx([30.0], abs=0.01)
+    assert figures(result, "sleep_ns") == pytest.approx([30.8], abs=0.01)
 
 
 def test_enbuf_reads_its_own_supply(tmp_path):
     case_enbuf(tmp_path, vdd=1.62)
     result = run("leaf_enbuf", tmp_path, vdd="1.62")
     assert figures(result, "delay_ns") == pytest.approx([3.0], abs=0.01)
+    assert figures(result, "glitch_dev_pct") == pytest.approx([5.0], abs=0.01)
+
+
+def test_enbuf_pulse_passed_through_reads_as_a_full_move(tmp_path):
+    # no deglitch: ena falls and recovers with the pulse
+    case_enbuf(tmp_path, bump=0.0, fall_a=2e-9, fall_b=1e-9)
+    path = tmp_path / "leaf_enbuf.txt"
+    header, data = measure.parse(str(path))
+    t = data[:, 0]
+    ena = data[:, 2] * (1 - ramp(t, 62e-9, 0.2e-9, True) + ramp(t, 72e-9, 0.2e-9, True))
+    write(path, ("time", "ven", "ena", "enb"), [t, data[:, 1], ena, data[:, 3]])
+    result = run("leaf_enbuf", tmp_path)
+    assert result.returncode == 0
+    assert figures(result, "glitch_dev_pct") == pytest.approx([100.0], abs=0.01)
+    assert figures(result, "fall_delay_ns") == pytest.approx([2.0], abs=0.01)
 
 
 def test_enbuf_output_short_of_its_level_fails(tmp_path):
-    case_enbuf(tmp_path, ends=False)
+    case_enbuf(tmp_path, awake=False)
     result = run("leaf_enbuf", tmp_path)
     assert result.returncode == 1
     assert not figures(result, "delay_ns")
 
 
+def test_enbuf_not_asleep_by_the_end_fails(tmp_path):
+    case_enbuf(tmp_path, asleep=False)
+    result = run("leaf_enbuf", tmp_path)
+    assert result.returncode == 1
+    assert figures(result, "delay_ns") == pytest.approx([3.0], abs=0.01)
+    assert not figures(result, "sleep_ns") and not figures(result, "fall_delay_ns")
+
+
 def test_enbuf_awake_before_the_edge_fails(tmp_path):
     # ena and enb swapped: the buffer reads awake before en rises
+    case_enbuf(tmp_path)
+    path = tmp_path / "leaf_enbuf.txt"
+    header, data = measure.parse(str(path))
+    write(path, ("time", "ven", "ena", "enb"), [data[:, 0], data[:, 1], data[:, 3], data[:, 2]])
+    assert run("leaf_enbuf", tmp_path).returncode == 2
+
+
+def test_enbuf_other_en_sequence_fails(tmp_path):
+    # the wake edge alone, as the bench once ran: no pulse and no sleep edge to judge
     t = np.linspace(0, 60e-9, 601)
     ven = 1.8 * np.clip((t - 5e-9) / 1e-9, 0, 1)
-    write(tmp_path / "leaf_enbuf.txt", ("time", "ven", "ena", "enb"), [t, ven, 1.8 - ven, ven])
-    assert run("leaf_enbuf", tmp_path).returncode == 2
+    write(tmp_path / "leaf_enbuf.txt", ("time", "ven", "ena", "enb"), [t, ven, ven, 1.8 - ven])
+    result = run("leaf_enbuf", tmp_path)
+    assert result.returncode == 2 and "crosses 1 times" in result.stderr
 
 
 def test_enbuf_missing_or_garbled_input_fails(tmp_path):
