@@ -4,7 +4,7 @@ ifeq ($(PDK_ROOT),)
 $(error PDK_ROOT must name the folder that holds sky130A)
 endif
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-LEAVES := bowti_enbuf bowti_ztc bowti_widlar bowti_casbias bowti_corr bowti_outmir bowti_settle
+LEAVES := bowti_enbuf bowti_inbuf bowti_ztc bowti_widlar bowti_casbias bowti_corr bowti_outmir bowti_settle
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 LAYOUTS := $(patsubst mag/%.tcl,build/mag/%.mag,$(wildcard mag/*.tcl))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

@@ -880,6 +880,58 @@ def bench_leaf_enbuf(folder):
     return lines + figures("fall_delay_ns", [times[0]], NS) + figures("sleep_ns", [times[1]], NS), 0
 
 
+INBUF = ("holdi", "sel0_0", "sel0_1", "sel1_0", "sel1_1", "sel2_0", "sel2_1", "sel3_0", "sel3_1")
+STATIC = 20 * NS
+
+
+def buffer_delay(t, vout, rise, fall, vdd, name):
+    """The later of the output's delays after the input's rising and falling edges, each through vdd/2;
+    None where the output does not reach 90 % of vdd before the fall or 10 % by the end."""
+    high = (t >= rise) & (t <= fall)
+    if vout[t < rise].max() > 0.1 * vdd:
+        raise DataError(f"leaf_inbuf.txt: {name} is not low before the input rises")
+    if vout[high][-1] < 0.9 * vdd or vout[-1] > 0.1 * vdd:
+        return None
+    up = crossing(t[high] - rise, vout[high], 0.5 * vdd, rising=True)
+    low = t >= fall
+    down = crossing(t[low] - fall, vout[low], 0.5 * vdd, rising=False)
+    if up is None or down is None:
+        raise DataError(f"leaf_inbuf.txt: {name} does not follow its input through {0.5 * vdd:g} V")
+    return max(up, down)
+
+
+def bench_leaf_inbuf(folder):
+    """The input buffers alone: each output's delay after its input (the later of the two edges), in port
+    order; the supply current over the last 20 ns with the inputs high (0.36 V below vdd) and low."""
+    vdd = supply()
+    t, found = read_table(os.path.join(folder, "leaf_inbuf.txt"), ("vin",) + INBUF + ("idd",), "time")
+    vin = found["vin"]
+    # the driver swings from 0 to the logic's high level, below vdd: its own middle
+    edges = driver_edges(t, vin, float(np.max(vin)))
+    if [rising for _, rising in edges] != [True, False]:
+        raise DataError(f"leaf_inbuf.txt: vin must rise and then fall once; it crosses its middle {len(edges)} times")
+    (rise, _), (fall, _) = edges
+    if fall - rise < 2 * STATIC or t[-1] - fall < 2 * STATIC:
+        raise DataError(f"leaf_inbuf.txt: each level must last {2 * STATIC / NS:g} ns")
+    lines, status = [], 0
+    for name in INBUF:
+        delay = buffer_delay(t, found[name], rise, fall, vdd, name)
+        if delay is None:
+            lines.append(f"note: {name} does not reach its level")
+            status = 1
+        else:
+            lines += figures("delay_ns", [delay], NS)
+    idd = found["idd"]
+    # up to 1 ns before the driver leaves its high level, ahead of the falling edge's own current
+    held = np.nonzero((t < fall) & (vin >= 0.99 * np.max(vin)))[0]
+    leaves = float(t[int(held[-1])]) - NS
+    if leaves - rise < 2 * STATIC:
+        raise DataError(f"leaf_inbuf.txt: the high level must last {2 * STATIC / NS:g} ns")
+    lines += figures("idd_na", [mean_over(t, idd, leaves - STATIC, leaves)], NA)
+    lines += figures("idd_low_na", [mean_over(t, idd, t[-1] - STATIC, t[-1])], NA)
+    return lines, status
+
+
 def settle_delay(t, ena, inw, fast, vdd):
     """Window entry (inw's last rise through vdd/2 before the bypass opened) and the bypass opening
     (fast's last fall through vdd/2), each after the wake (ena's rise through vdd/2); None where the
@@ -926,6 +978,7 @@ BENCHES = {
     "leaf_corr": bench_leaf_corr,
     "leaf_widlar": bench_leaf_widlar,
     "leaf_enbuf": bench_leaf_enbuf,
+    "leaf_inbuf": bench_leaf_inbuf,
     "leaf_casbias": bench_leaf_casbias,
     "leaf_settle": bench_leaf_settle,
     "probes": bench_probes,

@@ -1193,6 +1193,79 @@ def test_enbuf_missing_or_garbled_input_fails(tmp_path):
     path.write_text("\n".join(lines) + "\n")
     assert run("leaf_enbuf", tmp_path).returncode == 2
 
+# leaf_inbuf: the input buffers alone, each input's delay and the supply current
+
+INBUF = ("holdi", "sel0_0", "sel0_1", "sel1_0", "sel1_1", "sel2_0", "sel2_1", "sel3_0", "sel3_1")
+
+
+def case_inbuf(folder, vdd=1.8, drop=0.36, short=None, edges=2):
+    """vin: 0 to vdd - drop with 1 ns edges from 5 and 55 ns (middles 5.5 and 55.5 ns), to 105 ns.
+    Output k: 0.2 ns ramps (1 + 0.1 k) ns after the rising middle and (1.5 + 0.1 k) ns after the falling
+    one, so its delay is (1.5 + 0.1 k) ns. idd: 0.5 nA high, 0.1 nA low, 10 uA in the ns after each
+    driver edge starts. short names an output that stops at 80 % of vdd."""
+    t = np.linspace(0, 105e-9, 10501)
+    vin = (vdd - drop) * (ramp(t, 5.5e-9, 1e-9, True) - ramp(t, 55.5e-9, 1e-9, True))
+    if edges == 4:
+        vin += (vdd - drop) * (ramp(t, 80.5e-9, 1e-9, True) - ramp(t, 90.5e-9, 1e-9, True))
+    outputs = []
+    for k, name in enumerate(INBUF):
+        out = vdd * (ramp(t, 5.5e-9 + (1 + 0.1 * k) * 1e-9, 0.2e-9, True)
+                     - ramp(t, 55.5e-9 + (1.5 + 0.1 * k) * 1e-9, 0.2e-9, True))
+        if name == short:
+            out = np.minimum(out, 0.8 * vdd)
+        outputs.append(out)
+    idd = np.where((t > 6e-9) & (t < 55e-9), 0.5e-9, 0.1e-9)
+    idd = np.where(((t >= 5e-9) & (t < 6e-9)) | ((t >= 55e-9) & (t < 56e-9)), 10e-6, idd)
+    write(Path(folder) / "leaf_inbuf.txt", ("time", "vin") + INBUF + ("idd",), [t, vin] + outputs + [idd])
+
+
+def test_inbuf_known_figures(tmp_path):
+    case_inbuf(tmp_path)
+    result = run("leaf_inbuf", tmp_path)
+    assert result.returncode == 0
+    # the later edge of each, in port order; the input's middle, not vdd/2, starts each delay
+    assert figures(result, "delay_ns") == pytest.approx([1.5 + 0.1 * k for k in range(9)], abs=0.01)
+    # the edges' own current stays outside both windows
+    assert figures(result, "idd_na") == pytest.approx([0.5], abs=0.001)
+    assert figures(result, "idd_low_na") == pytest.approx([0.1], abs=0.001)
+
+
+def test_inbuf_reads_its_own_supply(tmp_path):
+    case_inbuf(tmp_path, vdd=1.62)
+    result = run("leaf_inbuf", tmp_path, vdd="1.62")
+    assert figures(result, "delay_ns") == pytest.approx([1.5 + 0.1 * k for k in range(9)], abs=0.01)
+
+
+def test_inbuf_output_short_of_its_level_fails(tmp_path):
+    case_inbuf(tmp_path, short="sel2_1")
+    result = run("leaf_inbuf", tmp_path)
+    assert result.returncode == 1
+    assert "sel2_1" in result.stdout
+    assert len(figures(result, "delay_ns")) == 8
+
+
+def test_inbuf_output_high_before_the_edge_fails(tmp_path):
+    case_inbuf(tmp_path)
+    path = tmp_path / "leaf_inbuf.txt"
+    header, data = measure.parse(str(path))
+    data[:, 3] = 1.8 - data[:, 3]
+    write(path, ("time", "vin") + INBUF + ("idd",), list(data.T))
+    assert run("leaf_inbuf", tmp_path).returncode == 2
+
+
+def test_inbuf_other_input_sequence_fails(tmp_path):
+    case_inbuf(tmp_path, edges=4)
+    result = run("leaf_inbuf", tmp_path)
+    assert result.returncode == 2 and "4 times" in result.stderr
+
+
+def test_inbuf_missing_input_fails(tmp_path):
+    result = run("leaf_inbuf", tmp_path)
+    assert result.returncode == 2 and "leaf_inbuf.txt" in result.stderr
+    t = np.linspace(0, 105e-9, 1051)
+    write(tmp_path / "leaf_inbuf.txt", ("time", "vin", "holdi", "idd"), [t, t, t, t])
+    assert run("leaf_inbuf", tmp_path).returncode == 2
+
 # The cascode bias alone: vcp after a wake against its value in the running macro
 
 
