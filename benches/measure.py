@@ -1054,8 +1054,20 @@ def bench_leaf_ztc(folder):
     return figures("vg_slope_mv_per_k", [vg_slope(folder, "leaf_ztc.txt")], 1e-3), 0
 
 
+def driver_edges(t, ven, vdd):
+    """Times of ven's crossings of vdd/2, each with its direction (True rising)."""
+    level = 0.5 * vdd
+    above = ven >= level
+    edges = []
+    for k in np.nonzero(above[1:] != above[:-1])[0]:
+        time = t[k] + (level - ven[k]) / (ven[k + 1] - ven[k]) * (t[k + 1] - t[k])
+        edges.append((float(time), bool(above[k + 1])))
+    return edges
+
+
 def enable_delays(t, ven, ena, enb, vdd):
-    """Delays from the driver's rising edge to ena rising and enb falling, each through vdd/2."""
+    """Delays from the driver's rising edge to ena rising and enb falling, each through vdd/2; None where
+    the buffer is not awake (ena above 90 %, enb below 10 % of vdd) by the end of t."""
     edge = crossing(t, ven, 0.5 * vdd, rising=True)
     if edge is None:
         raise DataError(f"leaf_enbuf.txt: ven never rises through {0.5 * vdd:g} V")
@@ -1070,15 +1082,112 @@ def enable_delays(t, ven, ena, enb, vdd):
     return rise - edge, fall - edge
 
 
+def entered(x, v, level, below):
+    """Where v last enters the side of level it ends on (below or above), or None if it ends outside."""
+    outside = v > level if below else v < level
+    places = np.nonzero(outside)[0]
+    if not len(places):
+        return float(x[0])
+    k = int(places[-1])
+    if k == len(v) - 1:
+        return None
+    return float(x[k] + (level - v[k]) / (v[k + 1] - v[k]) * (x[k + 1] - x[k]))
+
+
+def sleep_times(t, ena, enb, start, vdd):
+    """After the driver's falling edge at start: the later of ena falling and enb rising through vdd/2, and
+    the time after which ena stays below 10 % and enb above 90 % of vdd; None where the run ends awake."""
+    xs, a = segment(t, ena, start, t[-1])
+    b = segment(t, enb, start, t[-1])[1]
+    low, high = entered(xs, a, 0.1 * vdd, below=True), entered(xs, b, 0.9 * vdd, below=False)
+    if low is None or high is None:
+        return None
+    fall = crossing(xs - start, a, 0.5 * vdd, rising=False)
+    rise = crossing(xs - start, b, 0.5 * vdd, rising=True)
+    if fall is None or rise is None:
+        raise DataError("leaf_enbuf.txt: ena and enb are not awake when en falls for sleep")
+    return max(fall, rise), max(low, high) - start
+
+
 def bench_leaf_enbuf(folder):
-    """The enable buffer alone: the wake edge's delay to ena and enb, and the later of the two."""
+    """The enable buffer alone: the wake edge's delay to ena and enb, and the later of the two; the largest
+    move of ena or enb (% of vdd) under the low pulse that follows; after the long low at the end, the
+    fall delay (later of ena and enb through vdd/2) and the time to full sleep."""
     vdd = supply()
     t, found = read_table(os.path.join(folder, "leaf_enbuf.txt"), ("ven", "ena", "enb"), "time")
-    delays = enable_delays(t, found["ven"], found["ena"], found["enb"], vdd)
+    ven, ena, enb = found["ven"], found["ena"], found["enb"]
+    edges = driver_edges(t, ven, vdd)
+    if [rising for _, rising in edges] != [True, False, True, False]:
+        raise DataError("leaf_enbuf.txt: ven must rise (wake), fall and rise (the low pulse) and fall (sleep) "
+                        f"through {0.5 * vdd:g} V; it crosses {len(edges)} times")
+    (wake, _), (low, _), (high, _), (sleep, _) = edges
+    before = t < low
+    delays = enable_delays(t[before], ven[before], ena[before], enb[before], vdd)
     if delays is None:
-        return ["note: ena or enb did not reach its awake level by the end of the run"], 1
+        return ["note: ena or enb did not reach its awake level before the low pulse"], 1
     lines = figures("t_ena_ns", [delays[0]], NS) + figures("t_enb_ns", [delays[1]], NS)
-    return lines + figures("delay_ns", [max(delays)], NS), 0
+    lines += figures("delay_ns", [max(delays)], NS)
+    # the pulse and all that follows it up to the sleep edge; ena rests at vdd and enb at vss
+    xs, a = segment(t, ena, low, sleep)
+    b = segment(t, enb, low, sleep)[1]
+    moved = max(float(np.max(np.abs(vdd - a))), float(np.max(np.abs(b))))
+    lines += figures("pulse_ns", [high - low], NS) + figures("glitch_dev_pct", [100 * moved / vdd])
+    times = sleep_times(t, ena, enb, sleep, vdd)
+    if times is None:
+        return lines + ["note: ena or enb did not reach its sleep level by the end of the run"], 1
+    return lines + figures("fall_delay_ns", [times[0]], NS) + figures("sleep_ns", [times[1]], NS), 0
+
+
+INBUF = ("holdi", "sel0_0", "sel0_1", "sel1_0", "sel1_1", "sel2_0", "sel2_1", "sel3_0", "sel3_1")
+STATIC = 20 * NS
+
+
+def buffer_delay(t, vout, rise, fall, vdd, name):
+    """The later of the output's delays after the input's rising and falling edges, each through vdd/2;
+    None where the output does not reach 90 % of vdd before the fall or 10 % by the end."""
+    high = (t >= rise) & (t <= fall)
+    if vout[t < rise].max() > 0.1 * vdd:
+        raise DataError(f"leaf_inbuf.txt: {name} is not low before the input rises")
+    if vout[high][-1] < 0.9 * vdd or vout[-1] > 0.1 * vdd:
+        return None
+    up = crossing(t[high] - rise, vout[high], 0.5 * vdd, rising=True)
+    low = t >= fall
+    down = crossing(t[low] - fall, vout[low], 0.5 * vdd, rising=False)
+    if up is None or down is None:
+        raise DataError(f"leaf_inbuf.txt: {name} does not follow its input through {0.5 * vdd:g} V")
+    return max(up, down)
+
+
+def bench_leaf_inbuf(folder):
+    """The input buffers alone: each output's delay after its input (the later of the two edges), in port
+    order; the supply current over the last 20 ns with the inputs high (0.36 V below vdd) and low."""
+    vdd = supply()
+    t, found = read_table(os.path.join(folder, "leaf_inbuf.txt"), ("vin",) + INBUF + ("idd",), "time")
+    vin = found["vin"]
+    # the driver swings from 0 to the logic's high level, below vdd: its own middle
+    edges = driver_edges(t, vin, float(np.max(vin)))
+    if [rising for _, rising in edges] != [True, False]:
+        raise DataError(f"leaf_inbuf.txt: vin must rise and then fall once; it crosses its middle {len(edges)} times")
+    (rise, _), (fall, _) = edges
+    if fall - rise < 2 * STATIC or t[-1] - fall < 2 * STATIC:
+        raise DataError(f"leaf_inbuf.txt: each level must last {2 * STATIC / NS:g} ns")
+    lines, status = [], 0
+    for name in INBUF:
+        delay = buffer_delay(t, found[name], rise, fall, vdd, name)
+        if delay is None:
+            lines.append(f"note: {name} does not reach its level")
+            status = 1
+        else:
+            lines += figures("delay_ns", [delay], NS)
+    idd = found["idd"]
+    # up to 1 ns before the driver leaves its high level, ahead of the falling edge's own current
+    held = np.nonzero((t < fall) & (vin >= 0.99 * np.max(vin)))[0]
+    leaves = float(t[int(held[-1])]) - NS
+    if leaves - rise < 2 * STATIC:
+        raise DataError(f"leaf_inbuf.txt: the high level must last {2 * STATIC / NS:g} ns")
+    lines += figures("idd_na", [mean_over(t, idd, leaves - STATIC, leaves)], NA)
+    lines += figures("idd_low_na", [mean_over(t, idd, t[-1] - STATIC, t[-1])], NA)
+    return lines, status
 
 
 def settle_delay(t, ena, inw, fast, vdd):
@@ -1127,6 +1236,7 @@ BENCHES = {
     "leaf_corr": bench_leaf_corr,
     "leaf_widlar": bench_leaf_widlar,
     "leaf_enbuf": bench_leaf_enbuf,
+    "leaf_inbuf": bench_leaf_inbuf,
     "leaf_casbias": bench_leaf_casbias,
     "leaf_settle": bench_leaf_settle,
     "probes": bench_probes,
