@@ -848,16 +848,57 @@ def settle_delay(t, ena, inw, fast, vdd):
     return entry - wake, opened - wake
 
 
+def hold_pulse(t, hold, vdd):
+    """Hold's rise and fall through vdd/2: one pulse, low before it and after it."""
+    rise = crossing(t, hold, 0.5 * vdd, rising=True)
+    if rise is None:
+        raise DataError(f"leaf_settle.txt: hold never rises through {0.5 * vdd:g} V")
+    after = t >= rise
+    fall = crossing(t[after], hold[after], 0.5 * vdd, rising=False)
+    if fall is None:
+        raise DataError(f"leaf_settle.txt: hold never falls through {0.5 * vdd:g} V after its rise")
+    # low outside its edges (10 ns either side of the crossings)
+    before, after = t < rise - 10 * NS, t > fall + 10 * NS
+    if not (before.any() and after.any()) or max(hold[before].max(), hold[after].max()) > 0.1 * vdd:
+        raise DataError("leaf_settle.txt: hold is not one pulse from low (low before its rise and after its fall)")
+    return rise, fall
+
+
+def hold_response(t, fast, rise, fall, vdd):
+    """fast under a hold pulse: its rise through vdd/2 after hold's rise (None where it never rose, or
+    fell again before hold did), and the bypass opening after hold's fall (None where it ends high)."""
+    during = (t >= rise) & (t <= fall)
+    up = crossing(t[during], fast[during], 0.5 * vdd, rising=True)
+    if up is None or fast[(t >= up) & (t <= fall)].min() < 0.5 * vdd:
+        return None, None
+    return up, bypass_opened(t, fast, fall, vdd)
+
+
 def bench_leaf_settle(folder):
-    """The bypass hold alone: from the window's entry to fast's fall, after a wake."""
+    """The bypass hold alone: from the window's entry to fast's fall after a wake (hold low), then
+    fast under a hold pulse once the bypass is open, and from hold's fall to the bypass opening."""
     vdd = supply()
-    t, found = read_table(os.path.join(folder, "leaf_settle.txt"), ("ena", "inw", "fast"), "time")
-    times = settle_delay(t, found["ena"], found["inw"], found["fast"], vdd)
+    t, found = read_table(os.path.join(folder, "leaf_settle.txt"), ("ena", "inw", "fast", "hold"), "time")
+    rise, fall = hold_pulse(t, found["hold"], vdd)
+    # the wake: everything before hold rises
+    edge = crossing(t, found["ena"], 0.5 * vdd, rising=True)
+    if edge is not None and rise <= edge:
+        raise DataError("leaf_settle.txt: hold rises before the wake")
+    wake = t < rise
+    times = settle_delay(t[wake], found["ena"][wake], found["inw"][wake], found["fast"][wake], vdd)
     if times is None:
-        return ["note: ends awake with fast = 1 (the bypass never opened)"], 1
+        return ["note: fast = 1 from the wake to hold's rise (the bypass never opened)"], 1
     entry, opened = times
     lines = figures("t_entry_us", [entry], US) + figures("t_open_us", [opened], US)
-    return lines + figures("delay_us", [opened - entry], US), 0
+    lines += figures("delay_us", [opened - entry], US)
+    # the hold pulse, with the bypass open before it
+    up, reopened = hold_response(t, found["fast"], rise, fall, vdd)
+    if up is None:
+        return lines + ["hold_closes = 0", "note: fast did not rise and stay high while hold = 1"], 1
+    lines += ["hold_closes = 1"] + figures("hold_rise_ns", [up - rise], NS)
+    if reopened is None:
+        return lines + ["note: ends with fast = 1 after hold fell (the bypass never opened)"], 1
+    return lines + figures("hold_delay_us", [reopened - fall], US), 0
 
 
 BENCHES = {

@@ -1198,10 +1198,18 @@ def test_cascode_missing_file_column_number_or_short_run_fails(tmp_path):
     assert run("leaf_casbias", tmp_path, vcp="0.42").returncode == 2
 
 
-# The bypass hold alone: window entry to the bypass opening after a wake
+# The bypass hold alone: window entry to the bypass opening after a wake, then a hold pulse
 
-def case_settle(folder, entries=(1.45e-6,), leaves=(), fall=2.95e-6, vdd=1.8, stop=8e-6):
-    """ena up at 1 us; inw up at each entry and down at each leave (10 ns edges); fast down at fall."""
+def hold_trace(t, rise=5e-6, fall=6e-6, vdd=1.8):
+    """hold: one pulse, up at rise and down at fall (1 ns edges, through vdd/2 at each)."""
+    return vdd * (np.clip((t - rise) / 1e-9 + 0.5, 0, 1) - np.clip((t - fall) / 1e-9 + 0.5, 0, 1))
+
+
+def case_settle(folder, entries=(1.45e-6,), leaves=(), fall=2.95e-6, vdd=1.8, stop=8e-6,
+                closes=20e-9, reopen=0.3e-6):
+    """ena up at 1 us; inw up at each entry and down at each leave (10 ns edges); fast down at fall;
+    hold up from 5 to 6 us, fast up again closes after hold's rise (2 ns edge, None: never) and down
+    reopen after hold's fall (10 ns edge, None: never; negative: before hold falls)."""
     t = np.linspace(0, stop, 8001)
     ena = vdd * np.clip((t - 1e-6) / 1e-9 + 0.5, 0, 1)
     inw = np.zeros_like(t)
@@ -1209,8 +1217,13 @@ def case_settle(folder, entries=(1.45e-6,), leaves=(), fall=2.95e-6, vdd=1.8, st
         inw += vdd * np.clip((t - edge) / 10e-9 + 0.5, 0, 1)
     for edge in leaves:
         inw -= vdd * np.clip((t - edge) / 10e-9 + 0.5, 0, 1)
-    write(Path(folder) / "leaf_settle.txt", ("time", "ena", "inw", "fast", "tim"),
-          [t, ena, inw, bypass(t, fall, vdd), np.zeros_like(t)])
+    fast = bypass(t, fall, vdd)
+    if closes is not None:
+        down = np.inf if reopen is None else 6e-6 + reopen
+        under = vdd * np.clip((t - 5e-6 - closes) / 2e-9, 0, 1) * np.clip(1 - (t - down) / 10e-9, 0, 1)
+        fast = np.maximum(fast, under)
+    write(Path(folder) / "leaf_settle.txt", ("time", "ena", "inw", "fast", "tim", "hold"),
+          [t, ena, inw, fast, np.zeros_like(t), hold_trace(t, vdd=vdd)])
 
 
 def test_settle_known_delay(tmp_path):
@@ -1221,6 +1234,10 @@ def test_settle_known_delay(tmp_path):
     assert figures(result, "t_entry_us") == pytest.approx([0.45], abs=0.002)
     assert figures(result, "t_open_us") == pytest.approx([1.955], abs=0.002)
     assert figures(result, "delay_us") == pytest.approx([1.505], abs=0.002)
+    # the hold pulse: fast through vdd/2 1 ns into its 2 ns edge, and 5 ns into its 10 ns fall
+    assert figures(result, "hold_closes") == [1]
+    assert figures(result, "hold_rise_ns") == pytest.approx([21.0], abs=0.5)
+    assert figures(result, "hold_delay_us") == pytest.approx([0.305], abs=0.002)
 
 
 @pytest.mark.parametrize("entries, leaves", [((1.2e-6, 1.6e-6), (1.4e-6,)), ((1.6e-6, 2.0e-6), (1.8e-6,))])
@@ -1235,6 +1252,7 @@ def test_settle_reads_its_own_supply(tmp_path):
     case_settle(tmp_path, vdd=1.62)
     result = run("leaf_settle", tmp_path, vdd="1.62")
     assert figures(result, "delay_us") == pytest.approx([1.505], abs=0.002)
+    assert figures(result, "hold_delay_us") == pytest.approx([0.305], abs=0.002)
 
 
 def test_settle_bypass_never_opened_fails(tmp_path):
@@ -1242,11 +1260,32 @@ def test_settle_bypass_never_opened_fails(tmp_path):
     result = run("leaf_settle", tmp_path)
     assert result.returncode == 1
     assert not figures(result, "delay_us")
+    assert not figures(result, "hold_delay_us")
 
 
 def test_settle_opening_without_entry_fails(tmp_path):
     case_settle(tmp_path, entries=())
     assert run("leaf_settle", tmp_path).returncode == 2
+
+
+@pytest.mark.parametrize("reopen", [0.3e-6, -0.5e-6])
+def test_settle_hold_that_does_not_close_fails(reopen, tmp_path):
+    # fast never rises under hold, or rises and falls again while hold is still high
+    case_settle(tmp_path, closes=None if reopen > 0 else 20e-9, reopen=reopen)
+    result = run("leaf_settle", tmp_path)
+    assert result.returncode == 1
+    assert figures(result, "hold_closes") == [0]
+    assert not figures(result, "hold_delay_us")
+    # the wake's figure stands on its own
+    assert figures(result, "delay_us") == pytest.approx([1.505], abs=0.002)
+
+
+def test_settle_bypass_never_opened_after_hold_fails(tmp_path):
+    case_settle(tmp_path, reopen=None)
+    result = run("leaf_settle", tmp_path)
+    assert result.returncode == 1
+    assert figures(result, "hold_closes") == [1]
+    assert not figures(result, "hold_delay_us")
 
 
 def test_settle_missing_or_garbled_input_fails(tmp_path):
@@ -1256,13 +1295,21 @@ def test_settle_missing_or_garbled_input_fails(tmp_path):
     write(tmp_path / "leaf_settle.txt", ("time", "ena", "fast"), [t, t, t])
     assert run("leaf_settle", tmp_path).returncode == 2
     # ena never rises
-    write(tmp_path / "leaf_settle.txt", ("time", "ena", "inw", "fast"),
-          [t, np.zeros_like(t), np.zeros_like(t), bypass(t, 3e-6)])
+    write(tmp_path / "leaf_settle.txt", ("time", "ena", "inw", "fast", "hold"),
+          [t, np.zeros_like(t), np.zeros_like(t), bypass(t, 3e-6), hold_trace(t)])
     assert run("leaf_settle", tmp_path).returncode == 2
     # awake before the wake: fast already low
-    write(tmp_path / "leaf_settle.txt", ("time", "ena", "inw", "fast"),
-          [t, 1.8 * (t > 1e-6), np.zeros_like(t), np.zeros_like(t)])
+    write(tmp_path / "leaf_settle.txt", ("time", "ena", "inw", "fast", "hold"),
+          [t, 1.8 * (t > 1e-6), np.zeros_like(t), np.zeros_like(t), hold_trace(t)])
     assert run("leaf_settle", tmp_path).returncode == 2
+    # no hold column, hold never rises, hold never falls, hold high from the start
+    wake = (t, 1.8 * (t > 1e-6), 1.8 * (t > 1.5e-6), bypass(t, 3e-6))
+    write(tmp_path / "leaf_settle.txt", ("time", "ena", "inw", "fast"), wake)
+    assert run("leaf_settle", tmp_path).returncode == 2
+    for hold in (np.zeros_like(t), 1.8 * (t > 5e-6), hold_trace(t, rise=0.5e-6), 1.8 - hold_trace(t)):
+        write(tmp_path / "leaf_settle.txt", ("time", "ena", "inw", "fast", "hold"), wake + (hold,))
+        result = run("leaf_settle", tmp_path)
+        assert result.returncode == 2 and "hold" in result.stderr
     case_settle(tmp_path)
     path = tmp_path / "leaf_settle.txt"
     lines = path.read_text().splitlines()

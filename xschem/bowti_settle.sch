@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Settle: holds the filter's bypass closed (fast = 1) until the output current has sat inside a window around the diode's for a settling delay} -400 -1160 0 0 0.4 0.4 {}
+T {Settle: holds the filter's bypass closed (fast = 1) until the output current has sat inside a window around the diode's for a settling delay, and while hold = 1 and a short delay after it falls} -400 -1160 0 0 0.4 0.4 {}
 C {iopin.sym} -400 -1080 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 -1050 0 0 {name=p2 lab=vss}
 C {ipin.sym} -400 -1020 0 0 {name=p3 lab=iref}
@@ -12,6 +12,7 @@ C {ipin.sym} -400 -990 0 0 {name=p4 lab=gp}
 C {ipin.sym} -400 -960 0 0 {name=p5 lab=ena}
 C {ipin.sym} -400 -930 0 0 {name=p6 lab=enb}
 C {opin.sym} -400 -900 0 0 {name=p7 lab=fast}
+C {ipin.sym} -400 -870 0 0 {name=p8 lab=hold}
 T {window: 1 uA copies of the diode (iref) and of the outputs (gp)} -40 -1140 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -1060 0 0 {name=MPd W=3 L=5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 -1060 0 0 {name=l1 lab=ird}
@@ -295,10 +296,10 @@ T {0.84/0.5: closes the bypass quickly (drives 24 switch gates)} 520 160 0 0 0.2
 C {sky130_fd_pr/nfet_01v8.sym} 440 280 0 0 {name=MNf W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 280 0 0 {name=l157 lab=schb}
 C {lab_pin.sym} 460 250 0 1 {name=l158 lab=fast}
-C {lab_pin.sym} 460 310 0 1 {name=l159 lab=fl}
+C {lab_pin.sym} 460 310 0 1 {name=l159 lab=fm}
 N 460 280 500 280 {lab=vss}
 C {lab_pin.sym} 500 280 0 1 {name=l160 lab=vss}
-T {0.42/0.5: pull-down switch} 520 260 0 0 0.2 0.2 {}
+T {0.42/0.5: pull-down switch, on once the long delay ran out} 520 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 440 380 0 0 {name=MNfl W=0.42 L=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 380 0 0 {name=l161 lab=nd}
 C {lab_pin.sym} 460 350 0 1 {name=l162 lab=fl}
@@ -320,3 +321,81 @@ C {lab_pin.sym} 900 310 0 1 {name=l171 lab=vss}
 N 900 280 940 280 {lab=vss}
 C {lab_pin.sym} 940 280 0 1 {name=l172 lab=vss}
 T {0.42/0.5: inverter, minimum} 960 260 0 0 0.2 0.2 {}
+T {hold: fast = 1 while hold = 1 (MPfh, within a few ns), then a short delay (about 0.3 us) before the bypass opens; the long timer is left alone, so after a hold only the short delay runs} -40 500 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 580 0 0 {name=MPth W=1.5 L=10 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -20 580 0 0 {name=l201 lab=iref}
+C {lab_pin.sym} 20 550 0 1 {name=l202 lab=vdd}
+C {lab_pin.sym} 20 610 0 1 {name=l203 lab=tq}
+N 20 580 60 580 {lab=vdd}
+C {lab_pin.sym} 60 580 0 1 {name=l204 lab=vdd}
+T {1.5/10: copy of MPt, the same current (about 0.4 uA at tt), so both delays track iref alike} 80 560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 680 0 0 {name=MPtsh W=0.42 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -20 680 0 0 {name=l205 lab=hold}
+C {lab_pin.sym} 20 650 0 1 {name=l206 lab=tq}
+C {lab_pin.sym} 20 710 0 1 {name=l207 lab=tsh}
+N 20 680 60 680 {lab=vdd}
+C {lab_pin.sym} 60 680 0 1 {name=l208 lab=vdd}
+T {0.42/0.5: passes the short timer current while hold = 0} 80 660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 440 580 0 0 {name=MNthd W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 580 0 0 {name=l209 lab=hold}
+C {lab_pin.sym} 460 550 0 1 {name=l210 lab=tsh}
+C {lab_pin.sym} 460 610 0 1 {name=l211 lab=vss}
+N 460 580 500 580 {lab=vss}
+C {lab_pin.sym} 500 580 0 1 {name=l212 lab=vss}
+T {1/0.15: clears the short delay at once while hold = 1 (fast rises within ns)} 520 560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 440 680 0 0 {name=MNthz W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 680 0 0 {name=l213 lab=enb}
+C {lab_pin.sym} 460 650 0 1 {name=l214 lab=tsh}
+C {lab_pin.sym} 460 710 0 1 {name=l215 lab=vss}
+N 460 680 500 680 {lab=vss}
+C {lab_pin.sym} 500 680 0 1 {name=l216 lab=vss}
+T {0.42/0.5: tsh to vss in sleep, where MPth is off (no floating inverter input)} 520 660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 880 580 0 0 {name=MPcs W=4.5 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 860 580 0 0 {name=l217 lab=tsh}
+C {lab_pin.sym} 900 550 0 1 {name=l218 lab=vss}
+C {lab_pin.sym} 900 610 0 1 {name=l219 lab=vss}
+N 900 580 940 580 {lab=vss}
+C {lab_pin.sym} 940 580 0 1 {name=l220 lab=vss}
+T {4.5/4: the short delay's capacitor, gate over an n-well at vss (about 0.15 pF): about 0.22 us to the inverter's threshold at 0.4 uA, then the slow fall of fast, 0.33 us in all at tt (at least 0.2 us at the fastest corner, at most 0.6)} 960 560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1320 580 0 0 {name=MPq1 W=0.42 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1300 580 0 0 {name=l221 lab=tsh}
+C {lab_pin.sym} 1340 550 0 1 {name=l222 lab=vdd}
+C {lab_pin.sym} 1340 610 0 1 {name=l223 lab=tshb}
+N 1340 580 1380 580 {lab=vdd}
+C {lab_pin.sym} 1380 580 0 1 {name=l224 lab=vdd}
+T {0.42/0.5: inverter, threshold near 0.75 V on the ramp (about 3 V/us, through in ns: no Schmitt needed), minimum} 1400 560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1320 680 0 0 {name=MNq1 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1300 680 0 0 {name=l225 lab=tsh}
+C {lab_pin.sym} 1340 650 0 1 {name=l226 lab=tshb}
+C {lab_pin.sym} 1340 710 0 1 {name=l227 lab=vss}
+N 1340 680 1380 680 {lab=vss}
+C {lab_pin.sym} 1380 680 0 1 {name=l228 lab=vss}
+T {0.42/0.5: inverter, minimum} 1400 660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1760 580 0 0 {name=MPq2 W=0.42 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1740 580 0 0 {name=l229 lab=tshb}
+C {lab_pin.sym} 1780 550 0 1 {name=l230 lab=vdd}
+C {lab_pin.sym} 1780 610 0 1 {name=l231 lab=hd}
+N 1780 580 1820 580 {lab=vdd}
+C {lab_pin.sym} 1820 580 0 1 {name=l232 lab=vdd}
+T {0.42/0.5: inverter, hd = 1 once the short delay ran out} 1840 560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1760 680 0 0 {name=MNq2 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1740 680 0 0 {name=l233 lab=tshb}
+C {lab_pin.sym} 1780 650 0 1 {name=l234 lab=hd}
+C {lab_pin.sym} 1780 710 0 1 {name=l235 lab=vss}
+N 1780 680 1820 680 {lab=vss}
+C {lab_pin.sym} 1820 680 0 1 {name=l236 lab=vss}
+T {0.42/0.5: inverter, minimum} 1840 660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 820 0 0 {name=MPfh W=0.84 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -20 820 0 0 {name=l237 lab=hd}
+C {lab_pin.sym} 20 790 0 1 {name=l238 lab=vdd}
+C {lab_pin.sym} 20 850 0 1 {name=l239 lab=fast}
+N 20 820 60 820 {lab=vdd}
+C {lab_pin.sym} 60 820 0 1 {name=l240 lab=vdd}
+T {0.84/0.5: closes the bypass while hold = 1 or the short delay runs, as MPf} 80 800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 440 820 0 0 {name=MNfh W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 820 0 0 {name=l241 lab=hd}
+C {lab_pin.sym} 460 790 0 1 {name=l242 lab=fm}
+C {lab_pin.sym} 460 850 0 1 {name=l243 lab=fl}
+N 460 820 500 820 {lab=vss}
+C {lab_pin.sym} 500 820 0 1 {name=l244 lab=vss}
+T {0.42/0.5: pull-down switch in series with MNf, on once the short delay ran out} 520 800 0 0 0.2 0.2 {}
