@@ -301,8 +301,54 @@ def branch_errors(iout, idio):
     return errors, max(errors, key=abs)
 
 
+CODES = ("c0", "c1", "c2", "c3")
+
+
+def code_ratios(rows):
+    """Each output's current at each code against (3 + code)/4 times its current with every output at
+    code 1, in percent: [(output, code, error)], in code then output order, and the reference row.
+
+    rows: (codes, currents) a run. The reference is the run with every output at code 1; a code-1 value
+    comes from a run where the other outputs hold other codes, where there is one."""
+    for codes, _ in rows:
+        for value in codes:
+            if not (abs(value - round(value)) < 0.01 and 0 <= round(value) <= 3):
+                raise DataError(f"code {value:g} read back from the sel levels, not 0..3")
+    rows = [([int(round(value)) for value in codes], currents) for codes, currents in rows]
+    reference = next((row for row in rows if row[0] == [1, 1, 1, 1]), None)
+    if reference is None:
+        raise DataError("no run with every output at code 1 (the reference)")
+    for k, value in enumerate(reference[1]):
+        if not value > 0:
+            raise DataError(f"output {k} carries {value / UA:g} uA at code 1: it must carry a positive current")
+    found = []
+    for code in range(4):
+        for k in range(4):
+            runs = [row for row in rows if row is not reference and row[0][k] == code] or \
+                   ([reference] if code == 1 else [])
+            if not runs:
+                raise DataError(f"no run puts output {k} at code {code}")
+            ideal = (3 + code) / 4 * reference[1][k]
+            found += [(k, code, 100.0 * (row[1][k] - ideal) / ideal) for row in runs]
+    return found, reference
+
+
+def compliance_edge(v, current):
+    """Highest v with the current within 1 % of its value at the sweep's start, or None when it stays."""
+    reference = current[0]
+    out = np.nonzero(np.abs(current - reference) > SETTLE * abs(reference))[0]
+    if not len(out):
+        return None
+    k = int(out[0])
+    edge = reference + math.copysign(SETTLE * abs(reference), current[k] - reference)
+    share = (edge - current[k - 1]) / (current[k] - current[k - 1])
+    return float(v[k - 1] + share * (v[k] - v[k - 1]))
+
+
 def bench_leaf_outmir(folder):
-    """The distribution mirror alone: each output against the diode, after the bypass opened."""
+    """The distribution mirror alone: each output against the diode after the bypass opened, each
+    output's current at every code against (3 + code)/4 of its code-1 current, the leaf's supply current
+    over the codes, and output 3's compliance at code 3."""
     vdd = supply()
     t, found = read_table(os.path.join(folder, "leaf_outmir.txt"), OUTPUTS + ("idio", "fast"), "time")
     start = last(t, 5 * US, "leaf_outmir.txt")
@@ -316,7 +362,40 @@ def bench_leaf_outmir(folder):
     lines += [f"note: errors against the diode {' '.join(f'{e:+.3f}' for e in errors)} %"]
     lines += figures("err_pct", [abs(worst)])
     lines += figures("fast_fell_us", [opened - t[0]], US)
-    return lines, 0
+
+    # the code points: one DC run a row, bypass open
+    path = os.path.join(folder, "leaf_outmir_codes.txt")
+    header, data = parse(path)
+    if len(data) < 2:
+        raise DataError(f"leaf_outmir_codes.txt: {len(data)} data rows, needs the code-1 run and the rotations")
+    cols = columns(path, header, data, CODES + OUTPUTS + ("idd",))
+    rows = [([cols[c][r] for c in CODES], [cols[i][r] for i in OUTPUTS]) for r in range(len(data))]
+    ratios, reference = code_ratios(rows)
+    for code in range(4):
+        values = [error for _, c, error in ratios if c == code]
+        lines += [f"note: code {code} ({3 + code}/4): errors {' '.join(f'{e:+.3f}' for e in values)} %"]
+    lines += [f"ratio_err_pct = {error:.6g}" for _, _, error in ratios]
+    idd = np.real(cols["idd"])
+    if not np.all(idd > 0):
+        raise DataError("leaf_outmir_codes.txt: the leaf's supply current must be positive in every run")
+    spread = 100.0 * (idd.max() - idd.min()) / idd.min()
+    lines += [f"note: supply current {idd.min() / UA:.4f} to {idd.max() / UA:.4f} uA over the runs "
+              f"({spread:.3g} % spread)"]
+    lines += figures("idd_spread_pct", [spread])
+
+    # compliance: output 3 at code 3 lifted above its load
+    v, sweep = read_table(os.path.join(folder, "leaf_outmir_compliance.txt"), ("vout", "i3", "c3"), "v-sweep")
+    if not np.all(np.abs(sweep["c3"] - 3) < 0.01):
+        raise DataError("leaf_outmir_compliance.txt: output 3 is not at code 3 throughout the sweep")
+    vout, current = sweep["vout"], sweep["i3"]
+    # the output follows the sweep until the current is gone; then it stays at the supply
+    if not (np.all(np.diff(vout) > -1e-6) and vout[-1] > vout[0] and current[0] > 0):
+        raise DataError("leaf_outmir_compliance.txt: the output voltage must rise along the sweep from a "
+                        "positive current")
+    edge = compliance_edge(vout, current)
+    if edge is None:
+        return lines + ["note: within 1 % up to the end of the sweep"] + figures("compliance_v", [vout[-1]]), 0
+    return lines + figures("compliance_v", [edge]), 0
 
 
 def corner_value(name, what, low, high, unit=""):

@@ -824,11 +824,49 @@ LEAF = ("i0", "i1", "i2", "i3", "idio", "fast")
 
 
 def case_leaf(folder, iout=(10.1e-6, 9.95e-6, 10.0e-6, 10.02e-6), idio=10e-6, fall=10e-6, stop=40e-6):
-    """Outputs and diode flat after a 1 us start, fast falling at fall."""
+    """Outputs and diode flat after a 1 us start, fast falling at fall; the code points and the
+    compliance sweep of a leaf that matches its ladder exactly."""
     t = np.linspace(0, stop, 4001)
     start = np.clip(t / 1e-6, 0, 1)
     write(Path(folder) / "leaf_outmir.txt", ("time",) + LEAF,
           [t] + [value * start for value in iout] + [idio * start, bypass(t, fall)])
+    write_codes(folder, code_rows())
+    write_compliance(folder)
+
+
+REFERENCE = (10.0e-6, 10.2e-6, 9.8e-6, 10.1e-6)
+CODE_COLUMNS = ("c0", "c1", "c2", "c3", "i0", "i1", "i2", "i3", "idio", "idd")
+
+
+def code_rows(error=lambda k, code: 0.0, idd=(69e-6,) * 5):
+    """The code-1 run, then output k at code (k + r) mod 4 for r = 0..3, each output's current off its
+    ideal (3 + code)/4 share by error(k, code) percent."""
+    rows = [((1, 1, 1, 1), REFERENCE)]
+    for r in range(4):
+        codes = tuple((k + r) % 4 for k in range(4))
+        rows.append((codes, tuple((3 + c) / 4 * ref * (1 + error(k, c) / 100)
+                                  for k, (c, ref) in enumerate(zip(codes, REFERENCE)))))
+    return [(codes, currents, supply) for (codes, currents), supply in zip(rows, idd)]
+
+
+def write_codes(folder, rows):
+    """One op a row, appended as ngspice's wrdata does: the header repeated, the plot's first vector as the scale."""
+    lines = []
+    for codes, currents, supply in rows:
+        lines.append("".join(f" {name:<15}" for name in ("vs0#branch",) + CODE_COLUMNS))
+        values = (currents[0],) + tuple(codes) + tuple(currents) + (10e-6, supply)
+        lines.append("".join(f"{value: .10e} " for value in values))
+    (Path(folder) / "leaf_outmir_codes.txt").write_text("\n".join(lines) + "\n")
+
+
+def write_compliance(folder, knee=1.3, code=3, vdd=1.8):
+    """Output 3 lifted from its load's 0.75 V: 15 uA flat up to knee, then 10 % less a 0.1 V; the output
+    stops at the supply once the current is gone."""
+    sweep = np.arange(0, 1.2001, 0.01)
+    vout = np.minimum(0.75 + sweep, vdd)
+    current = 15e-6 * np.clip(1 - np.clip(vout - knee, 0, None), 0, None)
+    write(Path(folder) / "leaf_outmir_compliance.txt", ("v-sweep", "vout", "i3", "c3"),
+          [sweep, vout, current, np.full_like(sweep, code)])
 
 
 def test_leaf_known_answer(tmp_path):
@@ -892,6 +930,78 @@ def test_leaf_missing_file_column_or_number_fails(tmp_path):
 
 def test_leaf_short_run_fails(tmp_path):
     case_leaf(tmp_path, fall=1e-6, stop=4e-6)
+    assert run("leaf_outmir", tmp_path).returncode == 2
+
+
+def leaf_ratio(k, code):
+    return 0.1 * (k + 1) * (code - 1) + (0.05 if code == 1 else 0.0)
+
+
+def test_leaf_code_ratios_known_answer(tmp_path):
+    case_leaf(tmp_path)
+    write_codes(tmp_path, code_rows(error=leaf_ratio, idd=(69.0e-6, 69.0e-6, 69.069e-6, 69.0e-6, 69.0e-6)))
+    result = run("leaf_outmir", tmp_path)
+    assert result.returncode == 0, result.stderr
+    # code then output order; code 1 from the rotation where the others hold other codes, against the
+    # all-code-1 run: a reference taken from code/4 or from the rotation's own code-1 row would miss
+    expected = [leaf_ratio(k, code) for code in range(4) for k in range(4)]
+    assert figures(result, "ratio_err_pct") == pytest.approx(expected, abs=1e-6)
+    assert figures(result, "idd_spread_pct") == pytest.approx([0.1], abs=1e-6)
+    assert figures(result, "compliance_v") == pytest.approx([1.31], abs=1e-6)
+    # the branch figure keeps its meaning beside the new ones
+    assert figures(result, "err_pct") == pytest.approx([1.0], abs=1e-6)
+
+
+def test_leaf_compliance_within_to_the_end(tmp_path):
+    case_leaf(tmp_path)
+    write_compliance(tmp_path, knee=2.5)
+    result = run("leaf_outmir", tmp_path)
+    assert figures(result, "compliance_v") == pytest.approx([1.8])
+    assert "note: within 1 % up to the end of the sweep" in result.stdout
+
+
+def test_leaf_codes_missing_or_garbled_fail(tmp_path):
+    case_leaf(tmp_path)
+    (tmp_path / "leaf_outmir_codes.txt").unlink()
+    assert run("leaf_outmir", tmp_path).returncode == 2
+    # no all-code-1 reference run
+    write_codes(tmp_path, code_rows()[1:])
+    assert run("leaf_outmir", tmp_path).returncode == 2
+    # the last rotation left out: an output never at some code
+    write_codes(tmp_path, code_rows()[:4])
+    assert run("leaf_outmir", tmp_path).returncode == 2
+    # a sel level read back between the rails
+    rows = code_rows()
+    rows[2] = ((0.5,) + rows[2][0][1:], rows[2][1], rows[2][2])
+    write_codes(tmp_path, rows)
+    assert run("leaf_outmir", tmp_path).returncode == 2
+    # a dead output in the reference run
+    rows = code_rows()
+    rows[0] = (rows[0][0], (0.0,) + rows[0][1][1:], rows[0][2])
+    write_codes(tmp_path, rows)
+    assert run("leaf_outmir", tmp_path).returncode == 2
+    # a number cut short
+    write_codes(tmp_path, code_rows())
+    path = tmp_path / "leaf_outmir_codes.txt"
+    path.write_text(path.read_text().replace("e-05", "e-0x", 1))
+    assert run("leaf_outmir", tmp_path).returncode == 2
+
+
+def test_leaf_compliance_missing_or_garbled_fail(tmp_path):
+    case_leaf(tmp_path)
+    (tmp_path / "leaf_outmir_compliance.txt").unlink()
+    assert run("leaf_outmir", tmp_path).returncode == 2
+    # swept at the wrong code
+    write_compliance(tmp_path, code=1)
+    assert run("leaf_outmir", tmp_path).returncode == 2
+    # an output voltage that falls back along the sweep
+    write_compliance(tmp_path)
+    path = tmp_path / "leaf_outmir_compliance.txt"
+    lines = path.read_text().splitlines()
+    fields = lines[30].split()
+    fields[1] = "0.5"
+    lines[30] = " ".join(fields)
+    path.write_text("\n".join(lines) + "\n")
     assert run("leaf_outmir", tmp_path).returncode == 2
 
 
