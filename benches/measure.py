@@ -311,7 +311,7 @@ def branch_errors(iout, idio):
     return errors, max(errors, key=abs)
 
 
-CODES = ("c0", "c1", "c2", "c3")
+SEL_CODES = ("c0", "c1", "c2", "c3")
 
 
 def code_ratios(rows):
@@ -378,8 +378,8 @@ def bench_leaf_outmir(folder):
     header, data = parse(path)
     if len(data) < 2:
         raise DataError(f"leaf_outmir_codes.txt: {len(data)} data rows, needs the code-1 run and the rotations")
-    cols = columns(path, header, data, CODES + OUTPUTS + ("idd",))
-    rows = [([cols[c][r] for c in CODES], [cols[i][r] for i in OUTPUTS]) for r in range(len(data))]
+    cols = columns(path, header, data, SEL_CODES + OUTPUTS + ("idd",))
+    rows = [([cols[c][r] for c in SEL_CODES], [cols[i][r] for i in OUTPUTS]) for r in range(len(data))]
     ratios, reference = code_ratios(rows)
     for code in range(4):
         values = [error for _, c, error in ratios if c == code]
