@@ -54,10 +54,15 @@ let i1 = i(vs1)
 let i2 = i(vs2)
 let i3 = i(vs3)
 wrdata caps_op.txt i0 i1 i2 i3
+* kept as control variables: the op plot's vectors are out of reach once the next analysis runs
 let v0 = v(out0)
 let v1 = v(out1)
 let v2 = v(out2)
 let v3 = v(out3)
+set vo0 = $&v0
+set vo1 = $&v1
+set vo2 = $&v2
+set vo3 = $&v3
 * gp against the supply, loaded as in the psrr bench
 alterparam acs=1
 reset
@@ -69,10 +74,10 @@ wrdata caps_gp.txt gp
 alterparam acs=0
 alterparam rl=1e15
 alterparam rd=1m
-alterparam vo0=$&v0
-alterparam vo1=$&v1
-alterparam vo2=$&v2
-alterparam vo3=$&v3
+alterparam vo0 = $vo0
+alterparam vo1 = $vo1
+alterparam vo2 = $vo2
+alterparam vo3 = $vo3
 alterparam ac0=1
 reset
 ac dec 10 1meg 10meg
