@@ -18,7 +18,9 @@ Bvcp vcp 0 V = vcp_t(temper)
 Bref iref 0 I = iref_t(temper)
 
 * --- block and its loads ---
-Xout vdd 0 iref vcp ena enb fast gp out0 out1 out2 out3 bowti_outmir
+* every output at code 1 (the receive current): bit 0 high, bit 1 low
+Xout vdd 0 iref vcp ena enb fast gp out0 out1 out2 out3
++ vdd 0 vdd 0 vdd 0 vdd 0 bowti_outmir
 Vs0 out0 ld0 0
 Vs1 out1 ld1 0
 Vs2 out2 ld2 0
