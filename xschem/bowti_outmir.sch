@@ -18,14 +18,14 @@ C {opin.sym} -400 -610 0 0 {name=p10 lab=iout1}
 C {opin.sym} -400 -580 0 0 {name=p11 lab=iout2}
 C {opin.sym} -400 -550 0 0 {name=p12 lab=iout3}
 T {input diode (gate taken at the cascode drain)} -40 -940 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -860 0 0 {name=MPm_in[0:3] W=7.5 L=5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -860 0 0 {name=MPm_in[1:3] W=7.5 L=5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 -860 0 0 {name=l1 lab=iref}
 C {lab_pin.sym} 20 -890 0 1 {name=l2 lab=vdd}
 C {lab_pin.sym} 20 -830 0 1 {name=l3 lab=x_in}
 N 20 -860 60 -860 {lab=vdd}
 C {lab_pin.sym} 60 -860 0 1 {name=l4 lab=vdd}
 T {7.5/5 x 4: the 30/5 diode (150 um2 for the 3 % branch match at 3 sigma; Vov about 0.2 V at 10 uA) as the four fingers it is drawn with, each the outputs' quarter, so the model's bin is the quarters' own} 80 -880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -760 0 0 {name=MPc_in[0:3] W=2 L=0.25 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -760 0 0 {name=MPc_in[1:3] W=2 L=0.25 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 -760 0 0 {name=l5 lab=vcp}
 C {lab_pin.sym} 20 -790 0 1 {name=l6 lab=x_in}
 C {lab_pin.sym} 20 -730 0 1 {name=l7 lab=iref}
@@ -41,17 +41,17 @@ C {ipin.sym} -400 -370 0 0 {name=p18 lab=sel2_1}
 C {ipin.sym} -400 -340 0 0 {name=p19 lab=sel3_0}
 C {ipin.sym} -400 -310 0 0 {name=p20 lab=sel3_1}
 T {output 0: quarters 0-2 always to iout0, quarter 3 on sel0_0, quarters 4-5 on sel0_1} 400 -1700 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 440 -1620 0 0 {name=MPm_0[0:5] W=7.5 L=5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 440 -1620 0 0 {name=MPm_0[1:5] W=7.5 L=5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 -1620 0 0 {name=l9 lab=gp}
 C {lab_pin.sym} 460 -1650 0 1 {name=l10 lab=vdd}
-C {lab_pin.sym} 460 -1590 0 1 {name=l11 lab=x0[0:5]}
+C {lab_pin.sym} 460 -1590 0 1 {name=l11 lab=x0[1:5]}
 N 460 -1620 500 -1620 {lab=vdd}
 C {lab_pin.sym} 500 -1620 0 1 {name=l12 lab=vdd}
 T {7.5/5: a quarter, the diode's finger (2.5 uA); 37.5 um2 each, 225 um2 an output at code 3} 520 -1640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 440 -1500 0 0 {name=MPc_0[0:5] W=2 L=0.25 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 440 -1500 0 0 {name=MPc_0[1:5] W=2 L=0.25 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 -1500 0 0 {name=l13 lab=vcp}
-C {lab_pin.sym} 460 -1530 0 1 {name=l14 lab=x0[0:5]}
-C {lab_pin.sym} 460 -1470 0 1 {name=l15 lab=iout0,iout0,iout0,y0_0,y0_1,y0_1}
+C {lab_pin.sym} 460 -1530 0 1 {name=l14 lab=x0[1:5]}
+C {lab_pin.sym} 460 -1470 0 1 {name=l15 lab=iout0,iout0,y0_0,y0_1,y0_1}
 N 460 -1500 500 -1500 {lab=vdd}
 C {lab_pin.sym} 500 -1500 0 1 {name=l16 lab=vdd}
 T {2/0.25: one cascode a quarter, as each of MPc_in; L=0.25 keeps |Vgs| (and the mirror's ~0.1 V over Vdsat at ss_cold)} 520 -1540 0 0 0.2 0.2 {}
@@ -516,3 +516,28 @@ C {lab_pin.sym} 1340 -50 0 1 {name=l271 lab=vss}
 N 1340 -80 1380 -80 {lab=vss}
 C {lab_pin.sym} 1380 -80 0 1 {name=l272 lab=vss}
 T {0.42/1: next stage's diode gate to vss in sleep} 1400 -100 0 0 0.2 0.2 {}
+T {probed fingers: one finger of the diode, its cascode, and one always-on quarter of output 0 with its cascode, each named alone so the probes bench can read its operating point (the rest of each array beside it)} -1400 -1700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -1200 -860 0 0 {name=MPm_in W=7.5 L=5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -1220 -860 0 0 {name=lq1 lab=iref}
+C {lab_pin.sym} -1180 -890 0 1 {name=lq2 lab=vdd}
+C {lab_pin.sym} -1180 -830 0 1 {name=lq3 lab=x_in}
+N -1180 -860 -1140 -860 {lab=vdd}
+C {lab_pin.sym} -1140 -860 0 1 {name=lq4 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} -1200 -760 0 0 {name=MPc_in W=2 L=0.25 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -1220 -760 0 0 {name=lq5 lab=vcp}
+C {lab_pin.sym} -1180 -790 0 1 {name=lq6 lab=x_in}
+C {lab_pin.sym} -1180 -730 0 1 {name=lq7 lab=iref}
+N -1180 -760 -1140 -760 {lab=vdd}
+C {lab_pin.sym} -1140 -760 0 1 {name=lq8 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} -1200 -1620 0 0 {name=MPm_0 W=7.5 L=5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -1220 -1620 0 0 {name=lq9 lab=gp}
+C {lab_pin.sym} -1180 -1650 0 1 {name=lq10 lab=vdd}
+C {lab_pin.sym} -1180 -1590 0 1 {name=lq11 lab=x0[0]}
+N -1180 -1620 -1140 -1620 {lab=vdd}
+C {lab_pin.sym} -1140 -1620 0 1 {name=lq12 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} -1200 -1500 0 0 {name=MPc_0 W=2 L=0.25 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -1220 -1500 0 0 {name=lq13 lab=vcp}
+C {lab_pin.sym} -1180 -1530 0 1 {name=lq14 lab=x0[0]}
+C {lab_pin.sym} -1180 -1470 0 1 {name=lq15 lab=iout0}
+N -1180 -1500 -1140 -1500 {lab=vdd}
+C {lab_pin.sym} -1140 -1500 0 1 {name=lq16 lab=vdd}
