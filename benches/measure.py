@@ -278,8 +278,8 @@ def halted(lines, reason):
 # Benches
 
 HEADROOM = (
-    ("output", ("hr_mpm0", "hr_mpc0", "hr_mpmin")),
-    ("iref", ("hr_mno",)),
+    ("output", ("hr_mpm0", "hr_mpc0", "hr_mpmin", "hr_mpcin")),
+    ("iref", ("hr_mno", "hr_mnoc")),
     ("corr", ("hr_mnc", "hr_mncc")),
     ("core", ("hr_mnw", "hr_mnwc", "hr_mpz", "hr_mpg")),
     ("sooch", ("hr_mnsk",)),

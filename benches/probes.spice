@@ -35,7 +35,7 @@ Xl3 ld3 vdd 0 load
 * --- saved ---
 .save i(vs0) i(vs1) i(vs2) i(vs3) @m.xdut.xcas.xminj.msky130_fd_pr__nfet_01v8[id]
 * drain-source voltage and saturation voltage of the tightest device of each stack
-.save @m.xdut.xout.xmpm_0.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xout.xmpm_0.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xout.xmpc_0.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xout.xmpc_0.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xout.xmpm_in.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xout.xmpm_in.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xcor.xmno.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcor.xmno.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xcor.xmnc.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcor.xmnc.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xcor.xmncc.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcor.xmncc.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xwid.xmnw.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xwid.xmnw.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xwid.xmnwc.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xwid.xmnwc.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xwid.xmpz2.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xwid.xmpz2.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xztc.xmpg2.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xztc.xmpg2.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xcas.xmnsk.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcas.xmnsk.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xdut.xout.xmpm_0.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xout.xmpm_0.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xout.xmpc_0.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xout.xmpc_0.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xout.xmpm_in.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xout.xmpm_in.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xout.xmpc_in.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xout.xmpc_in.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xcor.xmno.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcor.xmno.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xcor.xmnoc.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcor.xmnoc.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xcor.xmnc.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcor.xmnc.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xcor.xmncc.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcor.xmncc.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xwid.xmnw.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xwid.xmnw.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xwid.xmnwc.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xwid.xmnwc.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xwid.xmpz2.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xwid.xmpz2.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xztc.xmpg2.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xztc.xmpg2.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xcas.xmnsk.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcas.xmnsk.msky130_fd_pr__nfet_01v8[vdsat]
 
 .control
 tran 10n 40u 0 20n
@@ -48,7 +48,9 @@ let iinj = @m.xdut.xcas.xminj.msky130_fd_pr__nfet_01v8[id]
 let hr_mpm0 = abs(@m.xdut.xout.xmpm_0.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xout.xmpm_0.msky130_fd_pr__pfet_01v8[vdsat])
 let hr_mpc0 = abs(@m.xdut.xout.xmpc_0.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xout.xmpc_0.msky130_fd_pr__pfet_01v8[vdsat])
 let hr_mpmin = abs(@m.xdut.xout.xmpm_in.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xout.xmpm_in.msky130_fd_pr__pfet_01v8[vdsat])
+let hr_mpcin = abs(@m.xdut.xout.xmpc_in.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xout.xmpc_in.msky130_fd_pr__pfet_01v8[vdsat])
 let hr_mno = abs(@m.xdut.xcor.xmno.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcor.xmno.msky130_fd_pr__nfet_01v8[vdsat])
+let hr_mnoc = abs(@m.xdut.xcor.xmnoc.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcor.xmnoc.msky130_fd_pr__nfet_01v8[vdsat])
 let hr_mnc = abs(@m.xdut.xcor.xmnc.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcor.xmnc.msky130_fd_pr__nfet_01v8[vdsat])
 let hr_mncc = abs(@m.xdut.xcor.xmncc.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcor.xmncc.msky130_fd_pr__nfet_01v8[vdsat])
 let hr_mnw = abs(@m.xdut.xwid.xmnw.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xwid.xmnw.msky130_fd_pr__nfet_01v8[vdsat])
@@ -58,6 +60,6 @@ let hr_mpg = abs(@m.xdut.xztc.xmpg2.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut
 let hr_mnsk = abs(@m.xdut.xcas.xmnsk.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcas.xmnsk.msky130_fd_pr__nfet_01v8[vdsat])
 set wr_singlescale
 set wr_vecnames
-wrdata probes.txt i0 i1 i2 i3 iinj hr_mpm0 hr_mpc0 hr_mpmin hr_mno hr_mnc hr_mncc hr_mnw hr_mnwc hr_mpz hr_mpg hr_mnsk
+wrdata probes.txt i0 i1 i2 i3 iinj hr_mpm0 hr_mpc0 hr_mpmin hr_mpcin hr_mno hr_mnoc hr_mnc hr_mncc hr_mnw hr_mnwc hr_mpz hr_mpg hr_mnsk
 .endc
 .end

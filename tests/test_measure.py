@@ -61,7 +61,7 @@ def bypass(t, fall, vdd=1.8):
 
 # Case writers: each makes a running case unless told otherwise
 
-MARGINS = {"hr_mpm0": 0.03, "hr_mpc0": 0.3, "hr_mpmin": 0.12, "hr_mno": 0.1, "hr_mnc": 0.2, "hr_mncc": 0.05,
+MARGINS = {"hr_mpm0": 0.03, "hr_mpc0": 0.3, "hr_mpmin": 0.12, "hr_mpcin": 0.25, "hr_mno": 0.1, "hr_mnoc": 0.14, "hr_mnc": 0.2, "hr_mncc": 0.05,
            "hr_mnw": 0.17, "hr_mnwc": 0.4, "hr_mpz": 0.21, "hr_mpg": 0.09, "hr_mnsk": -0.02}
 
 

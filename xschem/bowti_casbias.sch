@@ -20,13 +20,13 @@ C {lab_pin.sym} 20 -590 0 1 {name=l3 lab=vcp}
 N 20 -620 60 -620 {lab=vdd}
 C {lab_pin.sym} 60 -620 0 1 {name=l4 lab=vdd}
 T {5/4: 5.2 uA; vcp about 0.16 V at ss 1.62 V -40 C, all the PMOS cascodes' stacks leave} 80 -640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -480 0 0 {name=MNsk W=160 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -480 0 0 {name=MNsk W=80 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 -480 0 0 {name=l5 lab=nsd}
 C {lab_pin.sym} 20 -510 0 1 {name=l6 lab=vcp}
-C {lab_pin.sym} 20 -450 0 1 {name=l7 lab=xk}
+C {lab_pin.sym} 20 -450 0 1 {name=l7 lab=vss}
 N 20 -480 60 -480 {lab=vss}
 C {lab_pin.sym} 60 -480 0 1 {name=l8 lab=vss}
-T {160/1 over MNskb 20/4: self-cascode sink, one gate; MNsk 32 times MNskb's W/L holds xk near 80 mV, so the sink's current stays put while vcp follows vdd, in the 0.15 V vcp leaves at ss 1.62 V -40 C} 80 -500 0 0 0.2 0.2 {}
+T {80/4: sink, one device so it keeps 0.1 V over its Vdsat in the 0.16 V vcp leaves at ss 1.62 V -40 C; L=4 for the output resistance that keeps its current put while vcp follows vdd} 80 -500 0 0 0.2 0.2 {}
 T {sink mirror} 400 -700 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 440 -620 0 0 {name=MPssc1 W=21 L=1 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 -620 0 0 {name=l9 lab=vbp}
@@ -42,13 +42,13 @@ N 1420 -620 1460 -620 {lab=vdd}
 C {lab_pin.sym} 1460 -620 0 1 {name=l58 lab=vdd}
 T {MPssc1, MPssc2 in series} 1380 -700 0 0 0.3 0.3 {}
 T {2 x 2 of 21/1: 5 uA copy of MPb, the same array of the same unit} 520 -640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 440 -480 0 0 {name=MNsd W=160 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 440 -480 0 0 {name=MNsd W=80 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 -480 0 0 {name=l13 lab=nsd}
 C {lab_pin.sym} 460 -510 0 1 {name=l14 lab=nsd}
-C {lab_pin.sym} 460 -450 0 1 {name=l15 lab=xd}
+C {lab_pin.sym} 460 -450 0 1 {name=l15 lab=vss}
 N 460 -480 500 -480 {lab=vss}
 C {lab_pin.sym} 500 -480 0 1 {name=l16 lab=vss}
-T {160/1 over MNsdb 20/4: diode of the sink mirror, the same self-cascode as the sink for a 1:1 copy} 520 -500 0 0 0.2 0.2 {}
+T {80/4: diode of the sink mirror, the sink's own size for a 1:1 copy} 520 -500 0 0 0.2 0.2 {}
 T {start-up injector} -40 -380 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -300 0 0 {name=MPpu1 W=0.42 L=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 -300 0 0 {name=l17 lab=enb}
@@ -105,17 +105,3 @@ C {lab_pin.sym} 940 -350 0 1 {name=l47 lab=vss}
 N 940 -380 980 -380 {lab=vss}
 C {lab_pin.sym} 980 -380 0 1 {name=l48 lab=vss}
 T {0.42/0.5: injector gate to vss in sleep, beats the off pull-up} 1000 -400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -400 0 0 {name=MNskb W=20 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -20 -400 0 0 {name=l49 lab=nsd}
-C {lab_pin.sym} 20 -430 0 1 {name=l50 lab=xk}
-C {lab_pin.sym} 20 -370 0 1 {name=l51 lab=vss}
-N 20 -400 60 -400 {lab=vss}
-C {lab_pin.sym} 60 -400 0 1 {name=l52 lab=vss}
-T {20/4: lower half of the self-cascode sink} 80 -420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 440 -400 0 0 {name=MNsdb W=20 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 -400 0 0 {name=l53 lab=nsd}
-C {lab_pin.sym} 460 -430 0 1 {name=l54 lab=xd}
-C {lab_pin.sym} 460 -370 0 1 {name=l55 lab=vss}
-N 460 -400 500 -400 {lab=vss}
-C {lab_pin.sym} 500 -400 0 1 {name=l56 lab=vss}
-T {20/4: lower half of the sink diode} 520 -420 0 0 0.2 0.2 {}

@@ -70,7 +70,7 @@ C {lab_pin.sym} 500 -310 0 1 {name=l46 lab=iref}
 C {lab_pin.sym} 500 -250 0 1 {name=l47 lab=xo}
 N 500 -280 540 -280 {lab=vss}
 C {lab_pin.sym} 540 -280 0 1 {name=l48 lab=vss}
-T {200/1: cascode from vgo, weak inversion for the least Vdsat; L=1 for its gain; keeps iref's knee near 1.55 V at ss -40 C} 560 -300 0 0 0.2 0.2 {}
+T {200/1: cascode from vgo, weak inversion for the least Vdsat; L=1 for its gain; holds iref's current against the supply (1.5 %/V at ss 1.62 V -40 C; without it 7.9 %/V)} 560 -300 0 0 0.2 0.2 {}
 T {sleep} 1000 -700 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1040 -620 0 0 {name=MPsw W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 -620 0 0 {name=l29 lab=ena}
@@ -101,13 +101,13 @@ C {lab_pin.sym} 20 -130 0 1 {name=l55 lab=vgo}
 N 20 -160 60 -160 {lab=vdd}
 C {lab_pin.sym} 60 -160 0 1 {name=l56 lab=vdd}
 T {10/1: quarter copy of MPcd, about 2.7 uA for vgo} 80 -180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -40 0 0 {name=MNb W=2 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -40 0 0 {name=MNb W=1.4 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 -40 0 0 {name=l57 lab=vgo}
 C {lab_pin.sym} 20 -70 0 1 {name=l58 lab=vgo}
 C {lab_pin.sym} 20 -10 0 1 {name=l59 lab=vss}
 N 20 -40 60 -40 {lab=vss}
 C {lab_pin.sym} 60 -40 0 1 {name=l60 lab=vss}
-T {2/1: diode, vgo about 0.72 V at ss -40 C (0.26 V under vg): xo = vgo - Vgs(MNoc) about 0.12 V at every corner} 80 -60 0 0 0.2 0.2 {}
+T {1.4/1: diode; sets vgo so that MNo and MNoc keep equal margins over their Vdsat (0.078 V each at ss 1.62 V -40 C, where iref leaves the pair 0.26 V)} 80 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 -400 0 0 {name=MNsw2 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 -400 0 0 {name=l61 lab=enb}
 C {lab_pin.sym} 1060 -430 0 1 {name=l62 lab=vgo}
