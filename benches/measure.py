@@ -873,6 +873,12 @@ def bench_mismatch(folder):
             return halted(lines, reason)
         for k, (low, high) in enumerate(zip(one, three)):
             lines += figures(f"ratio3_{k}_pct", [ratio_error(high, low, 3)])
+        # the absolute currents at the two ends of the range, for the crossings' range rows
+        zero = read_point(os.path.join(folder, "mismatch_c0.txt"), OUTPUTS)
+        reason = outside(zero, "at the code-0 operating point", (0,) * 4)
+        if reason:
+            return halted(lines, reason)
+        lines += figures("iout_c0_ua", zero, UA) + figures("iout_c3_ua", three, UA)
     return lines, 0
 
 

@@ -49,8 +49,8 @@ set wr_vecnames
 wrdata mismatch.txt ven i0 i1 i2 i3 fast
 
 * the code-3 to code-1 ratio of the same sample, from two operating points (running.spice's start
-* guesses), every output at the code
-foreach code 1 3
+* guesses), every output at the code; and code 0, the least current, for the absolute range
+foreach code 1 3 0
   alterparam code0=$code
   alterparam code1=$code
   alterparam code2=$code

@@ -187,6 +187,8 @@ def case_mismatch(folder, currents=(10.1e-6, 9.9e-6, 9.8e-6, 10.2e-6), ring=Fals
     # the two operating points of the ratio: output k's code-3 current 1.5 (1 + k %) times its code-1
     case_point(folder / "mismatch_c1.txt", currents)
     case_point(folder / "mismatch_c3.txt", [1.5 * i * (1 + 0.01 * k) for k, i in enumerate(currents)])
+    # code 0: output k's current 0.75 (1 - k %) times its code-1 current
+    case_point(folder / "mismatch_c0.txt", [0.75 * i * (1 - 0.01 * k) for k, i in enumerate(currents)])
 
 
 def case_brownout(folder, currents=RUN, dc=None, stop=80 * US, fall=1.2 * US):
@@ -543,6 +545,15 @@ def test_mismatch_signed(tmp_path):
     assert figures(result, "iavg_ua") == pytest.approx([10.0], rel=1e-6)
     for k in range(4):
         assert figures(result, f"ratio3_{k}_pct") == pytest.approx([k], abs=1e-6)
+    currents = (10.1, 9.9, 9.8, 10.2)
+    assert figures(result, "iout_c3_ua") == pytest.approx([1.5 * i * (1 + 0.01 * k) for k, i in enumerate(currents)], rel=1e-6)
+    assert figures(result, "iout_c0_ua") == pytest.approx([0.75 * i * (1 - 0.01 * k) for k, i in enumerate(currents)], rel=1e-6)
+
+
+def test_mismatch_code0_point_missing_fails(tmp_path):
+    case_mismatch(tmp_path)
+    (tmp_path / "mismatch_c0.txt").unlink()
+    assert run("mismatch", tmp_path).returncode == 2
 
 
 def test_mismatch_unsettled_sample(tmp_path):
