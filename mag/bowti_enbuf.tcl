@@ -16,17 +16,19 @@ source [file join [file dirname [info script]] lib paint.tcl]
 begin bowti_enbuf
 
 # --- rows and columns ---
-# The gap between the rows (1.185) is the old buffer's, which holds one metal1 line at ymid clear of
-# every ring's side metal. Strip vias sit at one height a row (yns, yps), inside the narrowest strips
-# (W 0.42), so one metal3 line reaches n (or p) on every device that carries it.
+# The gap between the rows (0.8) holds one metal1 line at ymid, 0.3 clear of every ring's side metal.
+# Strip vias sit at one height a row (yns, yps), inside the narrowest strips (W 0.42), so one metal3
+# line reaches n (or p) on every device that carries it.
 set yn 0.0
-set yp 1.185
-set ymid 0.59
+set yp 0.8
+set ymid 0.4
 set yns -0.995
 set yps [expr {$yp + 1.045}]
-set pitch 2.6
-# the columns start right of MPd's ring, 0.82 apart as the old buffer's
-set xcol0 [expr {[ring_w 8 1] + 0.82 + 0.89}]
+# rings 0.5 apart (0.4 breaks diff/tap.3 between the tap rings); a gap holds a metal2 line
+set gap 0.5
+set pitch [expr {[ring_w 0.35 1] + $gap}]
+# the columns start right of MPd's ring
+set xcol0 [expr {[ring_w 8 1] + $gap + 0.89}]
 proc xc {k} { return [expr {$::xcol0 + $::pitch * $k}] }
 
 # an NMOS (ring top on yn) or PMOS (ring bottom on yp) at ring corner x0; its strip spans
@@ -56,7 +58,7 @@ ntie [strip $xmcd 2 0] $xmcd 2
 ntie [strip $xmcd 2 1] [expr {$xmcd + [ring_w 2 1]}] 2
 vwire m1 [finger $xmcd 2 0] [expr {$yn - 0.625}] [expr {$ymid + 0.13}] 0.31
 
-# x: MNd's drain up on metal2, into the line through a via right of en's gate line (as the old
+# x: MNd's drain up on metal2, into the line through a via right of en's gate line (as the first
 # buffer's enb); MPd's drain, at the far end of its finger, down on metal2 onto the line
 set xnd [strip 0 0.35 1]
 via1 $xnd $yns
@@ -120,12 +122,12 @@ foreach {a b} [lrange $nrings 1 end-1] { hwire m1 $ynbar $a $b 0.26 }
 foreach {a b} [lrange $prings 1 end-1] { hwire m1 $ypbar $a $b 0.26 }
 # MNf's drain (vdd, its right strip) and MPf's (vss, its left strip): along their row on metal2 to
 # the gap beside the column, across to the other row's bar
-set xg [expr {[xc 2] + 1.3}]
+set xg [expr {[xc 2] + $pitch / 2}]
 via1 [expr {[xc 2] + 0.32}] $yns
 hwire m2 $yns [expr {[xc 2] + 0.19}] [expr {$xg + 0.13}] 0.26
 vwire m2 $xg [expr {$yns - 0.13}] [expr {$ypbar + 0.16}] 0.26
 via1 $xg $ypbar h h
-set xg [expr {[xc 2] - 1.3}]
+set xg [expr {[xc 2] - $pitch / 2}]
 via1 [expr {[xc 2] - 0.32}] $yps
 hwire m2 $yps [expr {$xg - 0.13}] [expr {[xc 2] - 0.19}] 0.26
 vwire m2 $xg [expr {$ynbar - 0.16}] [expr {$yps + 0.13}] 0.26
@@ -140,13 +142,13 @@ tag x metal1 [expr {[xc 0] - 0.1}] [expr {$ymid - 0.13}] [expr {[xc 0] + 0.1}] [
 tag y metal1 [expr {[xc 2] - 0.1}] [expr {$ymid - 0.13}] [expr {[xc 2] + 0.1}] [expr {$ymid + 0.13}]
 tag n metal3 [expr {[xc 1] - 0.1}] [expr {$yns - 0.17}] [expr {[xc 1] + 0.1}] [expr {$yns + 0.17}]
 tag p metal3 [expr {[xc 1] - 0.1}] [expr {$yps - 0.17}] [expr {[xc 1] + 0.1}] [expr {$yps + 0.17}]
-set xj [expr {[xc 0] - 1.3}]
+set xj [expr {[xc 0] - $pitch / 2}]
 ports [list \
     vdd metal1 [expr {$xj - 0.1}] [expr {$ypbar - 0.13}] [expr {$xj + 0.1}] [expr {$ypbar + 0.13}] \
     vss metal1 [expr {$xj - 0.1}] [expr {$ynbar - 0.13}] [expr {$xj + 0.1}] [expr {$ynbar + 0.13}] \
     en metal1 [expr {$xen - 0.1}] [expr {$ymid - 0.13}] [expr {$xen + 0.1}] [expr {$ymid + 0.13}] \
-    ena metal1 [expr {[xc 4] + 0.22}] [expr {$yns - 0.7}] [expr {[xc 4] + 0.42}] [expr {$yns - 0.5}] \
-    enb metal1 [expr {[xc 4] - 1.3 - 0.1}] [expr {$ymid - 0.13}] [expr {[xc 4] - 1.3 + 0.1}] [expr {$ymid + 0.13}]]
+    ena metal1 [expr {[xc 4] + 0.22}] [expr {$yns - 0.1}] [expr {[xc 4] + 0.42}] [expr {$yns + 0.1}] \
+    enb metal1 [expr {[xc 4] - $pitch / 2 - 0.1}] [expr {$ymid - 0.13}] [expr {[xc 4] - $pitch / 2 + 0.1}] [expr {$ymid + 0.13}]]
 
 # --- check and write ---
 check_and_write
