@@ -4,16 +4,22 @@
 # Floor plan (um, the NMOS rings' tops on y = 0):
 #   the NMOS row below, gate contacts on top, in signal order so each slow net stays short: the lag
 #   (MNlag), the hi side (MNhx, MNhz, MNn1), the window's sinks dummy | MNh MNd MNl | dummy (one
-#   orientation), the lo side (MNil, MNlx), MNfl, the fast driver, the logic, the timer and the
-#   Schmitt trigger; MPct (a PMOS whose n-well is held at vss) sits in this row in a well of its own.
-#   The PMOS row above in one n-well, gate contacts below, each group over its NMOS partners ("to"
-#   starts a group no left of an NMOS device): MPt, the lag's MPrz and MPlag, the NOR's series
-#   devices, dummy | MPh MPd MPl | dummy, the lo side, the driver, the timer and the Schmitt trigger.
+#   orientation), the lo side (MNil, MNlx), MNfl, the fast driver (MNfh in series under MNf), the
+#   logic, the timer, the Schmitt trigger, and at the right end the hold timer (MNthd, MNthz, MPcs,
+#   its two inverters); MPct and MPcs (PMOS whose n-wells are held at vss) sit in this row, each in
+#   a well of its own. The PMOS row above in one n-well, gate contacts below, each group over its
+#   NMOS partners ("to" starts a group no left of an NMOS device): MPt, the lag's MPrz and MPlag,
+#   the NOR's series devices, dummy | MPh MPd MPl | dummy, the lo side, the driver (MPf, MPfh), the
+#   timer, the Schmitt trigger, then the hold timer (MPth, MPtsh, the inverters).
 #   Between the rows a channel of metal3 tracks; nets that do not meet share a track end to end, and
-#   the slow nets (hi, lo, fast, tim, ird, nd) have no neighbour beside them over their length.
+#   the slow nets (hi, lo, fast, tim, ird, nd, tsh) have no neighbour beside them over their length.
 #   Each source or drain strip goes to its track on a metal2 stub; each gate leaves its pad on metal1,
 #   jogs into the gap right of its ring and goes to its track on metal2. A strip on its own row's
 #   supply is bridged to the ring instead, and the rings of a row are joined by metal1 bars.
+#   The hold timer sits at the right end, where the tracks are free: tsh (slow) follows tim on the
+#   bottom track, and iref reaches MPth on a top track of its own. MPt stays on the left: moved
+#   beside MPth (tp short, iref on tp's track) it saved 52 um2 but the leaf bench's bypass opened
+#   75 ns later at tt (2.23 us against 2.15; 1.97 on the schematic).
 
 source [file join [file dirname [info script]] lib paint.tcl]
 begin bowti_settle
@@ -36,7 +42,8 @@ set nrow {
     mnfl  nfet 0.42 6    - nd fl
     mndz  nfet 0.42 0.5  - enb nd
     mnls  nfet 0.42 0.5  - fast lx
-    mnf   nfet 0.42 0.5  fl schb fast
+    mnfh  nfet 0.42 0.5  fl hd fm
+    mnf   nfet 0.42 0.5  fm schb fast
     mnfi  nfet 0.42 0.5  - fast fastb
     mnn2  nfet 0.42 0.5  - lob inw
     mnn3  nfet 0.42 0.5  - enb inw
@@ -47,6 +54,11 @@ set nrow {
     mpct  pfet 8    8    - tim -
     mnsf  nfet 0.42 0.5  sn sch vdd
     mnsi  nfet 0.42 0.5  - sch schb
+    mnthd nfet 1    0.15 - hold tsh
+    mnthz nfet 0.42 0.5  - enb tsh
+    mpcs  pfet 4.5  4    - tsh -
+    mnq1  nfet 0.42 0.5  - tsh tshb
+    mnq2  nfet 0.42 0.5  - tshb hd
 }
 set prow {
     mpt   pfet 1.5  10   - iref tp
@@ -66,6 +78,7 @@ set prow {
     mpil  pfet 0.42 0.5  - lo lob
     to    mnls - - - - -
     mpf   pfet 0.84 0.5  - schb fast
+    mpfh  pfet 0.84 0.5  - hd fast
     mpfi  pfet 0.42 0.5  - fast fastb
     mpiw  pfet 0.42 0.5  - inw outw
     to    mntd - - - - -
@@ -74,23 +87,30 @@ set prow {
     mps2  pfet 0.42 0.5  sp tim sch
     mpsf  pfet 0.42 0.5  sp sch vss
     mpsi  pfet 0.42 0.5  - sch schb
+    to    mnthd - - - - -
+    mpth  pfet 1.5  10   - iref tq
+    mptsh pfet 0.42 0.5  tq hold tsh
+    mpq1  pfet 0.42 0.5  - tsh tshb
+    mpq2  pfet 0.42 0.5  - tshb hd
 }
 # the channel's metal3 tracks, bottom to top, 0.7 apart; nets on one track lie end to end. The
-# slow nets come first, each with an empty track or a net that does not overlap it on either side
+# slow nets come first, each with an empty track or a net that does not overlap it on either side;
+# iref, which runs from MNlag on the left to MPth on the right, has the top track
 set tracks {
-    {hi lo fast tim iref hx n2}
+    {hi lo fast tim hx n2 tsh}
     {}
     {ird schb}
     {sch outw}
     {nd sn n1}
-    {vdd sp}
+    {fm vdd sp}
     {tp vss}
-    {inw}
+    {inw tq}
     {enb}
-    {fastb}
-    {lob}
-    {ena lx}
+    {fastb hold}
+    {lob tshb}
+    {ena lx hd}
     {gp fl}
+    {iref}
 }
 set gap 0.9
 set gapwell 1.5
@@ -105,8 +125,10 @@ foreach t $tracks {
     incr k
 }
 
-# every point where a net meets the channel: x of each metal2 stub, per net
+# every point where a net meets the channel: x of each metal2 stub, per net; and the first via's
+# metal1 pad of each net, where a port's label goes
 proc reach {net x} { lappend ::reach($net) $x }
+proc pad {net x y} { if {![info exists ::pad($net)]} { set ::pad($net) [list $x $y] } }
 
 # one row: devices left to right from x = 0; side n (NMOS row, rings' tops on yn, gates up) or
 # p (PMOS row, rings' bottoms on yp, gates down); a PMOS in the NMOS row gets a well gap each side.
@@ -194,6 +216,7 @@ proc row {list side} {
                 rect m1 [expr {min($xs, $xring) - 0.115}] $s1 [expr {max($xs, $xring) + 0.115}] $s2
             } else {
                 via1 $xs $ym v v
+                pad $net $xs $ym
                 vwire m2 $xs $ym $::track($net) 0.28
                 via2 $xs $::track($net) v
                 reach $net $xs
@@ -211,6 +234,7 @@ proc row {list side} {
             vwire m1 $xpad $ypad $yjog 0.23
             hwire m1 $yjog [expr {$xpad - 0.115}] [expr {$xg + 0.16}] 0.26
             via1 $xg $yjog h v
+            pad $gate $xg $yjog
             vwire m2 $xg $yjog $::track($gate) 0.28
             via2 $xg $::track($gate) v
             reach $gate $xg
@@ -232,11 +256,13 @@ lappend nstubs $pos($tie(vss)) $track(vss)
 lassign [row $prow p] xp0 xpend
 set xt $pos($tie(vss))
 via1 $xt [expr {$yn - 0.45}] v v
+pad vss $xt [expr {$yn - 0.45}]
 vwire m2 $xt [expr {$yn - 0.45}] $track(vss) 0.28
 via2 $xt $track(vss) v
 reach vss $xt
 set xt $pos($tie(vdd))
 via1 $xt [expr {$yp + 0.45}] v v
+pad vdd $xt [expr {$yp + 0.45}]
 vwire m2 $xt [expr {$yp + 0.45}] $track(vdd) 0.28
 via2 $xt $track(vdd) v
 reach vdd $xt
@@ -260,19 +286,20 @@ set hmax 0
 foreach {name kind w l left gate right} $prow { if {$name eq "to"} continue; set hmax [expr {max($hmax, $w + 1.31)}] }
 rect nwell [expr {$xp0 - 0.265}] [expr {$yp - 0.265}] [expr {$xpend + 0.265}] [expr {$yp + $hmax + 0.265}]
 
-# --- labels: ports in the schematic's order, then every inner net, each on its track ---
-proc tracklabel {net} {
-    set x [expr {[lindex [lsort -real $::reach($net)] 0] - 0.17}]
-    box values [u $x] [u [expr {$::track($net) - 0.17}]] [u [expr {$x + 0.34}]] [u [expr {$::track($net) + 0.17}]]
-    label $net c metal3
-}
-set ports {vdd vss iref gp ena enb fast}
-set n 0
+# --- labels: ports in the schematic's order, each on its first via's metal1 pad, then every inner
+# net on its track ---
+set ports {vdd vss iref gp ena enb fast hold}
+set list {}
 foreach net $ports {
-    tracklabel $net
-    port make [incr n]
+    lassign $pad($net) x y
+    lappend list $net metal1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
-foreach net $nets { if {$net ni $ports} { tracklabel $net } }
+ports $list
+foreach net $nets {
+    if {$net in $ports} continue
+    set x [expr {[lindex [lsort -real $reach($net)] 0] - 0.17}]
+    tag $net metal3 $x [expr {$track($net) - 0.17}] [expr {$x + 0.34}] [expr {$track($net) + 0.17}]
+}
 
 # --- check and write ---
 check_and_write
