@@ -14,9 +14,11 @@
 .param tramp=1u ton=5u tedge=1n
 
 * --- sources ---
-Vdd vdd 0 PWL(0 0 {tramp} {vdd})
+* the DC values (supply up, en high) serve the operating points after the transient; the transient
+* starts from the waveforms' values at time 0
+Vdd vdd 0 DC {vdd} PWL(0 0 {tramp} {vdd})
 * en driver: low through the supply ramp, rises at ton
-Ven en_drv 0 PWL(0 0 {ton} 0 {ton+tedge} {vdd})
+Ven en_drv 0 DC {vdd} PWL(0 0 {ton} 0 {ton+tedge} {vdd})
 Ren en_drv en 2k
 
 * --- device under test ---

@@ -20,13 +20,13 @@ C {lab_pin.sym} 20 -590 0 1 {name=l3 lab=vcp}
 N 20 -620 60 -620 {lab=vdd}
 C {lab_pin.sym} 60 -620 0 1 {name=l4 lab=vdd}
 T {5/4: 5.2 uA; vcp about 0.16 V at ss 1.62 V -40 C, all the PMOS cascodes' stacks leave} 80 -640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -480 0 0 {name=MNsk W=80 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -480 0 0 {name=MNsk W=40 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 -480 0 0 {name=l5 lab=nsd}
 C {lab_pin.sym} 20 -510 0 1 {name=l6 lab=vcp}
 C {lab_pin.sym} 20 -450 0 1 {name=l7 lab=vss}
 N 20 -480 60 -480 {lab=vss}
 C {lab_pin.sym} 60 -480 0 1 {name=l8 lab=vss}
-T {80/4: sink, one device so it keeps 0.1 V over its Vdsat in the 0.16 V vcp leaves at ss 1.62 V -40 C; L=4 for the output resistance that keeps its current put while vcp follows vdd} 80 -500 0 0 0.2 0.2 {}
+T {40/2: sink, one device so it keeps 0.13 V over its Vdsat in the 0.17 V vcp leaves at ss 1.62 V -40 C; L=2 for the output resistance that keeps its current put while vcp follows vdd; 80 um2 of gate on nsd, so vcp settles inside the loop's settling} 80 -500 0 0 0.2 0.2 {}
 T {sink mirror} 400 -700 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 440 -620 0 0 {name=MPssc1 W=21 L=1 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 -620 0 0 {name=l9 lab=vbp}
@@ -42,13 +42,13 @@ N 1420 -620 1460 -620 {lab=vdd}
 C {lab_pin.sym} 1460 -620 0 1 {name=l58 lab=vdd}
 T {MPssc1, MPssc2 in series} 1380 -700 0 0 0.3 0.3 {}
 T {2 x 2 of 21/1: 5 uA copy of MPb, the same array of the same unit} 520 -640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 440 -480 0 0 {name=MNsd W=80 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 440 -480 0 0 {name=MNsd W=40 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 -480 0 0 {name=l13 lab=nsd}
 C {lab_pin.sym} 460 -510 0 1 {name=l14 lab=nsd}
 C {lab_pin.sym} 460 -450 0 1 {name=l15 lab=vss}
 N 460 -480 500 -480 {lab=vss}
 C {lab_pin.sym} 500 -480 0 1 {name=l16 lab=vss}
-T {80/4: diode of the sink mirror, the sink's own size for a 1:1 copy} 520 -500 0 0 0.2 0.2 {}
+T {40/2: diode of the sink mirror, the sink's own size for a 1:1 copy} 520 -500 0 0 0.2 0.2 {}
 T {start-up injector} -40 -380 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -300 0 0 {name=MPpu1 W=0.42 L=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 -300 0 0 {name=l17 lab=enb}
