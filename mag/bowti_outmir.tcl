@@ -48,21 +48,22 @@ foreach x [list 0 $ring_r] {
     rect m1 [expr {$x - 0.115}] 0.025 [expr {$x + 0.115}] [expr {$ring_t - 0.025}]
 }
 # metal2 inside a row: vdd at yd + 0.22, unit c's drain line at yd + 0.64 + 0.84 c (0.42 clear of a
-# line between two of them), gp at yd + 3.6, under the gate pads (yd + 4.07)
+# line between two of them); gp at yd + 4.675, above the gate pads (yd + 4.07), over the ring's tap
+# and away from the drain lines
 proc yvdd {k} { return [expr {[yd $k] + 0.22}] }
 proc ytrack {k c} { return [expr {[yd $k] + 0.64 + 0.84 * $c}] }
 
-# the sites, rows 1..7 from the bottom, units 0..3 from the left: output k's CAS row j as "kj"
-# (j 0..2 always on, 3 code bit 0, 4 and 5 code bit 1), I the diode. Each output's six and the
-# diode's four are point-symmetric about the centre; code 1 (rows 0..3) and code 3 are exactly so.
+# the sites, rows 1..7 from the bottom, units 0..3 from the left: output k's cascode row j as "kj"
+# (j 3..5 always on, 2 code bit 0, 0 and 1 code bit 1), I the diode. Each output's six and the
+# diode's four are point-symmetric about the centre; code 1 (rows 2..5) and code 3 are exactly so.
 set sites {
-    {00 10 20 30}
-    {24 34 04 14}
-    {02 I 12 22}
-    {32 I I 33}
-    {23 13 I 03}
-    {15 05 35 25}
-    {31 21 11 01}
+    {03 13 23 33}
+    {20 30 00 10}
+    {05 I 15 25}
+    {35 I I 32}
+    {22 12 I 02}
+    {11 01 31 21}
+    {34 24 14 04}
 }
 
 # dummy rows: every strip and gate on vdd
@@ -88,8 +89,8 @@ for {set r 0} {$r < 7} {incr r} {
     set yg [expr {[yd $k] + 4.07}]
     rect m1 -0.115 [expr {$yg - 0.13}] [xp1 0] [expr {$yg + 0.13}]
     rect m1 [xp0 9] [expr {$yg - 0.13}] [expr {$ring_r + 0.115}] [expr {$yg + 0.13}]
-    # gp: a line under the gate pads, a tooth up to each output unit's pad bar
-    set ygp [expr {[yd $k] + 3.6}]
+    # gp: a line above the gate pads, a tooth down to each output unit's pad bar
+    set ygp [expr {[yd $k] + 4.675}]
     # (row 1's runs on left to MPs_gp)
     hwire m2 $ygp [expr {$k == 1 ? -4.09 : 0.6}] [expr {$ring_r - 0.6}] 0.28
     for {set c 0} {$c < 4} {incr c} {
@@ -107,7 +108,7 @@ for {set r 0} {$r < 7} {incr r} {
             lappend xtracks [list I $yt]
         } else {
             via1 $xd $yg h
-            rect m2 [expr {$xd - 0.16}] [expr {$ygp - 0.14}] [expr {$xd + 0.16}] [expr {$yg + 0.13}]
+            rect m2 [expr {$xd - 0.16}] [expr {$yg - 0.13}] [expr {$xd + 0.16}] [expr {$ygp + 0.14}]
             lappend xtracks [list $site $yt $xd]
         }
     }
@@ -124,19 +125,20 @@ hwire m3 $yi4 $xi1 $xi2 0.34
 # gp's column: metal3 over source strip 7 (vdd below it in every row), down into MPcap's gate bar
 set xgp [xs 7]
 set ymc 1.115
-for {set k 1} {$k <= 7} {incr k} { via2 $xgp [expr {[yd $k] + 3.6}] }
-vwire m3 $xgp [expr {-$ymc - 0.17}] [expr {[yd 7] + 3.6 + 0.17}] 0.34
+for {set k 1} {$k <= 7} {incr k} { via2 $xgp [expr {[yd $k] + 4.675}] }
+vwire m3 $xgp [expr {-$ymc - 0.17}] [expr {[yd 7] + 4.675 + 0.17}] 0.34
 
 # ============================================================================================
 # --- the output blocks, stacked right of the channel ---
 # a block from its cascode ring's corner (bx, by):
 #   CAS: 6 x 2/0.25 (one finger each, one per row, pitch 2.825), source strip bx+0.57 (from the
 #     channel), drain strip bx+1.11; gates to the vcp line (metal1, bx+2.1) through the bands;
-#   drains: rows 0..2 to the output's riser (metal1, bx+2.6), row 3 to y0's (bx+3.1), row 5 to y1's
-#     (bx+3.6), row 4 straight on at the switches' y1 level;
+#   drains: rows 3..5 to the output's riser (metal1, bx+3.6) and row 4 straight on at the switches'
+#     output level, row 2 to y0's riser (bx+3.1), rows 0 and 1 to y1's (bx+2.6);
 #   SWb (2 x 2/0.15: vss y1 iout) and SWa (4 x 2/0.15: vss y1 iout y0 vss) beside rows 4 and 5:
 #     MPd_1 and MPo_1 a finger in each, MPo_0 and MPd_0 in SWa; the output drains on one strip of each;
-#     metal2 levels inside them: y1, iout, y0, vss from the bottom; gates at the bands below and above;
+#     metal2 levels inside them, 0.5 apart: y1, iout, y0, vss from the bottom; gates at the bands
+#     below and above;
 #   the select inverters below the switches: IP1 (MPsb), IP2 (MPgo, MPgd; L = 2), in the n-well;
 #     INa (MNsb) and INb (MNgo, MNgd) level with them outside it; each P row and its N row are one
 #     inverter, joined by metal2; metal3 columns: go1, gd1 left of IP2, go0 gd0 sb0 sb1 between the
@@ -149,12 +151,12 @@ proc block {k bx by} {
     # cascodes
     device cas_$k $bx $by pfet_01v8 w 2 l 0.25 nf 1 m 6 topc 1 botc 0 guard 1 viagl 100 viagr 100
     set xdr [expr {$bx + 1.11}]
-    set yl1 [expr {$by + 12.775}]
-    set ylo [expr {$by + 13.175}]
+    set yl1 [expr {$by + 12.575}]
+    set ylo [expr {$by + 13.075}]
     set yl0 [expr {$by + 13.575}]
-    set ylv [expr {$by + 13.975}]
+    set ylv [expr {$by + 14.075}]
     foreach j {0 1 2 3 4 5} {
-        set y [expr {[ydc $by $j] + 1.0}]
+        set y [expr {[ydc $by $j] + ($j == 3 || $j == 4 ? 1.3 : 1.0)}]
         via1 $xdr $y
         # vcp through the band above the row
         set yb [expr {[ydc $by $j] + 2.32}]
@@ -162,19 +164,23 @@ proc block {k bx by} {
         hwire m2 $yb [expr {$bx + 0.68}] [expr {$bx + 2.26}] 0.26
         via1 [expr {$bx + 2.1}] $yb
     }
-    foreach j {0 1 2} { hwire m2 [expr {[ydc $by $j] + 1.0}] [expr {$xdr - 0.16}] [expr {$bx + 2.76}] 0.26 }
-    foreach j {0 1 2} { via1 [expr {$bx + 2.6}] [expr {[ydc $by $j] + 1.0}] }
-    hwire m2 [expr {[ydc $by 3] + 1.0}] [expr {$xdr - 0.16}] [expr {$bx + 3.26}] 0.26
-    via1 [expr {$bx + 3.1}] [expr {[ydc $by 3] + 1.0}]
-    hwire m2 [expr {[ydc $by 5] + 1.0}] [expr {$xdr - 0.16}] [expr {$bx + 3.76}] 0.26
-    via1 [expr {$bx + 3.6}] [expr {[ydc $by 5] + 1.0}]
-    # risers
-    vwire m1 [expr {$bx + 2.6}] [expr {[ydc $by 0] + 0.84}] [expr {$ylo + 0.16}] 0.26
-    vwire m1 [expr {$bx + 3.1}] [expr {[ydc $by 3] + 0.84}] [expr {$yl0 + 0.16}] 0.26
-    vwire m1 [expr {$bx + 3.6}] [expr {$yl1 - 0.16}] [expr {[ydc $by 5] + 1.16}] 0.26
-    via1 [expr {$bx + 2.6}] $ylo
+    # drains: the output's rows 3 and 5 to its riser, row 4 at the output level; y0's and y1's risers
+    foreach {j dy} {3 1.3 5 1.0} {
+        hwire m2 [expr {[ydc $by $j] + $dy}] [expr {$xdr - 0.16}] [expr {$bx + 3.76}] 0.26
+        via1 [expr {$bx + 3.6}] [expr {[ydc $by $j] + $dy}]
+    }
+    hwire m2 [expr {[ydc $by 2] + 1.0}] [expr {$xdr - 0.16}] [expr {$bx + 3.26}] 0.26
+    via1 [expr {$bx + 3.1}] [expr {[ydc $by 2] + 1.0}]
+    foreach j {0 1} {
+        hwire m2 [expr {[ydc $by $j] + 1.0}] [expr {$xdr - 0.16}] [expr {$bx + 2.76}] 0.26
+        via1 [expr {$bx + 2.6}] [expr {[ydc $by $j] + 1.0}]
+    }
+    vwire m1 [expr {$bx + 3.6}] [expr {[ydc $by 3] + 1.14}] [expr {[ydc $by 5] + 1.16}] 0.26
+    vwire m1 [expr {$bx + 3.1}] [expr {[ydc $by 2] + 0.84}] [expr {$yl0 + 0.16}] 0.26
+    vwire m1 [expr {$bx + 2.6}] [expr {[ydc $by 0] + 0.84}] [expr {$yl1 + 0.16}] 0.26
+    via1 [expr {$bx + 3.6}] $ylo
     via1 [expr {$bx + 3.1}] $yl0
-    via1 [expr {$bx + 3.6}] $yl1
+    via1 [expr {$bx + 2.6}] $yl1
 
     # switches
     set sy [expr {$by + 11.545}]
@@ -183,11 +189,11 @@ proc block {k bx by} {
     device swb_$k $sxb $sy pfet_01v8 w 2 l 0.15 nf 2 topc 1 botc 0 guard 1 viagl 100 viagr 100
     device swa_$k $sxa $sy pfet_01v8 w 2 l 0.15 nf 4 topc 1 botc 0 guard 1 viagl 100 viagr 100
     set mx [expr {$bx + 10.6}]
-    set my [expr {$by + 12.49}]
+    set my [expr {$ylo - 0.685}]
     device mns_$k $mx $my nfet_01v8 w 0.42 l 1 nf 1 topc 1 botc 0 guard 1 viagl 100 viagr 100
-    hwire m2 $yl1 [expr {$xdr - 0.16}] [expr {[sw $sxa 1] + 0.16}] 0.26
+    hwire m2 $yl1 [expr {$bx + 2.44}] [expr {[sw $sxa 1] + 0.16}] 0.26
     foreach x [list [sw $sxb 1] [sw $sxa 1]] { via1 $x $yl1 }
-    hwire m2 $ylo [expr {$bx + 2.44}] [expr {$mx + 0.73}] 0.26
+    hwire m2 $ylo [expr {$xdr - 0.16}] [expr {$mx + 0.73}] 0.26
     foreach x [list [sw $sxb 2] [sw $sxa 2] [expr {$mx + 0.57}]] { via1 $x $ylo }
     hwire m2 $yl0 [expr {$bx + 2.94}] [expr {[sw $sxa 3] + 0.16}] 0.26
     via1 [sw $sxa 3] $yl0
@@ -399,7 +405,7 @@ vwire m3 $xin [expr {[tcl::mathfunc::min {*}$yins] - 0.17}] [expr {[tcl::mathfun
 # the sleep switches: MPs_vpm (iref), MPs_vcp (vcp), MPs_gp (gp, level with row 1's gp line)
 set yvpm 1.0
 set yvc 4.0
-set ysg [expr {[yd 1] + 3.6 - 0.685}]
+set ysg [expr {[yd 1] + 4.675 - 0.685}]
 device mps_vpm $xdc $yvpm pfet_01v8 w 1 l 0.5 topc 1 botc 0 guard 1 viagl 100 viagr 100
 device mps_vcp $xdc $yvc pfet_01v8 w 1 l 0.5 topc 1 botc 0 guard 1 viagl 100 viagr 100
 device mps_gp $xdc $ysg pfet_01v8 w 0.42 l 1 topc 1 botc 0 guard 1 viagl 100 viagr 100
@@ -582,10 +588,10 @@ ports [list \
     enb metal3 [expr {$bx + 13.63}] [expr {$by3 + 12.0}] [expr {$bx + 13.97}] [expr {$by3 + 12.3}] \
     fast metal1 [expr {$xfast - 0.115}] -20.0 [expr {$xfast + 0.115}] -19.7 \
     gp metal3 [expr {$xgp - 0.17}] 0.3 [expr {$xgp + 0.17}] 0.6 \
-    iout0 metal2 [expr {$bx + 9.6}] [expr {[lindex $bys 0] + 13.045}] [expr {$bx + 9.9}] [expr {[lindex $bys 0] + 13.305}] \
-    iout1 metal2 [expr {$bx + 9.6}] [expr {[lindex $bys 1] + 13.045}] [expr {$bx + 9.9}] [expr {[lindex $bys 1] + 13.305}] \
-    iout2 metal2 [expr {$bx + 9.6}] [expr {[lindex $bys 2] + 13.045}] [expr {$bx + 9.9}] [expr {[lindex $bys 2] + 13.305}] \
-    iout3 metal2 [expr {$bx + 9.6}] [expr {[lindex $bys 3] + 13.045}] [expr {$bx + 9.9}] [expr {[lindex $bys 3] + 13.305}] \
+    iout0 metal2 [expr {$bx + 9.6}] [expr {[lindex $bys 0] + 12.975}] [expr {$bx + 9.9}] [expr {[lindex $bys 0] + 13.175}] \
+    iout1 metal2 [expr {$bx + 9.6}] [expr {[lindex $bys 1] + 12.975}] [expr {$bx + 9.9}] [expr {[lindex $bys 1] + 13.175}] \
+    iout2 metal2 [expr {$bx + 9.6}] [expr {[lindex $bys 2] + 12.975}] [expr {$bx + 9.9}] [expr {[lindex $bys 2] + 13.175}] \
+    iout3 metal2 [expr {$bx + 9.6}] [expr {[lindex $bys 3] + 12.975}] [expr {$bx + 9.9}] [expr {[lindex $bys 3] + 13.175}] \
     sel0_0 metal3 [expr {$bx + 12.33}] [expr {[lindex $bys 0] + 3.5}] [expr {$bx + 12.67}] [expr {[lindex $bys 0] + 3.8}] \
     sel0_1 metal3 [expr {$bx + 12.98}] [expr {[lindex $bys 0] + 5.0}] [expr {$bx + 13.32}] [expr {[lindex $bys 0] + 5.3}] \
     sel1_0 metal3 [expr {$bx + 12.33}] [expr {[lindex $bys 1] + 3.5}] [expr {$bx + 12.67}] [expr {[lindex $bys 1] + 3.8}] \
