@@ -2,16 +2,16 @@
 # Run from build/mag: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
 #
 # Floor plan (um, the mirror array's guard ring at the origin):
-#   the mirror array (54 x 42): one 7.5/5 unit a site, 9 rows x 4 units in one n-well and one ring; the
+#   the mirror array (54 x 46): one 7.5/5 unit a site, 9 rows x 4 units in one n-well, a ring a row; the
 #     top and bottom rows and a finger at each row's ends are dummies on vdd, the 7 x 4 sites between
 #     hold the 24 output quarters and the diode's 4 in a 2-D common centroid (table `sites`); each unit
 #     is two 3.75/5 fingers, source drain source, so every unit has the same shape and orientation;
 #   inside each row on metal2: vdd, each unit's drain line (out to the right, the diode's to the left),
-#     gp under the gate contacts; gp's column on metal3 runs down over a vdd strip into MPcap;
+#     gp above the gate contacts; gp's column on metal3 runs down over a vdd strip into MPcap;
 #   right of the array a channel of metal3 columns takes each drain line to its cascode, and beyond it
 #     a column of four output blocks (0 at the bottom): six 2/0.25 cascodes stacked (three to the
 #     output, one for code bit 0, two for bit 1), the two switch pairs beside them (their output-side
-#     drains on two shared strips), the select inverters below and the sleep switch MNs on the right;
+#     drains on two strips), the select inverters below them and the sleep switch MNs on the right;
 #   left of the array: the diode's four cascodes and the sleep switches MPs_vpm, MPs_vcp and MPs_gp;
 #   below the array: the filter chain (24 x 0.42/16, a snake) in its isolated p-well (deep n-well at
 #     vdd, n-well ring with its own tap; the chain's ring is the p-well's tap, wired to iref), the
