@@ -4,15 +4,32 @@
 #
 # Floor plan (um, guard-ring corners; the PMOS row's rings sit on y = 0):
 #   PMOS row in one n-well: dummy | S1 S2 S2 S1 | dummy, each a 21/1 unit of the sink mirror MPssc in
-#   its own ring, one orientation, both series halves on one centroid; then MPs 4.5/4 and MPsw.
+#   its own ring, one orientation, both series halves on one centroid; then MPs 5/4 and MPsw.
 #   Above the row: the pull-ups MPpu1..3, one 3-finger 0.42/8 device whose fingers are the series chain.
-#   NMOS row below: dummy | MNsk | MNsd | dummy, 20/1 each in its own ring; right of it a column of
-#   MNsen 9/1, Minj 2/0.5, MNsoff and MNsw, their sources on their rings.
+#   NMOS row below, the cell's full width: MNsk and MNsd 80/4, one device of 10 fingers of 20/4 with
+#   a shorted dummy finger at each end, pairs sharing a drain d k k d (one centroid), one gate bar
+#   (nsd) on top. Right of the PMOS row, above the NMOS row's end: a column of MNsw, MNsoff 0.42/0.5,
+#   Minj 2/0.5 and MNsen 9/1, their sources on their rings, the rings' right sides on one vss line.
 #   Metal2 runs along the rows, metal3 climbs between them: nsd, vcp, sen, vbp and enb.
 
 source [file join [file dirname [info script]] lib paint.tcl]
 begin bowti_casbias
 
+# a strip's metal1 stretched from y1 to y2 (onto the gate bar or the ring's bottom side)
+proc stretch {x y1 y2} { rect m1 [expr {$x - 0.115}] $y1 [expr {$x + 0.115}] $y2 }
+# a row of nf fingers with gate contacts on top (ring height h): one bar over the active fingers'
+# pads (1 .. nf-2), and the two end fingers' pads (the dummies) to the ring's sides
+proc gatebars_top {x0 y0 l nf width h} {
+    set yp [expr {$y0 + $h - 0.51}]
+    set y1 [expr {$yp - 0.115}]
+    set y2 [expr {$yp + 0.115}]
+    rect m1 [expr {[strip $x0 $l 1] + 0.165}] $y1 [expr {[strip $x0 $l [expr {$nf - 1}]] - 0.165}] $y2
+    rect m1 [expr {$x0 - 0.115}] $y1 [expr {[strip $x0 $l 1] - 0.165}] $y2
+    rect m1 [expr {[strip $x0 $l [expr {$nf - 1}]] + 0.165}] $y1 [expr {$x0 + $width + 0.115}] $y2
+    # down the ring's sides, where their metal1 stops short of the corners
+    rect m1 [expr {$x0 - 0.115}] [expr {$y0 + $h - 3.0}] [expr {$x0 + 0.115}] $y2
+    rect m1 [expr {$x0 + $width - 0.115}] [expr {$y0 + $h - 3.0}] [expr {$x0 + $width + 0.115}] $y2
+}
 # a one-finger dummy: its gate to both ring sides in metal1
 proc gate_to_ring {x0 y0 type w l} {
     set y [gate_y $y0 $w $type]
@@ -21,10 +38,10 @@ proc gate_to_ring {x0 y0 type w l} {
 
 # metal3 columns between the rows (x)
 set xnsd 10.0
-set xsen 17.5
-set xvbp 19.3
-set xenb 21.1
-set xvcp 26.5
+set xvcp 27.3
+set xsen 34.0
+set xvbp 35.8
+set xenb 37.6
 set pitch [expr {[ring_w 1 1] + 1.0}]
 
 # --- PMOS row: the sink mirror MPssc, 21/1 units, dummies at both ends ---
@@ -56,11 +73,11 @@ hwire m2 $yssc1 [expr {[strip $pitch 1 1] - 0.16}] [expr {[strip [expr {4 * $pit
 hwire m2 $ynsdp [expr {[strip [expr {2 * $pitch}] 1 1] - 0.16}] [expr {[strip [expr {3 * $pitch}] 1 1] + 0.16}]
 via2 $xnsd $ynsdp
 
-# MPs 4.5/4: the Sooch diode, source vdd, gate and drain vcp
+# MPs 5/4: the Sooch diode, source vdd, gate and drain vcp
 set xs0 [expr {6 * $pitch}]
-rowdevice mps $xs0 0 pfet_01v8 4.5 4 1
+rowdevice mps $xs0 0 pfet_01v8 5 4 1
 set xsd [strip $xs0 4 1]
-set ygs [gate_y 0 4.5 pfet_01v8]
+set ygs [gate_y 0 5 pfet_01v8]
 via1 $xs0 $ypv
 via1 [strip $xs0 4 0] $ypv
 hwire m2 $ypv -0.3 [expr {[strip $xs0 4 0] + 0.16}]
@@ -89,105 +106,100 @@ strip_to_ring [strip 0 8 0] 0 $ypu 0.42
 vwire m1 0 [expr {[ring_h 21 pfet_01v8] - 0.3}] [expr {$ypu + 0.3}] 0.23
 set yenp [gate_y $ypu 0.42 pfet_01v8]
 foreach f {0 1 2} { gvia [finger 0 8 $f] $yenp 0.48 }
-hwire m2 $yenp [expr {[finger 0 8 0] - 0.16}] [expr {[finger 0 8 2] + 0.16}] 0.26
+hwire m2 $yenp [expr {[finger 0 8 0] - 0.16}] [expr {$xenb + 0.185}] 0.26
 via2 $xenb $yenp
 set ysenp [expr {$ypu + 0.685}]
 via1 [strip 0 8 3] $ysenp
-hwire m2 $ysenp [expr {$xsen - 0.185}] [expr {[strip 0 8 3] + 0.16}]
+hwire m2 $ysenp [expr {[strip 0 8 3] - 0.16}] [expr {$xsen + 0.185}]
 via2 $xsen $ysenp
 
 # one n-well under every PMOS
 rect nwell -0.265 -0.265 [expr {$xw0 + [ring_w 0.15 1] + 0.265}] [expr {$ypu + [ring_h 0.42 pfet_01v8] + 0.265}]
 
-# --- NMOS row: dummy | MNsk | MNsd | dummy, 20/1 units ---
+# --- NMOS row: MNsk and MNsd 80/4, one device of 10 fingers of 20/4, pairs d k k d ---
+# drain strips 2 and 8 MNsd (nsd, up onto the gate bar), 4 and 6 MNsk (vcp); sources and both ends
+# on vss down to the ring's bottom side; gate contacts on top, one bar over the eight active fingers,
+# the two end fingers (dummies) to the ring's sides
 set yn -26.0
-set yvss [expr {$yn + 1.5}]
-set yvcpn [expr {$yn + 3.0}]
+set wn [expr {10 * 4.29 + 1.14}]
+set hn [ring_h 20 nfet_01v8]
 set ygn [gate_y $yn 20 nfet_01v8]
-set k 0
-foreach kind {D sk sd D} {
-    set x0 [expr {$k * $pitch}]
-    rowdevice mn$kind$k $x0 $yn nfet_01v8 20 1 1
-    set xs [strip $x0 1 0]
-    set xd [strip $x0 1 1]
-    via1 $x0 $yvss
-    via1 [expr {$x0 + [ring_w 1 1]}] $yvss
-    via1 $xs $yvss
-    switch -- $kind {
-        D { via1 $xd $yvss; gate_to_ring $x0 $yn nfet_01v8 20 1 }
-        sk { via1 $xd $yvcpn }
-        sd {
-            # the diode: drain up to the gate line
-            via1 $xd [expr {$ygn - 0.85}]
-            vwire m2 $xd [expr {$ygn - 0.85}] $ygn 0.26
-        }
-    }
-    if {$kind ne "D"} { gvia [finger $x0 1 0] $ygn 0.48 }
-    incr k
-}
+device mnsksd 0 $yn nfet_01v8 w 20 l 4 nf 10 topc 1 botc 0 guard 1 viagl 90 viagr 90 viagb 100
+gatebars_top 0 $yn 4 10 $wn $hn
+foreach s {0 1 3 5 7 9 10} { stretch [strip 0 4 $s] $yn [expr {$yn + 0.5}] }
+foreach s {2 8} { stretch [strip 0 4 $s] [expr {$yn + $hn - 1.0}] [expr {$yn + $hn - 0.5}] }
+# vcp: MNsk's drains out along the row to its column
+set yvcpn [expr {$yn + 10.0}]
+foreach s {4 6} { via1 [strip 0 4 $s] $yvcpn }
+hwire m2 $yvcpn [expr {[strip 0 4 4] - 0.16}] [expr {$xvcp + 0.185}]
+via2 $xvcp $yvcpn
+# nsd: the gate bar up to its column
+via1 $xnsd $ygn h
+via2 $xnsd $ygn
 
-# --- right of the row: MNsen, Minj, MNsoff and MNsw, one above the other, sources on their rings ---
-set xr0 [expr {4 * $pitch}]
-set ysen0 $yn
-set yinj0 [expr {$yn + 12.0}]
-set yoff0 [expr {$yn + 16.0}]
-set ysw0 [expr {$ygn - 0.975}]
-rowdevice mnsen $xr0 $ysen0 nfet_01v8 9 1 1
-rowdevice minj $xr0 $yinj0 nfet_01v8 2 0.5 1
-rowdevice mnsoff $xr0 $yoff0 nfet_01v8 0.42 0.5 1
-rowdevice mnsw $xr0 $ysw0 nfet_01v8 1 0.15 1
-strip_to_ring [strip $xr0 1 0] $xr0 $ysen0 9
-strip_to_ring [strip $xr0 0.5 0] $xr0 $yinj0 2
-strip_to_ring [strip $xr0 0.5 0] $xr0 $yoff0 0.42
-strip_to_ring [strip $xr0 0.15 0] $xr0 $ysw0 1
-# the four rings joined on their left sides, and to the vss track
-vwire m1 $xr0 [expr {$yn + 0.3}] [expr {$ysw0 + [ring_h 1 nfet_01v8] - 0.3}] 0.23
-via1 $xr0 $yvss
-hwire m2 $yvss -0.3 [expr {$xr0 + 0.16}]
-# MNsen: drain sen, gate v1 (out to the right on metal2)
-set yv1 [gate_y $ysen0 9 nfet_01v8]
-gvia [finger $xr0 1 0] $yv1 0.48
-hwire m2 $yv1 [finger $xr0 1 0] [expr {$xr0 + 3.2}] 0.26
-set ysn [expr {$yn + 5.0}]
-via1 [strip $xr0 1 1] $ysn
-hwire m2 $ysn [strip $xr0 1 1] [expr {$xsen + 0.185}]
-via2 $xsen $ysn
-# Minj: drain vbp, gate sen
-set yij [expr {$yinj0 + 1.475}]
-via1 [strip $xr0 0.5 1] $yij
-hwire m2 $yij [strip $xr0 0.5 1] [expr {$xvbp + 0.185}]
-via2 $xvbp $yij
-set ygij [gate_y $yinj0 2 nfet_01v8]
-gvia [finger $xr0 0.5 0] $ygij 0.16
-hwire m2 $ygij [finger $xr0 0.5 0] [expr {$xsen + 0.185}] 0.26
-via2 $xsen $ygij
+# --- right, above the NMOS row: MNsw, MNsoff, Minj and MNsen, one above the other, right sides on
+# one line with the row's (vss), sources on their rings ---
+set xr1 $wn
+set ysw0 -3.2
+set yoff0 0.0
+set yinj0 3.0
+set ysen0 7.5
+set xsw0 [expr {$xr1 - [ring_w 0.15 1]}]
+set xoff0 [expr {$xr1 - [ring_w 0.5 1]}]
+set xinj0 [expr {$xr1 - [ring_w 0.5 1]}]
+set xsen0 [expr {$xr1 - [ring_w 1 1]}]
+rowdevice mnsw $xsw0 $ysw0 nfet_01v8 1 0.15 1
+rowdevice mnsoff $xoff0 $yoff0 nfet_01v8 0.42 0.5 1
+rowdevice minj $xinj0 $yinj0 nfet_01v8 2 0.5 1
+rowdevice mnsen $xsen0 $ysen0 nfet_01v8 9 1 1
+strip_to_ring [strip $xsw0 0.15 0] $xsw0 $ysw0 1
+strip_to_ring [strip $xoff0 0.5 0] $xoff0 $yoff0 0.42
+strip_to_ring [strip $xinj0 0.5 0] $xinj0 $yinj0 2
+strip_to_ring [strip $xsen0 1 0] $xsen0 $ysen0 9
+# vss: the four rings' right sides and the row's right side on one metal1 line
+vwire m1 $xr1 [expr {$yn + $hn - 2.0}] [expr {$ysen0 + [ring_h 9 nfet_01v8] - 0.3}] 0.23
+# MNsw: drain nsd, left along the gap between the rows to nsd's column; gate enb
+set ynsw [expr {$ysw0 + 0.975}]
+via1 [strip $xsw0 0.15 1] $ynsw
+hwire m2 $ynsw [expr {$xnsd - 0.185}] [expr {[strip $xsw0 0.15 1] + 0.16}]
+via2 $xnsd $ynsw
+set ygsw [gate_y $ysw0 1 nfet_01v8]
+gvia [finger $xsw0 0.15 0] $ygsw 0.145
+hwire m2 $ygsw [expr {$xenb - 0.185}] [finger $xsw0 0.15 0] 0.26
+via2 $xenb $ygsw
 # MNsoff: drain sen, gate enb
 set yof [expr {$yoff0 + 0.685}]
-via1 [strip $xr0 0.5 1] $yof
-hwire m2 $yof [strip $xr0 0.5 1] [expr {$xsen + 0.185}]
+via1 [strip $xoff0 0.5 1] $yof
+hwire m2 $yof [expr {$xsen - 0.185}] [strip $xoff0 0.5 1]
 via2 $xsen $yof
 set ygof [gate_y $yoff0 0.42 nfet_01v8]
-gvia [finger $xr0 0.5 0] $ygof 0.16
-hwire m2 $ygof [finger $xr0 0.5 0] [expr {$xenb + 0.185}] 0.26
+gvia [finger $xoff0 0.5 0] $ygof 0.16
+hwire m2 $ygof [expr {$xenb - 0.185}] [finger $xoff0 0.5 0] 0.26
 via2 $xenb $ygof
-# MNsw: drain nsd on the row's gate line, gate enb
-via1 [strip $xr0 0.15 1] $ygn
-hwire m2 $ygn [expr {[finger $pitch 1 0] - 0.16}] [expr {[strip $xr0 0.15 1] + 0.16}] 0.26
-via2 $xnsd $ygn
-set ygsw [gate_y $ysw0 1 nfet_01v8]
-gvia [finger $xr0 0.15 0] $ygsw 0.145
-hwire m2 $ygsw [finger $xr0 0.15 0] [expr {$xenb + 0.185}] 0.26
-via2 $xenb $ygsw
-# vcp: MNsk's drain out along the row to its column
-hwire m2 $yvcpn [expr {[strip $pitch 1 1] - 0.16}] [expr {$xvcp + 0.185}]
-via2 $xvcp $yvcpn
+# Minj: drain vbp, gate sen
+set yij [expr {$yinj0 + 1.475}]
+via1 [strip $xinj0 0.5 1] $yij
+hwire m2 $yij [expr {$xvbp - 0.185}] [strip $xinj0 0.5 1]
+via2 $xvbp $yij
+set ygij [gate_y $yinj0 2 nfet_01v8]
+gvia [finger $xinj0 0.5 0] $ygij 0.16
+hwire m2 $ygij [expr {$xsen - 0.185}] [finger $xinj0 0.5 0] 0.26
+via2 $xsen $ygij
+# MNsen: drain sen, gate v1 (a metal2 stub to the left)
+set ysn [expr {$ysen0 + 5.0}]
+via1 [strip $xsen0 1 1] $ysn
+hwire m2 $ysn [expr {$xsen - 0.185}] [strip $xsen0 1 1]
+via2 $xsen $ysn
+set yv1 [gate_y $ysen0 9 nfet_01v8]
+gvia [finger $xsen0 1 0] $yv1 0.48
+hwire m2 $yv1 [expr {$xsen0 - 1.0}] [finger $xsen0 1 0] 0.26
 
 # metal3 columns
 vwire m3 $xnsd $ygn $ynsdp 0.34
 vwire m3 $xvcp $yvcpn $yvcp 0.34
-vwire m3 $xsen $ysn $ysenp 0.34
+vwire m3 $xsen $yof $ysenp 0.34
 vwire m3 $xvbp $yij $ygp 0.34
-vwire m3 $xenb $ygof $yenp 0.34
+vwire m3 $xenb $ygsw $yenp 0.34
 
 # --- labels of inner nets, then ports in the schematic's order ---
 foreach {name layer x1 y1 x2 y2} [list \
@@ -200,8 +212,8 @@ foreach {name layer x1 y1 x2 y2} [list \
 }
 ports [list \
     vdd metal2 1.0 [expr {$ypv - 0.16}] 1.3 [expr {$ypv + 0.16}] \
-    vss metal2 1.0 [expr {$yvss - 0.16}] 1.3 [expr {$yvss + 0.16}] \
-    v1 metal2 [expr {$xr0 + 2.8}] [expr {$yv1 - 0.13}] [expr {$xr0 + 3.1}] [expr {$yv1 + 0.13}] \
+    vss metal1 [expr {$xr1 - 0.1}] -4.1 [expr {$xr1 + 0.1}] -3.9 \
+    v1 metal2 [expr {$xsen0 - 1.0}] [expr {$yv1 - 0.13}] [expr {$xsen0 - 0.7}] [expr {$yv1 + 0.13}] \
     vbp metal2 [expr {$xvbp - 1.0}] [expr {$ygp - 0.13}] [expr {$xvbp - 0.7}] [expr {$ygp + 0.13}] \
     vcp metal2 [expr {$xvcp + 0.5}] [expr {$yvcp - 0.16}] [expr {$xvcp + 0.8}] [expr {$yvcp + 0.16}] \
     ena metal2 [expr {[finger $xw0 0.15 0] - 0.16}] [expr {$yena - 0.13}] [expr {[finger $xw0 0.15 0] + 0.16}] [expr {$yena + 0.13}] \
