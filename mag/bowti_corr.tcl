@@ -3,15 +3,19 @@
 # Run from build/mag: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
 #
 # Floor plan (um, MNc's guard ring at the origin):
-#   left:  MNc 104/8 as 4 fingers of 26/8 (wide fingers: 13/8 ones sank 1.1 % less than one 104/8
-#          at tt and 2.1 % at ss_cold), a shorted dummy finger at each end;
-#   right: the NMOS cascodes MNcc and MNoc (gates on vg) and MNsw along the bottom; above them, in
-#          one n-well, MPsw, the MPcd/MPcm row (pairs of 10/1 fingers, cd cm cm cd, a dummy finger
-#          at each end) and MPcmc;
-#   top:   MNd and MNo 20/8, pairs of 5/8 fingers sharing a drain, d o o d (common centroid), a
-#          shorted dummy finger at each end.
-# Metal2 runs along, metal3 climbs: xo from MNo down to MNoc, vpc from MNcc up to MPcd, vnd from
-# MPcmc and MNsw up to the sink diode; xc runs on metal2 from MNc straight into MNcc.
+#   left:   MNc 104/8 as 4 fingers of 26/8 (wide fingers: 13/8 ones sank 1.1 % less than one 104/8
+#           at tt and 2.1 % at ss_cold), a shorted dummy finger at each end;
+#   middle: the NMOS cascode MNcc (gates on vg), the sleep switches MNsw and MNsw2 and the vgo diode
+#           MNb along the bottom; above them, in one n-well, MPsw, the MPcd/MPcm/MPcb row (fingers of
+#           10/1: dummy, cd cd cm cm cm cm cd cd, MPcb, a dummy on vgo) and MPcmc;
+#   right:  the iref sink's cascode MNoc and its diode's MNdc, 200/1 each as two units of 4 x 25/1,
+#           each unit in its own ring with a shorted dummy finger at each end, in one orientation,
+#           A B B A (one centroid), gates on vgo;
+#   top:    MNd and MNo 120/8, 12 fingers of 20/8 in one ring, pairs sharing a drain d o d o d o
+#           (each the other's mirror about the row's middle), a shorted dummy finger at each end.
+# Metal2 runs along, metal3 climbs: xo and xd from the top row down to the cascode units, vpc from
+# MNcc up to MPcd, vnd from MNsw, MPcmc and MNdc up to the top row's gate bar, vgo from MNb and MNsw2
+# up to MPcb and the cascodes' gate line; xc runs on metal2 from MNc straight into MNcc.
 
 source [file join [file dirname [info script]] lib paint.tcl]
 begin bowti_corr
@@ -32,6 +36,19 @@ proc gatebars {x0 y0 l nf width yp} {
     rect m1 [expr {$x0 + $width - 0.115}] $y1 [expr {$x0 + $width + 0.115}] [expr {$y0 + 3.0}]
 }
 
+# a cascode unit's gate contacts on top (ring height h), its ring's corner at (x0, 0): one bar over the
+# four active fingers' pads, each end finger's pad on its outer strip, which is on the unit's source,
+# so a dummy has gate, drain and source on one net and LVS drops it
+proc unitbars {x0 h} {
+    set yp [expr {$h - 0.51}]
+    set y1 [expr {$yp - 0.115}]
+    set y2 [expr {$yp + 0.115}]
+    rect m1 [expr {[strip $x0 1 1] + 0.165}] $y1 [expr {[strip $x0 1 5] - 0.165}] $y2
+    rect m1 [expr {[strip $x0 1 0] - 0.115}] $y1 [expr {[strip $x0 1 1] - 0.165}] $y2
+    rect m1 [expr {[strip $x0 1 5] + 0.165}] $y1 [expr {[strip $x0 1 6] + 0.115}] $y2
+    foreach s {0 6} { stretch [strip $x0 1 $s] [expr {$h - 1.0}] $yp }
+}
+
 # Rows with metal1 on the ring's top side keep it on the sides at 90 %: at 100 % the generator's own
 # top corners fail mcon.1 and mcon.2. gatebars joins the dummies' pads to the sides below that.
 
@@ -45,52 +62,56 @@ foreach s {0 1 3 5 6} { stretch [strip 0 8 $s] [expr {$hc - 0.5}] $hc }
 set yl2 2.0
 foreach s {2 4} { via1 [strip 0 8 $s] $yl2 }
 
-# --- right, bottom: MNcc (6 x 10/0.5) and MNoc (10 x 10/0.5), gate contacts on top (vg) ---
-# even strips on the source (xc, xo) at yl2, odd strips on the drain (vpc, iref)
+# --- middle, bottom: MNcc (6 x 10/0.5), gate contacts on top (vg) ---
+# even strips on the source (xc) at yl2, odd strips on the drain (vpc)
 set xcc 52.0
-set xoc 59.0
 set ytop 10.75
 set yvpc 5.0
-set yir 8.0
-foreach {name x0 nf} [list mncc $xcc 6 mnoc $xoc 10] {
-    device $name $x0 0 nfet_01v8 w 10 l 0.5 nf $nf topc 1 botc 0 guard 1 viagb 100
-    rect m1 [expr {[strip $x0 0.5 0] + 0.165}] [expr {$ytop - 0.115}] [expr {[strip $x0 0.5 $nf] - 0.165}] [expr {$ytop + 0.115}]
-    for {set s 0} {$s <= $nf} {incr s 2} { via1 [strip $x0 0.5 $s] $yl2 }
-}
+device mncc $xcc 0 nfet_01v8 w 10 l 0.5 nf 6 topc 1 botc 0 guard 1 viagb 100
+rect m1 [expr {[strip $xcc 0.5 0] + 0.165}] [expr {$ytop - 0.115}] [expr {[strip $xcc 0.5 6] - 0.165}] [expr {$ytop + 0.115}]
+for {set s 0} {$s <= 6} {incr s 2} { via1 [strip $xcc 0.5 $s] $yl2 }
 # xc: MNc's drains straight into MNcc's sources
 hwire m2 $yl2 [expr {[strip 0 8 2] - 0.16}] [expr {[strip $xcc 0.5 6] + 0.16}]
-# xo along MNoc's sources
-hwire m2 $yl2 [expr {[strip $xoc 0.5 0] - 0.16}] [expr {[strip $xoc 0.5 10] + 0.16}]
 foreach s {1 3 5} { via1 [strip $xcc 0.5 $s] $yvpc }
 hwire m2 $yvpc [expr {[strip $xcc 0.5 1] - 0.16}] [expr {[strip $xcc 0.5 5] + 0.16}]
-foreach s {1 3 5 7 9} { via1 [strip $xoc 0.5 $s] $yir }
-hwire m2 $yir [expr {[strip $xoc 0.5 1] - 0.16}] [expr {[strip $xoc 0.5 9] + 0.16}]
-# vg: both gate bars on one metal2 line
-set xvg1 55.0
-set xvg2 61.5
-via1 $xvg1 $ytop h
-via1 $xvg2 $ytop h
-hwire m2 $ytop [expr {$xvg1 - 0.16}] [expr {$xvg2 + 0.16}]
+# vg: the gate bar out on metal2
+set xvg 55.0
+via1 $xvg $ytop h
+hwire m2 $ytop [expr {$xvg - 0.16}] 58.5
 
-# MNsw 1/0.15: drain (strip 0) to vnd on metal3, source to its ring, gate up to enb
-set xns 73.93
-device mnsw $xns 0 nfet_01v8 w 1 l 0.15 topc 1 botc 0 guard 1 viagb 100
-set xvnd 75.3
-set yns 0.975
-via1 [expr {$xns + 0.57}] $yns
-hwire m2 $yns [expr {$xns + 0.41}] [expr {$xvnd + 0.185}]
-via2 $xvnd $yns
-stretch [expr {$xns + 1.01}] 0.05 0.6
-set yenb 4.0
-vwire m1 [expr {$xns + 0.79}] 1.635 [expr {$yenb + 0.16}] 0.26
-via1 [expr {$xns + 0.79}] $yenb
-hwire m2 $yenb [expr {$xns + 0.63}] [expr {$xns + 2.0}]
+# metal3 columns of this part: vnd (left of the switches) and vgo (between the n-well and the
+# cascode units)
+set xvnd 60.0
+set xvgo 77.9
+# MNsw 1/0.15 (vnd), MNsw2 1/0.15 (vgo) and MNb 1.4/1 (the vgo diode), one ring each, sources on
+# their rings; drains on one height, vnd out to the left, vgo out to the right; both switches' gates
+# on the enb line
+set xsw1 61.0
+set xsw2 64.0
+set xnb 67.5
+set ysd 0.975
+rowdevice mnsw $xsw1 0 nfet_01v8 1 0.15 1
+rowdevice mnsw2 $xsw2 0 nfet_01v8 1 0.15 1
+rowdevice mnb $xnb 0 nfet_01v8 1.4 1 1
+strip_to_ring [strip $xsw1 0.15 0] $xsw1 0 1
+strip_to_ring [strip $xsw2 0.15 0] $xsw2 0 1
+strip_to_ring [strip $xnb 1 0] $xnb 0 1.4
+foreach x [list [strip $xsw1 0.15 1] [strip $xsw2 0.15 1] [strip $xnb 1 1]] { via1 $x $ysd }
+hwire m2 $ysd [expr {$xvnd - 0.185}] [expr {[strip $xsw1 0.15 1] + 0.16}]
+via2 $xvnd $ysd
+hwire m2 $ysd [expr {[strip $xsw2 0.15 1] - 0.16}] [expr {$xvgo + 0.185}]
+via2 $xvgo $ysd
+set yenb [gate_y 0 1 nfet_01v8]
+gvia [finger $xsw1 0.15 0] $yenb 0.145
+gvia [finger $xsw2 0.15 0] $yenb 0.145
+hwire m2 $yenb [finger $xsw1 0.15 0] [finger $xsw2 0.15 0] 0.26
+# MNb's gate to its drain
+set ygb [gate_y 0 1.4 nfet_01v8]
+gvia [finger $xnb 1 0] $ygb 0.48
+vwire m2 [strip $xnb 1 1] $ysd [expr {$ygb + 0.13}] 0.26
+hwire m2 $ygb [finger $xnb 1 0] [strip $xnb 1 1] 0.26
 
-# vss: the rings' bottom sides on one metal1 line, on to MNc's right side
-rect m1 [expr {$wc - 0.115}] -0.115 [expr {$wc + 0.115}] 0.63
-hwire m1 0 [expr {$wc - 0.115}] [expr {$xns + 1.555}] 0.23
-
-# --- right, above: one n-well with MPsw, the MPcd/MPcm row and MPcmc ---
+# --- middle, above: one n-well with MPsw, the MPcd/MPcm/MPcb row and MPcmc ---
 set y3 13.26
 set hp 11.31
 set yvpc3 [expr {$y3 + 5.0}]
@@ -104,12 +125,22 @@ set yena [expr {$y3 + 8.5}]
 vwire m1 [expr {$xsw + 0.79}] [expr {$ysw + 1.68}] [expr {$yena + 0.16}] 0.26
 via1 [expr {$xsw + 0.79}] $yena
 hwire m2 $yena [expr {$xsw + 0.63}] [expr {$xsw + 2.0}]
-# the MPcd/MPcm row: 10 fingers of 10/1, pairs cd cm cm cd (drain strips 2 4 6 8), gates below
+# the row: 11 fingers of 10/1, gates below on one bar (vpc): a dummy, MPcd and MPcm in pairs
+# cd cm cm cd (drain strips 2 4 6 8), MPcb (finger 9, drain strip 10) and a dummy whose strips are
+# both on vgo
 set xp [expr {$xsw + 3.0}]
-set wp [expr {10 * 1.29 + 1.14}]
-device mpcdm $xp $y3 pfet_01v8 w 10 l 1 nf 10 topc 0 botc 1 guard 1 viagl 90 viagr 90 viagt 100
-gatebars $xp $y3 1 10 $wp 0.515
-foreach s {0 1 3 5 7 9 10} { stretch [strip $xp 1 $s] [expr {$y3 + $hp - 0.5}] [expr {$y3 + $hp}] }
+set wp [expr {11 * 1.29 + 1.14}]
+device mpcdm $xp $y3 pfet_01v8 w 10 l 1 nf 11 topc 0 botc 1 guard 1 viagl 90 viagr 90 viagt 100
+# gate bar over fingers 1 to 9 (vpc); the left dummy's pad to the ring's side (vdd), the right
+# dummy's pad onto its outer strip 11 (vgo), so that dummy has gate, drain and source on vgo
+set yb1 [expr {$y3 + 0.4}]
+set yb2 [expr {$y3 + 0.63}]
+rect m1 [expr {[strip $xp 1 1] + 0.165}] $yb1 [expr {[strip $xp 1 10] - 0.165}] $yb2
+rect m1 [expr {$xp - 0.115}] $yb1 [expr {[strip $xp 1 1] - 0.165}] $yb2
+rect m1 [expr {$xp - 0.115}] $yb1 [expr {$xp + 0.115}] [expr {$y3 + 3.0}]
+rect m1 [expr {[strip $xp 1 10] + 0.165}] $yb1 [expr {[strip $xp 1 11] + 0.115}] $yb2
+stretch [strip $xp 1 11] [expr {$y3 + 0.5}] [expr {$y3 + 1.0}]
+foreach s {0 1 3 5 7 9} { stretch [strip $xp 1 $s] [expr {$y3 + $hp - 0.5}] [expr {$y3 + $hp}] }
 # MPcd's drains (strips 2 and 8) onto the gate bar: the diode vpc, reached by the vpc line at strip 2
 foreach s {2 8} { stretch [strip $xp 1 $s] [expr {$y3 + 0.5}] [expr {$y3 + 1.0}] }
 via1 [strip $xp 1 2] $yvpc3
@@ -121,6 +152,11 @@ vwire m3 $xvpc $yvpc $yvpc3 0.34
 via2 $xvpc $yvpc3
 # MPsw's ring to the row's ring (vdd)
 rect m1 [expr {$xsw + 1.6}] [expr {$yvpc3 - 0.1}] [expr {$xp + 0.115}] [expr {$yvpc3 + 0.1}]
+# vgo: MPcb's drain and the dummy's strips out to vgo's column
+set yvgo3 [expr {$y3 + 8.0}]
+foreach s {10 11} { via1 [strip $xp 1 $s] $yvgo3 }
+hwire m2 $yvgo3 [expr {[strip $xp 1 10] - 0.16}] [expr {$xvgo + 0.185}]
+via2 $xvgo $yvgo3
 # MPcmc 20/0.5 as 2 fingers of 10: strips 0 and 2 on xm, strip 1 on vnd, gates on top (vcp)
 set xcm [expr {$xp + $wp + 1.0}]
 device mpcmc $xcm $y3 pfet_01v8 w 10 l 0.5 nf 2 topc 1 botc 0 guard 1 viagl 100 viagr 100
@@ -135,54 +171,95 @@ rect m1 [expr {[strip $xcm 0.5 0] + 0.165}] [expr {$yvcp - 0.115}] [expr {[strip
 via1 [strip $xcm 0.5 1] $yvcp h
 hwire m2 $yvcp [expr {[strip $xcm 0.5 1] - 0.16}] [expr {[strip $xcm 0.5 1] + 1.5}]
 rect nwell [expr {$xsw - 0.265}] [expr {$y3 - 0.265}] [expr {$xcm + 2.72 + 0.265}] [expr {$y3 + $hp + 0.265}]
-# vnd: MPcmc's drain out to the metal3 line from MNsw
+# vnd: MPcmc's drain out to the left, to vnd's column
 set yvnd [expr {$y3 + 3.0}]
 via1 [strip $xcm 0.5 1] $yvnd
-hwire m2 $yvnd [expr {[strip $xcm 0.5 1] - 0.16}] [expr {$xvnd + 0.185}]
+hwire m2 $yvnd [expr {$xvnd - 0.185}] [expr {[strip $xcm 0.5 1] + 0.16}]
 via2 $xvnd $yvnd
 
-# --- top: MNd and MNo, 10 fingers of 5/8, pairs d o o d (drain strips 2 4 6 8) ---
+# --- right: MNoc and MNdc, units of 4 x 25/1 with a dummy finger at each end, A B B A ---
+# strips 0 1 3 5 6 on the unit's source (xo or xd), 2 and 4 on its drain (iref or vnd); gate contacts
+# on top, one bar a unit, on one metal2 line (vgo); tracks through every unit at yxo, yxd, yir, yvndc
+set xa 79.5
+set wu [expr {6 * 1.29 + 1.14}]
+set hu [ring_h 25 nfet_01v8]
+set yxo 3.0
+set yxd 5.0
+set yir 8.0
+set yvndc 12.26
+set yga [gate_y 0 25 nfet_01v8]
+set k 0
+foreach kind {o d d o} {
+    set x0 [expr {$xa + $k * ($wu + 1.0)}]
+    device mn${kind}c$k $x0 0 nfet_01v8 w 25 l 1 nf 6 topc 1 botc 0 guard 1 viagl 90 viagr 90 viagb 100
+    unitbars $x0 $hu
+    set ys [expr {$kind eq "o" ? $yxo : $yxd}]
+    set yd [expr {$kind eq "o" ? $yir : $yvndc}]
+    foreach s {0 1 3 5 6} { via1 [strip $x0 1 $s] $ys }
+    foreach s {2 4} { via1 [strip $x0 1 $s] $yd }
+    via1 [finger $x0 1 2] $yga h
+    incr k
+}
+set xae [expr {$xa + 4 * $wu + 3.0}]
+foreach y [list $yxo $yxd $yir] { hwire m2 $y [expr {$xa + 0.41}] [expr {$xae - 0.41}] }
+hwire m2 $yvndc [expr {$xvnd - 0.185}] [expr {$xae - 0.41}]
+via2 $xvnd $yvndc
+hwire m2 $yga [expr {$xvgo - 0.185}] [expr {[finger [expr {$xa + 3 * ($wu + 1.0)}] 1 2] + 0.16}]
+via2 $xvgo $yga
+vwire m3 $xvgo $ysd $yga 0.34
+
+# vss: the rings' bottom sides on one metal1 line, on to MNc's right side
+rect m1 [expr {$wc - 0.115}] -0.115 [expr {$wc + 0.115}] 0.63
+hwire m1 0 [expr {$wc - 0.115}] [expr {$xae + 0.115}] 0.23
+
+# --- top: MNd and MNo, 14 fingers of 20/8, pairs d o d o d o (drain strips 2 to 12) ---
 set y4 [expr {$hc + 1.0}]
-set h4 6.26
-set wrow [expr {10 * 8.29 + 1.14}]
-device mndo 0 $y4 nfet_01v8 w 5 l 8 nf 10 topc 0 botc 1 guard 1 viagl 90 viagr 90 viagt 100
-gatebars 0 $y4 8 10 $wrow 0.51
-foreach s {0 1 3 5 7 9 10} { stretch [strip 0 8 $s] [expr {$y4 + $h4 - 0.5}] [expr {$y4 + $h4}] }
-# MNd's drains (strips 2 and 8) onto the gate bar: the diode vnd, reached at strip 8
-foreach s {2 8} { stretch [strip 0 8 $s] [expr {$y4 + 0.5}] [expr {$y4 + 1.0}] }
-set yvnd4 [expr {$y4 + 2.0}]
-via1 [strip 0 8 8] $yvnd4
-hwire m2 $yvnd4 [expr {[strip 0 8 8] - 0.16}] [expr {$xvnd + 0.185}]
-via2 $xvnd $yvnd4
-vwire m3 $xvnd $yns $yvnd4 0.34
-# MNo's drains (strips 4 and 6): xo, down on metal3 to MNoc's sources
-set yxo [expr {$y4 + 4.0}]
-set xxo [strip $xoc 0.5 5]
-foreach s {4 6} { via1 [strip 0 8 $s] $yxo }
-hwire m2 $yxo [expr {[strip 0 8 4] - 0.16}] [expr {$xxo + 0.185}]
-via2 $xxo $yxo
-via2 $xxo $yl2
-vwire m3 $xxo $yl2 $yxo 0.34
+set h4 [ring_h 20 nfet_01v8]
+set wrow [expr {14 * 8.29 + 1.14}]
+device mndo 0 $y4 nfet_01v8 w 20 l 8 nf 14 topc 0 botc 1 guard 1 viagl 90 viagr 90 viagt 100
+gatebars 0 $y4 8 14 $wrow 0.51
+foreach s {0 1 3 5 7 9 11 13 14} { stretch [strip 0 8 $s] [expr {$y4 + $h4 - 0.5}] [expr {$y4 + $h4}] }
+# vnd: the gate bar, down on metal3
+set ybar4 [expr {$y4 + 0.51}]
+via1 $xvnd $ybar4 h
+via2 $xvnd $ybar4
+vwire m3 $xvnd $ysd $ybar4 0.34
+# xd (MNd's drains, strips 2 6 10) and xo (MNo's, strips 4 8 12), down on metal3 to the cascodes
+set yxd4 [expr {$y4 + 5.0}]
+set yxo4 [expr {$y4 + 8.0}]
+set xxo [expr {$xa + $wu + 0.5}]
+set xxd [expr {$xa + 3 * $wu + 2.5}]
+foreach s {2 6 10} { via1 [strip 0 8 $s] $yxd4 }
+foreach s {4 8 12} { via1 [strip 0 8 $s] $yxo4 }
+hwire m2 $yxd4 [expr {[strip 0 8 2] - 0.16}] [expr {$xxd + 0.185}]
+hwire m2 $yxo4 [expr {[strip 0 8 4] - 0.16}] [expr {max($xxo + 0.185, [strip 0 8 12] + 0.16)}]
+foreach {x ya yb} [list $xxo $yxo $yxo4 $xxd $yxd $yxd4] {
+    via2 $x $ya
+    via2 $x $yb
+    vwire m3 $x $ya $yb 0.34
+}
 # vss: MNc's ring top side to MNd/MNo's ring sides
 rect m1 -0.115 [expr {$hc - 0.06}] 0.3 [expr {$y4 + 0.5}]
 
 # --- net names the benches probe, and the inner nets ---
 tag vpc metal2 54.0 [expr {$yvpc3 - 0.16}] 54.3 [expr {$yvpc3 + 0.16}]
-tag vnd metal2 73.5 [expr {$yvnd - 0.16}] 73.8 [expr {$yvnd + 0.16}]
+tag vnd metal2 66.0 [expr {$yvnd - 0.16}] 66.3 [expr {$yvnd + 0.16}]
 tag xc metal2 45 [expr {$yl2 - 0.16}] 45.3 [expr {$yl2 + 0.16}]
-tag xo metal2 45 [expr {$yxo - 0.16}] 45.3 [expr {$yxo + 0.16}]
+tag xo metal2 45 [expr {$yxo4 - 0.16}] 45.3 [expr {$yxo4 + 0.16}]
+tag xd metal2 45 [expr {$yxd4 - 0.16}] 45.3 [expr {$yxd4 + 0.16}]
 tag xm metal2 67 [expr {$yxm - 0.16}] 67.3 [expr {$yxm + 0.16}]
+tag vgo metal2 [expr {$xvgo + 0.6}] [expr {$yga - 0.16}] [expr {$xvgo + 0.9}] [expr {$yga + 0.16}]
 
 # --- ports, in the schematic's order ---
 ports [list \
     vdd metal1 62 [expr {$y3 + $hp - 0.115}] 62.3 [expr {$y3 + $hp + 0.115}] \
-    vss metal1 60 -0.115 60.3 0.115 \
+    vss metal1 58.6 -0.115 58.9 0.115 \
     v1 metal1 20 0.395 20.3 0.625 \
-    vg metal2 58 [expr {$ytop - 0.16}] 58.3 [expr {$ytop + 0.16}] \
+    vg metal2 57.6 [expr {$ytop - 0.16}] 57.9 [expr {$ytop + 0.16}] \
     vcp metal2 [expr {$xcm + 2.2}] [expr {$yvcp - 0.16}] [expr {$xcm + 2.5}] [expr {$yvcp + 0.16}] \
-    iref metal2 63 [expr {$yir - 0.16}] 63.3 [expr {$yir + 0.16}] \
+    iref metal2 [expr {$xa + 4.0}] [expr {$yir - 0.16}] [expr {$xa + 4.3}] [expr {$yir + 0.16}] \
     ena metal2 [expr {$xsw + 1.5}] [expr {$yena - 0.16}] [expr {$xsw + 1.8}] [expr {$yena + 0.16}] \
-    enb metal2 [expr {$xns + 1.5}] [expr {$yenb - 0.16}] [expr {$xns + 1.8}] [expr {$yenb + 0.16}]]
+    enb metal2 [expr {$xsw1 + 1.5}] [expr {$yenb - 0.13}] [expr {$xsw1 + 1.8}] [expr {$yenb + 0.13}]]
 
 # --- check and write ---
 check_and_write
