@@ -479,3 +479,90 @@ copies shared one offset, so each array's coefficient came out sqrt(m) too large
 instead of 6.9). The corr bench now sweeps v1 30 mV either side in 2 mV steps and an offset beyond
 it fails the model; the pairs carry mult as xschem writes it. The estimate is now linear (5.93 %,
 2.96 %, 0.59 % at one, one half and one tenth) and 5.93 % against 6.12 %.
+
+## Transmit mode: the diode as one 30/5 device against 7.5/5 quarters
+
+The first steered stage kept the input diode as one 30/5 device while every output became six 7.5/5
+quarters. The kit bins its models by width, and a 30-wide device and a 7.5-wide one fall in
+different bins, so the quarters did not copy the diode's current in the ratio the geometry gives.
+Fix: the diode is four 7.5/5 fingers with four 2/0.25 cascodes, the quarters' own device, as it is
+drawn.
+
+## Transmit mode: the steering switches ate the output stack's margin
+
+With minimum switches under the steered cascodes, the switch's drop added to the cascode's and the
+mirror device's, and the output stack at ss_cold lost its margin at the top codes. Fix: the switch
+pairs 2 (bit 0) and 4 (bit 1) wide at the minimum length; compliance at code 3 stays at 1.34 V at
+ss_cold on the drawn leaf (`signoff run signoff/bowti_outmir.toml`), against the 1.1 V asked.
+
+## The caps bench lost its operating voltages between analyses
+
+The caps bench reads each output's operating voltage from its operating point and drives the output
+there for the .ac runs. It first passed the op plot's vectors to alterparam after the gp analysis
+had run, when the op plot's vectors were no longer the current plot's. Fix: the voltages are copied
+into control variables right after the operating point, and each later alterparam reads those.
+
+## The iref sink's stack cannot keep 0.1 V on two devices at ss_cold (open)
+
+At ss, 1.62 V, -40 C the distribution mirror's diode leaves its sink 0.26 V (its |Vgs| is 1.36 V).
+The probes bench first read only the sink MNo, and its 0.111 V stood for the stack while the
+cascode MNoc sat in triode (Vds 10 mV; the review's R30). The probes now read MNo and MNoc. Two
+devices, each 0.1 V over a Vdsat of about 0.046 V, need 0.29 V. Attempts, each with
+`signoff sim signoff/bowti_probes.toml probes --corner ss_cold` and psens at ss_cold: (1) MNoc's
+gate on a level vgo 0.26 V under vg (MNo 120/8, MNoc 200/1): MNo 0.054 V, MNoc 0.10 V; (2) no
+cascode at all: MNo 0.19 V, but the locked supply sensitivity rises to 7.9 %/V (limit 4) and the
+band's rejection falls to 26.8 dB; (3) vgo's diode sized so that both share the 0.26 V: 0.078 V
+each; with the final sizes (MNo 60/4, MNoc 100/0.5, vgo's diode 1.1/1) 0.074 V on MNo and 0.080 V
+on MNoc. The row stays unmet with its best figure. Lifting the node needs a lower |Vgs| for the
+diode and every quarter (wider or shorter quarters, with their matching and gate area), the
+margins step's.
+
+## A start from every net at vdd opened the bypass 1.2 % off
+
+With the core's supply-rejection sizes (iref sink and its diode 120/8, their cascodes 200/1, the
+Sooch sink a 160/1 over 20/4 self-cascode), the startup bench's run from every net at vdd ended
+at 10.009 uA against 9.887 from the zero-current state at tt (`signoff sim signoff/bowti.toml
+startup --corner tt`, schematic leaves), more than the 1 % the runs must agree within. The settle
+timer's current is a copy of iref, large while the loop overshoots, so the delay ended 1.2 us
+after the start, while the new, larger bias nodes (about 1900 um2 of gate on vnd, 400 on vgo, 640
+on the Sooch sink's gate) still moved the loop; the bypass froze gp about 4 mV off the diode and the
+chain relaxes that over hundreds of microseconds. Smaller sinks alone (MNo and MNd 60/4 or 30/2), a
+faster vgo (twice its current) or a smaller Sooch sink alone did not bring the runs within 1 %.
+Fix: all three at once, gate areas cut to 240 um2 each for MNo and MNd (60/4), 50 for MNoc and
+MNdc (100/0.5), 80 each for the Sooch sink and its diode (40/2): the runs end within 0.43 % at tt
+and start at tt, ss_cold and ff_hot; t_open fell from 2.34 to 2.13 us at tt.
+
+## The mismatch bench's operating points ran with the supply at 0 V
+
+The mismatch bench takes the code-0, code-1 and code-3 currents of each sample from operating
+points after its transient. Its supply and en sources were waveforms only, and an operating point
+takes a waveform's value at time 0: the supply and en at 0 V, every output at 0 uA, so every sample
+failed the code-1 guard at ss_cold and no ratio row had a figure. Fix: both sources carry DC values
+(supply up, en high) for the operating points; the transient still starts from the waveforms.
+
+## The planted MNc fault did not match its own LVS
+
+The planted fault that loses a finger of MNc put one strip on xc and entered MNc as 78/8; the
+layout then held a finger with source and drain on xc and its gate on v1, and a dummy from vss to
+xc. netgen drops a device only when its gate, source and drain are all on one net, so the leaf's LVS
+failed where the fault meant only the current to fall. Fix: the lost fingers are wired wholly onto
+xc (strips 0 and 1 and their gates), so LVS drops them and the leaf matches MNc 78/8.
+
+## Distribution mirror layout: one array device broke the latch-up rule
+
+The 9-row mirror array drawn as one generator device (54 x 42 um) put p-diffusion more than 15 um
+from an n-tap (LU.3). Fix: each row is its own device with its own ring, the rings shared between
+rows.
+
+## Distribution mirror layout: the first extraction joined gp, iref and vss
+
+Two metal2 wires crossed: the bypass column's iref line crossed gp's line, and the bypass ring's vss
+drop crossed the chain's iref line. Both were rerouted; the chain's bodies now extract on iref and
+LVS matches, and with the ring's iref wire removed (a scratch check) the bodies become the p-well's
+own net, not vss, so the isolated well is real in the extraction.
+
+## The drawn settle leaf's hold delay is longer than the schematic's
+
+hold_delay on the drawn leaf is 0.41 us at tt against 0.33 on the schematic (`signoff run
+signoff/bowti_settle.toml`): the wiring on fast and on the hold timer's node adds about 10 fF each.
+The row (0.2 to 0.6 us) holds; not changed.
