@@ -616,8 +616,19 @@ def bench_sleep(folder):
     return lines + figures("idd_na", [idd], NA) + extra, status
 
 
+# the supply below which an output's local slope first passes this, in %/V: the headroom knee
+KNEE_SLOPE = 4.0
+
+
 def bench_psens(folder):
-    x, found, iout, lines, reason = sweep(folder, "psens", "v-sweep", 1.62, 1.98, 1.8, "V")
+    """Sensitivity to the supply over the specification's 1.62 to 1.98 V (the running guard there
+    only), and where the knee lies: the sweep runs down to 1.40 V."""
+    x, found = read_table(os.path.join(folder, "psens.txt"), OUTPUTS, "v-sweep")
+    covers(x, 1.62, 1.98, "psens.txt sweep")
+    iout = [at(x, found[name], 1.8, "psens.txt") for name in OUTPUTS]
+    lines = figures("iout_ua", iout, UA)
+    inside = (x >= 1.62 - 1e-9) & (x <= 1.98 + 1e-9)
+    reason = outside_sweep(x[inside], {name: found[name][inside] for name in OUTPUTS}, "V")
     if reason:
         return halted(lines, reason)
     sensitivity = []
@@ -625,8 +636,25 @@ def bench_psens(folder):
         change = at(x, found[name], 1.98, "psens.txt") - at(x, found[name], 1.62, "psens.txt")
         sensitivity.append(100 * abs(change) / (typical * 0.36))
     lines += figures("pct_per_v", sensitivity)
-    return lines + figures("slope_max", [local_slope(x, found[name], typical) for name, typical
-                                         in zip(OUTPUTS, iout)]), 0
+    lines += figures("slope_max", [local_slope(x, found[name], typical) for name, typical
+                                   in zip(OUTPUTS, iout)])
+    return lines + figures("knee_v", [knee(x, found[name], typical) for name, typical
+                                      in zip(OUTPUTS, iout)]), 0
+
+
+def knee(v, current, typical, limit=KNEE_SLOPE):
+    """The highest supply at which the current's local slope (over one step of supply) exceeds
+    limit %/V of the typical current, searched from 1.98 V down to the sweep's lowest point; the
+    lowest point itself when the slope stays within limit all the way down."""
+    if not typical > 0:
+        raise DataError(f"typical current {typical / UA:g} uA: must be positive")
+    step = SLOPE_STEP
+    points = np.arange(1.98, v.min() - step / 2, -step)
+    values = np.interp(points, v, current)
+    for k in range(len(points) - 1):
+        if abs(values[k] - values[k + 1]) / step / typical * 100 > limit:
+            return float(points[k])
+    return float(points[-1])
 
 
 # the local slope is taken over steps of this much supply: finer, the sweep's own solver noise shows
