@@ -3,19 +3,20 @@
 # Run from build/mag: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
 #
 # Floor plan (um, MNc's guard ring at the origin):
-#   left:   MNc 104/8 as 4 fingers of 26/8 (wide fingers: 13/8 ones sank 1.1 % less than one 104/8
-#           at tt and 2.1 % at ss_cold), a shorted dummy finger at each end;
-#   middle: the NMOS cascode MNcc (gates on vg), the sleep switches MNsw and MNsw2 and the vgo diode
-#           MNb along the bottom; above them, in one n-well, MPsw, the MPcd/MPcm/MPcb row (fingers of
-#           10/1: dummy, cd cd cm cm cm cm cd cd, MPcb, a dummy on vgo) and MPcmc;
-#   right:  the iref sink's cascode MNoc and its diode's MNdc, 200/1 each as two units of 4 x 25/1,
-#           each unit in its own ring with a shorted dummy finger at each end, in one orientation,
-#           A B B A (one centroid), gates on vgo;
-#   top:    MNd and MNo 120/8, 12 fingers of 20/8 in one ring, pairs sharing a drain d o d o d o
-#           (each the other's mirror about the row's middle), a shorted dummy finger at each end.
-# Metal2 runs along, metal3 climbs: xo and xd from the top row down to the cascode units, vpc from
-# MNcc up to MPcd, vnd from MNsw, MPcmc and MNdc up to the top row's gate bar, vgo from MNb and MNsw2
-# up to MPcb and the cascodes' gate line; xc runs on metal2 from MNc straight into MNcc.
+#   bottom left:  MNc 104/8 as 4 fingers of 26/8 (wide fingers: 13/8 ones sank 1.1 % less than one
+#                 104/8 at tt and 2.1 % at ss_cold), a shorted dummy finger at each end;
+#   bottom right: the NMOS cascode MNcc (gates on vg), the sleep switches MNsw and MNsw2 and the vgo
+#                 diode MNb along the bottom; above them, in one n-well, MPsw, the MPcd/MPcm/MPcb row
+#                 (fingers of 10/1: dummy, cd cd cm cm cm cm cd cd, MPcb, a dummy on vgo) and MPcmc;
+#   top left:     MNd and MNo 60/4, 8 fingers of 15/4 in one ring, pairs sharing a drain d o o d (one
+#                 centroid), a shorted dummy finger at each end;
+#   top right:    the iref sink's cascode MNoc and its diode's MNdc, 100/0.5 each as two units of
+#                 4 x 12.5/0.5, each unit in its own ring with a shorted dummy finger at each end, in
+#                 one orientation, A B B A (one centroid), gates on vgo.
+# Metal2 runs along, metal3 climbs: xo and xd run on metal2 from the top row straight into the
+# cascode units beside it, vpc climbs from MNcc up to MPcd, vnd from MNsw and MPcmc up to the top
+# row's gate bar and MNdc's drains (in the gap between the top row and the units), vgo from MNb and
+# MNsw2 up to MPcb and the cascodes' gate line; xc runs on metal2 from MNc straight into MNcc.
 
 source [file join [file dirname [info script]] lib paint.tcl]
 begin bowti_corr
@@ -36,17 +37,17 @@ proc gatebars {x0 y0 l nf width yp} {
     rect m1 [expr {$x0 + $width - 0.115}] $y1 [expr {$x0 + $width + 0.115}] [expr {$y0 + 3.0}]
 }
 
-# a cascode unit's gate contacts on top (ring height h), its ring's corner at (x0, 0): one bar over the
-# four active fingers' pads, each end finger's pad on its outer strip, which is on the unit's source,
-# so a dummy has gate, drain and source on one net and LVS drops it
-proc unitbars {x0 h} {
-    set yp [expr {$h - 0.51}]
+# a cascode unit's gate contacts on top (gate length l, ring height h), its ring's corner at (x0, y0):
+# one bar over the four active fingers' pads, each end finger's pad on its outer strip, which is on
+# the unit's source, so a dummy has gate, drain and source on one net and LVS drops it
+proc unitbars {x0 y0 l h} {
+    set yp [expr {$y0 + $h - 0.51}]
     set y1 [expr {$yp - 0.115}]
     set y2 [expr {$yp + 0.115}]
-    rect m1 [expr {[strip $x0 1 1] + 0.165}] $y1 [expr {[strip $x0 1 5] - 0.165}] $y2
-    rect m1 [expr {[strip $x0 1 0] - 0.115}] $y1 [expr {[strip $x0 1 1] - 0.165}] $y2
-    rect m1 [expr {[strip $x0 1 5] + 0.165}] $y1 [expr {[strip $x0 1 6] + 0.115}] $y2
-    foreach s {0 6} { stretch [strip $x0 1 $s] [expr {$h - 1.0}] $yp }
+    rect m1 [expr {[strip $x0 $l 1] + 0.165}] $y1 [expr {[strip $x0 $l 5] - 0.165}] $y2
+    rect m1 [expr {[strip $x0 $l 0] - 0.115}] $y1 [expr {[strip $x0 $l 1] - 0.165}] $y2
+    rect m1 [expr {[strip $x0 $l 5] + 0.165}] $y1 [expr {[strip $x0 $l 6] + 0.115}] $y2
+    foreach s {0 6} { stretch [strip $x0 $l $s] [expr {$y0 + $h - 1.0}] $yp }
 }
 
 # Rows with metal1 on the ring's top side keep it on the sides at 90 %: at 100 % the generator's own
@@ -79,11 +80,11 @@ set xvg 55.0
 via1 $xvg $ytop h
 hwire m2 $ytop [expr {$xvg - 0.16}] 58.5
 
-# metal3 columns of this part: vnd (left of the switches) and vgo (between the n-well and the
-# cascode units)
-set xvnd 60.0
-set xvgo 77.9
-# MNsw 1/0.15 (vnd), MNsw2 1/0.15 (vgo) and MNb 1.4/1 (the vgo diode), one ring each, sources on
+# metal3 columns of this part: vnd (over MNc's right dummy, up the gap between the top row and the
+# cascode units) and vgo (over MPcmc, up past the last cascode unit)
+set xvnd 44.54
+set xvgo 72.2
+# MNsw 1/0.15 (vnd), MNsw2 1/0.15 (vgo) and MNb 1.1/1 (the vgo diode), one ring each, sources on
 # their rings; drains on one height, vnd out to the left, vgo out to the right; both switches' gates
 # on the enb line
 set xsw1 61.0
@@ -92,10 +93,10 @@ set xnb 67.5
 set ysd 0.975
 rowdevice mnsw $xsw1 0 nfet_01v8 1 0.15 1
 rowdevice mnsw2 $xsw2 0 nfet_01v8 1 0.15 1
-rowdevice mnb $xnb 0 nfet_01v8 1.4 1 1
+rowdevice mnb $xnb 0 nfet_01v8 1.1 1 1
 strip_to_ring [strip $xsw1 0.15 0] $xsw1 0 1
 strip_to_ring [strip $xsw2 0.15 0] $xsw2 0 1
-strip_to_ring [strip $xnb 1 0] $xnb 0 1.4
+strip_to_ring [strip $xnb 1 0] $xnb 0 1.1
 foreach x [list [strip $xsw1 0.15 1] [strip $xsw2 0.15 1] [strip $xnb 1 1]] { via1 $x $ysd }
 hwire m2 $ysd [expr {$xvnd - 0.185}] [expr {[strip $xsw1 0.15 1] + 0.16}]
 via2 $xvnd $ysd
@@ -106,7 +107,7 @@ gvia [finger $xsw1 0.15 0] $yenb 0.145
 gvia [finger $xsw2 0.15 0] $yenb 0.145
 hwire m2 $yenb [finger $xsw1 0.15 0] [finger $xsw2 0.15 0] 0.26
 # MNb's gate to its drain
-set ygb [gate_y 0 1.4 nfet_01v8]
+set ygb [gate_y 0 1.1 nfet_01v8]
 gvia [finger $xnb 1 0] $ygb 0.48
 vwire m2 [strip $xnb 1 1] $ysd [expr {$ygb + 0.13}] 0.26
 hwire m2 $ygb [finger $xnb 1 0] [strip $xnb 1 1] 0.26
@@ -177,78 +178,77 @@ via1 [strip $xcm 0.5 1] $yvnd
 hwire m2 $yvnd [expr {$xvnd - 0.185}] [expr {[strip $xcm 0.5 1] + 0.16}]
 via2 $xvnd $yvnd
 
-# --- right: MNoc and MNdc, units of 4 x 25/1 with a dummy finger at each end, A B B A ---
+# vss: the bottom rings' bottom sides on one metal1 line, on to MNc's right side
+set xbe [expr {$xnb + [ring_w 1 1]}]
+rect m1 [expr {$wc - 0.115}] -0.115 [expr {$wc + 0.115}] 0.63
+hwire m1 0 [expr {$wc - 0.115}] [expr {$xbe + 0.115}] 0.23
+
+# --- top left: MNd and MNo, 10 fingers of 15/4, pairs d o o d (drain strips 2 4 6 8) ---
+set y4 [expr {$hc + 1.0}]
+set h4 [ring_h 15 nfet_01v8]
+set wrow [expr {10 * 4.29 + 1.14}]
+device mndo 0 $y4 nfet_01v8 w 15 l 4 nf 10 topc 0 botc 1 guard 1 viagl 90 viagr 90 viagt 100
+gatebars 0 $y4 4 10 $wrow 0.51
+foreach s {0 1 3 5 7 9 10} { stretch [strip 0 4 $s] [expr {$y4 + $h4 - 0.5}] [expr {$y4 + $h4}] }
+# vss: MNc's ring top side to MNd/MNo's ring sides
+rect m1 -0.115 [expr {$hc - 0.06}] 0.3 [expr {$y4 + 0.5}]
+
+# --- top right: MNoc and MNdc, units of 4 x 12.5/0.5 with a dummy finger at each end, A B B A ---
 # strips 0 1 3 5 6 on the unit's source (xo or xd), 2 and 4 on its drain (iref or vnd); gate contacts
-# on top, one bar a unit, on one metal2 line (vgo); tracks through every unit at yxo, yxd, yir, yvndc
-set xa 79.5
-set wu [expr {6 * 1.29 + 1.14}]
-set hu [ring_h 25 nfet_01v8]
-set yxo 3.0
-set yxd 5.0
-set yir 8.0
-set yvndc 12.26
-set yga [gate_y 0 25 nfet_01v8]
+# on top, one bar a unit, on one metal2 line (vgo); tracks through the top row and every unit at
+# yxo, yxd, and through the units at yir, yvndc
+set xa [expr {$wrow + 1.0}]
+set wu [ring_w 0.5 6]
+set hu [ring_h 12.5 nfet_01v8]
+set yxo [expr {$y4 + 2.0}]
+set yxd [expr {$y4 + 4.5}]
+set yir [expr {$y4 + 7.0}]
+set yvndc [expr {$y4 + 9.5}]
+set yga [gate_y $y4 12.5 nfet_01v8]
 set k 0
 foreach kind {o d d o} {
     set x0 [expr {$xa + $k * ($wu + 1.0)}]
-    device mn${kind}c$k $x0 0 nfet_01v8 w 25 l 1 nf 6 topc 1 botc 0 guard 1 viagl 90 viagr 90 viagb 100
-    unitbars $x0 $hu
+    device mn${kind}c$k $x0 $y4 nfet_01v8 w 12.5 l 0.5 nf 6 topc 1 botc 0 guard 1 viagl 90 viagr 90 viagb 100
+    unitbars $x0 $y4 0.5 $hu
     set ys [expr {$kind eq "o" ? $yxo : $yxd}]
     set yd [expr {$kind eq "o" ? $yir : $yvndc}]
-    foreach s {0 1 3 5 6} { via1 [strip $x0 1 $s] $ys }
-    foreach s {2 4} { via1 [strip $x0 1 $s] $yd }
-    via1 [finger $x0 1 2] $yga h
+    foreach s {0 1 3 5 6} { via1 [strip $x0 0.5 $s] $ys }
+    foreach s {2 4} { via1 [strip $x0 0.5 $s] $yd }
+    via1 [finger $x0 0.5 2] $yga h
     incr k
 }
 set xae [expr {$xa + 4 * $wu + 3.0}]
-foreach y [list $yxo $yxd $yir] { hwire m2 $y [expr {$xa + 0.41}] [expr {$xae - 0.41}] }
+# xd (MNd's drains, strips 2 and 8) and xo (MNo's, strips 4 and 6) straight into the units' sources
+foreach s {2 8} { via1 [strip 0 4 $s] $yxd }
+foreach s {4 6} { via1 [strip 0 4 $s] $yxo }
+hwire m2 $yxd [expr {[strip 0 4 2] - 0.16}] [expr {$xae - 0.41}]
+hwire m2 $yxo [expr {[strip 0 4 4] - 0.16}] [expr {$xae - 0.41}]
+hwire m2 $yir [expr {$xa + 0.41}] [expr {$xae - 0.41}]
+# vnd: MNdc's drains, the top row's gate bar (on metal2 under the row's right end) and the column
 hwire m2 $yvndc [expr {$xvnd - 0.185}] [expr {$xae - 0.41}]
 via2 $xvnd $yvndc
-hwire m2 $yga [expr {$xvgo - 0.185}] [expr {[finger [expr {$xa + 3 * ($wu + 1.0)}] 1 2] + 0.16}]
+set ybar4 [expr {$y4 + 0.51}]
+set xbar4 [expr {[strip 0 4 9] - 1.0}]
+via1 $xbar4 $ybar4 h
+hwire m2 $ybar4 [expr {$xbar4 - 0.16}] [expr {$xvnd + 0.185}]
+via2 $xvnd $ybar4
+vwire m3 $xvnd $ysd $yvndc 0.34
+# vgo: the units' gate line to its column
+hwire m2 $yga [expr {[finger $xa 0.5 2] - 0.16}] [expr {$xvgo + 0.185}]
 via2 $xvgo $yga
 vwire m3 $xvgo $ysd $yga 0.34
-
-# vss: the rings' bottom sides on one metal1 line, on to MNc's right side
-rect m1 [expr {$wc - 0.115}] -0.115 [expr {$wc + 0.115}] 0.63
-hwire m1 0 [expr {$wc - 0.115}] [expr {$xae + 0.115}] 0.23
-
-# --- top: MNd and MNo, 14 fingers of 20/8, pairs d o d o d o (drain strips 2 to 12) ---
-set y4 [expr {$hc + 1.0}]
-set h4 [ring_h 20 nfet_01v8]
-set wrow [expr {14 * 8.29 + 1.14}]
-device mndo 0 $y4 nfet_01v8 w 20 l 8 nf 14 topc 0 botc 1 guard 1 viagl 90 viagr 90 viagt 100
-gatebars 0 $y4 8 14 $wrow 0.51
-foreach s {0 1 3 5 7 9 11 13 14} { stretch [strip 0 8 $s] [expr {$y4 + $h4 - 0.5}] [expr {$y4 + $h4}] }
-# vnd: the gate bar, down on metal3
-set ybar4 [expr {$y4 + 0.51}]
-via1 $xvnd $ybar4 h
-via2 $xvnd $ybar4
-vwire m3 $xvnd $ysd $ybar4 0.34
-# xd (MNd's drains, strips 2 6 10) and xo (MNo's, strips 4 8 12), down on metal3 to the cascodes
-set yxd4 [expr {$y4 + 5.0}]
-set yxo4 [expr {$y4 + 8.0}]
-set xxo [expr {$xa + $wu + 0.5}]
-set xxd [expr {$xa + 3 * $wu + 2.5}]
-foreach s {2 6 10} { via1 [strip 0 8 $s] $yxd4 }
-foreach s {4 8 12} { via1 [strip 0 8 $s] $yxo4 }
-hwire m2 $yxd4 [expr {[strip 0 8 2] - 0.16}] [expr {$xxd + 0.185}]
-hwire m2 $yxo4 [expr {[strip 0 8 4] - 0.16}] [expr {max($xxo + 0.185, [strip 0 8 12] + 0.16)}]
-foreach {x ya yb} [list $xxo $yxo $yxo4 $xxd $yxd $yxd4] {
-    via2 $x $ya
-    via2 $x $yb
-    vwire m3 $x $ya $yb 0.34
-}
-# vss: MNc's ring top side to MNd/MNo's ring sides
-rect m1 -0.115 [expr {$hc - 0.06}] 0.3 [expr {$y4 + 0.5}]
+# vss: the units' bottom sides on one metal1 line, on to the top row's right side
+hwire m1 $y4 [expr {$wrow - 0.115}] [expr {$xae + 0.115}] 0.23
+rect m1 [expr {$wrow - 0.115}] [expr {$y4 - 0.115}] [expr {$wrow + 0.115}] [expr {$y4 + 0.5}]
 
 # --- net names the benches probe, and the inner nets ---
 tag vpc metal2 54.0 [expr {$yvpc3 - 0.16}] 54.3 [expr {$yvpc3 + 0.16}]
 tag vnd metal2 66.0 [expr {$yvnd - 0.16}] 66.3 [expr {$yvnd + 0.16}]
 tag xc metal2 45 [expr {$yl2 - 0.16}] 45.3 [expr {$yl2 + 0.16}]
-tag xo metal2 45 [expr {$yxo4 - 0.16}] 45.3 [expr {$yxo4 + 0.16}]
-tag xd metal2 45 [expr {$yxd4 - 0.16}] 45.3 [expr {$yxd4 + 0.16}]
+tag xo metal2 40 [expr {$yxo - 0.16}] 40.3 [expr {$yxo + 0.16}]
+tag xd metal2 40 [expr {$yxd - 0.16}] 40.3 [expr {$yxd + 0.16}]
 tag xm metal2 67 [expr {$yxm - 0.16}] 67.3 [expr {$yxm + 0.16}]
-tag vgo metal2 [expr {$xvgo + 0.6}] [expr {$yga - 0.16}] [expr {$xvgo + 0.9}] [expr {$yga + 0.16}]
+tag vgo metal2 [expr {$xvgo - 0.9}] [expr {$yga - 0.16}] [expr {$xvgo - 0.6}] [expr {$yga + 0.16}]
 
 # --- ports, in the schematic's order ---
 ports [list \
