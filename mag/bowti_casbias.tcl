@@ -6,10 +6,11 @@
 #   PMOS row in one n-well: dummy | S1 S2 S2 S1 | dummy, each a 21/1 unit of the sink mirror MPssc in
 #   its own ring, one orientation, both series halves on one centroid; then MPs 5/4 and MPsw.
 #   Above the row: the pull-ups MPpu1..3, one 3-finger 0.42/8 device whose fingers are the series chain.
-#   NMOS row below, the cell's full width: MNsk and MNsd 80/4, one device of 10 fingers of 20/4 with
-#   a shorted dummy finger at each end, pairs sharing a drain d k k d (one centroid), one gate bar
-#   (nsd) on top. Right of the PMOS row, above the NMOS row's end: a column of MNsw, MNsoff 0.42/0.5,
-#   Minj 2/0.5 and MNsen 9/1, their sources on their rings, the rings' right sides on one vss line.
+#   NMOS row below, under the mirror's units: MNsk and MNsd 40/2, one device of 10 fingers of 10/2
+#   with a shorted dummy finger at each end, pairs sharing a drain d k k d (one centroid), one gate bar
+#   (nsd) on top. Right of the PMOS row, beyond the metal3 columns: a column of MNsw, MNsoff 0.42/0.5,
+#   Minj 2/0.5 and MNsen 9/1, their sources on their rings, the rings' right sides on one vss line
+#   that runs down to the NMOS row's bottom side.
 #   Metal2 runs along the rows, metal3 climbs between them: nsd, vcp, sen, vbp and enb.
 
 source [file join [file dirname [info script]] lib paint.tcl]
@@ -116,30 +117,31 @@ via2 $xsen $ysenp
 # one n-well under every PMOS
 rect nwell -0.265 -0.265 [expr {$xw0 + [ring_w 0.15 1] + 0.265}] [expr {$ypu + [ring_h 0.42 pfet_01v8] + 0.265}]
 
-# --- NMOS row: MNsk and MNsd 80/4, one device of 10 fingers of 20/4, pairs d k k d ---
+# --- NMOS row: MNsk and MNsd 40/2, one device of 10 fingers of 10/2, pairs d k k d ---
 # drain strips 2 and 8 MNsd (nsd, up onto the gate bar), 4 and 6 MNsk (vcp); sources and both ends
 # on vss down to the ring's bottom side; gate contacts on top, one bar over the eight active fingers,
 # the two end fingers (dummies) to the ring's sides
-set yn -26.0
-set wn [expr {10 * 4.29 + 1.14}]
-set hn [ring_h 20 nfet_01v8]
-set ygn [gate_y $yn 20 nfet_01v8]
-device mnsksd 0 $yn nfet_01v8 w 20 l 4 nf 10 topc 1 botc 0 guard 1 viagl 90 viagr 90 viagb 100
-gatebars_top 0 $yn 4 10 $wn $hn
-foreach s {0 1 3 5 7 9 10} { stretch [strip 0 4 $s] $yn [expr {$yn + 0.5}] }
-foreach s {2 8} { stretch [strip 0 4 $s] [expr {$yn + $hn - 1.0}] [expr {$yn + $hn - 0.5}] }
+set wn [expr {10 * 2.29 + 1.14}]
+set hn [ring_h 10 nfet_01v8]
+# the row's top 4.74 under the PMOS row's rings (the gap carries MNsw's drain line)
+set yn [expr {-4.74 - $hn}]
+set ygn [gate_y $yn 10 nfet_01v8]
+device mnsksd 0 $yn nfet_01v8 w 10 l 2 nf 10 topc 1 botc 0 guard 1 viagl 90 viagr 90 viagb 100
+gatebars_top 0 $yn 2 10 $wn $hn
+foreach s {0 1 3 5 7 9 10} { stretch [strip 0 2 $s] $yn [expr {$yn + 0.5}] }
+foreach s {2 8} { stretch [strip 0 2 $s] [expr {$yn + $hn - 1.0}] [expr {$yn + $hn - 0.5}] }
 # vcp: MNsk's drains out along the row to its column
-set yvcpn [expr {$yn + 10.0}]
-foreach s {4 6} { via1 [strip 0 4 $s] $yvcpn }
-hwire m2 $yvcpn [expr {[strip 0 4 4] - 0.16}] [expr {$xvcp + 0.185}]
+set yvcpn [expr {$yn + 5.0}]
+foreach s {4 6} { via1 [strip 0 2 $s] $yvcpn }
+hwire m2 $yvcpn [expr {[strip 0 2 4] - 0.16}] [expr {$xvcp + 0.185}]
 via2 $xvcp $yvcpn
 # nsd: the gate bar up to its column
 via1 $xnsd $ygn h
 via2 $xnsd $ygn
 
-# --- right, above the NMOS row: MNsw, MNsoff, Minj and MNsen, one above the other, right sides on
-# one line with the row's (vss), sources on their rings ---
-set xr1 $wn
+# --- right, beyond the metal3 columns: MNsw, MNsoff, Minj and MNsen, one above the other, right
+# sides on one vss line, sources on their rings ---
+set xr1 40.5
 set ysw0 -3.2
 set yoff0 0.0
 set yinj0 3.0
@@ -156,8 +158,9 @@ strip_to_ring [strip $xsw0 0.15 0] $xsw0 $ysw0 1
 strip_to_ring [strip $xoff0 0.5 0] $xoff0 $yoff0 0.42
 strip_to_ring [strip $xinj0 0.5 0] $xinj0 $yinj0 2
 strip_to_ring [strip $xsen0 1 0] $xsen0 $ysen0 9
-# vss: the four rings' right sides and the row's right side on one metal1 line
-vwire m1 $xr1 [expr {$yn + $hn - 2.0}] [expr {$ysen0 + [ring_h 9 nfet_01v8] - 0.3}] 0.23
+# vss: the four rings' right sides on one metal1 line, down to the row's bottom side
+vwire m1 $xr1 [expr {$yn - 0.115}] [expr {$ysen0 + [ring_h 9 nfet_01v8] - 0.3}] 0.23
+hwire m1 $yn [expr {$wn - 0.115}] [expr {$xr1 + 0.115}] 0.23
 # MNsw: drain nsd, left along the gap between the rows to nsd's column; gate enb
 set ynsw [expr {$ysw0 + 0.975}]
 via1 [strip $xsw0 0.15 1] $ynsw
