@@ -566,3 +566,22 @@ own net, not vss, so the isolated well is real in the extraction.
 hold_delay on the drawn leaf is 0.41 us at tt against 0.33 on the schematic (`signoff run
 signoff/bowti_settle.toml`): the wiring on fast and on the hold timer's node adds about 10 fF each.
 The row (0.2 to 0.6 us) holds; not changed.
+
+## Supply rejection through the band misses 40 dB at tt and ss_cold (open)
+
+psrr_band, the worst rejection from 10 to 300 kHz, must be 40 dB at every corner. Recorded
+attempts (`signoff sim signoff/bowti.toml psrr --corner C` with the changed leaves from their
+schematics):
+1. The chain's bodies on iref and the output cascodes' junctions cut (R22, R35), iref's sink
+   cascode still on vg: 39.8 dB at tt (300 kHz), 25.9 dB at ss_cold.
+2. The iref sink's cascode on its own level vgo (120/8 under 200/1) and the Sooch sink a
+   self-cascode: 39.97 dB at tt, 34.6 dB at ss_cold; but two stacks lost their 0.1 V headroom.
+3. The Sooch sink one 80/4 device and vgo set so that MNo and MNoc share the headroom: 33.0 dB at
+   ss_cold; without the iref sink's cascode at all, 26.8 dB (and the supply sensitivity 7.9 %/V).
+4. The final sizes, smaller so the bias nodes settle within the loop (the start-up failure above):
+   39.50 / 32.07 / 42.40 dB at tt / ss_cold / ff_hot (`--schematic`).
+At tt the worst point is the band's top edge, 300 kHz, where the rejection has started to fall
+with the output-side capacitance; at ss_cold the whole band sits near the core's own low-frequency
+sensitivity (the supply sensitivity is 2.0 %/V there, 34 dB), which no filter change lifts: the
+core's rejection at ss, -40 C is the margins step's. The row stays on signoff/pending with these
+figures.
