@@ -4,10 +4,12 @@ BOWTI is a MOSFET-only bias macro for a SKY130 radio SoC. It sources four 10 uA 
 for the LNA, the mixer, the VCO buffer and the baseband. Zero-temperature-coefficient (ZTC) biasing
 holds them flat from -40 to 85 C: an NMOS diode array at its ZTC point sets the gate of the triode
 degeneration in a self-biased MOS Widlar loop, and a long device below its ZTC point trims the slope
-that remains. The outputs come from a cascoded four-output mirror whose gate line is filtered; a
-bypass keeps the filter out of the way until the outputs have settled after a wake. It sleeps on a
-pin and wakes within 2 us. Only nfet_01v8 and pfet_01v8 are used: no resistor, capacitor or bipolar
-device.
+that remains. The outputs come from a cascoded mirror of quarter-units whose gate line is filtered;
+a bypass keeps the filter out of the way until the outputs have settled after a wake. In transmit
+mode a two-bit code an output steers one or two of its six quarters to the output or to a dump, for
+0.75, 1, 1.25 or 1.5 times the receive current, while a hold input keeps the bypass closed. It
+sleeps on a pin and wakes within 2 us. Only nfet_01v8 and pfet_01v8 are used: no resistor,
+capacitor or bipolar device.
 
 ## Pins
 
@@ -15,11 +17,18 @@ device.
 |---|---|---|---|
 | vdd | supply | 1.62 to 1.98 V | the one supply |
 | vss | ground | 0 V | the one ground (and the substrate) |
-| en | input | vdd CMOS | 1 runs, 0 sleeps; driven by SoC logic (the benches drive it through 2 kOhm with 1 ns edges) |
-| iout0 | output, sourced | 10 uA | LNA |
-| iout1 | output, sourced | 10 uA | mixer |
-| iout2 | output, sourced | 10 uA | VCO buffer |
-| iout3 | output, sourced | 10 uA | baseband |
+| en | input | vdd CMOS | 1 runs, 0 sleeps; a low pulse of 10 ns or less changes nothing, a low of 100 ns or more sleeps fully; driven by SoC logic (the benches drive it through 2 kOhm with 1 ns edges) |
+| hold | input | CMOS, a high down to 0.36 V below vdd | 1 keeps the filter's bypass closed; raise it before a code changes, lower it once the codes are set: the bypass opens about 0.4 us after it falls |
+| code0[1:0] .. code3[1:0] | input | as hold | output k's code: (3 + code) quarter-units, 0.75 to 1.5 times the receive current; 1 is receive; change only while hold is 1 |
+| iout0 | output, sourced | 10 uA at code 1 | LNA |
+| iout1 | output, sourced | 10 uA at code 1 | mixer |
+| iout2 | output, sourced | 10 uA at code 1 | VCO buffer |
+| iout3 | output, sourced | 10 uA at code 1 | baseband |
+
+A mode change, as the control logic drives it: hold up, two cycles of its clock (8 to 50 MHz), the
+new codes, four more cycles, hold down. The changed outputs reach 1 % of their new current within
+0.63 us of a tx edge three cycles before hold rises, the unchanged ones stay within 2 %, and the
+bypass opens within 1.5 us (schematic; the results table gives the extracted figures).
 
 ## Operating conditions
 
