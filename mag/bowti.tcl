@@ -1,33 +1,55 @@
-# bowti: the top cell. Places the seven drawn leaves (build/mag, made first by `make layout`) and
-# joins their pins by hand-placed paths and via stacks, as spice/bowti.spice connects them.
+# bowti: the top cell. Places the eight drawn leaves (build/mag, made first by `make layout`) and joins
+# their pins by hand-placed paths and via stacks, as spice/bowti.spice connects them.
 # Run from build/mag: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
 #
-# Floor plan (um, bowti_outmir's origin at the origin):
-#   bowti_settle under the mirror, bowti_enbuf in the free corner below the mirror's left half;
-#   above the mirror bowti_widlar (left) and bowti_corr (right), bowti_ztc and bowti_casbias on
-#   bowti_corr. The leaves use metal1 to metal3; the top adds metal3 columns and metal4 lines for
-#   the signals (a net changes layer where it crosses another), and metal5 for the supplies: vss
-#   from a strap on the left, vdd from one on the right, a branch to each leaf's supply line.
-#   gp runs from the mirror to bowti_settle on metal4 over a metal3 plate on vdd, and no vss metal
-#   crosses gp or the filter chain. Pins: en and iout0..iout3 on the left edge, vss and vdd on the
-#   straps.
+# Floor plan (um, the macro's lower left corner at the origin; 177.1 x 157.0):
+#   bowti_settle along the top, turned over so that its PMOS row (on vdd) faces the mirror, whose gate
+#   line gp leaves its array at the top: gp runs straight up into bowti_settle's track over the array's
+#   top dummy row and a metal3 plate on vdd, and no vss metal crosses gp or the filter chain.
+#   bowti_outmir on the right under it, its outputs on the right edge; beside it a gap of metal3
+#   columns takes the code selects up from bowti_inbuf, which sits under the mirror's empty lower
+#   strip at the bottom edge with its inputs on that edge. bowti_casbias under the mirror's left half,
+#   turned half round: its pins face the channel, and its NMOS row, not its n-well, lies under the
+#   filter chain's deep n-well (n-well to deep n-well 4.5 um).
+#   Left of a channel of metal3 columns: bowti_widlar under bowti_settle, bowti_corr under it, and
+#   at the bottom bowti_ztc (turned a quarter, counter-clockwise) and bowti_enbuf, whose en is on the
+#   bottom edge too.
+#   The leaves use metal1 to metal3; the top runs the channel's nets up metal3 columns and across on
+#   metal4 (over leaves), and the supplies on metal5: vss from a strap along the bottom edge and vdd
+#   from one along the top, each with a column down (or up) to every leaf's supply line.
+#   fast (the bypass gates' line, at the mirror's foot) climbs the channel into bowti_settle: the
+#   mirror holds gp's exit at its top and fast at its bottom, so one of them runs round it.
 
 source [file join [file dirname [info script]] lib paint.tcl]
 begin bowti
 
 # --- microns to internal units and rectangles (mag/lib/paint.tcl); placing, via stacks, paths ---
 
-# a leaf with its origin at (x, y), and a point of a leaf in the top's coordinates
-proc place {cell inst x y} {
+# a leaf with its origin at (x, y), in an orientation of Magic's (0, 90 and 270 turn clockwise and
+# counter-clockwise, 180 half a turn, h mirrors left and right), and a point of a leaf in the top's
+# coordinates
+proc place {cell inst x y {orient 0}} {
     box values 0 0 0 0
-    getcell $cell child 0 0 parent [u $x] [u $y]
+    if {$orient eq "0"} {
+        getcell $cell child 0 0 parent [u $x] [u $y]
+    } else {
+        getcell $cell $orient child 0 0 parent [u $x] [u $y]
+    }
     identify $inst
-    set ::origin($inst) [list $x $y]
+    set ::origin($inst) [list $x $y $orient]
 }
 proc at {inst x y} {
-    lassign $::origin($inst) x0 y0
-    return [list [expr {$x0 + $x}] [expr {$y0 + $y}]]
+    lassign $::origin($inst) x0 y0 orient
+    switch -- $orient {
+        90 { return [list [expr {$x0 + $y}] [expr {$y0 - $x}]] }
+        180 { return [list [expr {$x0 - $x}] [expr {$y0 - $y}]] }
+        270 { return [list [expr {$x0 - $y}] [expr {$y0 + $x}]] }
+        h { return [list [expr {$x0 - $x}] [expr {$y0 + $y}]] }
+        default { return [list [expr {$x0 + $x}] [expr {$y0 + $y}]] }
+    }
 }
+proc ax {inst x y} { return [lindex [at $inst $x $y] 0] }
+proc ay {inst x y} { return [lindex [at $inst $x $y] 1] }
 # a via stack at (x, y) from metal a up to metal b (1..5), with a pad on each metal between;
 # pads are 0.37 x 0.32 on metal2 and 0.38 x 0.66 on metal3 (dir v, or turned with dir h)
 proc stack {x y a b {dir v}} {
@@ -75,205 +97,305 @@ proc name {net layer x y} {
     box values [u [expr {$x - 0.1}]] [u [expr {$y - 0.1}]] [u [expr {$x + 0.1}]] [u [expr {$y + 0.1}]]
     label $net c $layer
 }
-
-# --- placement ---
-place bowti_outmir xout 0 0
-place bowti_settle xset 0 -54
-place bowti_enbuf xbuf 20 -20
-place bowti_widlar xwid 0.5 65
-place bowti_corr xcor 79.5 43
-place bowti_ztc xztc 80 83.5
-place bowti_casbias xcas 98.5 107.5
-
-# --- signals ---
-# en: the pin on the left edge, on metal2 to the buffer's gate line (its via stands left of the line,
-# which lies 0.06 um from the drains' metal2, on a metal1 bridge)
-pin xbuf 0.6 2.85 1 2
-rect m1 20.44 -17.31 21.045 -16.99
-path m2 0.32 20.6 -17.15 -0.5 -17.15
-name en metal2 -0.3 -17.15
-
-# ena: the buffer's output down a metal3 column into bowti_settle's track; across on metal4, up a
-# metal3 column to the mirror's line and on metal4 over the mirror's vss ring to bowti_widlar; from
-# it a metal3 line over the gap and a metal3 column on the right to bowti_corr and bowti_casbias
-pin xbuf 3.81 5.6 2 4
-m3 23.81 -14.4 23.81 -45.0
-m4 23.81 -14.4 50 -14.4
-stack 50 -14.4 3 4
-m3 50 -14.4 50 34.0
-pin xout 50 34.0 2 4
-m4 50 34.0 50 88.62 39.31 88.62
-pin xwid 38.81 23.62 2 4
-stack 50 41.4 3 4
-m3 50 41.4 129.5 41.4 129.5 109.3
-stack 129.5 64.76 3 4
-m4 129.5 64.76 133.0 64.76
-pin xcor 53.5 21.76 2 4
-stack 129.5 109.3 3 4
-m4 129.5 109.3 126.3 109.3
-pin xcas 27.8 1.8 2 4
-name ena metal3 70 41.4
-
-# enb: the buffer's output on metal4 down into bowti_settle's track, up a metal3 column to the
-# mirror's line and on metal4 over the mirror's vss ring to a metal3 line over the gap; from it up to
-# bowti_widlar, right to bowti_corr, and up a column (metal4 across ena's line, then metal3) to
-# bowti_ztc and bowti_casbias
-pin xbuf 1.21 1.1 2 4
-m4 21.21 -18.9 21.21 -21.5 30 -21.5 30 -47.1
-pin xset 30 6.9 3 4
-stack 30 -21.5 3 4
-m3 30 -21.5 30 38.17
-pin xout 30 38.17 2 4
-m4 30 38.17 30 40.6
-stack 30 40.6 3 4
-m3 30 40.6 156.0 40.6
-stack 46.21 40.6 3 4
-m4 46.21 40.6 46.21 87.375
-pin xwid 45.71 22.375 2 4
-stack 156.0 40.6 3 4
-m4 156.0 40.6 156.0 47.0
-# (bowti_corr's enb stub lies under its vnd column: run on to the right on metal2)
-rect m2 154.06 46.84 156.185 47.16
-pin xcor 76.5 4.0 2 4
-stack 97 40.6 3 4
-m4 97 40.6 97 42.3
-stack 97 42.3 3 4
-m3 97 42.3 97 100
-stack 97 89.125 3 4
-m4 97 89.125 95.15 89.125
-pin xztc 15.15 5.625 2 4
-stack 97 100 3 4
-m4 97 100 119.6 100
-pin xcas 21.1 -7.5 3 4
-name enb metal3 70 40.6
-
-# iref: the mirror's diode line on metal4 to bowti_settle's track on the left; the diode's metal3
-# line on metal4 round the right to bowti_corr's sink
-pin xout 52 -1.0 2 4
-m4 52 -1.0 6 -1.0 6 -52.7
-pin xset 6 1.3 3 4
-pin xout 103.6 -3.5 3 4
-m4 103.6 -3.5 145.7 -3.5 145.7 51.0
-pin xcor 66.2 8.0 2 4
-name iref metal4 120 -3.5
-
-# fast: bowti_settle's driver to the foot of the bypass gates' line, on metal4 under the mirror
-pin xout 100.1 -32.51 1 4
-m4 100.1 -32.51 100.1 -37.4 113.3 -37.4 113.3 -52.7
-pin xset 113.3 1.3 3 4
-name fast metal4 110 -37.4
-
-# gp: the mirror's output gate line straight down to bowti_settle's track on metal4, over a metal3
-# plate on vdd 16 um wide (Magic's fringe to the substrate reaches 8 um beside an edge), tapped to
-# the vdd branch below the mirror
-pin xout 62 0.515 2 4
-m4 62 0.515 62 -44.3
-pin xset 62 9.7 3 4
-rect m3 54 -43.7 70 -2.6
-stack 66 -41.0 3 5
-name gp metal4 62 -20
-
-# vcp: the mirror's cascode gate line up on metal4 to bowti_widlar's, on to a metal4 line over the
-# top, down to bowti_ztc's, bowti_casbias's and bowti_corr's
-pin xout 36.16 30.8 2 4
-pin xwid 35.66 26.295 2 4
-m4 36.16 30.8 36.16 95.0 151.8 95.0
-m4 91.77 95.0 91.77 97.3
-pin xztc 11.77 13.8 1 4 h
-pin xcas 26.5 -12.5 3 4
-m4 151.8 95.0 151.8 67.055
-pin xcor 72.3 24.055 2 4
-name vcp metal4 60 95.0
-
-# vg: bowti_widlar's loop line, bowti_ztc's and bowti_corr's gate lines on one metal4 line over the
-# gap above bowti_corr
-pin xwid 64.22 19.0 2 4
-m4 64.72 84.0 64.72 79.5 139.5 79.5 139.5 53.75
-m4 91.77 79.5 91.77 85.65
-pin xztc 11.77 2.15 2 4
-pin xcor 60 10.75 2 4
-name vg metal4 110 79.5
-
-# v1: bowti_widlar's v1 column to its v1w line (MNw's gate joins v1 here), the line's other end on
-# to bowti_corr's v1 line, and a metal3 column from it up to bowti_casbias
-pin xwid 9.6 -4.95 3 4
-m4 10.1 60.05 25 60.05
-pin xwid 24.5 -4.95 2 4
-pin xwid 66.5 -4.95 2 4
-m4 67 60.05 90 60.05 90 43.51
-pin xcor 10.5 0.51 1 4 h
-pin xcor 34.2 0.51 1 3 h
-m3 113.7 43.51 113.7 91.25
-pin xcas 15.2 -16.25 2 3
-name v1 metal4 80 60.05
-
-# vbp: bowti_widlar's vbp line up on metal4 and across the top to bowti_ztc and bowti_casbias
-pin xwid 19.5 22.8 2 4
-m4 20 87.8 20 125 117.8 125
-pin xcas 19.3 17.5 3 4
-m4 84.4 125 84.4 128.3
-pin xztc 4.4 44.8 1 4 h
-name vbp metal4 60 125
-
-# iout0..iout3: the output lines out to the left edge on metal4
-foreach k {0 1 2 3} x {13.8 24.38 34.96 45.54} {
-    set y [expr {20 + 2 * $k}]
-    pin xout $x $y 3 4
-    m4 $x $y -0.5 $y
+# a channel column at x: a metal3 column from y1 to y2 (metal4 reaches it through a via3 at each end)
+proc column {x y1 y2} {
+    m3 $x $y1 $x $y2
+    stack $x $y1 3 4
+    stack $x $y2 3 4
+}
+# from a channel column at x across on metal4 to a leaf's pin (leaf, point, metal of the pin)
+proc tap {x inst px py a} {
+    lassign [at $inst $px $py] gx gy
+    stack $x $gy 3 4
+    m4 $x $gy $gx $gy
+    stack $gx $gy $a 4
+}
+# a metal5 column of vss up from the bottom strap (or of vdd down from the top one) at x to the
+# furthest of the leaf points given (leaf, x, y, metal of the point ...), a stack on each
+proc vss_column {x args} {
+    set top 2.4
+    foreach {inst px py a} $args {
+        set gy [ay $inst $px $py]
+        stack $x $gy $a 5
+        set top [expr {max($top, $gy)}]
+    }
+    rect m5 [expr {$x - 0.8}] 1.0 [expr {$x + 0.8}] $top
+}
+proc vdd_column {x args} {
+    set bot [expr {$::H - 2.4}]
+    foreach {inst px py a} $args {
+        set gy [ay $inst $px $py]
+        stack $x $gy $a 5
+        set bot [expr {min($bot, $gy)}]
+    }
+    rect m5 [expr {$x - 0.8}] $bot [expr {$x + 0.8}] [expr {$::H - 1.0}]
 }
 
-# --- supplies: vss on metal5 from a strap on the left, vdd from a strap on the right ---
-set xss 2.0
-set xdd 162.0
-rect m5 [expr {$xss - 1.5}] -49.3 [expr {$xss + 1.5}] 83.8
-rect m5 [expr {$xdd - 1.5}] -41.8 [expr {$xdd + 1.5}] 112.6
-# vss: bowti_settle's track
-pin xset 137.5 5.5 3 5
-rect m5 $xss -49.3 138.3 -47.7
-# vss: the enable buffer's NMOS ring, out to the left on metal1
-rect m1 16.5 -19.0 20.115 -18.74
-stack 17.0 -18.87 1 5
-rect m5 $xss -19.67 17.8 -18.07
-# vss: the mirror's metal3 ring, bowti_widlar's vss line and bowti_corr's ring on one branch
-pin xout 15 39.2 3 5
-pin xwid 4.0 -17.5 2 5
-pin xcor 60 0 1 5
-rect m5 $xss 38.4 140.3 48.3
-# vss: bowti_ztc's and bowti_casbias's vss lines
-pin xztc 3.0 -2.35 2 5
-pin xcas 3.0 -24.5 2 5
-rect m5 $xss 80.4 102.3 83.8
-# vdd: bowti_settle's track, up on metal4 to a branch that also taps gp's plate
-pin xset 145 4.8 3 4
-m4 145 -49.2 145 -41.0
-stack 145 -41.0 4 5
-rect m5 65.2 -41.8 $xdd -40.2
-# vdd: the enable buffer's PMOS ring, out to the left and up a metal3 column to the mirror's vdd line
-rect m1 18.3 -14.515 20.115 -14.285
-stack 18.5 -14.4 1 3
-m3 18.5 -14.4 18.5 7.6
-pin xout 18.5 7.6 2 3
-# vdd: the mirror's vdd line beside its filter capacitor
-pin xout 140 9.5 2 5
-rect m5 139.2 8.7 $xdd 10.3
-# vdd: bowti_corr's ring
-pin xcor 62.32 24.57 1 5 h
-rect m5 141.0 66.77 $xdd 68.37
-# vdd: bowti_ztc's vdd line
-pin xztc 2.0 4.2 2 5
-rect m5 81.2 86.9 $xdd 88.5
-# vdd: bowti_widlar's (up on metal4) and bowti_casbias's vdd lines
-pin xwid 4.0 16.8 2 4
-m4 4.5 81.8 4.5 110.5
-stack 4.5 110.5 4 5
-pin xcas 3.0 1.5 2 5
-rect m5 3.7 108.2 $xdd 112.6
+# --- placement ---
+set W 177.065
+set H 157.0
+place bowti_settle xset 176.8 [expr {$H - 9.575}] 180
+place bowti_outmir xout 93.03 82.915
+place bowti_widlar xwid 3.8 85.975
+place bowti_corr xcor 2.265 17.825
+place bowti_ztc xztc 46.075 0.715 270
+place bowti_enbuf xbuf 52.0 4.025
+place bowti_casbias xcas 127.765 26.365 180
+place bowti_inbuf xin 129.665 3.2
+# the channel's metal3 columns between the left leaves and the mirror (x), vcp's column beside it,
+# and the levels of the jogs into bowti_settle (y, under its bottom edge at yset)
+set xv1 79.3
+set xiref 80.3
+set xvbp 81.3
+set xenb 82.3
+set xhold 83.3
+set xena 84.3
+set xfast 86.6
+set xvcp 76.0
+set yset [ay xset 0 16.275]
+set yhold [expr {$yset - 1.85}]
+set yfast [expr {$yset - 0.65}]
+set yena [expr {$yset + 0.55}]
 
-# --- ports, in the .subckt order of spice/bowti.spice, and the probed nets ---
+# --- gp: the mirror's gate column up over its top dummy row into bowti_settle's track, over a metal3
+# plate on vdd 25 um wide (Magic's fringe to the substrate reaches 8 um beside an edge), tied to the
+# vdd column down to the mirror's top line ---
+pin xout 37.6 40.3 3 4
+lassign [at xout 37.6 40.3] x1 y1
+set y2 [ay xout 0 44.3]
+lassign [at xset 55.6 9.7] x3 y3
+m4 $x1 $y1 $x1 $y2 $x3 $y2 $x3 $y3
+pin xset 55.6 9.7 3 4
+rect m3 [expr {$x3 - 8}] [ay xout 0 41.2] [expr {$x1 + 8}] $yset
+name gp metal4 $x1 $y2
+
+# --- fast: from the foot of the bypass gates' line under the mirror's filter chain and up the
+# channel's right column into bowti_settle (158 um; its neighbours 2 um off or more) ---
+pin xout 22.215 -32.515 1 4
+lassign [at xout 22.215 -32.515] x1 y1
+set y2 [ay xout 0 -38.0]
+m4 $x1 $y1 $x1 $y2 $xfast $y2
+column $xfast $y2 $yfast
+lassign [at xset 113.1 1.3] x3 y3
+m4 $xfast $yfast $x3 $yfast $x3 $y3
+pin xset 113.1 1.3 3 4
+name fast metal4 $x1 $y2
+
+# --- holdi: the input buffer's first output up beside bowti_casbias, left in the gap over it and up
+# the channel to bowti_settle's hold input ---
+pin xin 4.14 -0.3 2 4
+lassign [at xin 4.14 -0.3] x1 y1
+set y2 [expr {[ay xout 0 -38.685] - 0.8}]
+m4 $x1 $y1 $x1 $y2 $xhold $y2
+column $xhold $y2 $yhold
+lassign [at xset 164.8 7.6] x3 y3
+m4 $xhold $yhold $x3 $yhold $x3 $y3
+pin xset 164.8 7.6 3 4
+name holdi metal4 $x1 $y2
+
+# --- iref: the mirror's diode column, bowti_corr's sink, bowti_settle's track (the column runs into it) ---
+lassign [at xcor 70.5 35.26] x1 y1
+m3 $xiref $y1 $xiref [ay xset 0 10.4]
+tap $xiref xcor 70.5 35.26 2
+pin xout -1.7 23.2 3 4
+lassign [at xout -1.7 23.2] x2 y2
+stack $xiref $y2 3 4
+m4 $xiref $y2 $x2 $y2
+name iref metal3 $xiref [expr {$y2 + 2}]
+
+# --- ena: the enable buffer up the channel to the mirror, bowti_widlar, bowti_corr, bowti_casbias and
+# over to bowti_settle's track ---
+lassign [at xbuf 20.26 -0.3] x1 y1
+pin xbuf 20.26 -0.3 2 4
+m4 $x1 $y1 $xena $y1
+column $xena $y1 $yena
+pin xout -2.4 10.4 3 4
+lassign [at xout -2.4 10.4] x2 y2
+stack $xena $y2 3 4
+m4 $xena $y2 $x2 $y2
+tap $xena xwid 38.81 23.62 2
+tap $xena xcor 53.95 21.76 2
+tap $xena xcas 27.8 1.795 2
+lassign [at xset 79.8 9.0] x3 y3
+m4 $xena $yena $x3 $yena $x3 $y3
+pin xset 79.8 9.0 3 4
+name ena metal3 $xena [expr {$y1 + 2}]
+
+# --- enb: the enable buffer up the channel to bowti_widlar, bowti_corr, bowti_casbias, bowti_ztc and
+# bowti_settle's track; the mirror's column from that track ---
+lassign [at xbuf 18.16 1.0] x1 y1
+pin xbuf 18.16 1.0 2 4
+m4 $x1 $y1 $xenb $y1
+set y2 [ay xset 0 11.4]
+column $xenb $y1 $y2
+lassign [at xset 95.0 6.9] x3 y3
+m4 $xenb $y2 $xenb $y3
+stack $xenb $y3 3 4
+tap $xenb xwid 45.71 22.375 2
+tap $xenb xcor 62.65 1.75 2
+tap $xenb xcas 37.6 12.0 3
+lassign [at xztc 15.45 5.625] x2 y2
+set y3 12.0
+stack $xenb $y3 3 4
+m4 $xenb $y3 $x2 $y3 $x2 $y2
+pin xztc 15.45 5.625 2 4 h
+lassign [at xout 77.95 42.0] x1 y1
+set y2 [ay xout 0 47.2]
+rect m3 [expr {$x1 - 0.17}] $y1 [expr {$x1 + 0.17}] [expr {$y2 + 0.33}]
+stack $x1 $y2 3 4
+lassign [at xset 25.3 6.9] x3 y3
+m4 $x1 $y2 $x3 $y2 $x3 $y3
+pin xset 25.3 6.9 3 4
+name enb metal3 $xenb [expr {$y1 + 2}]
+
+# --- vcp: the mirror's line at its top left, across the channel, down a metal3 column between it and
+# the left leaves to bowti_widlar, bowti_corr and bowti_casbias, and along under bowti_corr to bowti_ztc ---
+pin xout -4.7 42.495 2 4
+lassign [at xout -4.7 42.495] x1 y1
+m4 $x1 $y1 $xvcp $y1
+lassign [at xztc 11.76 13.795] x3 y3
+set y2 16.9
+stack $xvcp $y1 3 4
+m3 $xvcp $y1 $xvcp $y2 $x3 $y2 $x3 $y3
+pin xztc 11.76 13.795 1 3
+tap $xvcp xwid 35.615 26.295 2
+tap $xvcp xcor 73.98 24.055 2
+lassign [at xcas 27.3 -5.0] x3 y3
+stack $xvcp $y3 3 4
+m4 $xvcp $y3 $x3 $y3
+stack $x3 $y3 3 4
+name vcp metal3 $xvcp [expr {$y1 - 2}]
+
+# --- vg: bowti_widlar's loop line over bowti_corr (its gate line) down to bowti_ztc's gate line ---
+pin xwid 64.22 20.65 2 4
+lassign [at xwid 64.22 20.65] x1 y1
+lassign [at xcor 57.8 10.75] x2 y2
+lassign [at xztc 14.4 4.0] x3 y3
+set xg 52.0
+m4 $x1 $y1 $xg $y1 $xg $y3 $x3 $y3
+m4 $xg $y2 $x2 $y2
+pin xcor 57.8 10.75 2 4
+pin xztc 14.4 4.0 2 4
+name vg metal4 $xg $y2
+
+# --- vbp: bowti_widlar's line across to the channel and down to bowti_casbias; its top line out to
+# the left edge and down to bowti_ztc ---
+lassign [at xwid 25.25 30.0] x1 y1
+pin xwid 25.25 30.0 2 4
+m4 $x1 $y1 $xvbp $y1
+lassign [at xcas 35.8 20.6] x2 y2
+column $xvbp $y2 $y1
+m4 $xvbp $y2 $x2 $y2
+stack $x2 $y2 3 4
+lassign [at xwid 5.0 41.8] x1 y1
+lassign [at xztc 4.15 44.795] x2 y2
+pin xwid 5.0 41.8 2 4
+m4 $x1 $y1 1.3 $y1 1.3 $y2 $x2 $y2
+pin xztc 4.15 44.795 1 4
+name vbp metal4 1.3 60
+
+# --- v1: bowti_widlar's v1 column to its v1w line (MNw's gate joins v1 here) and down to bowti_corr's
+# gate line; bowti_widlar's v1 line across to the channel and down to bowti_casbias ---
+pin xwid 9.6 -4.95 3 4
+lassign [at xwid 9.6 -4.95] x1 y1
+lassign [at xwid 24.0 -4.95] x2 y2
+m4 $x1 $y1 $x2 $y2
+pin xwid 24.0 -4.95 2 4
+lassign [at xcor 11.135 0.51] x3 y3
+m4 $x1 $y1 $x1 $y3
+pin xcor 11.135 0.51 1 4
+lassign [at xwid 41.05 21.6] x1 y1
+lassign [at xcas 39.0 17.25] x2 y2
+column $xv1 $y2 $y1
+m4 $xv1 $y1 $x1 $y1
+pin xwid 41.05 21.6 2 4
+m4 $xv1 $y2 $x2 $y2
+pin xcas 39.0 17.25 2 4
+name v1 metal4 $x3 [expr {$y3 + 20}]
+
+# --- sel0_0 .. sel3_1: from the input buffer up into the mirror's empty lower strip, a staircase to
+# the right; block 0's straight up to its pins, the others up metal3 columns right of the mirror ---
+set sels {sel0_0 sel0_1 sel1_0 sel1_1 sel2_0 sel2_1 sel3_0 sel3_1}
+set pins {{76.65 -24.0} {77.3 -22.8} {76.65 -5.5} {77.3 -4.3} {76.65 13.0} {77.3 14.3} {76.65 31.5} {77.3 32.8}}
+set R [ax xout 78.135 0]
+foreach j {1 2 3 4 5 6 7 8} net $sels p $pins {
+    pin xin [expr {4.14 + 5.21 * $j}] -0.3 2 4
+    lassign [at xin [expr {4.14 + 5.21 * $j}] -0.3] x1 y1
+    set yl [ay xout 0 [expr {-27.2 - 0.8 * $j}]]
+    lassign [at xout {*}$p] xp yp
+    if {$j <= 2} {
+        m4 $x1 $y1 $x1 $yl $xp $yl
+        path m4 0.3 $xp $yl $xp $yp
+        stack $xp $yp 3 4
+        name $net metal4 $xp $yl
+    } else {
+        set xc [expr {$R + 0.7 + 0.8 * ($j - 3)}]
+        m4 $x1 $y1 $x1 $yl $xc $yl
+        stack $xc $yl 3 4
+        m3 $xc $yl $xc $yp
+        stack $xc $yp 3 4
+        m4 $xc $yp $xp $yp
+        stack $xp $yp 3 4
+        name $net metal3 $xc [expr {$yl + 2}]
+    }
+}
+
+# --- iout0..iout3: each output line out to the right edge on metal4, 8.7 um, over the sel columns ---
+foreach k {0 1 2 3} y {-14.025 4.475 22.975 41.475} {
+    pin xout 75.3 $y 2 4
+    lassign [at xout 75.3 $y] x1 y1
+    m4 $x1 $y1 [expr {$W - 0.2}] $y1
+}
+
+# --- inputs: en, hold and the codes straight down to the bottom edge ---
+set inputs {}
+pin xbuf 3.0 1.315 1 4
+lappend inputs en {*}[at xbuf 3.0 1.315]
+foreach k {0 1 2 3 4 5 6 7 8} net {hold code0[0] code0[1] code1[0] code1[1] code2[0] code2[1] code3[0] code3[1]} {
+    pin xin [expr {1.05 + 5.21 * $k}] 1.315 1 4
+    lappend inputs $net {*}[at xin [expr {1.05 + 5.21 * $k}] 1.315]
+}
+foreach {net x1 y1} $inputs {
+    m4 $x1 $y1 $x1 0.2
+    set xpin($net) $x1
+}
+
+# --- supplies: vss on a metal5 strap along the bottom edge and vdd on one along the top; from each a
+# column (up or down) to the leaves' supply lines. No vss metal over gp or the filter chain, no supply
+# over the outputs ---
+rect m5 0 0.2 $W 2.4
+rect m5 0 [expr {$H - 2.4}] $W [expr {$H - 0.2}]
+# vss: bowti_ztc's line; bowti_widlar's line and bowti_settle's pad; bowti_enbuf's and bowti_corr's
+# rings; bowti_casbias's ring; bowti_inbuf's ring and the mirror's bottom line (just under its filter
+# chain's well, never over it)
+vss_column 48.425 xztc 2.085 -2.35 2
+vss_column 36.5 xwid 32.7 -17.5 2 xset 140.3 5.5 3
+vss_column 58.3 xbuf 6.3 -0.84 1 xcor 56.035 0.0 1
+vss_column 87.265 xcas 40.5 13.6 1
+vss_column 137.9 xin 8.235 -0.84 1 xout 44.87 -38.5 3
+# vdd: bowti_settle's pad, bowti_widlar's line, bowti_corr's ring and bowti_enbuf's, bowti_ztc's line,
+# bowti_casbias's line, bowti_inbuf's first ring, the mirror's top line (its metal3 pad is part of
+# gp's plate)
+vdd_column 29.6 xset 147.2 4.8 3
+vdd_column 20.0 xwid 16.2 16.8 2
+vdd_column 62.45 xcor 60.185 24.57 1 xbuf 10.45 3.735 1
+vdd_column 41.875 xztc 6.0 4.2 2
+vdd_column 125.0 xcas 2.765 1.5 2
+vdd_column 132.365 xin 2.7 1.665 1
+vdd_column 136.73 xout 43.7 41.175 2
+
+# --- ports, in the .subckt order of spice/bowti.spice ---
 set n 0
-foreach {net layer x y} [list vdd metal5 $xdd 50 vss metal5 $xss 0 en metal2 -0.3 -17.15 \
-    iout0 metal4 -0.3 20 iout1 metal4 -0.3 22 iout2 metal4 -0.3 24 iout3 metal4 -0.3 26] {
+foreach {net layer x y} [list vdd metal5 100 [expr {$H - 1.3}] vss metal5 100 1.3] {
     name $net $layer $x $y
+    port make [incr n]
+}
+foreach net {en hold code0[0] code0[1] code1[0] code1[1] code2[0] code2[1] code3[0] code3[1]} {
+    name $net metal4 $xpin($net) 0.1
+    port make [incr n]
+}
+foreach k {0 1 2 3} y {-14.025 4.475 22.975 41.475} {
+    name iout$k metal4 [expr {$W - 0.1}] [ay xout 0 $y]
     port make [incr n]
 }
 
