@@ -41,13 +41,13 @@ Xset vdd vss iref gp ena enb fast holdi bowti_settle
 * inter-block wires: the drawn top's extraction (mag/bowti.tcl, `signoff extract`), each net's added
 * capacitance lumped to vss; this bench opens the loop, so it joins the leaves itself and cannot
 * simulate the extracted top
-Cw_vbp vbp vss 13.8f
-Cw_v1 v1 vss 22.4f
-Cw_vg vg vss 13.6f
-Cw_vcp vcp vss 22.4f
-Cw_iref iref vss 19.0f
-Cw_ena ena vss 43.6f
-Cw_enb enb vss 51.2f
+Cw_vbp vbp vss 36.3f
+Cw_v1 v1 vss 31.0f
+Cw_vg vg vss 13.2f
+Cw_vcp vcp vss 28.2f
+Cw_iref iref vss 17.1f
+Cw_ena ena vss 30.5f
+Cw_enb enb vss 40.9f
 
 * loop break: series voltage probe from the driver (v1) to the load (v1w), shunt current probe at v1w
 Vinj v1w v1 DC 0 AC 1
