@@ -61,7 +61,7 @@ set nrow {
     mnq2  nfet 0.42 0.5  - tshb hd
 }
 set prow {
-    mpt   pfet 1.5  10   - iref tp
+    mpt   pfet 2.5  10   - iref tp
     mprz  pfet 0.42 0.5  - ena ird
     mplag pfet 3    5    - ird -
     to    mnhx - - - - -

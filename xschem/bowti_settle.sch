@@ -200,13 +200,13 @@ N 1340 -480 1380 -480 {lab=vss}
 C {lab_pin.sym} 1380 -480 0 1 {name=l104 lab=vss}
 T {0.42/0.5: inverter, minimum} 1400 -500 0 0 0.2 0.2 {}
 T {settling delay: charged while inside, cleared at once outside} -40 -280 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=MPt W=1.5 L=10 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=MPt W=2.5 L=10 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 -200 0 0 {name=l105 lab=iref}
 C {lab_pin.sym} 20 -230 0 1 {name=l106 lab=vdd}
 C {lab_pin.sym} 20 -170 0 1 {name=l107 lab=tp}
 N 20 -200 60 -200 {lab=vdd}
 C {lab_pin.sym} 60 -200 0 1 {name=l108 lab=vdd}
-T {1.5/10: about 1/20 of the diode's current from iref, so gp carries no extra load} 80 -220 0 0 0.2 0.2 {}
+T {2.5/10: about 1/12 of the diode's current from iref, so gp carries no extra load; 2.5 wide (1.5 before) keeps t_open under 2.5 us on the drawn macro, whose wiring slows the window and fast} 80 -220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -100 0 0 {name=MPts W=0.42 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 -100 0 0 {name=l109 lab=outw}
 C {lab_pin.sym} 20 -130 0 1 {name=l110 lab=tp}
@@ -328,7 +328,7 @@ C {lab_pin.sym} 20 550 0 1 {name=l202 lab=vdd}
 C {lab_pin.sym} 20 610 0 1 {name=l203 lab=tq}
 N 20 580 60 580 {lab=vdd}
 C {lab_pin.sym} 60 580 0 1 {name=l204 lab=vdd}
-T {1.5/10: copy of MPt, the same current (about 0.4 uA at tt), so both delays track iref alike} 80 560 0 0 0.2 0.2 {}
+T {1.5/10: 0.6 times MPt's current (about 0.4 uA at tt), from iref like it, so both delays track iref alike} 80 560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 680 0 0 {name=MPtsh W=0.42 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 680 0 0 {name=l205 lab=hold}
 C {lab_pin.sym} 20 650 0 1 {name=l206 lab=tq}
