@@ -585,3 +585,16 @@ with the output-side capacitance; at ss_cold the whole band sits near the core's
 sensitivity (the supply sensitivity is 2.0 %/V there, 34 dB), which no filter change lifts: the
 core's rejection at ss, -40 C is the margins step's. The row stays on signoff/pending with these
 figures.
+
+## The redrawn macro opened the bypass 2.81 us after the wake
+
+With every leaf drawn for transmit mode and the top redrawn, the wake bench read t_open 2.81 us at
+tt (`signoff sim signoff/bowti.toml wake --corner tt`, extracted top) against the 2.5 us row, and
+2.12 us with the leaves' schematics. The drawn leaves gave 2.68 us with the hand-written top; the
+top's wires added 0.12 us, most of it on fast (158 um, 17 fF, against 4.1 fF on the old top): the
+redrawn mirror lets gp out only at its top and fast only at its foot, and gp may not cross vss, so
+bowti_settle sits above the mirror and fast goes round it. Fix: the settle timer's current source
+MPt 2.5/10 (was 1.5/10), so the window-entry delay is about 0.6 times as long: t_open 2.33 /
+2.38 / 2.39 us at tt / ss_cold / ff_hot, wake 1.51 / 1.36 / 1.71 us, and every start-up run of
+the startup bench within 1 % (extracted). A shorter fast route (the mirror bringing fast out at its
+top) is left for a later drawing.
