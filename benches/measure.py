@@ -620,15 +620,21 @@ def bench_sleep(folder):
 KNEE_SLOPE = 4.0
 
 
-def bench_psens(folder):
-    """Sensitivity to the supply over the specification's 1.62 to 1.98 V (the running guard there
-    only), and where the knee lies: the sweep runs down to 1.40 V."""
-    x, found = read_table(os.path.join(folder, "psens.txt"), OUTPUTS, "v-sweep")
-    covers(x, 1.62, 1.98, "psens.txt sweep")
-    iout = [at(x, found[name], 1.8, "psens.txt") for name in OUTPUTS]
-    lines = figures("iout_ua", iout, UA)
+def supply_sweep(folder, stem):
+    """A DC sweep of the outputs against the supply that covers 1.62 to 1.98 V: the running guard
+    judges that span only, as the current may collapse below it."""
+    x, found = read_table(os.path.join(folder, f"{stem}.txt"), OUTPUTS, "v-sweep")
+    covers(x, 1.62, 1.98, f"{stem}.txt sweep")
+    iout = [at(x, found[name], 1.8, f"{stem}.txt") for name in OUTPUTS]
     inside = (x >= 1.62 - 1e-9) & (x <= 1.98 + 1e-9)
-    reason = outside_sweep(x[inside], {name: found[name][inside] for name in OUTPUTS}, "V")
+    return x, found, iout, figures("iout_ua", iout, UA), \
+        outside_sweep(x[inside], {name: found[name][inside] for name in OUTPUTS}, "V")
+
+
+def bench_psens(folder):
+    """Sensitivity to the supply over the specification's 1.62 to 1.98 V: the average, and the
+    steepest local slope."""
+    x, found, iout, lines, reason = supply_sweep(folder, "psens")
     if reason:
         return halted(lines, reason)
     sensitivity = []
@@ -636,8 +642,15 @@ def bench_psens(folder):
         change = at(x, found[name], 1.98, "psens.txt") - at(x, found[name], 1.62, "psens.txt")
         sensitivity.append(100 * abs(change) / (typical * 0.36))
     lines += figures("pct_per_v", sensitivity)
-    lines += figures("slope_max", [local_slope(x, found[name], typical) for name, typical
-                                   in zip(OUTPUTS, iout)])
+    return lines + figures("slope_max", [local_slope(x, found[name], typical) for name, typical
+                                         in zip(OUTPUTS, iout)]), 0
+
+
+def bench_knee(folder):
+    """Where the headroom knee lies: the sweep runs down to 1.40 V."""
+    x, found, iout, lines, reason = supply_sweep(folder, "knee")
+    if reason:
+        return halted(lines, reason)
     return lines + figures("knee_v", [knee(x, found[name], typical) for name, typical
                                       in zip(OUTPUTS, iout)]), 0
 
@@ -1399,6 +1412,7 @@ BENCHES = {
     "wake": bench_wake,
     "sleep": bench_sleep,
     "psens": bench_psens,
+    "knee": bench_knee,
     "noise": bench_noise,
     "psrr": bench_psrr,
     "stab": bench_stab,

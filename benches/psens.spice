@@ -33,7 +33,7 @@ Xl3 ld3 vdd 0 load
 * on an unsettled state (seen at one temperature with the drawn settle leaf)
 .option itl1=500 itl2=500
 .control
-dc vdd 1.40 1.98 10m
+dc vdd 1.62 1.98 10m
 let i0 = i(vs0)
 let i1 = i(vs1)
 let i2 = i(vs2)

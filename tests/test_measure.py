@@ -1764,22 +1764,29 @@ def test_psens_local_slope_finds_a_knee(tmp_path):
     result = run("psens", tmp_path)
     assert figures(result, "slope_max") == pytest.approx([10.0, 1.0, 2.0, 3.0], rel=1e-3)
     assert figures(result, "pct_per_v")[0] == pytest.approx(10 * 0.08 / 0.36, rel=1e-3)
-    # the knee: output 0's slope passes 4 %/V just below 1.70 V; the others stay within it down to
-    # the sweep's lowest point
-    assert figures(result, "knee_v") == pytest.approx([1.70, 1.5, 1.5, 1.5], abs=0.011)
+    # the same sweep as the knee bench's: output 0's slope passes 4 %/V just below 1.70 V; the
+    # others stay within it down to the sweep's lowest point
+    (tmp_path / "psens.txt").rename(tmp_path / "knee.txt")
+    assert figures(run("knee", tmp_path), "knee_v") == pytest.approx([1.70, 1.5, 1.5, 1.5], abs=0.011)
 
 
-def test_psens_knee_and_guard_below_the_range(tmp_path):
+def test_knee_and_guard_below_the_range(tmp_path):
     """Below 1.62 V the current may collapse out of 5..20 uA: the guard judges 1.62 to 1.98 V only,
     and the knee lies where the collapse starts, 1.56 V."""
     v = np.linspace(1.4, 2.0, 61)
     collapse = np.where(v < 1.56, 2.0 * (v - 1.56), 0.0)
     columns = [i * (1 + collapse + 0.01 * (v - 1.8)) for i in RUN]
-    write(tmp_path / "psens.txt", ("v-sweep", "i0", "i1", "i2", "i3"), [v] + columns)
-    result = run("psens", tmp_path)
+    write(tmp_path / "knee.txt", ("v-sweep", "i0", "i1", "i2", "i3"), [v] + columns)
+    result = run("knee", tmp_path)
     assert result.returncode == 0
     assert figures(result, "knee_v") == pytest.approx([1.56] * 4, abs=0.011)
-    assert figures(result, "pct_per_v") == pytest.approx([1.0] * 4, rel=1e-3)
+    # the psens bench reads the same sweep with the same guard
+    (tmp_path / "knee.txt").rename(tmp_path / "psens.txt")
+    assert figures(run("psens", tmp_path), "pct_per_v") == pytest.approx([1.0] * 4, rel=1e-3)
+
+
+def test_knee_missing_sweep_fails(tmp_path):
+    assert run("knee", tmp_path).returncode == 2
 
 
 def test_psens_guard_inside_the_range(tmp_path):
