@@ -598,3 +598,13 @@ MPt 2.5/10 (was 1.5/10), so the window-entry delay is about 0.6 times as long: t
 2.38 / 2.39 us at tt / ss_cold / ff_hot, wake 1.51 / 1.36 / 1.71 us, and every start-up run of
 the startup bench within 1 % (extracted). A shorter fast route (the mirror bringing fast out at its
 top) is left for a later drawing.
+
+## Two planted faults broke the top's wires
+
+With the top redrawn, the macro's run caught neither the MNc fault nor the settle fault: the MNc
+patch split MNc's gate bar to free two fingers, the top's v1 stack then landed on the dead fingers'
+bar (the macro died, and a dead macro gives no figure to fail), and the settle patch's ten-times
+capacitor widened bowti_settle so the top's own DRC refused to build. A planted slip must keep the
+leaf's outline and pins. Fix: the MNc fault ties strips 0 and 1 to xc by two vias and leaves the
+gate bar whole (7.40 uA at tt); the settle fault narrows the timer's current source MPt to 0.42/10
+(t_open 4.39 us at tt), a width inside its row.
