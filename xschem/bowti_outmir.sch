@@ -466,6 +466,13 @@ C {lab_pin.sym} 2660 -350 0 1 {name=l243 lab=vdd}
 N 2660 -380 2700 -380 {lab=vdd}
 C {lab_pin.sym} 2700 -380 0 1 {name=l244 lab=vdd}
 T {20/10: about 1.7 pF gate capacitance to vdd beside the 24 x 37.5 um2 quarter gates; to vdd so supply ripple rides on gp} 2720 -400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2640 -240 0 0 {name=MPcv W=12 L=10 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2620 -240 0 0 {name=lq101 lab=vcp}
+C {lab_pin.sym} 2660 -270 0 1 {name=lq102 lab=vdd}
+C {lab_pin.sym} 2660 -210 0 1 {name=lq103 lab=vdd}
+N 2660 -240 2700 -240 {lab=vdd}
+C {lab_pin.sym} 2700 -240 0 1 {name=lq104 lab=vdd}
+T {12/10: about 1 pF from vcp to vdd; a steered quarter's drain node swings about 0.5 V when its pair switches, and its cascode's gate-drain capacitance kicks vcp, which moved the unchanged outputs by 3.2 % at ss_cold on the drawn mirror (1.3 % with this capacitor; the wake barely moves)} 2720 -260 0 0 0.2 0.2 {}
 T {sleep} -40 -280 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=MPs_vpm W=1 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 -200 0 0 {name=l245 lab=ena}
