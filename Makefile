@@ -57,8 +57,11 @@ sim: netlists layout venv
 unit: venv
 	python3 -m pytest -q tests
 
+# each configuration's runs spread over the machine's cores
+JOBS ?= $(shell nproc)
+
 signoff: netlists layout venv
-	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config -j $(JOBS) || exit 1; done
 
 test: netlists layout unit signoff
 	@echo "== signoff/pending"
