@@ -15,7 +15,7 @@
 #   left of the array: the diode's four cascodes and the sleep switches MPs_vpm, MPs_vcp and MPs_gp;
 #   below the array: the filter chain (24 x 0.42/16, a snake) in its isolated p-well (deep n-well at
 #     vdd, n-well ring with its own tap; the chain's ring is the p-well's tap, wired to iref), the
-#     bypass column and MNb_gp outside it on the substrate, MPcap under the array's right half.
+#     bypass column and MNb_gp outside it on the substrate, MPcap under the array's right half, MPcv under it.
 
 source [file join [file dirname [info script]] lib paint.tcl]
 begin bowti_outmir
@@ -575,6 +575,20 @@ foreach dx {0 0.57 10.86 21.15 21.72} { via1 [expr {$xcap + $dx}] $yv }
 rect m1 [expr {$xcap + 21.605}] [expr {$ycap + 11.0}] [expr {$xcap + 21.835}] 1.0
 rect m1 [expr {[xs 9] - 0.115}] 0.475 [expr {$xcap + 21.835}] 1.0
 rect nwell [expr {$xcap - 0.265}] [expr {$ycap - 0.265}] [expr {$xcap + 21.985}] 0
+
+# MPcv under MPcap: 12/10 as 2 fingers of 6, all but the gate on vdd, in its own n-well; its gate bar
+# level with block 0's row-3 vcp band, so one metal2 line runs straight across the channel to it
+set ycv [expr {[ydc $by0 3] + 2.32 - 6.795}]
+device mpcv $xcap $ycv pfet_01v8 w 6 l 10 nf 2 topc 1 botc 0 guard 1 viagl 100 viagr 100
+set ycg [expr {$ycv + 6.795}]
+rect m1 [expr {$xcap + 0.735}] [expr {$ycg - 0.13}] [expr {$xcap + 20.985}] [expr {$ycg + 0.13}]
+via1 [expr {$xcap + 20.8}] $ycg h
+hwire m2 $ycg [expr {$xcap + 20.64}] [expr {$bx + 0.84}] 0.26
+set yv [expr {$ycv + 3.0}]
+hwire m2 $yv [expr {$xcap - 0.16}] [expr {$xcap + 21.88}] 0.26
+foreach dx {0 0.57 10.86 21.15 21.72} { via1 [expr {$xcap + $dx}] $yv }
+# its ring's right side up to MPcap's (vdd)
+rect m1 [expr {$xcap + 21.605}] [expr {$ycv + 6.8}] [expr {$xcap + 21.835}] [expr {$ycap + 0.5}]
 
 # ============================================================================================
 # --- names and ports ---
