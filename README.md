@@ -82,63 +82,94 @@ corners and doc/failures.md what failed on the way.
 
 ## Results
 
-Extracted: `signoff run signoff/bowti.toml`, every bench on the extraction of the drawn top
-(mag/bowti.tcl, with every leaf and the inter-block wires from layout). Schematic: `signoff sim
-signoff/bowti.toml BENCH --corner tt,ss_cold,ff_hot --schematic` (every leaf from xschem), run
-before the top was drawn, with the inter-block wire estimates it then carried. Model: the model
-bench (`python3 -m model bench`, model/, doc/model.md) in the same extracted run. Corners: tt
-(1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C), ff_hot (ff, 1.98 V, 85 C). Each cell gives tt, then the
-worst of the three corners where the row is judged there. doc/datasheet.md has the curves.
+Extracted: every bench on the extraction of the drawn top (mag/bowti.tcl over the eight drawn
+leaves), from `signoff run signoff/bowti.toml` run before the last change to the mirror (MPcv, the capacitor on vcp); the rows
+marked (a) from `signoff sim signoff/bowti.toml BENCH --corner tt,ss_cold,ff_hot` on the extraction
+with MPcv drawn. Schematic: `signoff sim signoff/bowti.toml BENCH
+--corner tt,ss_cold,ff_hot --schematic` (every leaf from xschem, the top from spice/bowti.spice).
+Model: the model bench (`python3 -m model bench`, model/, doc/model.md) in the extracted run.
+Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C), ff_hot (ff, 1.98 V, 85 C). Each cell gives
+tt, then the worst of the three corners where the row is judged there. doc/datasheet.md has the
+curves.
 
-| row | limit | schematic: tt, worst | extracted: tt, worst | status |
+| row | limit | schematic: tt; worst | extracted: tt; worst | status |
 |---|---|---|---|---|
-| output current, typical (tt only) | 9.5 to 10.5 uA | 9.87 | 9.73 | met |
-| output current, every corner | 5 to 20 uA | 9.87; 8.92 (ff_hot), 11.09 (ss_cold) | 9.73; 8.79 (ff_hot), 10.93 (ss_cold) | met |
-| drift, box, -40 to 85 C | 600 ppm/C | 108; 238 (ff_hot) | 123; 253 (ff_hot) | met |
-| wake to 1 % of the DC current | 2 us | 1.38; 1.54 (ff_hot) | 1.47; 1.62 (ff_hot) | met |
-| mismatch 3 sigma, iout0/iout1, iout2/iout3 (50 samples, ss_cold) | 3 % | 1.72, 1.91 | 2.14, 1.98 | met |
-| every mismatch sample starts (50, ss_cold) | all | 1 | 1 | met |
-| supply sensitivity | 4 %/V | 1.34; 2.67 (ss_cold) | 1.32; 2.46 (ss_cold) | met |
-| output noise at 100 kHz (tt) | 5 pA/rtHz | 1.98 | 1.95 | met |
-| supply current, enabled (tt) | 150 uA | 104.6 | 103.0 | met |
-| supply current, asleep (ff_hot) | 250 nA | 3.6 | 4.5 | met |
-| start-up from either rail and zero-current state | all start | 1; 1 | 1; 1 | met |
-| loop gain margin | 3 dB | 8.36; 7.81 (ss_cold) | 8.41; 7.87 (ss_cold) | met |
-| model against transistors, I(T) worst error | 1 % | | 0.070; 0.112 (ff_hot) | met |
-| drift at typical (stretch) | 100 ppm/C | 108 | 123 | missed, pending |
-| supply rejection at 1 MHz (stretch) | 40 dB | 25.3; 20.4 (ss_cold) | 21.6; 18.2 (ss_cold) | missed, pending |
-| bypass open after the enable edge, t_open (project row) | 2.5 us | 1.90; 2.00 (ff_hot) | 2.30; 2.39 (ff_hot) | met |
-| recovery from a 20 us dip to 1.2 V (project row) | 2 us | 1.10; 1.13 (ff_hot) | 1.13; 1.13 (ff_hot) | met |
-| every mismatch sample within 5 to 20 uA (50, ss_cold; project row) | 5 to 20 uA | 9.50 to 12.31 | 8.91 to 12.53 | met |
-| ZTC point of the MNz geometry (project row) | 0.6 to 1.2 V | 0.907; 0.922 | 0.907; 0.922 | met |
+| output current, typical (tt only) | 9.5 to 10.5 uA | 9.99 | 9.85 | met |
+| output current, every corner | 5 to 20 uA | 9.99; 9.01 (ff_hot), 11.29 (ss_cold) | 9.85; 8.88 (ff_hot), 11.12 (ss_cold) | met |
+| drift, box, -40 to 85 C | 600 ppm/C | 98; 211 (ss_cold) | 89; 190 (ss_cold) | met |
+| wake to 1 % of the DC current, codes 0, 1 and 3 (a) | 2 us | 1.41; 1.88 (ff_hot) | 1.51; 1.71 (ff_hot) | met |
+| mismatch 3 sigma, iout0/iout1, iout2/iout3 (50 samples, ss_cold) | 3 % | 2.22, 2.16 | 2.01, 1.71 | met |
+| every mismatch sample starts (50, ss_cold) | all | all | all | met |
+| supply sensitivity, 1.62 to 1.98 V | 4 %/V | 1.42; 1.99 (ss_cold) | 1.43; 1.98 (ss_cold) | met |
+| output noise at 100 kHz (tt) | 5 pA/rtHz | 1.79 | 1.76 | met |
+| supply current, enabled (tt) | 150 uA | 127.7 | 125.5 | met |
+| supply current, asleep (ff_hot) | 250 nA | 18.4 | 19.8 | met |
+| start-up from either rail and the zero-current state (a) | all start | tt misses (below); ss_cold, ff_hot all | all, every corner | met |
+| loop gain margin | 3 dB | 8.36; 7.81 (ss_cold) | 8.42; 7.87 (ss_cold) | met |
+| model against transistors, I(T) worst error | 1 % | | 0.072; 0.112 (ff_hot) | met |
+| drift at typical (stretch) | 100 ppm/C | 98 | 89 | met |
+| supply rejection at 1 MHz (stretch) (a) | 40 dB | 35.6; 29.2 (ss_cold) | 29.8; 25.2 (ss_cold) | missed, pending |
+| bypass open after the enable edge, t_open (project row) (a) | 2.5 us | 1.69; 1.75 (ff_hot) | 2.33; 2.39 (ff_hot) | met |
+| recovery from a 20 us dip to 1.2 V (project row) | 2 us | 1.11; 1.10 (ff_hot) | 1.19; 1.25 (ff_hot) | met |
+| every mismatch sample within 5 to 20 uA (50, ss_cold; project row) | 5 to 20 uA | 9.59 to 13.51 | 9.22 to 13.17 | met |
+| ZTC point of the MNz geometry (project row) | 0.6 to 1.2 V | 0.907; 0.893 to 0.922 | 0.907; 0.893 to 0.922 | met |
 | vg's steepest slope (project row) | -0.183 to -0.051 mV/K | -0.117; -0.082 (ss_cold) | -0.118; -0.082 (ss_cold) | met |
+| ratio error, each code against (3 + code)/4 times code 1 (project row) | +-1 % | 0.007; 0.020 (ss_cold) | 0.0065; 0.020 (ss_cold) | met |
+| every output at every code (project row) | 5 to 20 uA | 7.47 to 14.93; 6.73 (ff_hot, code 0) to 16.89 (ss_cold, code 3) | 7.37 to 14.74; 6.64 (ff_hot, code 0) to 16.66 (ss_cold, code 3) | met |
+| supply current at codes 0 and 3 (project row) | 150 uA | 127.6; 141.8 (ss_cold) | 125.3; 139.1 (ss_cold) | met |
+| mode change: changed outputs within 1 % of the new current (project row) (a) | 2 us | 0.63; 0.63 | 0.63; 0.63 (ss_cold) | met |
+| mode change: unchanged outputs throughout (project row) (a) | 2 % | 1.34; 1.60 (ff_hot) | 1.48; 1.92 (ff_hot) | met |
+| mode change: unchanged outputs within 1 % (project row) (a) | 2 us | 0.40; 0.41 (ff_hot) | 0.43; 0.45 (ff_hot) | met |
+| mode change: bypass open after the tx edge (project row) (a) | 2.5 us | 1.46; 1.49 (ff_hot) | 1.80; 1.84 (ff_hot) | met |
+| a 10 ns low pulse on en, awake (project row) | 2 % | 0.009; 0.015 (ff_hot) | 0.011; 0.014 (ff_hot) | met |
+| supply step of 10 %, outputs within 1 % (project row) | 5 us | 5.4 ns; 5.4 ns | 6.5 ns; 8.8 ns (ss_cold) | met |
+| supply rejection 10 to 300 kHz, psrr_band (project row) (a) | 40 dB | 39.5; 32.1 (ss_cold) | 33.9; 28.9 (ss_cold) | missed, pending |
+| supply sensitivity, steepest local slope (project row) | 4 %/V | 1.80; 2.86 (ss_cold) | 1.79; 2.75 (ss_cold) | met |
+| each output's capacitance, load removed (project row) (a) | 16 fF | 6.94; 7.52 (ss_cold) | 14.1; 15.3 (ff_hot) | met |
+| code-3 to code-1 ratio, 3 sigma (50 samples, ss_cold; project row) | 3 % | 0.86 | 0.91 | met |
 
-That run ended SIGNOFF PASS and caught its three planted faults (a via left out of the MNg array,
-iout 12.9 uA; a lost finger of the correction device MNc, 7.33 uA at tt with the model following
-it within 0.1 % (`signoff sim signoff/bowti.toml op model --corner tt` on the patched copy); bowti_settle's delay capacitor ten times too large, t_open 15.45 us at tt).
+On the schematics the settle timer, set for the drawn leaves' slower wiring, opens the bypass
+earlier: the start from every net at vdd at tt then ends 2.0 % above the zero-current run (the startup row
+missed on the schematic) and the wake at ff_hot takes 1.88 us; on the drawn, extracted macro, which
+is what is signed off, both hold (signoff/pending, schematic_startup; doc/failures.md).
+
+That run caught its three planted faults: a via left out of the MNg array; a lost finger of the
+correction device MNc (7.40 uA at tt); the settle timer's current source a sixth of its width
+(t_open 4.39 us at tt). The five rows of the control logic (bowti_ctrl, not yet built), psrr_band
+and the stretch row at 1 MHz are on signoff/pending; with them listed, the run ends SIGNOFF OPEN.
 
 The device probes (`signoff run signoff/bowti_probes.toml`, schematic leaves at tt, ss_cold, ss at
-1.62 V and 85 C, ff_hot): injector after start at most 1e-5 uA; the tightest stack keeps 0.106 V
-at ss, 1.62 V, -40 C (every stack at least 0.1 V at both temperatures). Output compliance, the
-highest output voltage with the current within 1 % of its value into the load: 1.37 V at ss_cold
-(0.25 V below the 1.62 V supply), 1.53 V at tt (`signoff sim signoff/bowti_probes.toml compliance
---corner C`).
+1.62 V and 85 C, ff_hot): injector after start at most 1e-5 uA; every stack keeps 0.1 V over its
+Vdsat but the iref sink's, whose two devices keep 0.074 V (MNo) and 0.082 V (MNoc) at ss_cold and
+0.071 V at worst (MNo, ff_hot): the diode leaves the pair 0.26 V at ss_cold (signoff/pending,
+doc/failures.md). The supply knee (local slope past 4 %/V) lies at 1.50 V at tt, 1.60 V at ss_cold
+and 1.42 V at ff_hot (`signoff sim signoff/bowti_probes.toml knee --corner C`). Output compliance
+at code 3, the highest output voltage with the current within 1 % of its value into the load:
+1.34 V at ss_cold, 1.50 V at tt (`signoff run signoff/bowti_outmir.toml`, drawn mirror).
 
-Each drawn leaf passes its own configuration of kind analog (`signoff run signoff/bowti_LEAF.toml`:
-zero DRC errors, LVS match, one row on the leaf alone): bowti_outmir (worst branch error against
-the diode 0.24 %, at most 0.4 %), bowti_widlar (loop current against the running macro's 0.20 %,
-within +-0.78 %), bowti_ztc (vg's slope, as above), bowti_corr (iref sink against the running
-macro's 0.94 %, at most 1.1 %), bowti_casbias (vcp after a wake against the running macro's,
-within -14 to +6 mV), bowti_enbuf (en's wake edge to the later of ena and enb into every leaf's
-switch gates, 4.71 ns at ss_cold, at most 9 ns) and bowti_settle (window entry to the bypass
-opening, at least 0.5 us: 1.57 us at tt). bowti_outmir's configuration also catches its planted
-layout fault (a missing via on iref). signoff/bowti_top.toml signs off the drawn top alone: DRC,
-LVS against spice/bowti.spice over the leaves, and the output current at every corner on the
-extracted macro (9.73, 10.93 and 8.79 uA).
+Each drawn leaf passes its own configuration of kind analog (`signoff run signoff/bowti_LEAF.toml`,
+SIGNOFF PASS: zero DRC errors, LVS match, its rows on the leaf alone), worst of the three corners:
+bowti_outmir (branch error against the diode 0.095 %, at most 0.4 %; ratio error 0.020 %, within
++-1 %; both planted faults caught: a missing via on iref by LVS, a steering inverter on the wrong
+code bit by the ratio error, 60 %), bowti_widlar (loop current against the running macro's
+0.30 %, within +-0.78 %), bowti_ztc (vg's slope -0.082 mV/K), bowti_corr (iref sink against the
+running macro's 0.86 %, at most 1.1 %), bowti_casbias (vcp against the running macro's +0.55 mV,
+within -14 to +6 mV), bowti_enbuf (en's wake edge 5.98 ns at ss_cold, at most 9; a 10 ns low pulse
+moves ena and enb 0.03 %; a low sleeps after at least 31.8 ns and fully within 69.0 ns),
+bowti_inbuf (each input to its output 1.84 ns at worst, at most 10; 0.65 nA supply current
+asleep) and bowti_settle (window entry to the bypass opening 1.04 us at worst, at least 0.5; hold's
+fall to the opening 0.41 to 0.44 us, within 0.2 to 0.6). signoff/bowti_top.toml signs off the drawn
+top alone: DRC, LVS against spice/bowti.spice over the leaves (310 devices, 16 ports), and the
+output current at every corner on the extracted macro (9.85, 11.12 and 8.88 uA).
+
+Area (`signoff run signoff/bowti_top.toml`): the top 177.1 x 157.0 um, 27,800 um2 (the receive-only
+top 32,408 um2); the leaves 22,931 um2: bowti_outmir 7,123, bowti_widlar 4,937, bowti_settle 4,577,
+bowti_corr 3,363, bowti_casbias 1,731, bowti_ztc 772, bowti_inbuf 240, bowti_enbuf 189.
 
 The skewed corners and the mismatch spread are run outside CI (`make crossings`, `make mc`;
-doc/crossings.md, doc/design_review.rst). signoff/pending lists every row and design target not
-met, with its best figure, its reason and where its attempts are recorded.
+doc/crossings.md, doc/design_review.rst); neither was run on this revision. signoff/pending lists
+every row and design target not met, with its best figure, its reason and where its attempts are
+recorded.
 
 ## Use
 

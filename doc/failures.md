@@ -608,3 +608,14 @@ capacitor widened bowti_settle so the top's own DRC refused to build. A planted 
 leaf's outline and pins. Fix: the MNc fault ties strips 0 and 1 to xc by two vias and leaves the
 gate bar whole (7.40 uA at tt); the settle fault narrows the timer's current source MPt to 0.42/10
 (t_open 4.39 us at tt), a width inside its row.
+
+## The settle timer set for the drawn macro opens early on the schematics (open)
+
+MPt 2.5/10 brings t_open on the drawn macro to 2.33 to 2.39 us. On the schematics, whose wiring is
+lighter, the same timer opens the bypass at 1.69 to 1.75 us, and the start from every net at vdd
+at tt (its timer current a copy of the overshooting iref) opens it 0.99 us after the start: that
+run ends 2.0 % above the zero-current run, and the wake at ff_hot takes 1.88 us
+(`signoff sim signoff/bowti.toml startup wake --corner tt,ff_hot --schematic`). The drawn macro,
+which is what is signed off, starts at every corner and wakes in 1.71 us at worst. The fixed
+delay cannot sit far from both the loop's settling and the 2.5 us row; a timer that follows the
+loop's own settling, or a shorter fast wire on the top, is the margins step's.
