@@ -37,45 +37,62 @@ bypass opens within 1.5 us (schematic; the results table gives the extracted fig
 | supply | 1.62 to 1.98 V |
 | temperature | -40 to 85 C |
 | load, each output | the next stage's NMOS diode (4/1, with one 4/1 copy in the benches) and 2 pF to vss |
-| output voltage | from vss up to the compliance: 1.37 V at ss, 1.62 V, -40 C, 1.53 V at tt, the highest output voltage that keeps the current within 1 % of its value into the load (`signoff sim signoff/bowti_probes.toml compliance --corner C`, schematic leaves) |
+| output voltage | from vss up to the compliance: at code 3, 1.34 V at ss, 1.62 V, -40 C and 1.50 V at tt, the highest output voltage that keeps the current within 1 % of its value into the load (`signoff run signoff/bowti_outmir.toml`, the drawn mirror) |
 | process corners signed off | tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C), ff_hot (ff, 1.98 V, 85 C); the skewed corners and fast process at low supply in doc/crossings.md |
 
 ## Results
 
-The limits are the specification's, with the project's own rows marked. Extracted: `signoff run
-signoff/bowti.toml`, every bench on the extraction of the drawn top (every leaf and the wires
-between them from layout). Schematic: `signoff sim signoff/bowti.toml BENCH --corner
-tt,ss_cold,ff_hot --schematic`, every leaf from xschem, run before the top was drawn with the
-inter-block wire estimates the top then carried. Model: model/ (doc/model.md), from the model
-bench in the extracted run and from `make model`. Each cell gives tt, then the worst corner.
+The limits are the specification's, with the project's own rows marked. Extracted: the drawn top
+(every leaf and the wires between them from layout), from `signoff run signoff/bowti.toml` run before
+the capacitor on vcp (MPcv) was drawn, and the rows marked (a) from `signoff sim signoff/bowti.toml
+BENCH --corner tt,ss_cold,ff_hot` with it drawn. Schematic: `signoff sim signoff/bowti.toml BENCH
+--corner tt,ss_cold,ff_hot --schematic`. Each cell gives tt, then the worst corner.
 
-| row | limit | schematic | extracted | model |
+| row | limit | schematic: tt; worst | extracted: tt; worst | status |
 |---|---|---|---|---|
-| output current at tt | 9.5 to 10.5 uA | 9.87 | 9.73 | 9.71 (model bench, tt, 27 C; its own macro deck's DC: 9.71) |
-| output current, every corner | 5 to 20 uA | 8.92 (ff_hot) to 11.09 (ss_cold) | 8.79 (ff_hot) to 10.93 (ss_cold) | 8.79 (ff_hot) to 10.92 (ss_cold), at each corner's temperature |
-| drift, box, -40 to 85 C | 600 ppm/C | 108; 238 (ff_hot) | 123; 253 (ff_hot) | 130; 262 (ff_hot) |
-| model against transistors, worst error of I(T) | 1 % | | 0.070; 0.112 (ff_hot) | |
-| wake to 1 % of the DC current | 2 us | 1.38; 1.54 (ff_hot) | 1.47; 1.62 (ff_hot) | |
-| bypass open after the en edge, t_open (project row) | 2.5 us | 1.90; 2.00 (ff_hot) | 2.30; 2.39 (ff_hot) | |
-| recovery from a 20 us dip to 1.2 V (project row) | 2 us | 1.10; 1.13 (ff_hot) | 1.13; 1.13 (tt) | |
-| branch mismatch 3 sigma, iout0/iout1 and iout2/iout3, ss_cold | 3 % | 1.72, 1.91 (50 samples) | 2.14, 1.98 (50 samples) | 1.87, 1.90 (10,000 samples) |
-| every mismatch sample within 5 to 20 uA (project row) | 5 to 20 uA | 9.50 to 12.31 | 8.91 to 12.53 | |
-| supply sensitivity, 1.62 to 1.98 V | 4 %/V | 1.34; 2.67 (ss_cold) | 1.32; 2.46 (ss_cold) | |
-| output noise at 100 kHz, tt | 5 pA/rtHz | 1.98 | 1.95 | 2.01 |
-| supply current, enabled, tt | 150 uA | 104.6 | 103.0 | |
-| supply current, asleep, ff_hot | 250 nA | 3.6 | 4.5 | |
-| start-up from either rail and from the zero-current state | all start | every run | every run | |
-| loop gain margin | 3 dB | 8.36; 7.81 (ss_cold) | 8.41; 7.87 (ss_cold) | 8.38; 7.92 (ss_cold) (T0 = 0.381, 0.402) |
-| drift at tt (stretch) | 100 ppm/C | 108 | 123 (missed) | 130 |
-| supply rejection at 1 MHz (stretch) | 40 dB | 25.3; 20.4 (ss_cold) | 21.6; 18.2 (ss_cold) (missed) | |
+| output current, typical (tt only) | 9.5 to 10.5 uA | 9.99 | 9.85 | met |
+| output current, every corner | 5 to 20 uA | 9.99; 9.01 (ff_hot), 11.29 (ss_cold) | 9.85; 8.88 (ff_hot), 11.12 (ss_cold) | met |
+| drift, box, -40 to 85 C | 600 ppm/C | 98; 211 (ss_cold) | 89; 190 (ss_cold) | met |
+| wake to 1 % of the DC current, codes 0, 1 and 3 (a) | 2 us | 1.41; 1.88 (ff_hot) | 1.51; 1.71 (ff_hot) | met |
+| mismatch 3 sigma, iout0/iout1, iout2/iout3 (50 samples, ss_cold) | 3 % | 2.22, 2.16 | 2.01, 1.71 | met |
+| every mismatch sample starts (50, ss_cold) | all | all | all | met |
+| supply sensitivity, 1.62 to 1.98 V | 4 %/V | 1.42; 1.99 (ss_cold) | 1.43; 1.98 (ss_cold) | met |
+| output noise at 100 kHz (tt) | 5 pA/rtHz | 1.79 | 1.76 | met |
+| supply current, enabled (tt) | 150 uA | 127.7 | 125.5 | met |
+| supply current, asleep (ff_hot) | 250 nA | 18.4 | 19.8 | met |
+| start-up from either rail and the zero-current state (a) | all start | tt misses (below); ss_cold, ff_hot all | all, every corner | met |
+| loop gain margin | 3 dB | 8.36; 7.81 (ss_cold) | 8.42; 7.87 (ss_cold) | met |
+| model against transistors, I(T) worst error | 1 % | | 0.072; 0.112 (ff_hot) | met |
+| drift at typical (stretch) | 100 ppm/C | 98 | 89 | met |
+| supply rejection at 1 MHz (stretch) (a) | 40 dB | 35.6; 29.2 (ss_cold) | 29.8; 25.2 (ss_cold) | missed, pending |
+| bypass open after the enable edge, t_open (project row) (a) | 2.5 us | 1.69; 1.75 (ff_hot) | 2.33; 2.39 (ff_hot) | met |
+| recovery from a 20 us dip to 1.2 V (project row) | 2 us | 1.11; 1.10 (ff_hot) | 1.19; 1.25 (ff_hot) | met |
+| every mismatch sample within 5 to 20 uA (50, ss_cold; project row) | 5 to 20 uA | 9.59 to 13.51 | 9.22 to 13.17 | met |
+| ZTC point of the MNz geometry (project row) | 0.6 to 1.2 V | 0.907; 0.893 to 0.922 | 0.907; 0.893 to 0.922 | met |
+| vg's steepest slope (project row) | -0.183 to -0.051 mV/K | -0.117; -0.082 (ss_cold) | -0.118; -0.082 (ss_cold) | met |
+| ratio error, each code against (3 + code)/4 times code 1 (project row) | +-1 % | 0.007; 0.020 (ss_cold) | 0.0065; 0.020 (ss_cold) | met |
+| every output at every code (project row) | 5 to 20 uA | 7.47 to 14.93; 6.73 (ff_hot, code 0) to 16.89 (ss_cold, code 3) | 7.37 to 14.74; 6.64 (ff_hot, code 0) to 16.66 (ss_cold, code 3) | met |
+| supply current at codes 0 and 3 (project row) | 150 uA | 127.6; 141.8 (ss_cold) | 125.3; 139.1 (ss_cold) | met |
+| mode change: changed outputs within 1 % of the new current (project row) (a) | 2 us | 0.63; 0.63 | 0.63; 0.63 (ss_cold) | met |
+| mode change: unchanged outputs throughout (project row) (a) | 2 % | 1.34; 1.60 (ff_hot) | 1.48; 1.92 (ff_hot) | met |
+| mode change: unchanged outputs within 1 % (project row) (a) | 2 us | 0.40; 0.41 (ff_hot) | 0.43; 0.45 (ff_hot) | met |
+| mode change: bypass open after the tx edge (project row) (a) | 2.5 us | 1.46; 1.49 (ff_hot) | 1.80; 1.84 (ff_hot) | met |
+| a 10 ns low pulse on en, awake (project row) | 2 % | 0.009; 0.015 (ff_hot) | 0.011; 0.014 (ff_hot) | met |
+| supply step of 10 %, outputs within 1 % (project row) | 5 us | 5.4 ns; 5.4 ns | 6.5 ns; 8.8 ns (ss_cold) | met |
+| supply rejection 10 to 300 kHz, psrr_band (project row) (a) | 40 dB | 39.5; 32.1 (ss_cold) | 33.9; 28.9 (ss_cold) | missed, pending |
+| supply sensitivity, steepest local slope (project row) | 4 %/V | 1.80; 2.86 (ss_cold) | 1.79; 2.75 (ss_cold) | met |
+| each output's capacitance, load removed (project row) (a) | 16 fF | 6.94; 7.52 (ss_cold) | 14.1; 15.3 (ff_hot) | met |
+| code-3 to code-1 ratio, 3 sigma (50 samples, ss_cold; project row) | 3 % | 0.86 | 0.91 | met |
 
-The model's T0 is the loop's return ratio at MNw's gate from the block curves, and 20 log(1 / T0)
-its gain margin; the stab bench breaks the loop at the same gate.
+On the schematics the startup row misses at tt: the settle timer is set for the drawn macro's
+slower wiring (signoff/pending, schematic_startup).
 
 ## Curves
 
-Every plot is drawn by `make datasheet` (benches/plots.py) from the runs its title names; the
-model's curves come from `make model`.
+The curves below were drawn by `make datasheet` (benches/plots.py) from runs of the receive-only
+macro, before transmit mode, and each title names its run; `make datasheet` was not run on this
+revision (signoff/pending, datasheet_plots), so they show the receive-only macro's figures, not the
+table's.
 
 ![Output current against temperature](img/iout_temp.png)
 
@@ -114,37 +131,34 @@ The drawn top (`make layout`, mag/bowti.tcl over the seven leaves), drawn by KLa
 
 ## Spread, wake, supply current and area
 
-- Absolute spread across process: 8.79 uA (ff_hot) to 10.93 uA (ss_cold) at the signed-off corners
-  (extracted), and 7.98 uA (sf, 1.62 V, -40 C) to 11.11 uA (fs, 1.8 V, 27 C) at the skewed corners
-  (`make crossings`, on the drawn top; doc/crossings.md). Across mismatch: sigma/mean
-  6.12 % in 200 samples at ss, 1.62 V, -40 C (design target 5 %, open), every output 9.23 to
-  13.52 uA; 100 samples at sf, 1.62 V, -40 C put every output within 5.76 to 9.57 uA. Together the
-  outputs stay well inside the downstream stages' 5 to 20 uA, but they are not a precision current:
-  a user that needs 10 uA within a few percent must trim.
-- Branch matching: 3 sigma of iout0/iout1 2.14 % and of iout2/iout3 1.98 % in 50 samples at
-  ss_cold (extracted); 2.00 % and 1.96 % in 200 (make mc); the model's 10,000 samples give 1.87 %
-  and 1.90 %.
-- The model's estimates (`make model`, doc/model.md): over 10,000 mismatch samples at ss, 1.62 V,
-  -40 C, sigma/mean 5.93 % (make mc, 200 samples of the transistors: 6.12 %), every average output
-  within 8.46 to 13.50 uA; MPb, the MNg array and the fold's MPcd/MPcm carry most of the spread.
-  Its noise spectrum at tt lies within 0.4 dB of the macro's .noise from 100 Hz to 10 MHz (153
-  against 158 pA/rtHz at 100 Hz, 2.01 against 1.95 at 100 kHz).
-- Output compliance: 1.37 V at ss, 1.62 V, -40 C (0.25 V below the supply), 1.53 V at tt.
-- Overshoot at wake: the outputs overshoot while the loop starts. At tt, iout0 peaks at 15.0 uA
-  0.43 us after the en edge, 55 % above its DC value of 9.71 uA, and is within 1 % from 1.47 us.
-  In the first 0.15 us the output current briefly reverses, to -3.5 uA into the macro, before it
-  rises. When the bypass opens the outputs step by
-  +0.45 % and relax to +0.24 % by 5 us (within the 1 % band; the architecture's target for the
-  opening step is 0.3 %). From the wake bench's waveform at tt (extracted), read by benches/plots.py.
-- Supply current: 103.0 uA enabled at tt (of which 40 uA are the outputs); 4.5 nA asleep at ff,
-  1.98 V, 85 C.
-- Area: 164.45 x 197.07 um, 32,408 um2 (`signoff run signoff/bowti_top.toml`); the seven leaves
-  alone 25,463 um2.
+- Across process: 8.88 uA (ff_hot) to 11.12 uA (ss_cold) at code 1 on the drawn macro; over codes,
+  6.64 uA (code 0, ff_hot) to 16.66 uA (code 3, ss_cold). Across mismatch, CI's 50 samples at ss,
+  1.62 V, -40 C put every output within 9.22 to 13.17 uA at code 1 (extracted) and, on the
+  schematics, 7.18 to 10.10 uA at code 0 and 14.33 to 20.14 uA at code 3: one sample's code-3
+  output passes 20 uA. `make mc` and `make crossings` were not run on this revision; the
+  receive-only macro's 200 samples gave sigma/mean 6.12 % against the 5 % target. The outputs are
+  not a precision current: a user that needs 10 uA within a few percent must trim.
+- Branch matching: 3 sigma of iout0/iout1 2.01 % and of iout2/iout3 1.71 % in 50 samples at
+  ss_cold (extracted); the code-3 to code-1 ratio within 0.91 % at 3 sigma.
+- Output compliance at code 3: 1.34 V at ss, 1.62 V, -40 C, 1.50 V at tt (drawn mirror).
+- Transmit mode: every code within 0.02 % of (3 + code)/4 times the output's code-1 current; a code
+  change reaches 1 % of the new current within 0.63 us of the tx edge, the unchanged outputs stay
+  within 1.92 % and are back within 1 % by 0.45 us, and the bypass opens within 1.84 us, at 8 and
+  50 MHz of the control logic's clock (extracted, every corner).
+- Supply current: 125.5 uA enabled at tt, the same at every code within 0.1 uA (139.1 at
+  ss_cold); 19.8 nA asleep at ff, 1.98 V, 85 C.
+- Supply: a 10 % step in 10 ns leaves every output within 1 % after 8.8 ns at worst; a 10 ns low
+  pulse on en moves them by 0.014 % at worst; the supply knee lies at 1.60 V at ss, -40 C
+  (schematic, `signoff sim signoff/bowti_probes.toml knee --corner ss_cold`).
+- Area: 177.1 x 157.0 um, 27,800 um2 (`signoff run signoff/bowti_top.toml`); the eight leaves alone
+  22,931 um2.
 
 ## Not met
 
-signoff/pending lists every figure not met, each with its reason and attempts: the two stretch rows
-above (drift at tt 123 against 100 ppm/C; supply rejection 21.6 dB against 40 dB at 1 MHz), and the
-design targets that the specification does not set (t_open 2.30 to 2.39 us against a 2 us target,
-the 6.12 % spread against 5 %, gp's capacitance to vss, the bypass's +0.45 % opening step against
-0.3 %, two misses at the skewed corners in doc/crossings.md).
+signoff/pending lists every figure not met, each with its reason and attempts: the five rows of the
+control logic (not built yet), psrr_band (33.9 dB at tt, 28.9 at ss_cold against 40, extracted),
+the stretch row at 1 MHz (29.8 dB), the iref sink's headroom (0.071 V against 0.1), the knee at
+ss, -40 C (1.60 V against 1.50), the supply current at ss_cold (139.1 uA against a 130 uA target),
+t_open against its 2 us target, gp's capacitance budget, the wake's shape (the margins step), the
+crossing misses of transmit mode's codes 0 and 3, the schematics' startup miss at tt, the receive-only
+macro's spread and opening step, and these plots.
