@@ -1,5 +1,8 @@
 # Crossings
 
+These are runs of the receive-only macro; `make crossings` was not run on the transmit-mode
+revision (signoff/pending lists its expected misses at codes 0 and 3).
+
 The skewed corners (R8), fast process at low supply and the mismatch spread at sf, 1.62 V, -40 C
 are run outside CI with `make crossings`, which runs `signoff run crossings/bowti_crossings.toml`
 (the extraction of the drawn top: every leaf and the wires between them from layout) and `signoff run
