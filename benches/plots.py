@@ -31,6 +31,8 @@ CORNERS = ("tt", "ss_cold", "ff_hot")
 DRIFT_BOX = (-40.0, 85.0)
 NOISE_BAND = (100.0, 10e6)
 PSRR_BAND = (100.0, 100e6)
+# the project row psrr_band: its worst from 10 to 300 kHz
+ROW_BAND = (10e3, 300e3)
 MC_ROW = "mismatch_abs"
 MODEL_KEYS = ("temp_c", "iout_ua", "noise_f_hz", "noise_pa")
 UA, PA, US = 1e-6, 1e-12, 1e-6
@@ -417,17 +419,27 @@ def plot_wake(plt, runs, out):
              f"t_open {wake['t_open'] / US:.3f} us")
 
 
+def band_worst(f, rejection):
+    """The least rejection on the sweep's points from 10 to 300 kHz (the psrr_band row's band)."""
+    band = (f >= ROW_BAND[0]) & (f <= ROW_BAND[1])
+    if np.count_nonzero(band) < 2:
+        raise DataError(f"the sweep has {np.count_nonzero(band)} points from 10 to 300 kHz, too few for psrr_band")
+    return float(rejection[band].min())
+
+
 def plot_psrr(plt, runs, out):
     folder = folder_of(runs, "tt", "psrr", "tt")
     run = read_run(folder)
     f, rejection = read_psrr(folder)
-    points = (1e3, 1e6)
+    points = (1e3, 1e5, 1e6)
     values = [float(np.interp(math.log(point), np.log(f), rejection)) for point in points]
+    worst = band_worst(f, rejection)
     figure, axes = plt.subplots(figsize=SIZE)
     axes.semilogx(f, rejection, label="iout0")
     axes.plot(points, values, "o", color="C0", markersize=4)
     for point, value in zip(points, values):
         axes.annotate(f"{value:.1f} dB", (point, value), textcoords="offset points", xytext=(4, 4), fontsize=7)
+    axes.plot(ROW_BAND, (40, 40), color="C1", linewidth=2, label="psrr_band row: at least 40 dB, 10 to 300 kHz")
     axes.plot([1e6], [40], "^", color="C3", label="stretch row: at least 40 dB at 1 MHz")
     spectrum_axes(axes, PSRR_BAND, "supply rejection (dB)")
     title(axes, "Supply rejection of iout0: -20 log10((diout/iout) per V of supply)",
@@ -435,6 +447,7 @@ def plot_psrr(plt, runs, out):
     figure.tight_layout()
     save(plt, figure, os.path.join(out, "psrr.png"))
     headline("psrr", ", ".join(f"{value:.1f} dB at {point:g} Hz" for point, value in zip(points, values))
+             + f"; least from 10 to 300 kHz {worst:.1f} dB"
              + f"; {rejection.min():.1f}..{rejection.max():.1f} dB over the sweep")
 
 

@@ -6,6 +6,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -123,6 +124,18 @@ def test_psrr():
     f, rejection = plots.read_psrr(CASES / "plots_psrr")
     assert list(f) == [1e2, 1e3, 1e6, 1e8]
     assert rejection == pytest.approx([40.0, 60.0, 40.0, 0.0])
+
+
+def test_band_worst():
+    # the least inside 10 to 300 kHz, not the deeper points outside it, in either order of the dip
+    f = np.array([1e3, 1e4, 3e4, 1e5, 3e5, 1e6])
+    assert plots.band_worst(f, np.array([10.0, 45.0, 38.0, 42.0, 44.0, 5.0])) == 38.0
+    assert plots.band_worst(f, np.array([10.0, 44.0, 42.0, 38.0, 45.0, 5.0])) == 38.0
+
+
+def test_band_worst_no_band():
+    with pytest.raises(DataError, match="too few"):
+        plots.band_worst(np.array([1e3, 1e6]), np.array([40.0, 30.0]))
 
 
 def test_psrr_dead_output(tmp_path):
