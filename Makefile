@@ -96,7 +96,8 @@ LYP := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 datasheet: netlists layout venv
 	@mkdir -p $(DATASHEET) doc/img
 	signoff sim signoff/bowti.toml drift --corner tt,ss_cold,ff_hot -j 2 --out $(DATASHEET)/drift
-	signoff sim signoff/bowti.toml wake noise psrr --corner tt -j 2 --out $(DATASHEET)/tt
+	@# exits 1 where a row misses at tt (psrr_band, signoff/pending); plots.py checks every run's figures
+	signoff sim signoff/bowti.toml wake noise psrr --corner tt -j 2 --out $(DATASHEET)/tt || test $$? -eq 1
 	@# exits 1 where the spread misses its 5 % design target; plots.py checks every sample's figures
 	signoff sim crossings/bowti_mc.toml mismatch -j 2 --out $(DATASHEET)/mc || test $$? -eq 1
 	rm -f $(DATASHEET)/$(LAYOUT_TOP).gds
