@@ -889,37 +889,80 @@ def bench_startup(folder):
     return lines, status
 
 
+# the mismatch bench's codes, in the order its transient applies them, each from a rise of hold; a
+# segment is read up to 20 ns before the next rise, ahead of the bypass's closing
+MISMATCH_CODES = (1, 3, 0)
+BEFORE_HOLD = 20 * NS
+
+
+def hold_rises(t, hold, vdd):
+    """Every rise of hold through vdd/2, in order."""
+    rises, start = [], t[0]
+    while True:
+        after = t > start
+        edge = crossing(t[after], hold[after], 0.5 * vdd, rising=True)
+        if edge is None:
+            return rises
+        rises.append(edge)
+        start = edge
+
+
+def code_state(t, found, end, vdd, what):
+    """Each output's mean over the last 1 us before end, whether every output held within 1 % of it
+    over the last 2 us, and whether the bypass was open at end."""
+    if end - t[0] < 2 * US:
+        raise DataError(f"{what} lasts {(end - t[0]) / US:g} us, needs 2 us")
+    final = [mean_over(t, found[name], end - 1 * US, end) for name in OUTPUTS]
+    held = all(deviation(t, found[name], end - 2 * US, end, value) <= SETTLE * abs(value)
+               for name, value in zip(OUTPUTS, final))
+    return final, held, at(t, found["fast"], end, what) < 0.5 * vdd
+
+
 def bench_mismatch(folder):
+    """One sample: code 1 after the wake, then codes 3 and 0, each applied under hold (a rise of hold
+    starts the next code's segment); each code's currents from the last 1 us of its segment."""
     vdd = supply()
-    t, found = read_table(os.path.join(folder, "mismatch.txt"), OUTPUTS + ("fast",), "time")
-    final, held = final_state(t, found, 2 * US, "mismatch.txt")
-    opened = bypass_opened(t, found["fast"], t[0], vdd)
+    t, found = read_table(os.path.join(folder, "mismatch.txt"), ("hold",) + OUTPUTS + ("fast",), "time")
+    rises = hold_rises(t, found["hold"], vdd)
+    if len(rises) != len(MISMATCH_CODES) - 1:
+        raise DataError(f"mismatch.txt: hold rises {len(rises)} times, the bench applies "
+                        f"{len(MISMATCH_CODES) - 1} codes after code 1")
+    ends = [rise - BEFORE_HOLD for rise in rises] + [float(t[-1])]
+    # code 1: the sample's wake, as every receive bench
+    final, held, _ = code_state(t, found, ends[0], vdd, "mismatch.txt before the first hold")
+    window = (t <= ends[0])
+    opened = bypass_opened(t[window], found["fast"][window], t[0], vdd)
     started = held and outside(final, "") is None and opened is not None
     lines = figures("iout_ua", final, UA) + [f"started = {int(started)}"]
     if opened is None:
-        return lines + ["note: ends awake with fast = 1 (the bypass never opened)"], 1
+        return lines + ["note: ends awake with fast = 1 (the bypass never opened before the first hold)"], 1
     lines += figures("fast_fell_us", [opened - t[0]], US)
-    if started:
-        i0, i1, i2, i3 = final
-        lines += figures("d01_pct", [200 * (i0 - i1) / (i0 + i1)])
-        lines += figures("d23_pct", [200 * (i2 - i3) / (i2 + i3)])
-        # the sample's absolute current, one value a sample for the spread's statistic
-        lines += figures("iavg_ua", [(i0 + i1 + i2 + i3) / 4], UA)
-        # the code-3 to code-1 ratio of each output, from two operating points of the same sample
-        one = read_point(os.path.join(folder, "mismatch_c1.txt"), OUTPUTS)
-        three = read_point(os.path.join(folder, "mismatch_c3.txt"), OUTPUTS)
-        reason = outside(one, "at the code-1 operating point") or \
-            outside(three, "at the code-3 operating point", (3,) * 4)
+    if not started:
+        return lines, 0
+    i0, i1, i2, i3 = final
+    lines += figures("d01_pct", [200 * (i0 - i1) / (i0 + i1)])
+    lines += figures("d23_pct", [200 * (i2 - i3) / (i2 + i3)])
+    # the sample's absolute current, one value a sample for the spread's statistic
+    lines += figures("iavg_ua", [(i0 + i1 + i2 + i3) / 4], UA)
+    points = {1: final}
+    for code, start, end in zip(MISMATCH_CODES[1:], ends[:-1], ends[1:]):
+        where = f"at code {code}"
+        if end - start < 4 * US:
+            raise DataError(f"mismatch.txt: the code-{code} segment lasts {(end - start) / US:g} us, needs 4 us")
+        value, held, open_ = code_state(t, found, end, vdd, f"mismatch.txt {where}")
+        if not open_:
+            return halted(lines, f"the bypass is closed at the end of the code-{code} segment")
+        if not held:
+            return halted(lines, f"an output moves more than 1 % over the last 2 us {where}")
+        reason = outside(value, where, (code,) * 4)
         if reason:
             return halted(lines, reason)
-        for k, (low, high) in enumerate(zip(one, three)):
-            lines += figures(f"ratio3_{k}_pct", [ratio_error(high, low, 3)])
-        # the absolute currents at the two ends of the range, for the crossings' range rows
-        zero = read_point(os.path.join(folder, "mismatch_c0.txt"), OUTPUTS)
-        reason = outside(zero, "at the code-0 operating point", (0,) * 4)
-        if reason:
-            return halted(lines, reason)
-        lines += figures("iout_c0_ua", zero, UA) + figures("iout_c3_ua", three, UA)
+        points[code] = value
+    # the code-3 to code-1 ratio of each output, both from the same sample's transient
+    for k, (low, high) in enumerate(zip(points[1], points[3])):
+        lines += figures(f"ratio3_{k}_pct", [ratio_error(high, low, 3)])
+    # the absolute currents at the two ends of the range, for the crossings' range rows
+    lines += figures("iout_c0_ua", points[0], UA) + figures("iout_c3_ua", points[3], UA)
     return lines, 0
 
 

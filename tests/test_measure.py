@@ -177,18 +177,32 @@ def case_startup(folder, currents=RUN, bad=None, dead=(), stuck=()):
         write(folder / f"su_{state}.txt", ("time", "i0", "i1", "i2", "i3", "fast"), [t, *outputs, fast])
 
 
-def case_mismatch(folder, currents=(10.1e-6, 9.9e-6, 9.8e-6, 10.2e-6), ring=False, fall=7 * US):
-    t = np.linspace(0, 20 * US, 801)
+def case_mismatch(folder, currents=(10.1e-6, 9.9e-6, 9.8e-6, 10.2e-6), ring=None, fall=7 * US, holds=2,
+                  reopen=True):
+    """en at 5 us, code 1 to 25 us, then hold pulses at 25 and 30 us, each with a new code 0.25 us after
+    it: output k at code 3 is 1.5 (1 + k %) times its code-1 current, at code 0 0.75 (1 - k %) times.
+    ring: a 3 % bump on output 2 at that time; reopen=False keeps the bypass closed after the last hold."""
+    t = np.linspace(0, 35 * US, 1401)
     ven = np.where(t < 5 * US, 0.0, 1.62)
-    outputs = [settle(t, 5 * US, i, 0.5 * US) for i in currents]
-    if ring:
-        outputs[2] = outputs[2] * (1 + 0.03 * np.exp(-((t - 18.5 * US) / (0.2 * US)) ** 2))
-    write(folder / "mismatch.txt", ("time", "ven", "i0", "i1", "i2", "i3", "fast"), [t, ven, *outputs, bypass(t, fall)])
-    # the two operating points of the ratio: output k's code-3 current 1.5 (1 + k %) times its code-1
-    case_point(folder / "mismatch_c1.txt", currents)
-    case_point(folder / "mismatch_c3.txt", [1.5 * i * (1 + 0.01 * k) for k, i in enumerate(currents)])
-    # code 0: output k's current 0.75 (1 - k %) times its code-1 current
-    case_point(folder / "mismatch_c0.txt", [0.75 * i * (1 - 0.01 * k) for k, i in enumerate(currents)])
+    starts = [25 * US, 30 * US][:holds]
+    hold = sum((np.where((t >= start) & (t < start + 0.75 * US), 1.8, 0.0) for start in starts), np.zeros_like(t))
+    three = [1.5 * i * (1 + 0.01 * k) for k, i in enumerate(currents)]
+    zero = [0.75 * i * (1 - 0.01 * k) for k, i in enumerate(currents)]
+    outputs = []
+    for i, i3, i0 in zip(currents, three, zero):
+        level = settle(t, 5 * US, i, 0.5 * US)
+        for start, (before, after) in zip(starts, ((i, i3), (i3, i0))):
+            level = np.where(t < start + 0.25 * US, level,
+                             after + (before - after) * np.exp(-(t - start - 0.25 * US) / (0.2 * US)))
+        outputs.append(level)
+    if ring is not None:
+        outputs[2] = outputs[2] * (1 + 0.03 * np.exp(-((t - ring) / (0.2 * US)) ** 2))
+    fast = bypass(t, fall)
+    for n, start in enumerate(starts):
+        last = n == len(starts) - 1
+        fast = np.where(t < start, fast, 1.8 if last and not reopen else bypass(t, start + 1.05 * US))
+    write(folder / "mismatch.txt", ("time", "ven", "hold", "i0", "i1", "i2", "i3", "fast"),
+          [t, ven, hold, *outputs, fast])
 
 
 def case_brownout(folder, currents=RUN, dc=None, stop=80 * US, fall=1.2 * US):
@@ -539,27 +553,52 @@ def test_startup_dead_run_breaks_agreement(tmp_path):
 def test_mismatch_signed(tmp_path):
     case_mismatch(tmp_path)
     result = run("mismatch", tmp_path)
+    assert result.returncode == 0, result.stdout
     assert figures(result, "started") == [1]
-    assert figures(result, "d01_pct") == pytest.approx([2.0], rel=1e-6)
-    assert figures(result, "d23_pct") == pytest.approx([-4.0], rel=1e-6)
-    assert figures(result, "iavg_ua") == pytest.approx([10.0], rel=1e-6)
+    assert figures(result, "iout_ua") == pytest.approx([10.1, 9.9, 9.8, 10.2], rel=1e-5)
+    assert figures(result, "d01_pct") == pytest.approx([2.0], rel=1e-5)
+    assert figures(result, "d23_pct") == pytest.approx([-4.0], rel=1e-5)
+    assert figures(result, "iavg_ua") == pytest.approx([10.0], rel=1e-5)
     for k in range(4):
-        assert figures(result, f"ratio3_{k}_pct") == pytest.approx([k], abs=1e-6)
+        assert figures(result, f"ratio3_{k}_pct") == pytest.approx([k], abs=1e-4)
     currents = (10.1, 9.9, 9.8, 10.2)
-    assert figures(result, "iout_c3_ua") == pytest.approx([1.5 * i * (1 + 0.01 * k) for k, i in enumerate(currents)], rel=1e-6)
-    assert figures(result, "iout_c0_ua") == pytest.approx([0.75 * i * (1 - 0.01 * k) for k, i in enumerate(currents)], rel=1e-6)
+    # code 3 from the second segment, code 0 from the third: not swapped
+    assert figures(result, "iout_c3_ua") == pytest.approx([1.5 * i * (1 + 0.01 * k) for k, i in enumerate(currents)], rel=1e-5)
+    assert figures(result, "iout_c0_ua") == pytest.approx([0.75 * i * (1 - 0.01 * k) for k, i in enumerate(currents)], rel=1e-5)
 
 
-def test_mismatch_code0_point_missing_fails(tmp_path):
+def test_mismatch_one_hold_fails(tmp_path):
+    # the code-0 segment is missing: hold rose once
+    case_mismatch(tmp_path, holds=1)
+    result = run("mismatch", tmp_path)
+    assert result.returncode == 2 and "hold rises 1 times" in result.stderr
+
+
+def test_mismatch_no_hold_column_fails(tmp_path):
     case_mismatch(tmp_path)
-    (tmp_path / "mismatch_c0.txt").unlink()
+    drop(tmp_path / "mismatch.txt", "hold")
     assert run("mismatch", tmp_path).returncode == 2
 
 
 def test_mismatch_unsettled_sample(tmp_path):
-    case_mismatch(tmp_path, ring=True)
+    case_mismatch(tmp_path, ring=23.5 * US)
     result = run("mismatch", tmp_path)
     assert result.returncode == 0 and figures(result, "started") == [0] and not figures(result, "d01_pct")
+
+
+def test_mismatch_unsettled_code(tmp_path):
+    # a bump in the code-3 segment's last 2 us: no ratio from it, and the run fails
+    case_mismatch(tmp_path, ring=28.5 * US)
+    result = run("mismatch", tmp_path)
+    assert result.returncode == 1 and "over the last 2 us at code 3" in result.stdout
+    assert figures(result, "started") == [1] and not figures(result, "ratio3_0_pct")
+
+
+def test_mismatch_bypass_closed_after_hold(tmp_path):
+    case_mismatch(tmp_path, reopen=False)
+    result = run("mismatch", tmp_path)
+    assert result.returncode == 1 and "bypass is closed at the end of the code-0 segment" in result.stdout
+    assert not figures(result, "iout_c0_ua")
 
 
 # ztc: square-law diodes whose mobility falls and threshold drops with temperature

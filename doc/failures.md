@@ -540,6 +540,21 @@ takes a waveform's value at time 0: the supply and en at 0 V, every output at 0 
 failed the code-1 guard at ss_cold and no ratio row had a figure. Fix: both sources carry DC values
 (supply up, en high) for the operating points; the transient still starts from the waveforms.
 
+## The mismatch bench's code operating points failed to converge in one sample
+
+`make crossings` on the drawn macro: at sf, 1.62 V, -40 C, sample 8 of 100 started and held
+7.05 uA at code 1 in its transient, but the operating points that followed (code 1, then 3, then 0,
+each after a reset, from the receive bench's start guesses) failed gmin and source stepping at
+codes 1 and 0, and ngspice left the last stepping state in the vectors: the outputs read 0 uA, the
+guard called the sample not running, and both range rows had no figure. The same points cost about
+half the bench's run time. Fix: the bench has no operating point; its transient goes on after the
+code-1 segment and applies code 3, then code 0, each under hold with the control logic's sequence
+at 8 MHz, and the post reads each code over the last 1 us of its 5 us segment, every output held
+within 1 % over its last 2 us and the bypass open again. Sample 8 now gives 10.59 uA at code 3 and
+5.27 uA at code 0, and a sample runs in about half the time. Read from the transient, the currents
+sit about 0.3 % above the operating points' (the filter's slow residual after the bypass opens, the
+same at every code): in sample 1 at sf_cold the ratios moved by 0.08 % at most.
+
 ## The planted MNc fault did not match its own LVS
 
 The planted fault that loses a finger of MNc put one strip on xc and entered MNc as 78/8; the
