@@ -31,8 +31,8 @@ CORNERS = ("tt", "ss_cold", "ff_hot")
 DRIFT_BOX = (-40.0, 85.0)
 NOISE_BAND = (100.0, 10e6)
 PSRR_BAND = (100.0, 100e6)
-# the project row psrr_band: its worst from 10 to 300 kHz
-ROW_BAND = (10e3, 300e3)
+# the project row psrr_band: its worst from 10 to 300 kHz, as the psrr bench reads it
+ROW_BAND = measure.BAND_HZ
 MC_ROW = "mismatch_abs"
 MODEL_KEYS = ("temp_c", "iout_ua", "noise_f_hz", "noise_pa")
 UA, PA, US = 1e-6, 1e-12, 1e-6
@@ -420,11 +420,12 @@ def plot_wake(plt, runs, out):
 
 
 def band_worst(f, rejection):
-    """The least rejection on the sweep's points from 10 to 300 kHz (the psrr_band row's band)."""
-    band = (f >= ROW_BAND[0]) & (f <= ROW_BAND[1])
-    if np.count_nonzero(band) < 2:
-        raise DataError(f"the sweep has {np.count_nonzero(band)} points from 10 to 300 kHz, too few for psrr_band")
-    return float(rejection[band].min())
+    """The least rejection from 10 to 300 kHz (the psrr_band row's band), from the sweep's points
+    inside it and its two ends, interpolated on a log axis as the psrr bench reads them."""
+    measure.covers(f, ROW_BAND[0], ROW_BAND[1], "psrr sweep")
+    inside = (f > ROW_BAND[0]) & (f < ROW_BAND[1])
+    ends = [float(np.interp(math.log(point), np.log(f), rejection)) for point in ROW_BAND]
+    return min(ends + [float(value) for value in rejection[inside]])
 
 
 def plot_psrr(plt, runs, out):

@@ -133,9 +133,15 @@ def test_band_worst():
     assert plots.band_worst(f, np.array([10.0, 44.0, 42.0, 38.0, 45.0, 5.0])) == 38.0
 
 
+def test_band_worst_interpolates_the_band_end():
+    # 300 kHz lies between 100 kHz (45 dB) and 1 MHz (20 dB): 45 - 25 log10(3) on a log axis
+    f = np.array([1e3, 1e5, 1e6])
+    assert plots.band_worst(f, np.array([50.0, 45.0, 20.0])) == pytest.approx(45 - 25 * np.log10(3))
+
+
 def test_band_worst_no_band():
-    with pytest.raises(DataError, match="too few"):
-        plots.band_worst(np.array([1e3, 1e6]), np.array([40.0, 30.0]))
+    with pytest.raises(DataError, match="must cover"):
+        plots.band_worst(np.array([2e4, 1e6]), np.array([40.0, 30.0]))
 
 
 def test_psrr_dead_output(tmp_path):
