@@ -22,7 +22,7 @@ GEOMETRIES = {
     "mr": (4 * 1.2 * 4, "MR, 2 x 2 of 1.2/4"),
     "mng": (16 * 0.57 * 0.5, "MNg, 4 x 4 of 0.57/0.5"),
     "mnc": (104 * 8, "MNc, 104/8"),
-    "mnd": (20 * 8, "MNd and MNo, 20/8"),
+    "mnd": (60 * 4, "MNd and MNo, 60/4"),
     "mpb": (4 * 10 * 1, "MPb, 2 x 2 of 10/1"),
     "mpz": (4 * 41 * 1, "MPz and MPg, 2 x 2 of 41/1"),
     "mpc": (40 * 1, "MPcd and MPcm, 40/1"),

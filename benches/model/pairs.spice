@@ -51,11 +51,11 @@ Gca vdd ca k 0 10u
 Gcb vdd cb k 0 10u
 Xca ca ca 0 0 sky130_fd_pr__nfet_01v8 W=104 L=8 nf=1 m=1
 Xcb cb cb 0 0 sky130_fd_pr__nfet_01v8 W=104 L=8 nf=1 m=1
-* MNd and MNo: 20/8, the sink's mirror, at 10 uA
+* MNd and MNo: 60/4, the sink's mirror, at 10 uA
 Gda vdd da k 0 10u
 Gdb vdd db k 0 10u
-Xda da da 0 0 sky130_fd_pr__nfet_01v8 W=20 L=8 nf=1 m=1
-Xdb db db 0 0 sky130_fd_pr__nfet_01v8 W=20 L=8 nf=1 m=1
+Xda da da 0 0 sky130_fd_pr__nfet_01v8 W=60 L=4 nf=1 m=1
+Xdb db db 0 0 sky130_fd_pr__nfet_01v8 W=60 L=4 nf=1 m=1
 
 * PMOS diodes: a current pulled from each side to ground
 * MPb: 2 x 2 of 10/1 at 2.4 uA

@@ -98,7 +98,7 @@ curves.
 | output current, every corner | 5 to 20 uA | 9.99; 9.01 (ff_hot), 11.29 (ss_cold) | 9.85; 8.88 (ff_hot), 11.12 (ss_cold) | met |
 | drift, box, -40 to 85 C | 600 ppm/C | 98; 211 (ss_cold) | 89; 190 (ss_cold) | met |
 | wake to 1 % of the DC current, codes 0, 1 and 3 (a) | 2 us | 1.41; 1.88 (ff_hot) | 1.51; 1.71 (ff_hot) | met |
-| mismatch 3 sigma, iout0/iout1, iout2/iout3 (50 samples, ss_cold) | 3 % | 2.22, 2.16 | 2.01, 1.71 | met |
+| mismatch 3 sigma, iout0/iout1, iout2/iout3 (50 samples, ss_cold) | 3 % | 2.22, 2.16 | 2.34, 1.75 | met |
 | every mismatch sample starts (50, ss_cold) | all | all | all | met |
 | supply sensitivity, 1.62 to 1.98 V | 4 %/V | 1.42; 1.99 (ss_cold) | 1.43; 1.98 (ss_cold) | met |
 | output noise at 100 kHz (tt) | 5 pA/rtHz | 1.79 | 1.76 | met |
@@ -111,7 +111,7 @@ curves.
 | supply rejection at 1 MHz (stretch) (a) | 40 dB | 35.6; 29.2 (ss_cold) | 29.8; 25.2 (ss_cold) | missed, pending |
 | bypass open after the enable edge, t_open (project row) (a) | 2.5 us | 1.69; 1.75 (ff_hot) | 2.33; 2.39 (ff_hot) | met |
 | recovery from a 20 us dip to 1.2 V (project row) | 2 us | 1.11; 1.10 (ff_hot) | 1.19; 1.25 (ff_hot) | met |
-| every mismatch sample within 5 to 20 uA (50, ss_cold; project row) | 5 to 20 uA | 9.59 to 13.51 | 9.22 to 13.17 | met |
+| every mismatch sample within 5 to 20 uA (50, ss_cold; project row) | 5 to 20 uA | 9.59 to 13.51 | 9.47 to 12.66 | met |
 | ZTC point of the MNz geometry (project row) | 0.6 to 1.2 V | 0.907; 0.893 to 0.922 | 0.907; 0.893 to 0.922 | met |
 | vg's steepest slope (project row) | -0.183 to -0.051 mV/K | -0.117; -0.082 (ss_cold) | -0.118; -0.082 (ss_cold) | met |
 | ratio error, each code against (3 + code)/4 times code 1 (project row) | +-1 % | 0.007; 0.020 (ss_cold) | 0.0065; 0.020 (ss_cold) | met |
@@ -126,7 +126,7 @@ curves.
 | supply rejection 10 to 300 kHz, psrr_band (project row) (a) | 40 dB | 39.5; 32.1 (ss_cold) | 33.9; 28.9 (ss_cold) | missed, pending |
 | supply sensitivity, steepest local slope (project row) | 4 %/V | 1.80; 2.86 (ss_cold) | 1.79; 2.75 (ss_cold) | met |
 | each output's capacitance, load removed (project row) (a) | 16 fF | 6.94; 7.52 (ss_cold) | 14.1; 15.3 (ff_hot) | met |
-| code-3 to code-1 ratio, 3 sigma (50 samples, ss_cold; project row) | 3 % | 0.86 | 0.91 | met |
+| code-3 to code-1 ratio, 3 sigma (50 samples, ss_cold; project row) | 3 % | 0.87 | 1.02 | met |
 
 On the schematics the settle timer, set for the drawn leaves' slower wiring, opens the bypass
 earlier: the start from every net at vdd at tt then ends 2.0 % above the zero-current run (the startup row
@@ -167,9 +167,13 @@ top 32,408 um2); the leaves 22,931 um2: bowti_outmir 7,123, bowti_widlar 4,937, 
 bowti_corr 3,363, bowti_casbias 1,731, bowti_ztc 772, bowti_inbuf 240, bowti_enbuf 189.
 
 The skewed corners and the mismatch spread are run outside CI (`make crossings`, `make mc`;
-doc/crossings.md, doc/design_review.rst); neither was run on this revision. signoff/pending lists
-every row and design target not met, with its best figure, its reason and where its attempts are
-recorded.
+doc/crossings.md, doc/design_review.rst). On this revision `make mc` (200 samples at ss, 1.62 V,
+-40 C, schematic leaves) gave sigma/mean 6.21 % against the 5 % target, the branches 2.01 and 2.05 %
+at 3 sigma, and at code 3 8 of the 800 outputs above 20 uA (20.21 uA at most); `make crossings`
+(extracted) missed the start from every net at vdd at sf, 1.8 V, 27 C and at ff, 1.62 V, 85 C,
+t_open at sf, 1.62 V, -40 C (2.69 us) and, at code 0 there, 6 of 400 outputs below 5 uA (4.91 uA
+at least). signoff/pending lists every row and design target not met, with its best figure, its
+reason and where its attempts are recorded.
 
 ## Use
 
@@ -187,7 +191,7 @@ sf, 1.62 V, -40 C with the code-0 range; doc/crossings.md), `make mc` (200 misma
 with the spread's sigma over mean, the branch mismatch and the code-3 range), `make model` (after `make mc`: the
 model's Pelgrom coefficients, its 10,000-sample mismatch estimate and its noise spectrum, each
 checked against the transistors; doc/model.md) and `make datasheet` (the plots in doc/img, about
-10 minutes; it needs KLayout for the layout picture and installs matplotlib into a venv under
+30 minutes here; it needs KLayout for the layout picture and installs matplotlib into a venv under
 build/).
 
 The project needs ngspice, xschem and Magic with the sky130A PDK ($PDK_ROOT), netgen, Python 3

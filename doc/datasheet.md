@@ -54,7 +54,7 @@ BENCH --corner tt,ss_cold,ff_hot` with it drawn. Schematic: `signoff sim signoff
 | output current, every corner | 5 to 20 uA | 9.99; 9.01 (ff_hot), 11.29 (ss_cold) | 9.85; 8.88 (ff_hot), 11.12 (ss_cold) | met |
 | drift, box, -40 to 85 C | 600 ppm/C | 98; 211 (ss_cold) | 89; 190 (ss_cold) | met |
 | wake to 1 % of the DC current, codes 0, 1 and 3 (a) | 2 us | 1.41; 1.88 (ff_hot) | 1.51; 1.71 (ff_hot) | met |
-| mismatch 3 sigma, iout0/iout1, iout2/iout3 (50 samples, ss_cold) | 3 % | 2.22, 2.16 | 2.01, 1.71 | met |
+| mismatch 3 sigma, iout0/iout1, iout2/iout3 (50 samples, ss_cold) | 3 % | 2.22, 2.16 | 2.34, 1.75 | met |
 | every mismatch sample starts (50, ss_cold) | all | all | all | met |
 | supply sensitivity, 1.62 to 1.98 V | 4 %/V | 1.42; 1.99 (ss_cold) | 1.43; 1.98 (ss_cold) | met |
 | output noise at 100 kHz (tt) | 5 pA/rtHz | 1.79 | 1.76 | met |
@@ -67,7 +67,7 @@ BENCH --corner tt,ss_cold,ff_hot` with it drawn. Schematic: `signoff sim signoff
 | supply rejection at 1 MHz (stretch) (a) | 40 dB | 35.6; 29.2 (ss_cold) | 29.8; 25.2 (ss_cold) | missed, pending |
 | bypass open after the enable edge, t_open (project row) (a) | 2.5 us | 1.69; 1.75 (ff_hot) | 2.33; 2.39 (ff_hot) | met |
 | recovery from a 20 us dip to 1.2 V (project row) | 2 us | 1.11; 1.10 (ff_hot) | 1.19; 1.25 (ff_hot) | met |
-| every mismatch sample within 5 to 20 uA (50, ss_cold; project row) | 5 to 20 uA | 9.59 to 13.51 | 9.22 to 13.17 | met |
+| every mismatch sample within 5 to 20 uA (50, ss_cold; project row) | 5 to 20 uA | 9.59 to 13.51 | 9.47 to 12.66 | met |
 | ZTC point of the MNz geometry (project row) | 0.6 to 1.2 V | 0.907; 0.893 to 0.922 | 0.907; 0.893 to 0.922 | met |
 | vg's steepest slope (project row) | -0.183 to -0.051 mV/K | -0.117; -0.082 (ss_cold) | -0.118; -0.082 (ss_cold) | met |
 | ratio error, each code against (3 + code)/4 times code 1 (project row) | +-1 % | 0.007; 0.020 (ss_cold) | 0.0065; 0.020 (ss_cold) | met |
@@ -82,64 +82,69 @@ BENCH --corner tt,ss_cold,ff_hot` with it drawn. Schematic: `signoff sim signoff
 | supply rejection 10 to 300 kHz, psrr_band (project row) (a) | 40 dB | 39.5; 32.1 (ss_cold) | 33.9; 28.9 (ss_cold) | missed, pending |
 | supply sensitivity, steepest local slope (project row) | 4 %/V | 1.80; 2.86 (ss_cold) | 1.79; 2.75 (ss_cold) | met |
 | each output's capacitance, load removed (project row) (a) | 16 fF | 6.94; 7.52 (ss_cold) | 14.1; 15.3 (ff_hot) | met |
-| code-3 to code-1 ratio, 3 sigma (50 samples, ss_cold; project row) | 3 % | 0.86 | 0.91 | met |
+| code-3 to code-1 ratio, 3 sigma (50 samples, ss_cold; project row) | 3 % | 0.87 | 1.02 | met |
 
 On the schematics the startup row misses at tt: the settle timer is set for the drawn macro's
 slower wiring (signoff/pending, schematic_startup).
 
 ## Curves
 
-The curves below were drawn by `make datasheet` (benches/plots.py) from runs of the receive-only
-macro, before transmit mode, and each title names its run; `make datasheet` was not run on this
-revision (signoff/pending, datasheet_plots), so they show the receive-only macro's figures, not the
-table's.
+The curves below were drawn by `make datasheet` (benches/plots.py) from runs of this revision at
+code 1, receive (hold 0), and each title names its run; the model's curves come from `make model`
+(after `make mc`).
 
 ![Output current against temperature](img/iout_temp.png)
 
 Output current iout0 against temperature at tt, ss_cold and ff_hot (`signoff sim signoff/bowti.toml
-drift --corner tt,ss_cold,ff_hot`, extracted), with the model's I(T) dashed.
+drift --corner tt,ss_cold,ff_hot`, extracted), with the model's I(T) dashed: 9.83 uA at 27 C at tt
+(88.7 ppm/C), 10.87 at ss_cold (189.9 ppm/C), 8.77 at ff_hot (175.4 ppm/C).
 
 ![Output noise](img/noise.png)
 
 Output noise current density of iout0 from 100 Hz to 10 MHz at tt (`signoff sim signoff/bowti.toml
 noise --corner tt`, extracted), with the model's spectrum dashed. Below the filter's pole near
-1 kHz the loop's flicker noise passes (158 pA/rtHz at 100 Hz); above it the output device's own
-noise sets the floor, 1.1 pA/rtHz.
+1 kHz the loop's flicker noise passes (160 pA/rtHz at 100 Hz); above it the output device's own
+noise sets the floor, 1.1 pA/rtHz (1.76 pA/rtHz at 100 kHz).
 
 ![Wake](img/wake.png)
 
 The wake at tt (`signoff sim signoff/bowti.toml wake --corner tt`, extracted): iout0 after the en
 edge, the bypass signal fast, the +-1 % band around the DC current and the instant the bypass
-opens (t_open 2.30 us).
+opens (within 1 % after 1.51 us, t_open 2.32 us).
 
 ![Supply rejection](img/psrr.png)
 
 Supply rejection of iout0 against frequency at tt (`signoff sim signoff/bowti.toml psrr --corner
-tt`, extracted): 37.2 dB at 100 Hz, 24.5 dB at 1 kHz, 21.6 dB at 1 MHz, 12.2 dB at 10 MHz; its
-least below 10 MHz is 12.4 dB near 25 kHz, and above 45 MHz it falls below 0 dB (-6.9 dB at
-100 MHz).
+tt`, extracted): 37.2 dB at 100 Hz, 37.0 dB at 1 kHz, 35.6 dB at 10 and 100 kHz, 33.9 dB at
+300 kHz (the least of the psrr_band row's band, against its 40 dB), 29.8 dB at 1 MHz, 19.1 dB at
+10 MHz and 0.9 dB at 100 MHz. The receive-only macro had 24.5 dB at 1 kHz and 21.6 dB at 1 MHz.
 
 ![Monte Carlo](img/mc.png)
 
 Each sample's average output over 200 mismatch samples at ss, 1.62 V, -40 C (`signoff sim
-crossings/bowti_mc.toml mismatch`, schematic leaves): mean 11.09 uA, sigma 0.68 uA (6.12 %), 9.28 to
-13.47 uA.
+crossings/bowti_mc.toml mismatch`, schematic leaves, code 1): mean 11.25 uA, sigma 0.70 uA
+(6.21 %), 9.58 to 13.44 uA; single outputs 9.55 to 13.51 uA.
 
 ![Layout](img/layout.png)
 
-The drawn top (`make layout`, mag/bowti.tcl over the seven leaves), drawn by KLayout from Magic's GDS.
+The drawn top (`make layout`, mag/bowti.tcl over the eight leaves), drawn by KLayout from Magic's
+GDS: 177.1 x 157.0 um.
 
 ## Spread, wake, supply current and area
 
 - Across process: 8.88 uA (ff_hot) to 11.12 uA (ss_cold) at code 1 on the drawn macro; over codes,
-  6.64 uA (code 0, ff_hot) to 16.66 uA (code 3, ss_cold). Across mismatch, CI's 50 samples at ss,
-  1.62 V, -40 C put every output within 9.22 to 13.17 uA at code 1 (extracted) and, on the
-  schematics, 7.18 to 10.10 uA at code 0 and 14.33 to 20.14 uA at code 3: one sample's code-3
-  output passes 20 uA. `make mc` and `make crossings` were not run on this revision; the
-  receive-only macro's 200 samples gave sigma/mean 6.12 % against the 5 % target. The outputs are
-  not a precision current: a user that needs 10 uA within a few percent must trim.
-- Branch matching: 3 sigma of iout0/iout1 2.01 % and of iout2/iout3 1.71 % in 50 samples at
-  ss_cold (extracted); the code-3 to code-1 ratio within 0.91 % at 3 sigma.
+  6.64 uA (code 0, ff_hot) to 16.66 uA (code 3, ss_cold). Across mismatch at ss, 1.62 V, -40 C
+  (`signoff sim signoff/bowti.toml mismatch --corner ss_cold`, 50 samples, as CI runs it) every
+  output lies within 9.47 to 12.66 uA at code 1, 7.10 to 9.51 uA at code 0 and 14.19 to 18.97 uA
+  at code 3 (extracted); on the schematics 9.59 to 13.51, 7.21 to 10.14 and 14.38 to 20.21 uA,
+  4 of the 200 code-3 outputs above 20 uA. `make mc` (200 samples, schematic leaves): sigma/mean
+  6.21 % against the 5 % target (6.12 % on the receive-only macro), code 1 within 9.55 to 13.51 uA,
+  code 3 up to 20.21 uA (8 of 800 outputs above 20 uA); `make model`'s 10,000-sample estimate
+  5.93 %. `make crossings` at sf, 1.62 V, -40 C (100 samples, extracted): code 1 within 6.58
+  to 9.59 uA, code 0 down to 4.91 uA (6 of 400 outputs below 5 uA). The outputs are not a
+  precision current: a user that needs 10 uA within a few percent must trim.
+- Branch matching: 3 sigma of iout0/iout1 2.34 % and of iout2/iout3 1.75 % in 50 samples at
+  ss_cold (extracted); the code-3 to code-1 ratio within 1.02 % at 3 sigma.
 - Output compliance at code 3: 1.34 V at ss, 1.62 V, -40 C, 1.50 V at tt (drawn mirror).
 - Transmit mode: every code within 0.02 % of (3 + code)/4 times the output's code-1 current; a code
   change reaches 1 % of the new current within 0.63 us of the tx edge, the unchanged outputs stay
@@ -160,5 +165,6 @@ control logic (not built yet), psrr_band (33.9 dB at tt, 28.9 at ss_cold against
 the stretch row at 1 MHz (29.8 dB), the iref sink's headroom (0.071 V against 0.1), the knee at
 ss, -40 C (1.60 V against 1.50), the supply current at ss_cold (139.1 uA against a 130 uA target),
 t_open against its 2 us target, gp's capacitance budget, the wake's shape (the margins step), the
-crossing misses of transmit mode's codes 0 and 3, the schematics' startup miss at tt, the receive-only
-macro's spread and opening step, and these plots.
+spread under mismatch (6.21 % against 5 %), the crossing misses (transmit mode's codes 0 and 3, the
+start from vdd at sf and at ff, 1.62 V, 85 C, t_open at sf, 1.62 V, -40 C), the schematics'
+startup miss at tt and the bypass's opening step, which no bench prints yet.

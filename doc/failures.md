@@ -555,6 +555,13 @@ within 1 % over its last 2 us and the bypass open again. Sample 8 now gives 10.5
 sit about 0.3 % above the operating points' (the filter's slow residual after the bypass opens, the
 same at every code): in sample 1 at sf_cold the ratios moved by 0.08 % at most.
 
+## The model's pairs bench still drew the iref sink at its old size
+
+`make model` on the transmit-mode revision listed MNd and MNo as 20/8: the pairs bench and the
+model's geometry table kept the sink's size from before the core was resized for headroom, while
+bowti_corr draws both 60/4. The estimate then took their mismatch from the wrong area (160 against
+240 um2) and the wrong gm/I. Fix: both carry 60/4; the pairs bench and the report were run again.
+
 ## The planted MNc fault did not match its own LVS
 
 The planted fault that loses a finger of MNc put one strip on xc and entered MNc as 78/8; the

@@ -48,13 +48,13 @@ running current, one Monte Carlo sample a run.
 ss_cold and ff_hot, on the extracted top and leaves, and judges err_pct, the worst
 |model - transistors| / transistors of the mean output from -40 to 85 C, against model_agree (1 %).
 `make model` (`signoff sim signoff/bowti.toml model --corner tt,ss_cold,ff_hot`, then 200 samples of
-its pairs at ss_cold, then `python3 -m model report`; run `make mc` first) gave:
+its pairs at ss_cold, then `python3 -m model report`; run `make mc` first) gave on this revision:
 
 | corner | err_pct | drift, model | drift, transistors (model bench's macro deck) |
 |---|---|---|---|
-| tt | 0.070 % | 130 ppm/C | 123 ppm/C |
-| ss_cold | 0.041 % | 123 ppm/C | 123 ppm/C |
-| ff_hot | 0.112 % | 262 ppm/C | 253 ppm/C |
+| tt | 0.072 % | 89 ppm/C | 89 ppm/C |
+| ss_cold | 0.041 % | 186 ppm/C | 190 ppm/C |
+| ff_hot | 0.112 % | 183 ppm/C | 175 ppm/C |
 
 Pelgrom coefficients from 200 samples of the pairs bench at ss, 1.62 V, -40 C (one device's sigma
 times the square root of its drawn area):
@@ -66,7 +66,7 @@ times the square root of its drawn area):
 | MR | 2 x 2 of 1.2/4 | 3.96 | 8.2 | 0.72 % |
 | MNg | 4 x 4 of 0.57/0.5 | 6.87 | 7.3 | 2.56 % |
 | MNc | 104/8 | 3.27 | 21.6 | 0.23 % |
-| MNd, MNo | 20/8 | 3.13 | 12.6 | 0.44 % |
+| MNd, MNo | 60/4 | 3.10 | 12.6 | 0.35 % |
 | MPb | 2 x 2 of 10/1 | 5.72 | 17.5 | 4.14 % |
 | MPz, MPg | 2 x 2 of 41/1 | 6.61 | 17.6 | 1.66 % |
 | MPcd, MPcm | 40/1 | 6.06 | 18.7 | 2.53 % |
@@ -77,16 +77,16 @@ on the schematic leaves, crossings/bowti_mc.toml):
 
 | figure | model, 10,000 samples | transistors, 200 samples |
 |---|---|---|
-| iout0/iout1, 3 sigma | 1.87 % | 2.00 % |
-| iout2/iout3, 3 sigma | 1.90 % | 1.96 % |
-| sigma/mean of the average output | 5.93 % | 6.12 % |
-| average output, range | 8.46 to 13.50 uA (mean 10.91) | 9.28 to 13.47 uA (mean 11.09) |
+| iout0/iout1, 3 sigma | 1.87 % | 2.01 % |
+| iout2/iout3, 3 sigma | 1.90 % | 2.05 % |
+| sigma/mean of the average output | 5.93 % | 6.21 % |
+| average output, range | 8.62 to 13.75 uA (mean 11.11) | 9.58 to 13.44 uA (mean 11.25) |
 
 The estimate is linear in the coefficients (5.93 %, 2.96 % and 0.59 % at one, one half and one
-tenth of them). The absolute spread is the loop's and the fold's: MPb (the branch's small diode,
+tenth of them, on the receive-only revision's run). The absolute spread is the loop's and the fold's: MPb (the branch's small diode,
 40 um2) sets the most, then the MNg array (short 0.57/0.5 units, A = 6.9 mV um, the worst
 coefficient of the macro) and the fold's PMOS pair MPcd/MPcm. With the same coefficients the model
-gives 5.16 % with MPb at twice its area, 4.83 % with MPcd and MPcm at twice theirs as well, and
+gave, on the receive-only revision, 5.16 % with MPb at twice its area, 4.83 % with MPcd and MPcm at twice theirs as well, and
 4.48 % with the MNg array doubled too: the 5 % design target (open, signoff/pending) wants area in
 those three places, and a larger vbp mirror has already cost the wake once (doc/failures.md).
 
@@ -95,8 +95,8 @@ noise_macro deck, the same analysis as the noise bench):
 
 | frequency | 100 Hz | 1 kHz | 10 kHz | 100 kHz | 1 MHz | 10 MHz |
 |---|---|---|---|---|---|---|
-| model | 153 | 59.8 | 14.0 | 2.01 | 1.16 | 1.11 |
-| transistors | 158 | 61.2 | 13.7 | 1.95 | 1.20 | 1.14 |
+| model | 157 | 59.8 | 12.2 | 1.74 | 1.15 | 1.11 |
+| transistors | 160 | 60.7 | 12.0 | 1.76 | 1.18 | 1.12 |
 
 `make model` checks each figure: the spread and the branch mismatch within 30 % of make mc's, the
 noise within 1.5 dB at every point from 100 Hz to 10 MHz; it exits non-zero where one disagrees or
