@@ -43,9 +43,8 @@ bypass opens within 1.5 us (schematic; the results table gives the extracted fig
 ## Results
 
 The limits are the specification's, with the project's own rows marked. Extracted: the drawn top
-(every leaf and the wires between them from layout), from `signoff run signoff/bowti.toml` run before
-the capacitor on vcp (MPcv) was drawn, and the rows marked (a) from `signoff sim signoff/bowti.toml
-BENCH --corner tt,ss_cold,ff_hot` with it drawn. Schematic: `signoff sim signoff/bowti.toml BENCH
+(every leaf and the wires between them from layout), from `signoff run signoff/bowti.toml` as CI
+runs it on this revision. Schematic: `signoff sim signoff/bowti.toml BENCH
 --corner tt,ss_cold,ff_hot --schematic`. Each cell gives tt, then the worst corner.
 
 | row | limit | schematic: tt; worst | extracted: tt; worst | status |
@@ -53,19 +52,19 @@ BENCH --corner tt,ss_cold,ff_hot` with it drawn. Schematic: `signoff sim signoff
 | output current, typical (tt only) | 9.5 to 10.5 uA | 9.99 | 9.85 | met |
 | output current, every corner | 5 to 20 uA | 9.99; 9.01 (ff_hot), 11.29 (ss_cold) | 9.85; 8.88 (ff_hot), 11.12 (ss_cold) | met |
 | drift, box, -40 to 85 C | 600 ppm/C | 98; 211 (ss_cold) | 89; 190 (ss_cold) | met |
-| wake to 1 % of the DC current, codes 0, 1 and 3 (a) | 2 us | 1.41; 1.88 (ff_hot) | 1.51; 1.71 (ff_hot) | met |
+| wake to 1 % of the DC current, codes 0, 1 and 3 | 2 us | 1.41; 1.88 (ff_hot) | 1.51; 1.71 (ff_hot) | met |
 | mismatch 3 sigma, iout0/iout1, iout2/iout3 (50 samples, ss_cold) | 3 % | 2.22, 2.16 | 2.34, 1.75 | met |
 | every mismatch sample starts (50, ss_cold) | all | all | all | met |
 | supply sensitivity, 1.62 to 1.98 V | 4 %/V | 1.42; 1.99 (ss_cold) | 1.43; 1.98 (ss_cold) | met |
 | output noise at 100 kHz (tt) | 5 pA/rtHz | 1.79 | 1.76 | met |
 | supply current, enabled (tt) | 150 uA | 127.7 | 125.5 | met |
 | supply current, asleep (ff_hot) | 250 nA | 18.4 | 19.8 | met |
-| start-up from either rail and the zero-current state (a) | all start | tt misses (below); ss_cold, ff_hot all | all, every corner | met |
+| start-up from either rail and the zero-current state | all start | tt misses (below); ss_cold, ff_hot all | all, every corner | met |
 | loop gain margin | 3 dB | 8.36; 7.81 (ss_cold) | 8.42; 7.87 (ss_cold) | met |
 | model against transistors, I(T) worst error | 1 % | | 0.072; 0.112 (ff_hot) | met |
 | drift at typical (stretch) | 100 ppm/C | 98 | 89 | met |
-| supply rejection at 1 MHz (stretch) (a) | 40 dB | 35.6; 29.2 (ss_cold) | 29.8; 25.2 (ss_cold) | missed, pending |
-| bypass open after the enable edge, t_open (project row) (a) | 2.5 us | 1.69; 1.75 (ff_hot) | 2.33; 2.39 (ff_hot) | met |
+| supply rejection at 1 MHz (stretch) | 40 dB | 35.6; 29.2 (ss_cold) | 29.8; 25.2 (ss_cold) | missed, pending |
+| bypass open after the enable edge, t_open (project row) | 2.5 us | 1.69; 1.75 (ff_hot) | 2.33; 2.39 (ff_hot) | met |
 | recovery from a 20 us dip to 1.2 V (project row) | 2 us | 1.11; 1.10 (ff_hot) | 1.19; 1.25 (ff_hot) | met |
 | every mismatch sample within 5 to 20 uA (50, ss_cold; project row) | 5 to 20 uA | 9.59 to 13.51 | 9.47 to 12.66 | met |
 | ZTC point of the MNz geometry (project row) | 0.6 to 1.2 V | 0.907; 0.893 to 0.922 | 0.907; 0.893 to 0.922 | met |
@@ -73,15 +72,15 @@ BENCH --corner tt,ss_cold,ff_hot` with it drawn. Schematic: `signoff sim signoff
 | ratio error, each code against (3 + code)/4 times code 1 (project row) | +-1 % | 0.007; 0.020 (ss_cold) | 0.0065; 0.020 (ss_cold) | met |
 | every output at every code (project row) | 5 to 20 uA | 7.47 to 14.93; 6.73 (ff_hot, code 0) to 16.89 (ss_cold, code 3) | 7.37 to 14.74; 6.64 (ff_hot, code 0) to 16.66 (ss_cold, code 3) | met |
 | supply current at codes 0 and 3 (project row) | 150 uA | 127.6; 141.8 (ss_cold) | 125.3; 139.1 (ss_cold) | met |
-| mode change: changed outputs within 1 % of the new current (project row) (a) | 2 us | 0.63; 0.63 | 0.63; 0.63 (ss_cold) | met |
-| mode change: unchanged outputs throughout (project row) (a) | 2 % | 1.34; 1.60 (ff_hot) | 1.48; 1.92 (ff_hot) | met |
-| mode change: unchanged outputs within 1 % (project row) (a) | 2 us | 0.40; 0.41 (ff_hot) | 0.43; 0.45 (ff_hot) | met |
-| mode change: bypass open after the tx edge (project row) (a) | 2.5 us | 1.46; 1.49 (ff_hot) | 1.80; 1.84 (ff_hot) | met |
+| mode change: changed outputs within 1 % of the new current (project row) | 2 us | 0.63; 0.63 | 0.63; 0.63 (ss_cold) | met |
+| mode change: unchanged outputs throughout (project row) | 2 % | 1.34; 1.60 (ff_hot) | 1.48; 1.92 (ff_hot) | met |
+| mode change: unchanged outputs within 1 % (project row) | 2 us | 0.40; 0.41 (ff_hot) | 0.43; 0.45 (ff_hot) | met |
+| mode change: bypass open after the tx edge (project row) | 2.5 us | 1.46; 1.49 (ff_hot) | 1.80; 1.84 (ff_hot) | met |
 | a 10 ns low pulse on en, awake (project row) | 2 % | 0.009; 0.015 (ff_hot) | 0.011; 0.014 (ff_hot) | met |
-| supply step of 10 %, outputs within 1 % (project row) | 5 us | 5.4 ns; 5.4 ns | 6.5 ns; 8.8 ns (ss_cold) | met |
-| supply rejection 10 to 300 kHz, psrr_band (project row) (a) | 40 dB | 39.5; 32.1 (ss_cold) | 33.9; 28.9 (ss_cold) | missed, pending |
+| supply step of 10 %, outputs within 1 % (project row) | 5 us | 5.4 ns; 5.4 ns | 7.0 ns; 23.2 ns (ss_cold) | met |
+| supply rejection 10 to 300 kHz, psrr_band (project row) | 40 dB | 39.5; 32.1 (ss_cold) | 33.9; 28.9 (ss_cold) | missed, pending |
 | supply sensitivity, steepest local slope (project row) | 4 %/V | 1.80; 2.86 (ss_cold) | 1.79; 2.75 (ss_cold) | met |
-| each output's capacitance, load removed (project row) (a) | 16 fF | 6.94; 7.52 (ss_cold) | 14.1; 15.3 (ff_hot) | met |
+| each output's capacitance, load removed (project row) | 16 fF | 6.94; 7.52 (ss_cold) | 14.1; 15.3 (ff_hot) | met |
 | code-3 to code-1 ratio, 3 sigma (50 samples, ss_cold; project row) | 3 % | 0.87 | 1.02 | met |
 
 On the schematics the startup row misses at tt: the settle timer is set for the drawn macro's
@@ -152,7 +151,7 @@ GDS: 177.1 x 157.0 um.
   50 MHz of the control logic's clock (extracted, every corner).
 - Supply current: 125.5 uA enabled at tt, the same at every code within 0.1 uA (139.1 at
   ss_cold); 19.8 nA asleep at ff, 1.98 V, 85 C.
-- Supply: a 10 % step in 10 ns leaves every output within 1 % after 8.8 ns at worst; a 10 ns low
+- Supply: a 10 % step in 10 ns leaves every output within 1 % after 23.2 ns at worst (ss_cold); a 10 ns low
   pulse on en moves them by 0.014 % at worst; the supply knee lies at 1.60 V at ss, -40 C
   (schematic, `signoff sim signoff/bowti_probes.toml knee --corner ss_cold`).
 - Area: 177.1 x 157.0 um, 27,800 um2 (`signoff run signoff/bowti_top.toml`); the eight leaves alone
