@@ -35,16 +35,17 @@ Xdut vdd 0 hold code0_0 code0_1 code1_0 code1_1 code2_0 code2_1 code3_0 code3_1
 
 * --- next stage ---
 * each sel drives one pair of complementary steering inverters in the distribution mirror, holdi one gate
-* in the bypass hold: about 5 fF of gate and 20 fF of wire each
-Choldi holdi 0 25f
-Cs00 sel0_0 0 25f
-Cs01 sel0_1 0 25f
-Cs10 sel1_0 0 25f
-Cs11 sel1_1 0 25f
-Cs20 sel2_0 0 25f
-Cs21 sel2_1 0 25f
-Cs30 sel3_0 0 25f
-Cs31 sel3_1 0 25f
+* in the bypass hold: about 5 fF of gate each, and the wire the drawn top's extraction gives between the
+* leaves (holdi 38.6 fF, which runs beside ena, enb and fast; the sels 16.3 to 23.2 fF)
+Choldi holdi 0 44f
+Cs00 sel0_0 0 28f
+Cs01 sel0_1 0 28f
+Cs10 sel1_0 0 28f
+Cs11 sel1_1 0 28f
+Cs20 sel2_0 0 28f
+Cs21 sel2_1 0 28f
+Cs30 sel3_0 0 28f
+Cs31 sel3_1 0 28f
 
 * --- saved ---
 .save v(in_drv) v(holdi) v(sel0_0) v(sel0_1) v(sel1_0) v(sel1_1) v(sel2_0) v(sel2_1) v(sel3_0) v(sel3_1) i(Vdd)

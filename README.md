@@ -154,7 +154,7 @@ code bit by the ratio error, 60 %), bowti_widlar (loop current against the runni
 running macro's 0.86 %, at most 1.1 %), bowti_casbias (vcp against the running macro's +0.55 mV,
 within -14 to +6 mV), bowti_enbuf (en's wake edge 5.98 ns at ss_cold, at most 9; a 10 ns low pulse
 moves ena and enb 0.03 %; a low sleeps after at least 31.8 ns and fully within 69.0 ns),
-bowti_inbuf (each input to its output 1.84 ns at worst, at most 10; 0.65 nA supply current
+bowti_inbuf (each input to its output 2.05 ns at worst, at most 10, into the drawn top's wire loads; 0.65 nA supply current
 asleep) and bowti_settle (window entry to the bypass opening 1.04 us at worst, at least 0.5; hold's
 fall to the opening 0.41 to 0.44 us, within 0.2 to 0.6). signoff/bowti_top.toml signs off the drawn
 top alone: DRC, LVS against spice/bowti.spice over the leaves (310 devices, 16 ports), and the
