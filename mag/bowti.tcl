@@ -104,6 +104,19 @@ proc column {x y1 y2} {
     stack $x $y2 3 4
 }
 # from a channel column at x across on metal4 to a leaf's pin (leaf, point, metal of the pin)
+# a net from a metal4 landing on one leaf down (or up) to y, across to the channel column at xc, up
+# the column to yc and across to a landing on another leaf; labelled at its foot
+proc channel_net {net src sx sy sa y xc yc dst dx dy da} {
+    pin $src $sx $sy $sa 4
+    lassign [at $src $sx $sy] x1 y1
+    m4 $x1 $y1 $x1 $y $xc $y
+    column $xc $y $yc
+    lassign [at $dst $dx $dy] x3 y3
+    m4 $xc $yc $x3 $yc $x3 $y3
+    pin $dst $dx $dy $da 4
+    name $net metal4 $x1 $y
+}
+
 proc tap {x inst px py a} {
     lassign [at $inst $px $py] gx gy
     stack $x $gy 3 4
@@ -171,27 +184,11 @@ name gp metal4 $x1 $y2
 
 # --- fast: from the foot of the bypass gates' line under the mirror's filter chain and up the
 # channel's right column into bowti_settle (158 um; its neighbours 2 um off or more) ---
-pin xout 22.215 -32.515 1 4
-lassign [at xout 22.215 -32.515] x1 y1
-set y2 [ay xout 0 -38.0]
-m4 $x1 $y1 $x1 $y2 $xfast $y2
-column $xfast $y2 $yfast
-lassign [at xset 113.1 1.3] x3 y3
-m4 $xfast $yfast $x3 $yfast $x3 $y3
-pin xset 113.1 1.3 3 4
-name fast metal4 $x1 $y2
+channel_net fast xout 22.215 -32.515 1 [ay xout 0 -38.0] $xfast $yfast xset 113.1 1.3 3
 
 # --- holdi: the input buffer's first output up beside bowti_casbias, left in the gap over it and up
 # the channel to bowti_settle's hold input ---
-pin xin 4.14 -0.3 2 4
-lassign [at xin 4.14 -0.3] x1 y1
-set y2 [expr {[ay xout 0 -38.685] - 0.8}]
-m4 $x1 $y1 $x1 $y2 $xhold $y2
-column $xhold $y2 $yhold
-lassign [at xset 164.8 7.6] x3 y3
-m4 $xhold $yhold $x3 $yhold $x3 $y3
-pin xset 164.8 7.6 3 4
-name holdi metal4 $x1 $y2
+channel_net holdi xin 4.14 -0.3 2 [expr {[ay xout 0 -38.685] - 0.8}] $xhold $yhold xset 164.8 7.6 3
 
 # --- iref: the mirror's diode column, bowti_corr's sink, bowti_settle's track (the column runs into it) ---
 lassign [at xcor 70.5 35.26] x1 y1
