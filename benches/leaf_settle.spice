@@ -23,6 +23,10 @@ Vena ena 0 PWL(0 0 {ton} 0 {ton+tedge} {vdd})
 Venb enb 0 PWL(0 {vdd} {ton} {vdd} {ton+tedge} 0)
 Iiref iref 0 PWL(0 0 {ton} 0 {ton+tedge} {iref})
 Igp gp 0 PWL(0 0 {ton} 0 {ton+tedge} {iref})
+* vcp (from the corner): at vdd in sleep, at the running macro's level from the wake on, through
+* about the Sooch diode's 1/gm (5/4 at 5 uA)
+Vvcp vcp_drv 0 PWL(0 {vdd} {ton} {vdd} {ton+tedge} {vcp})
+Rvcp vcp_drv vcp 40k
 * hold as the input buffer drives it: a vdd-level edge of 1 ns through the buffer's output resistance
 Vhold hold_drv 0 PWL(0 0 {thr} 0 {thr+tedge} {vdd} {thf} {vdd} {thf+tedge} 0)
 Rhold hold_drv hold 2k
@@ -32,14 +36,14 @@ xmpi iref iref vdd vdd sky130_fd_pr__pfet_01v8 W=30 L=5 nf=1 ad=8.7 as=8.7 pd=60
 xmpg gp gp vdd vdd sky130_fd_pr__pfet_01v8 W=30 L=5 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 m=1
 
 * --- device under test ---
-Xdut vdd 0 iref gp ena enb fast hold bowti_settle
+Xdut vdd 0 iref gp ena enb fast hold vcp bowti_settle
 
 * --- next stage: the bypass column's gates in bowti_outmir ---
 * 23 switches and dummies of 0.42/0.15 and MNb_gp, every gate on fast, contacts on the diode's node
 xbyp iref fast iref 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=24
 
 * --- saved ---
-.save v(ena) v(fast) v(hold) v(xdut.inw) v(xdut.tim) v(xdut.tsh)
+.save v(ena) v(fast) v(hold) v(xdut.inw) v(xdut.tim) v(xdut.tsh) v(xdut.edb)
 
 .control
 tran 2n 8u 0 2n
@@ -49,8 +53,9 @@ let inw = v(xdut.inw)
 let tim = v(xdut.tim)
 let hold = v(hold)
 let tsh = v(xdut.tsh)
+let edb = v(xdut.edb)
 set wr_singlescale
 set wr_vecnames
-wrdata leaf_settle.txt ena inw fast tim tsh hold
+wrdata leaf_settle.txt ena inw fast tim tsh hold edb
 .endc
 .end

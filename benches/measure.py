@@ -1034,6 +1034,54 @@ def bench_glitch(folder):
     return lines, 0
 
 
+# the short lows on en: (file stem, width in ns); each from the settled, awake macro
+SHORT_LOWS = tuple((f"shortlow_{width}", width) for width in (40, 55, 70, 85, 100))
+# a run must last this long after the rising edge, so an error the filter holds is seen
+SHORT_AFTER = 8 * US
+
+
+def bench_shortlow(folder):
+    """A low on en of 40 to 100 ns, then high again: each output's wake from the rising edge to
+    within 1 % of the DC current, judged by the wake row."""
+    vdd = supply()
+    dc = read_point(os.path.join(folder, "shortlow_op.txt"), OUTPUTS)
+    lines = figures("iout_ua", dc, UA)
+    reason = outside(dc, "at the DC operating point with en high")
+    if reason:
+        return halted(lines, reason)
+    status = 0
+    for stem, width in SHORT_LOWS:
+        t, found = read_table(os.path.join(folder, f"{stem}.txt"), ("ven",) + OUTPUTS + ("fast",), "time")
+        fall, rise = pulse(t, found["ven"], vdd, f"{stem}.txt")
+        if abs(rise - fall - width * NS) > 0.5 * NS:
+            raise DataError(f"{stem}.txt: the low lasts {(rise - fall) / NS:g} ns, not {width} ns")
+        if fall - t[0] < 0.5 * US:
+            raise DataError(f"{stem}.txt: less than 0.5 us awake before the low")
+        if t[-1] < rise + SHORT_AFTER:
+            raise DataError(f"{stem}.txt ends {(t[-1] - rise) / US:g} us after the rising edge, "
+                            f"needs {SHORT_AFTER / US:g} us")
+        wake = [settling(t, found[name], rise, value) for name, value in zip(OUTPUTS, dc)]
+        lines += figures("t_wake_us", wake, US)
+        # the worst output's error 2 us after the edge and at the run's end, in % of the DC current
+        errors = [[100 * (float(np.interp(when, t, found[name])) - value) / value
+                   for name, value in zip(OUTPUTS, dc)] for when in (rise + 2 * US, t[-1])]
+        worst = [max(row, key=abs) for row in errors]
+        opened = bypass_opened(t, found["fast"], rise, vdd)
+        closed = segment(t, found["fast"], fall, t[-1])[1].max() > 0.5 * vdd
+        if opened is None:
+            where = "never opened"
+        elif not closed:
+            where = "stayed open (the low did not get through the deglitch)"
+        else:
+            where = f"opened {(opened - rise) / US:.3g} us after the edge"
+        lines.append(f"note: {width} ns low: worst output {worst[0]:+.3g} % at 2 us, {worst[1]:+.3g} % "
+                     f"{(t[-1] - rise) / US:.3g} us after the edge; the bypass {where}")
+        if opened is None:
+            lines.append(f"note: {width} ns low ends awake with fast = 1 (the bypass never opened)")
+            status = 1
+    return lines, status
+
+
 # the supply steps: (name, the supply before, after); en high throughout
 STEPS = (("step_dn", 1.8, 1.62), ("step_up", 1.62, 1.98))
 
@@ -1410,11 +1458,25 @@ def hold_response(t, fast, rise, fall, vdd):
     return up, bypass_opened(t, fast, fall, vdd)
 
 
+def restart_delay(t, ena, edb, vdd):
+    """The restart delay: from the wake (ena's rise through vdd/2) to edb's first fall through vdd/2
+    after it, or None where edb stays high; edb must be high at the wake."""
+    wake = crossing(t, ena, 0.5 * vdd, rising=True)
+    if wake is None:
+        raise DataError(f"leaf_settle.txt: ena never rises through {0.5 * vdd:g} V")
+    if np.interp(wake, t, edb) < 0.5 * vdd:
+        raise DataError("leaf_settle.txt: edb is low at the wake (the restart delay did not restart)")
+    after = t >= wake
+    fall = crossing(t[after], edb[after], 0.5 * vdd, rising=False)
+    return None if fall is None else fall - wake
+
+
 def bench_leaf_settle(folder):
-    """The bypass hold alone: from the window's entry to fast's fall after a wake (hold low), then
-    fast under a hold pulse once the bypass is open, and from hold's fall to the bypass opening."""
+    """The bypass hold alone: from the window's entry to fast's fall after a wake (hold low), the
+    restart delay (the wake to edb's fall), then fast under a hold pulse once the bypass is open, and
+    from hold's fall to the bypass opening."""
     vdd = supply()
-    t, found = read_table(os.path.join(folder, "leaf_settle.txt"), ("ena", "inw", "fast", "hold"), "time")
+    t, found = read_table(os.path.join(folder, "leaf_settle.txt"), ("ena", "inw", "fast", "hold", "edb"), "time")
     rise, fall = hold_pulse(t, found["hold"], vdd)
     # the wake: everything before hold rises
     edge = crossing(t, found["ena"], 0.5 * vdd, rising=True)
@@ -1427,6 +1489,10 @@ def bench_leaf_settle(folder):
     entry, opened = times
     lines = figures("t_entry_us", [entry], US) + figures("t_open_us", [opened], US)
     lines += figures("delay_us", [opened - entry], US)
+    restart = restart_delay(t[wake], found["ena"][wake], found["edb"][wake], vdd)
+    if restart is None:
+        return lines + ["note: edb = 1 from the wake to hold's rise (the restart delay never ran out)"], 1
+    lines += figures("t_restart_us", [restart], US)
     # the hold pulse, with the bypass open before it
     up, reopened = hold_response(t, found["fast"], rise, fall, vdd)
     if up is None:
@@ -1464,6 +1530,7 @@ BENCHES = {
     "ztc": bench_ztc,
     "ratio": bench_ratio,
     "glitch": bench_glitch,
+    "shortlow": bench_shortlow,
     "supplystep": bench_supplystep,
     "modechange": bench_modechange,
     "caps": bench_caps,

@@ -36,7 +36,7 @@ Xout vdd vss iref vcp ena enb fast gp iout0 iout1 iout2 iout3
 + sel0_0 sel0_1 sel1_0 sel1_1 sel2_0 sel2_1 sel3_0 sel3_1 bowti_outmir
 
 * bypass of the filtered gate line
-Xset vdd vss iref gp ena enb fast holdi bowti_settle
+Xset vdd vss iref gp ena enb fast holdi vcp bowti_settle
 
 * inter-block wires: the drawn top's extraction (mag/bowti.tcl, `signoff extract`), each net's added
 * capacitance lumped to vss; this bench opens the loop, so it joins the leaves itself and cannot
@@ -44,10 +44,10 @@ Xset vdd vss iref gp ena enb fast holdi bowti_settle
 Cw_vbp vbp vss 36.3f
 Cw_v1 v1 vss 31.0f
 Cw_vg vg vss 13.2f
-Cw_vcp vcp vss 28.2f
-Cw_iref iref vss 17.1f
-Cw_ena ena vss 30.5f
-Cw_enb enb vss 40.9f
+Cw_vcp vcp vss 42.3f
+Cw_iref iref vss 17.6f
+Cw_ena ena vss 30.7f
+Cw_enb enb vss 44.1f
 
 * loop break: series voltage probe from the driver (v1) to the load (v1w), shunt current probe at v1w
 Vinj v1w v1 DC 0 AC 1

@@ -2,7 +2,7 @@
 # their pins by hand-placed paths and via stacks, as spice/bowti.spice connects them.
 # Run from build/mag: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
 #
-# Floor plan (um, the macro's lower left corner at the origin; 177.1 x 157.0):
+# Floor plan (um, the macro's lower left corner at the origin; 190.1 x 157.0):
 #   bowti_settle along the top, turned over so that its PMOS row (on vdd) faces the mirror, whose gate
 #   line gp leaves its array at the top: gp runs straight up into bowti_settle's track over the array's
 #   top dummy row and a metal3 plate on vdd, and no vss metal crosses gp or the filter chain.
@@ -19,6 +19,9 @@
 #   from one along the top, each with a column down (or up) to every leaf's supply line.
 #   fast (the bypass gates' line, at the mirror's foot) climbs the channel into bowti_settle: the
 #   mirror holds gp's exit at its top and fast at its bottom, so one of them runs round it.
+#   bowti_settle's restart delay (its last devices, at its far end) reaches DW past the other
+#   leaves' left edge: everything is drawn with the other leaves where they were, then moved right by
+#   DW, and the supply straps laid over the whole width.
 
 source [file join [file dirname [info script]] lib paint.tcl]
 begin bowti
@@ -145,7 +148,10 @@ proc vdd_column {x args} {
 }
 
 # --- placement ---
+# W: the macro's width before the move right by DW (bowti_settle's restart delay, 12.82 um past its
+# old end, on the left); the top edge H
 set W 177.065
+set DW 13.0
 set H 157.0
 place bowti_settle xset 176.8 [expr {$H - 9.575}] 180
 place bowti_outmir xout 93.03 82.915
@@ -262,6 +268,15 @@ stack $xvcp $y3 3 4
 m4 $xvcp $y3 $x3 $y3
 stack $x3 $y3 3 4
 name vcp metal3 $xvcp [expr {$y1 - 2}]
+# on to bowti_settle's restart delay source over the mirror's top left: from the mirror's pin up
+# metal3 under the channel's jogs to bowti_settle's PMOS row, then metal4 left and up onto its
+# vcp track (clear of holdi's and fast's jogs, which switch in a mode change)
+set yv [ay xset 0 14.0]
+lassign [at xset 105.5 3.4] x3 y3
+m3 $x1 $y1 $x1 $yv
+stack $x1 $yv 3 4
+m4 $x1 $yv $x3 $yv $x3 $y3
+pin xset 105.5 3.4 3 4
 
 # --- vg: bowti_widlar's loop line over bowti_corr (its gate line) down to bowti_ztc's gate line ---
 pin xwid 64.22 20.65 2 4
@@ -357,11 +372,9 @@ foreach {net x1 y1} $inputs {
     set xpin($net) $x1
 }
 
-# --- supplies: vss on a metal5 strap along the bottom edge and vdd on one along the top; from each a
-# column (up or down) to the leaves' supply lines. No vss metal over gp or the filter chain, no supply
+# --- supplies: vss on a metal5 strap along the bottom edge and vdd on one along the top (laid after
+# the move, at the end); from each a column (up or down) to the leaves' supply lines. No vss metal over gp or the filter chain, no supply
 # over the outputs ---
-rect m5 0 0.2 $W 2.4
-rect m5 0 [expr {$H - 2.4}] $W [expr {$H - 0.2}]
 # vss: bowti_ztc's line; bowti_widlar's line and bowti_settle's pad; bowti_enbuf's and bowti_corr's
 # rings; bowti_casbias's ring; bowti_inbuf's ring and the mirror's bottom line (just under its filter
 # chain's well, never over it)
@@ -395,6 +408,15 @@ foreach k {0 1 2 3} y {-14.025 4.475 22.975 41.475} {
     name iout$k metal4 [expr {$W - 0.1}] [ay xout 0 $y]
     port make [incr n]
 }
+
+# --- everything right by DW; then the supply straps over the new width ---
+box values [u -20] [u -5] [u [expr {$W + 5}]] [u [expr {$H + 5}]]
+select area
+move e [u $DW]
+select clear
+set W [expr {$W + $DW}]
+rect m5 0 0.2 $W 2.4
+rect m5 0 [expr {$H - 2.4}] $W [expr {$H - 0.2}]
 
 # --- check and write: the leaves and their devices are read only here (the top writes only itself) ---
 select top cell

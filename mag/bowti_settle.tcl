@@ -5,19 +5,24 @@
 #   the NMOS row below, gate contacts on top, in signal order so each slow net stays short: the lag
 #   (MNlag), the hi side (MNhx, MNhz, MNn1), the window's sinks dummy | MNh MNd MNl | dummy (one
 #   orientation), the lo side (MNil, MNlx), MNfl, the fast driver (MNfh in series under MNf), the
-#   logic, the timer, the Schmitt trigger, and at the right end the hold timer (MNthd, MNthz, MPcs,
-#   its two inverters); MPct and MPcs (PMOS whose n-wells are held at vss) sit in this row, each in
-#   a well of its own. The PMOS row above in one n-well, gate contacts below, each group over its
-#   NMOS partners ("to" starts a group no left of an NMOS device): MPt, the lag's MPrz and MPlag,
-#   the NOR's series devices, dummy | MPh MPd MPl | dummy, the lo side, the driver (MPf, MPfh), the
-#   timer, the Schmitt trigger, then the hold timer (MPth, MPtsh, the inverters).
+#   logic, the timer, the Schmitt trigger, the hold timer (MNthd, MNthz, MPcs, its two inverters),
+#   and at the right end the restart delay's clear MNtez, its inverter's MNe1 and its capacitor
+#   MPce; MPct, MPcs and MPce (PMOS whose n-wells are held at vss) sit in this row, each in a well
+#   of its own. The PMOS row above in one n-well, gate contacts below, each group over its NMOS
+#   partners ("to" starts a group no left of an NMOS device): MPt, the lag's MPrz and MPlag, the
+#   NOR's series devices, dummy | MPh MPd MPl | dummy, the lo side, the restart delay's source MPte
+#   (0.42/20, in the gap over MNlx and MNfl, its gate on vcp next to the mirror's vcp pin in the
+#   top), the driver (MPf, MPfh), the timer, the Schmitt trigger, the hold timer (MPth, MPtsh, the
+#   inverters), then MPe1. The restart delay's devices beyond the hold timer make the leaf 12.8 um
+#   longer than the other leaves' extent in the top (mag/bowti.tcl widens the macro by that).
 #   Between the rows a channel of metal3 tracks; nets that do not meet share a track end to end, and
 #   the slow nets (hi, lo, fast, tim, ird, nd, tsh) have no neighbour beside them over their length.
 #   Each source or drain strip goes to its track on a metal2 stub; each gate leaves its pad on metal1,
 #   jogs into the gap right of its ring and goes to its track on metal2. A strip on its own row's
 #   supply is bridged to the ring instead, and the rings of a row are joined by metal1 bars.
-#   The hold timer sits at the right end, where the tracks are free: tsh (slow) follows tim on the
-#   bottom track, and iref reaches MPth on a top track of its own. MPt stays on the left: moved
+#   The hold timer sits near the right end, where the tracks are free: tsh (slow) follows tim on the
+#   bottom track, and iref reaches MPth on a top track of its own. te (slow) has the track over the
+#   bottom one, empty elsewhere; edb runs beyond vss's tie, vcp beside sch's left end. MPt stays on the left: moved
 #   beside MPth (tp short, iref on tp's track) it saved 52 um2 but the leaf bench's bypass opened
 #   75 ns later at tt (2.23 us against 2.15; 1.97 on the schematic).
 
@@ -55,10 +60,13 @@ set nrow {
     mnsf  nfet 0.42 0.5  sn sch vdd
     mnsi  nfet 0.42 0.5  - sch schb
     mnthd nfet 1    0.15 - hold tsh
-    mnthz nfet 0.42 0.5  - enb tsh
+    mnthz nfet 0.42 0.5  - edb tsh
     mpcs  pfet 4.5  4    - tsh -
     mnq1  nfet 0.42 0.5  - tsh tshb
     mnq2  nfet 0.42 0.5  - tshb hd
+    mntez nfet 2    0.15 - enb te
+    mne1  nfet 0.42 0.5  - te edb
+    mpce  pfet 8    6.6  - te -
 }
 set prow {
     mpt   pfet 2.5  10   - iref tp
@@ -76,6 +84,7 @@ set prow {
     dp1   pfet 3    5    - - -
     mplz  pfet 0.42 0.5  - ena lo
     mpil  pfet 0.42 0.5  - lo lob
+    mpte  pfet 0.42 20   - vcp te
     to    mnls - - - - -
     mpf   pfet 0.84 0.5  - schb fast
     mpfh  pfet 0.84 0.5  - hd fast
@@ -92,18 +101,19 @@ set prow {
     mptsh pfet 0.42 0.5  tq hold tsh
     mpq1  pfet 0.42 0.5  - tsh tshb
     mpq2  pfet 0.42 0.5  - tshb hd
+    mpe1  pfet 1.26 0.5  - te edb
 }
 # the channel's metal3 tracks, bottom to top, 0.7 apart; nets on one track lie end to end. The
 # slow nets come first, each with an empty track or a net that does not overlap it on either side;
 # iref, which runs from MNlag on the left to MPth on the right, has the top track
 set tracks {
     {hi lo fast tim hx n2 tsh}
-    {}
+    {te}
     {ird schb}
-    {sch outw}
+    {sch outw vcp}
     {nd sn n1}
     {fm vdd sp}
-    {tp vss}
+    {tp vss edb}
     {inw tq}
     {enb}
     {fastb hold}
@@ -270,7 +280,8 @@ reach vdd $xt
 # the tracks: each from its first stub to its last
 foreach net $nets {
     set xs [lsort -real $reach($net)]
-    hwire m3 $track($net) [expr {[lindex $xs 0] - 0.17}] [expr {[lindex $xs end] + 0.17}] 0.34
+    # a net with one stub gets a track of metal3's least area (0.24 um2 at 0.34 wide)
+    hwire m3 $track($net) [expr {[lindex $xs 0] - 0.17}] [expr {max([lindex $xs end] + 0.17, [lindex $xs 0] + 0.55)}] 0.34
     set span($net) [list [lindex $xs 0] [lindex $xs end]]
 }
 # nets that share a track must lie at least 1.2 apart, or they would short
@@ -288,7 +299,7 @@ rect nwell [expr {$xp0 - 0.265}] [expr {$yp - 0.265}] [expr {$xpend + 0.265}] [e
 
 # --- labels: ports in the schematic's order, each on its first via's metal1 pad, then every inner
 # net on its track ---
-set ports {vdd vss iref gp ena enb fast hold}
+set ports {vdd vss iref gp ena enb fast hold vcp}
 set list {}
 foreach net $ports {
     lassign $pad($net) x y

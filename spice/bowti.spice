@@ -31,6 +31,6 @@ Xout vdd vss iref vcp ena enb fast gp iout0 iout1 iout2 iout3
 + sel0_0 sel0_1 sel1_0 sel1_1 sel2_0 sel2_1 sel3_0 sel3_1 bowti_outmir
 
 * bypass of the filtered gate line, held closed while hold = 1
-Xset vdd vss iref gp ena enb fast holdi bowti_settle
+Xset vdd vss iref gp ena enb fast holdi vcp bowti_settle
 
 .ends bowti

@@ -108,6 +108,30 @@ def case_wake(folder, currents=RUN, edge=EDGE, stop=25 * US, opens=1.5 * US, dc=
               [t, ven, *[factor * i for i in outputs], fast])
 
 
+SHORT_WIDTHS = (40, 55, 70, 85, 100)
+
+
+def case_shortlow(folder, currents=RUN, taus=(0.2, 0.3, 0.4, 0.5, 0.6), kicks=(0.5, 0.5, 0.5, 0.5),
+                  frozen=(0.0, 0.0, 0.0, 0.0), widths=SHORT_WIDTHS, after=13 * US, opens=2.2 * US, closes=True):
+    """From the settled state en's driver falls at 1 us for each width (1 ns edges); after its rise
+    output k is its DC current times (1 + kicks[k] exp(-t / tau) + frozen[k]), tau in us a width; fast
+    up with the fall (when closes) and down opens after the rise; the run lasts after the rise."""
+    case_point(folder / "shortlow_op.txt", currents)
+    for width, tau in zip(widths, taus):
+        # the driver's edges start at fall and at rise, 1 ns each: half the supply at +0.5 ns
+        fall, rise = 1 * US, 1 * US + width * 1e-9
+        corners = [0, fall, fall + 1e-9, rise, rise + 1e-9, rise + after]
+        t = np.unique(np.concatenate((np.arange(0, rise + after, 5e-9), corners)))
+        ven = np.interp(t, corners, [1.8, 1.8, 0, 0, 1.8, 1.8])
+        rise += 0.5e-9
+        gap = np.exp(-np.clip(t - rise, 0, None) / (tau * US))
+        outputs = [np.where(t < rise, i, i * (1 + k * gap + f)) for i, k, f in zip(currents, kicks, frozen)]
+        up = np.clip((t - fall) / 1e-9, 0, 1) if closes else np.zeros_like(t)
+        fast = 1.8 * np.minimum(up, np.clip(1 - (t - rise - opens) / 10e-9, 0, 1))
+        write(folder / f"shortlow_{width}.txt", ("time", "ven", "i0", "i1", "i2", "i3", "fast"),
+              [t, ven, *outputs, fast])
+
+
 def case_sleep(folder, currents=RUN, stop=10 * US, fall=2 * US):
     quiet = stop - 2 * US
     # the last 2 us are sampled densely near the end and ramp 20..60 nA: the time-weighted mean is 40 nA
@@ -239,6 +263,7 @@ BENCHES = {
     "mismatch": (case_mismatch, "mismatch.txt", "i2", "started"),
     "brownout": (case_brownout, "brownout.txt", "supply", "t_recover_us"),
     "compliance": (case_compliance, "compliance.txt", "i0", "compliance_v"),
+    "shortlow": (case_shortlow, "shortlow_55.txt", "fast", "t_wake_us"),
 }
 
 
@@ -424,6 +449,64 @@ def test_wake_errors(tmp_path):
     assert result.returncode == 2 and "never rises" in result.stderr
     case_wake(tmp_path)
     assert run("wake", tmp_path, vdd="").returncode == 2
+
+
+def test_shortlow_known_wakes(tmp_path):
+    # each width's outputs 50 % high at the rising edge, decaying with its own tau: tau ln(50) each
+    case_shortlow(tmp_path)
+    result = run("shortlow", tmp_path)
+    assert result.returncode == 0, result.stderr
+    expected = [tau * math.log(50) for tau in (0.2, 0.3, 0.4, 0.5, 0.6) for _ in range(4)]
+    assert figures(result, "t_wake_us") == pytest.approx(expected, rel=2e-3)
+    assert "opened 2.2 us after the edge" in result.stdout
+
+
+def test_shortlow_frozen_error_never_settles(tmp_path):
+    # an error held after the opening: outside 1 % to the run's end, 13 us after the rising edge
+    case_shortlow(tmp_path, frozen=(0.0, 0.015, 0.0, 0.0))
+    result = run("shortlow", tmp_path)
+    wake = figures(result, "t_wake_us")
+    assert [wake[k] for k in range(1, 20, 4)] == pytest.approx([13.0] * 5, rel=1e-3)
+    assert max(wake[k] for k in range(20) if k % 4 != 1) < 3
+
+
+@pytest.mark.parametrize("frozen", [(0.005, -0.008, 0.0, 0.0), (-0.008, 0.005, 0.0, 0.0)])
+def test_shortlow_worst_output_either_order(frozen, tmp_path):
+    # +0.5 % and -0.8 % held: the note names the larger, with its sign, whichever output carries it
+    case_shortlow(tmp_path, frozen=frozen)
+    notes = [line for line in run("shortlow", tmp_path).stdout.splitlines() if line.startswith("note: 40 ns")]
+    assert "-0.8 % 13 us after the edge" in notes[0]
+
+
+def test_shortlow_low_that_passes_nothing(tmp_path):
+    # fast never rose: the bypass stayed open, which is not an opening at the edge
+    case_shortlow(tmp_path, closes=False, kicks=(0, 0, 0, 0))
+    result = run("shortlow", tmp_path)
+    assert result.returncode == 0
+    assert figures(result, "t_wake_us") == [0.0] * 20
+    assert result.stdout.count("stayed open") == 5
+
+
+def test_shortlow_bypass_never_opened_fails(tmp_path):
+    case_shortlow(tmp_path, opens=20 * US)
+    result = run("shortlow", tmp_path)
+    assert result.returncode == 1
+    assert "never opened" in result.stdout
+
+
+def test_shortlow_errors(tmp_path):
+    # a low of the wrong width, a run too short after the edge, a missing width
+    case_shortlow(tmp_path, widths=(40, 55, 70, 85, 90))
+    (tmp_path / "shortlow_90.txt").rename(tmp_path / "shortlow_100.txt")
+    result = run("shortlow", tmp_path)
+    assert result.returncode == 2 and "not 100 ns" in result.stderr
+    case_shortlow(tmp_path, after=6 * US)
+    assert run("shortlow", tmp_path).returncode == 2
+    case_shortlow(tmp_path)
+    (tmp_path / "shortlow_85.txt").unlink()
+    assert run("shortlow", tmp_path).returncode == 2
+    case_shortlow(tmp_path)
+    assert run("shortlow", tmp_path, vdd="").returncode == 2
 
 
 def test_settling_is_zero_when_always_inside():
@@ -1500,10 +1583,12 @@ def hold_trace(t, rise=5e-6, fall=6e-6, vdd=1.8):
 
 
 def case_settle(folder, entries=(1.45e-6,), leaves=(), fall=2.95e-6, vdd=1.8, stop=8e-6,
-                closes=20e-9, reopen=0.3e-6):
+                closes=20e-9, reopen=0.3e-6, restart=2.4e-6, edb_at_wake=True):
     """ena up at 1 us; inw up at each entry and down at each leave (10 ns edges); fast down at fall;
-    hold up from 5 to 6 us, fast up again closes after hold's rise (2 ns edge, None: never) and down
-    reopen after hold's fall (10 ns edge, None: never; negative: before hold falls)."""
+    edb high from the start (low before 1 us where edb_at_wake is false) and down at restart (20 ns
+    edge, None: never); hold up from 5 to 6 us, fast up again closes after hold's rise (2 ns edge,
+    None: never) and down reopen after hold's fall (10 ns edge, None: never; negative: before hold
+    falls)."""
     t = np.linspace(0, stop, 8001)
     ena = vdd * np.clip((t - 1e-6) / 1e-9 + 0.5, 0, 1)
     inw = np.zeros_like(t)
@@ -1516,8 +1601,11 @@ def case_settle(folder, entries=(1.45e-6,), leaves=(), fall=2.95e-6, vdd=1.8, st
         down = np.inf if reopen is None else 6e-6 + reopen
         under = vdd * np.clip((t - 5e-6 - closes) / 2e-9, 0, 1) * np.clip(1 - (t - down) / 10e-9, 0, 1)
         fast = np.maximum(fast, under)
-    write(Path(folder) / "leaf_settle.txt", ("time", "ena", "inw", "fast", "tim", "hold"),
-          [t, ena, inw, fast, np.zeros_like(t), hold_trace(t, vdd=vdd)])
+    edb = np.full_like(t, vdd) if restart is None else vdd * np.clip(1 - (t - restart) / 20e-9 - 0.5, 0, 1)
+    if not edb_at_wake:
+        edb = np.where(t < 1.2e-6, 0.0, edb)
+    write(Path(folder) / "leaf_settle.txt", ("time", "ena", "inw", "fast", "tim", "hold", "edb"),
+          [t, ena, inw, fast, np.zeros_like(t), hold_trace(t, vdd=vdd), edb])
 
 
 def test_settle_known_delay(tmp_path):
@@ -1528,6 +1616,8 @@ def test_settle_known_delay(tmp_path):
     assert figures(result, "t_entry_us") == pytest.approx([0.45], abs=0.002)
     assert figures(result, "t_open_us") == pytest.approx([1.955], abs=0.002)
     assert figures(result, "delay_us") == pytest.approx([1.505], abs=0.002)
+    # edb through vdd/2 at 2.4 us, 1.4 us after the wake
+    assert figures(result, "t_restart_us") == pytest.approx([1.4], abs=0.002)
     # the hold pulse: fast through vdd/2 1 ns into its 2 ns edge, and 5 ns into its 10 ns fall
     assert figures(result, "hold_closes") == [1]
     assert figures(result, "hold_rise_ns") == pytest.approx([21.0], abs=0.5)
@@ -1555,6 +1645,27 @@ def test_settle_bypass_never_opened_fails(tmp_path):
     assert result.returncode == 1
     assert not figures(result, "delay_us")
     assert not figures(result, "hold_delay_us")
+
+
+@pytest.mark.parametrize("restart", [1.9e-6, 3.3e-6])
+def test_settle_restart_delay_known(restart, tmp_path):
+    # shorter or longer than the window's delay: read from the wake, whichever opens the bypass
+    case_settle(tmp_path, restart=restart)
+    assert figures(run("leaf_settle", tmp_path), "t_restart_us") == pytest.approx([restart * 1e6 - 1.0], abs=0.002)
+
+
+def test_settle_restart_delay_that_never_ends_fails(tmp_path):
+    case_settle(tmp_path, restart=None)
+    result = run("leaf_settle", tmp_path)
+    assert result.returncode == 1
+    assert not figures(result, "t_restart_us")
+    assert figures(result, "delay_us") == pytest.approx([1.505], abs=0.002)
+
+
+def test_settle_restart_delay_low_at_the_wake_fails(tmp_path):
+    # edb low at the wake: the delay did not restart, no figure can be read
+    case_settle(tmp_path, edb_at_wake=False)
+    assert run("leaf_settle", tmp_path).returncode == 2
 
 
 def test_settle_opening_without_entry_fails(tmp_path):

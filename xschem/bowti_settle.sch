@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Settle: holds the filter's bypass closed (fast = 1) until the output current has sat inside a window around the diode's for a settling delay, and while hold = 1 and a short delay after it falls} -400 -1160 0 0 0.4 0.4 {}
+T {Settle: holds the filter's bypass closed (fast = 1) until the output current has sat inside a window around the diode's for a settling delay and a restart delay has run since the wake, and while hold = 1 and a short delay after it falls} -400 -1160 0 0 0.4 0.4 {}
 C {iopin.sym} -400 -1080 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 -1050 0 0 {name=p2 lab=vss}
 C {ipin.sym} -400 -1020 0 0 {name=p3 lab=iref}
@@ -13,6 +13,7 @@ C {ipin.sym} -400 -960 0 0 {name=p5 lab=ena}
 C {ipin.sym} -400 -930 0 0 {name=p6 lab=enb}
 C {opin.sym} -400 -900 0 0 {name=p7 lab=fast}
 C {ipin.sym} -400 -870 0 0 {name=p8 lab=hold}
+C {ipin.sym} -400 -840 0 0 {name=p9 lab=vcp}
 T {window: 1 uA copies of the diode (iref) and of the outputs (gp)} -40 -1140 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -1060 0 0 {name=MPd W=3 L=5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 -1060 0 0 {name=l1 lab=ird}
@@ -344,12 +345,12 @@ N 460 580 500 580 {lab=vss}
 C {lab_pin.sym} 500 580 0 1 {name=l212 lab=vss}
 T {1/0.15: clears the short delay at once while hold = 1 (fast rises within ns)} 520 560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 440 680 0 0 {name=MNthz W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 680 0 0 {name=l213 lab=enb}
+C {lab_pin.sym} 420 680 0 0 {name=l213 lab=edb}
 C {lab_pin.sym} 460 650 0 1 {name=l214 lab=tsh}
 C {lab_pin.sym} 460 710 0 1 {name=l215 lab=vss}
 N 460 680 500 680 {lab=vss}
 C {lab_pin.sym} 500 680 0 1 {name=l216 lab=vss}
-T {0.42/0.5: tsh to vss in sleep, where MPth is off (no floating inverter input)} 520 660 0 0 0.2 0.2 {}
+T {0.42/0.5: tsh to vss in sleep and until the restart delay ran out (edb = 1), where MPth is off or must not yet count} 520 660 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 880 580 0 0 {name=MPcs W=4.5 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 860 580 0 0 {name=l217 lab=tsh}
 C {lab_pin.sym} 900 550 0 1 {name=l218 lab=vss}
@@ -399,3 +400,39 @@ C {lab_pin.sym} 460 850 0 1 {name=l243 lab=fl}
 N 460 820 500 820 {lab=vss}
 C {lab_pin.sym} 500 820 0 1 {name=l244 lab=vss}
 T {0.42/0.5: pull-down switch in series with MNf, on once the short delay ran out} 520 800 0 0 0.2 0.2 {}
+T {restart delay: after every wake, however short the sleep before it, the short delay (and so the bypass) waits until the loop has restarted and settled; timed on a copy of the loop's own current from the wake edge, not from the window's entry, which comes early when gp was left near its level} -40 940 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1020 0 0 {name=MPte W=0.42 L=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -20 1020 0 0 {name=l245 lab=vcp}
+C {lab_pin.sym} 20 990 0 1 {name=l246 lab=vdd}
+C {lab_pin.sym} 20 1050 0 1 {name=l247 lab=te}
+N 20 1020 60 1020 {lab=vdd}
+C {lab_pin.sym} 60 1020 0 1 {name=l248 lab=vdd}
+T {0.42/20: a copy of the Sooch diode MPs (vcp, the loop's current) about 1/40 of its 5 uA: charges te after the wake; vcp stays at vdd until the loop runs, and every corner's loop current is alike, so the delay is too} 80 1000 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 440 1020 0 0 {name=MNtez W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 1020 0 0 {name=l249 lab=enb}
+C {lab_pin.sym} 460 990 0 1 {name=l250 lab=te}
+C {lab_pin.sym} 460 1050 0 1 {name=l251 lab=vss}
+N 460 1020 500 1020 {lab=vss}
+C {lab_pin.sym} 500 1020 0 1 {name=l252 lab=vss}
+T {2/0.15: empties te within a few ns of enb rising, so a sleep that gets through the deglitch at all restarts the whole delay (the loop's own sleep switches are 1/0.15)} 520 1000 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 880 1020 0 0 {name=MPce W=8 L=6.6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 860 1020 0 0 {name=l253 lab=te}
+C {lab_pin.sym} 900 990 0 1 {name=l254 lab=vss}
+C {lab_pin.sym} 900 1050 0 1 {name=l255 lab=vss}
+N 900 1020 940 1020 {lab=vss}
+C {lab_pin.sym} 940 1020 0 1 {name=l256 lab=vss}
+T {8/6.6: the delay's capacitor, as MPct (gate over an n-well at vss, about 0.45 pF): the bypass opens 2.2 to 2.3 us after en's edge on the drawn macro, past the loop's restart at ff_hot and inside t_open's 2.5 us} 960 1000 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1320 1020 0 0 {name=MPe1 W=1.26 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1300 1020 0 0 {name=l257 lab=te}
+C {lab_pin.sym} 1340 990 0 1 {name=l258 lab=vdd}
+C {lab_pin.sym} 1340 1050 0 1 {name=l259 lab=edb}
+N 1340 1020 1380 1020 {lab=vdd}
+C {lab_pin.sym} 1380 1020 0 1 {name=l260 lab=vdd}
+T {1.26/0.5: inverter on te, three times the NMOS so its threshold rises with the supply, as the loop's restart lengthens at ff_hot; more would stretch the delay at slow NMOS, fast PMOS past t_open's row} 1400 1000 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1760 1020 0 0 {name=MNe1 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1740 1020 0 0 {name=l261 lab=te}
+C {lab_pin.sym} 1780 990 0 1 {name=l262 lab=edb}
+C {lab_pin.sym} 1780 1050 0 1 {name=l263 lab=vss}
+N 1780 1020 1820 1020 {lab=vss}
+C {lab_pin.sym} 1820 1020 0 1 {name=l264 lab=vss}
+T {0.42/0.5: inverter, edb = 1 while te is below its threshold} 1840 1000 0 0 0.2 0.2 {}

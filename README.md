@@ -28,7 +28,7 @@ nfet_01v8 and pfet_01v8 only: no resistor, no capacitor device, no bipolar devic
         v        v
  [bowti_corr: MNc 104/8, fold, cascoded sink] -- iref --> [bowti_outmir: diode =chain=> gp, 4 x 6 quarters] --> iout0..3
                                                    ^ vcp        ^ fast    | gp     ^ sel: steering pairs
- [bowti_casbias: Sooch diode MPs, start-up injector]   [bowti_settle: window, delays, hold] <-- iref, gp, holdi
+ [bowti_casbias: Sooch diode MPs, start-up injector]   [bowti_settle: window, delays, hold] <-- iref, gp, holdi, vcp
 ```
 
 The loop settles where two NMOS characteristics cross: the diode MNz (weak inversion, v1) and the
@@ -63,7 +63,12 @@ copy of the diode's; once inside, a delay (a PMOS capacitor charged by a copy of
 trigger) lets the loop settle, then fast falls slowly so the switches give their charge back to
 the diode. Leaving the window clears the delay at once. While hold = 1 fast stays 1; when hold
 falls a short delay (about 0.4 us) covers the steering step's last part and the bypass opens,
-without the long window-entry delay.
+without the long window-entry delay. After every wake the short delay also waits for a restart
+delay, a PMOS capacitor charged from en's edge by a copy of the Sooch diode's current (vcp, the
+loop's own current) and emptied whenever enb rises. So the bypass opens only once the loop has
+restarted and settled, whatever state the sleep before left gp in: a low on en that gets through
+the deglitch but leaves gp near its level lets the window be entered at once, and without this
+delay the bypass opened during the loop's restart tail.
 
 doc/ztc.md gives the ZTC table and the R9 go/no-go, doc/design_review.rst the review findings
 and the run that answers each, doc/noise.md the noise by device, doc/crossings.md the skewed
@@ -78,7 +83,7 @@ corners and doc/failures.md what failed on the way.
 | bowti_casbias | vdd vss v1 vbp vcp ena enb |
 | bowti_corr | vdd vss v1 vg vcp iref ena enb (vg and vcp: its cascode gates; vgo, the iref sink's cascode level, inside) |
 | bowti_outmir | vdd vss iref vcp ena enb fast gp iout0 iout1 iout2 iout3 sel0_0 sel0_1 sel1_0 sel1_1 sel2_0 sel2_1 sel3_0 sel3_1 (fast: the bypass; gp: the filtered line, for bowti_settle's copies; selk_j: code bit j of output k) |
-| bowti_settle | vdd vss iref gp ena enb fast hold |
+| bowti_settle | vdd vss iref gp ena enb fast hold vcp (vcp: the Sooch level, whose copy times the restart delay) |
 
 ## Results
 

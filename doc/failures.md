@@ -641,3 +641,44 @@ run ends 2.0 % above the zero-current run, and the wake at ff_hot takes 1.88 us
 which is what is signed off, starts at every corner and wakes in 1.71 us at worst. The fixed
 delay cannot sit far from both the loop's settling and the 2.5 us row; a timer that follows the
 loop's own settling, or a shorter fast wire on the top, is the margins step's.
+
+## A low on en of 40 to 85 ns opened the bypass before the loop had settled
+
+From the settled macro, a low on en that gets through the deglitch but is too short to sleep fully
+left gp near its level, while the loop's nodes and iref went to their sleep rails within
+nanoseconds. On the rising edge the loop restarted with its start-up overshoot, and gp followed
+iref through the closed bypass. bowti_settle's window, which compares the output copy on gp with a
+lagged copy of the same diode, was entered at once. After a full sleep the window is entered only
+once gp has come down from vdd. The window's delay then opened the bypass during the loop's
+restart tail. The new shortlow bench (lows of 40 to 100 ns, 12 us after the rising edge, wake_short
+row) read this on the drawn macro (`signoff sim signoff/bowti.toml shortlow --corner tt,ss_cold,ff_hot`):
+
+- tt: a 55 ns low opened the bypass 1.72 us after the edge, and the outputs stayed +1.2 % off 13 us
+  later.
+- ff_hot: a 40 ns low opened it at 1.81 us, with +2.05 % at 2 us and +1.68 % at 13 us.
+- ss_cold: passed.
+
+Attempts, each run on the schematics at the three corners with the shortlow and wake benches:
+
+1. A second delay from the wake edge, on a copy of iref. The bypass then opened after
+   1.87 us (short low) against 2.53 us (full wake). iref overshoots after a short low and is held
+   up by gp's charge after a full sleep, so its copy times the two cases differently.
+2. The same delay on a copy of the loop's vbp (0.42/5). It was consistent between short and full
+   wakes, 7.9 us before rescaling, but its corners spread 1.5 to 1. A stack of 0.42/1 copies
+   tracked the loop, but the start-up injector's pull on vbp advanced it by up to 0.86 us at
+   ff_hot, and ff_hot failed.
+3. A copy of the Sooch diode's vcp (L 4, MPs's own length): the pull was smaller. A capacitor to
+   vdd lost its value near vdd - |Vtp| at ss_cold, so the capacitor went over an n-well at vss, as
+   MPct's does.
+
+Fix: the restart delay (MPte 0.42/20 on vcp, MPce 8/6.6, cleared by a 2/0.15 device whenever enb
+rises, an inverter with a PMOS four times its NMOS). Its output edb holds the short delay's
+capacitor empty, in place of enb, so after every wake the short delay and the bypass wait for it
+as well as for the window.
+
+On the drawn macro every low opens the bypass 2.23 to 2.35 us after the edge. The outputs are
+within 0.48 % 13 us after it, and wake_short is met at every corner: 1.52 / 1.39 / 1.72 us at
+tt / ss_cold / ff_hot. t_open is 2.35 / 2.39 / 2.36 us.
+
+The devices sit at bowti_settle's far end. The leaf and the macro grow by 15.4 um (192.5 x 157.0
+um): there was no room in its rows, and a separate leaf would have added a block.
