@@ -35,6 +35,9 @@ Xmpc_3 0 vcp s3 vdd sky130_fd_pr__pfet_01v8 W=80 L=0.5 nf=1 ad=23.2 as=23.2 pd=1
 Xmpzc 0 vcp sz vdd sky130_fd_pr__pfet_01v8 W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=1
 Xmpgc 0 vcp sg vdd sky130_fd_pr__pfet_01v8 W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=1
 Xmpcmc 0 vcp sc vdd sky130_fd_pr__pfet_01v8 W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=1
+* and bowti_settle's restart delay source MPte 0.42/20, not a cascode: source on vdd, its drain te
+* charged to vdd once the delay has run, so it carries no current
+Xmpte vdd vcp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1
 Rin vdd sin 62k
 R0 vdd s0 62k
 R1 vdd s1 62k

@@ -40,11 +40,14 @@ Xl3 ld3 vdd 0 load
 * high: PMOS gate nets, cascode and mirror gates, the filtered line and its chain
 .ic v(xdut.vbp)={hi*vdd} v(xdut.vcp)={hi*vdd} v(xdut.iref)={hi*vdd} v(xdut.xcor.vpc)={hi*vdd}
 .ic v(xdut.gp)={hi*vdd} v(xdut.xset.lo)={hi*vdd} v(xdut.xset.tim)={hi*vdd} v(xdut.xset.tp)={hi*vdd} v(xdut.xset.ird)={hi*vdd}
+.ic v(xdut.xset.te)={hi*vdd}
 .ic v(xdut.xout.r[1])={hi*vdd} v(xdut.xout.r[2])={hi*vdd} v(xdut.xout.r[3])={hi*vdd} v(xdut.xout.r[4])={hi*vdd} v(xdut.xout.r[5])={hi*vdd} v(xdut.xout.r[6])={hi*vdd} v(xdut.xout.r[7])={hi*vdd} v(xdut.xout.r[8])={hi*vdd} v(xdut.xout.r[9])={hi*vdd} v(xdut.xout.r[10])={hi*vdd} v(xdut.xout.r[11])={hi*vdd} v(xdut.xout.r[12])={hi*vdd} v(xdut.xout.r[13])={hi*vdd} v(xdut.xout.r[14])={hi*vdd} v(xdut.xout.r[15])={hi*vdd} v(xdut.xout.r[16])={hi*vdd} v(xdut.xout.r[17])={hi*vdd} v(xdut.xout.r[18])={hi*vdd} v(xdut.xout.r[19])={hi*vdd} v(xdut.xout.r[20])={hi*vdd} v(xdut.xout.r[21])={hi*vdd} v(xdut.xout.r[22])={hi*vdd} v(xdut.xout.r[23])={hi*vdd}
 * low: NMOS gate nets
 .ic v(xdut.v1)={lo*vdd} v(xdut.vg)={lo*vdd} v(xdut.xcor.vnd)={lo*vdd} v(xdut.xcas.nsd)={lo*vdd}
-* low: the bypass open (fast low) with the timer timed out (tim high) is the worst case
+* low: the bypass open (fast low) with the timer and the restart delay timed out (tim and te high)
+* is the worst case
 .ic v(xdut.fast)={lo*vdd} v(xdut.xset.nd)={lo*vdd} v(xdut.xset.hi)={lo*vdd} v(xdut.xset.fastb)={lo*vdd}
+.ic v(xdut.xset.edb)={lo*vdd}
 
 * --- saved ---
 .save i(vs0) i(vs1) i(vs2) i(vs3) v(xdut.fast)

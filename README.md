@@ -97,48 +97,51 @@ curves.
 
 | row | limit | schematic: tt; worst | extracted: tt; worst | status |
 |---|---|---|---|---|
-| output current, typical (tt only) | 9.5 to 10.5 uA | 9.99 | 9.85 | met |
-| output current, every corner | 5 to 20 uA | 9.99; 9.01 (ff_hot), 11.29 (ss_cold) | 9.85; 8.88 (ff_hot), 11.12 (ss_cold) | met |
+| output current, typical (tt only) | 9.5 to 10.5 uA | 9.98 | 9.84 | met |
+| output current, every corner | 5 to 20 uA | 9.98; 9.00 (ff_hot), 11.28 (ss_cold) | 9.84; 8.87 (ff_hot), 11.12 (ss_cold) | met |
 | drift, box, -40 to 85 C | 600 ppm/C | 98; 211 (ss_cold) | 89; 190 (ss_cold) | met |
-| wake to 1 % of the DC current, codes 0, 1 and 3 | 2 us | 1.41; 1.88 (ff_hot) | 1.51; 1.71 (ff_hot) | met |
-| mismatch 3 sigma, iout0/iout1, iout2/iout3 (50 samples, ss_cold) | 3 % | 2.22, 2.16 | 2.34, 1.75 | met |
+| wake to 1 % of the DC current, codes 0, 1 and 3 | 2 us | 1.41; 1.60 (ff_hot) | 1.53; 1.71 (ff_hot) | met |
+| mismatch 3 sigma, iout0/iout1, iout2/iout3 (50 samples, ss_cold) | 3 % | 2.22, 2.16 | 2.27, 2.17 | met |
 | every mismatch sample starts (50, ss_cold) | all | all | all | met |
 | supply sensitivity, 1.62 to 1.98 V | 4 %/V | 1.42; 1.99 (ss_cold) | 1.43; 1.98 (ss_cold) | met |
 | output noise at 100 kHz (tt) | 5 pA/rtHz | 1.79 | 1.76 | met |
-| supply current, enabled (tt) | 150 uA | 127.7 | 125.5 | met |
+| supply current, enabled (tt) | 150 uA | 127.7 | 125.4 | met |
 | supply current, asleep (ff_hot) | 250 nA | 18.4 | 19.8 | met |
 | start-up from either rail and the zero-current state | all start | tt misses (below); ss_cold, ff_hot all | all, every corner | met |
 | loop gain margin | 3 dB | 8.36; 7.81 (ss_cold) | 8.42; 7.87 (ss_cold) | met |
 | model against transistors, I(T) worst error | 1 % | | 0.072; 0.112 (ff_hot) | met |
 | drift at typical (stretch) | 100 ppm/C | 98 | 89 | met |
-| supply rejection at 1 MHz (stretch) | 40 dB | 35.6; 29.2 (ss_cold) | 29.8; 25.2 (ss_cold) | missed, pending |
-| bypass open after the enable edge, t_open (project row) | 2.5 us | 1.69; 1.75 (ff_hot) | 2.33; 2.39 (ff_hot) | met |
+| supply rejection at 1 MHz (stretch) | 40 dB | 35.4; 29.1 (ss_cold) | 29.6; 25.1 (ss_cold) | missed, pending |
+| bypass open after the enable edge, t_open (project row) | 2.5 us | 1.83; 1.86 (ss_cold) | 2.34; 2.43 (ss_cold) | met |
+| wake after a low on en of 40, 55, 70, 85 or 100 ns, to 1 % of the DC current (project row) | 2 us | 1.41; 1.86 (ff_hot) | 1.52; 1.72 (ff_hot) | met |
 | recovery from a 20 us dip to 1.2 V (project row) | 2 us | 1.11; 1.10 (ff_hot) | 1.19; 1.25 (ff_hot) | met |
-| every mismatch sample within 5 to 20 uA (50, ss_cold; project row) | 5 to 20 uA | 9.59 to 13.51 | 9.47 to 12.66 | met |
+| every mismatch sample within 5 to 20 uA (50, ss_cold; project row) | 5 to 20 uA | 9.58 to 13.49 | 9.86 to 13.10 | met |
 | ZTC point of the MNz geometry (project row) | 0.6 to 1.2 V | 0.907; 0.893 to 0.922 | 0.907; 0.893 to 0.922 | met |
 | vg's steepest slope (project row) | -0.183 to -0.051 mV/K | -0.117; -0.082 (ss_cold) | -0.118; -0.082 (ss_cold) | met |
 | ratio error, each code against (3 + code)/4 times code 1 (project row) | +-1 % | 0.007; 0.020 (ss_cold) | 0.0065; 0.020 (ss_cold) | met |
 | every output at every code (project row) | 5 to 20 uA | 7.47 to 14.93; 6.73 (ff_hot, code 0) to 16.89 (ss_cold, code 3) | 7.37 to 14.74; 6.64 (ff_hot, code 0) to 16.66 (ss_cold, code 3) | met |
 | supply current at codes 0 and 3 (project row) | 150 uA | 127.6; 141.8 (ss_cold) | 125.3; 139.1 (ss_cold) | met |
 | mode change: changed outputs within 1 % of the new current (project row) | 2 us | 0.63; 0.63 | 0.63; 0.63 (ss_cold) | met |
-| mode change: unchanged outputs throughout (project row) | 2 % | 1.34; 1.60 (ff_hot) | 1.48; 1.92 (ff_hot) | met |
-| mode change: unchanged outputs within 1 % (project row) | 2 us | 0.40; 0.41 (ff_hot) | 0.43; 0.45 (ff_hot) | met |
-| mode change: bypass open after the tx edge (project row) | 2.5 us | 1.46; 1.49 (ff_hot) | 1.80; 1.84 (ff_hot) | met |
-| a 10 ns low pulse on en, awake (project row) | 2 % | 0.009; 0.015 (ff_hot) | 0.011; 0.014 (ff_hot) | met |
-| supply step of 10 %, outputs within 1 % (project row) | 5 us | 5.4 ns; 5.4 ns | 7.0 ns; 23.2 ns (ss_cold) | met |
+| mode change: unchanged outputs throughout (project row) | 2 % | 1.34; 1.60 (ff_hot) | 1.47; 1.95 (ff_hot) | met |
+| mode change: unchanged outputs within 1 % (project row) | 2 us | 0.40; 0.41 (ff_hot) | 0.44; 0.45 (ff_hot) | met |
+| mode change: bypass open after the tx edge (project row) | 2.5 us | 1.46; 1.49 (ff_hot) | 1.81; 1.84 (ff_hot) | met |
+| a 10 ns low pulse on en, awake (project row) | 2 % | 0.009; 0.015 (ff_hot) | 0.011; 0.013 (ff_hot) | met |
+| supply step of 10 %, outputs within 1 % (project row) | 5 us | 5.4 ns; 5.4 ns | 7.0 ns; 27.9 ns (ss_cold) | met |
 | supply rejection 10 to 300 kHz, psrr_band (project row) | 40 dB | 39.5; 32.1 (ss_cold) | 33.9; 28.9 (ss_cold) | missed, pending |
 | supply sensitivity, steepest local slope (project row) | 4 %/V | 1.80; 2.86 (ss_cold) | 1.79; 2.75 (ss_cold) | met |
 | each output's capacitance, load removed (project row) | 16 fF | 6.94; 7.52 (ss_cold) | 14.1; 15.3 (ff_hot) | met |
-| code-3 to code-1 ratio, 3 sigma (50 samples, ss_cold; project row) | 3 % | 0.87 | 1.02 | met |
+| code-3 to code-1 ratio, 3 sigma (50 samples, ss_cold; project row) | 3 % | 0.95 | 0.92 | met |
 
-On the schematics the settle timer, set for the drawn leaves' slower wiring, opens the bypass
-earlier: the start from every net at vdd at tt then ends 2.0 % above the zero-current run (the startup row
-missed on the schematic) and the wake at ff_hot takes 1.88 us; on the drawn, extracted macro, which
-is what is signed off, both hold (signoff/pending, schematic_startup; doc/failures.md).
+On the schematics the settle timer, set for the drawn leaves' slower wiring, runs out earlier: the
+start from every net at vdd at tt, which starts with the restart delay timed out as well, opens the
+bypass 0.97 us after the start and ends 2.19 % above the zero-current run (the startup row missed on
+the schematic); on the drawn, extracted macro, which is what is signed off, it holds
+(signoff/pending, schematic_startup; doc/failures.md).
 
-That run caught its three planted faults: a via left out of the MNg array; a lost finger of the
-correction device MNc (7.40 uA at tt); the settle timer's current source a sixth of its width
-(t_open 4.38 us at tt). The five rows of the control logic (bowti_ctrl, not yet built), psrr_band
+That run caught its four planted faults: a via left out of the MNg array (12.96 uA at tt); a lost
+finger of the correction device MNc (7.40 uA at tt); the settle timer's current source a sixth of
+its width (t_open 4.37 us at tt); the restart delay's source five times too wide (wake_short 12.9 us
+at tt and ff_hot, the outputs held 1.2 and 1.8 % off). The five rows of the control logic (bowti_ctrl, not yet built), psrr_band
 and the stretch row at 1 MHz are on signoff/pending; with them listed, the run ends SIGNOFF OPEN.
 
 The device probes (`signoff run signoff/bowti_probes.toml`, schematic leaves at tt, ss_cold, ss at
@@ -160,23 +163,30 @@ running macro's 0.86 %, at most 1.1 %), bowti_casbias (vcp against the running m
 within -14 to +6 mV), bowti_enbuf (en's wake edge 5.98 ns at ss_cold, at most 9; a 10 ns low pulse
 moves ena and enb 0.03 %; a low sleeps after at least 31.8 ns and fully within 69.0 ns),
 bowti_inbuf (each input to its output 2.05 ns at worst, at most 10, into the drawn top's wire loads; 0.65 nA supply current
-asleep) and bowti_settle (window entry to the bypass opening 1.04 us at worst, at least 0.5; hold's
-fall to the opening 0.41 to 0.44 us, within 0.2 to 0.6). signoff/bowti_top.toml signs off the drawn
-top alone: DRC, LVS against spice/bowti.spice over the leaves (310 devices, 16 ports), and the
-output current at every corner on the extracted macro (9.85, 11.12 and 8.88 uA).
+asleep) and bowti_settle (window entry to the bypass opening 1.64 us at worst, at least 0.5, the
+restart delay now the later of the two in the leaf bench, which prints it: 1.68 to 2.10 us from the
+wake; hold's fall to the opening 0.41 to 0.44 us, within 0.2 to 0.6). signoff/bowti_top.toml signs off the drawn
+top alone: DRC, LVS against spice/bowti.spice over the leaves (326 devices and 177 nets as netgen
+counts them, 16 ports), and the output current at every corner on the extracted macro (9.84, 11.12
+and 8.87 uA).
 
-Area (`signoff run signoff/bowti_top.toml`): the top 177.1 x 157.0 um, 27,800 um2 (the receive-only
-top 32,408 um2); the leaves 22,931 um2: bowti_outmir 7,123, bowti_widlar 4,937, bowti_settle 4,577,
-bowti_corr 3,363, bowti_casbias 1,731, bowti_ztc 772, bowti_inbuf 240, bowti_enbuf 189.
+Area (`signoff run signoff/bowti_top.toml`): the top 190.1 x 157.0 um, 29,840 um2 (the receive-only
+top 32,408 um2); the leaves 23,262 um2: bowti_outmir 7,123, bowti_widlar 4,937, bowti_settle 4,909,
+bowti_corr 3,363, bowti_casbias 1,731, bowti_ztc 772, bowti_inbuf 240, bowti_enbuf 189. The restart
+delay's devices lengthen bowti_settle by 12.8 um beyond the other leaves' extent, so the macro is
+13.0 um wider than before, with that strip under bowti_settle's end empty.
 
 The skewed corners and the mismatch spread are run outside CI (`make crossings`, `make mc`;
-doc/crossings.md, doc/design_review.rst). On this revision `make mc` (200 samples at ss, 1.62 V,
--40 C, schematic leaves) gave sigma/mean 6.21 % against the 5 % target, the branches 2.01 and 2.05 %
-at 3 sigma, and at code 3 8 of the 800 outputs above 20 uA (20.21 uA at most); `make crossings`
-(extracted) missed the start from every net at vdd at sf, 1.8 V, 27 C and at ff, 1.62 V, 85 C,
-t_open at sf, 1.62 V, -40 C (2.69 us) and, at code 0 there, 6 of 400 outputs below 5 uA (4.91 uA
-at least). signoff/pending lists every row and design target not met, with its best figure, its
-reason and where its attempts are recorded.
+doc/crossings.md, doc/design_review.rst). On the revision before the restart delay `make mc` (200
+samples at ss, 1.62 V, -40 C, schematic leaves) gave sigma/mean 6.21 % against the 5 % target, the
+branches 2.01 and 2.05 % at 3 sigma, and at code 3 8 of the 800 outputs above 20 uA (20.21 uA at
+most); `make crossings` (extracted) missed the start from every net at vdd at sf, 1.8 V, 27 C and at
+ff, 1.62 V, 85 C, t_open at sf, 1.62 V, -40 C and, at code 0 there, 6 of 400 outputs below 5 uA
+(4.91 uA at least). On this revision the crossings' wake and startup benches were run again
+(`signoff sim crossings/bowti_crossings.toml wake startup --corner sf,fs,ff_low,sf_cold`,
+extracted): the same misses, t_open 2.71 us at sf, 1.62 V, -40 C and 2.50 us (met) at sf, 1.8 V,
+27 C; the rest of `make crossings` and `make mc` were not. signoff/pending lists every row and
+design target not met, with its best figure, its reason and where its attempts are recorded.
 
 ## Use
 
@@ -226,4 +236,6 @@ plate on vdd, and no vss metal crosses gp or the filter chain; vss and vdd come 
 along the bottom and top edges. signoff/bowti_top.toml signs it off alone (DRC, LVS against
 spice/bowti.spice over the leaves' schematics, extraction, and the every-corner output current on
 the extracted macro); signoff/bowti.toml simulates its extraction in every bench. The top is
-177.1 x 157.0 um (27,800 um2; the receive-only top was 164.45 x 197.07 um, 32,408 um2).
+190.1 x 157.0 um (29,840 um2; the receive-only top was 164.45 x 197.07 um, 32,408 um2):
+bowti_settle's restart delay at its far end reaches 12.8 um past the other leaves, over an empty
+strip on the left edge.

@@ -49,48 +49,60 @@ runs it on this revision. Schematic: `signoff sim signoff/bowti.toml BENCH
 
 | row | limit | schematic: tt; worst | extracted: tt; worst | status |
 |---|---|---|---|---|
-| output current, typical (tt only) | 9.5 to 10.5 uA | 9.99 | 9.85 | met |
-| output current, every corner | 5 to 20 uA | 9.99; 9.01 (ff_hot), 11.29 (ss_cold) | 9.85; 8.88 (ff_hot), 11.12 (ss_cold) | met |
+| output current, typical (tt only) | 9.5 to 10.5 uA | 9.98 | 9.84 | met |
+| output current, every corner | 5 to 20 uA | 9.98; 9.00 (ff_hot), 11.28 (ss_cold) | 9.84; 8.87 (ff_hot), 11.12 (ss_cold) | met |
 | drift, box, -40 to 85 C | 600 ppm/C | 98; 211 (ss_cold) | 89; 190 (ss_cold) | met |
-| wake to 1 % of the DC current, codes 0, 1 and 3 | 2 us | 1.41; 1.88 (ff_hot) | 1.51; 1.71 (ff_hot) | met |
-| mismatch 3 sigma, iout0/iout1, iout2/iout3 (50 samples, ss_cold) | 3 % | 2.22, 2.16 | 2.34, 1.75 | met |
+| wake to 1 % of the DC current, codes 0, 1 and 3 | 2 us | 1.41; 1.60 (ff_hot) | 1.53; 1.71 (ff_hot) | met |
+| mismatch 3 sigma, iout0/iout1, iout2/iout3 (50 samples, ss_cold) | 3 % | 2.22, 2.16 | 2.27, 2.17 | met |
 | every mismatch sample starts (50, ss_cold) | all | all | all | met |
 | supply sensitivity, 1.62 to 1.98 V | 4 %/V | 1.42; 1.99 (ss_cold) | 1.43; 1.98 (ss_cold) | met |
 | output noise at 100 kHz (tt) | 5 pA/rtHz | 1.79 | 1.76 | met |
-| supply current, enabled (tt) | 150 uA | 127.7 | 125.5 | met |
+| supply current, enabled (tt) | 150 uA | 127.7 | 125.4 | met |
 | supply current, asleep (ff_hot) | 250 nA | 18.4 | 19.8 | met |
 | start-up from either rail and the zero-current state | all start | tt misses (below); ss_cold, ff_hot all | all, every corner | met |
 | loop gain margin | 3 dB | 8.36; 7.81 (ss_cold) | 8.42; 7.87 (ss_cold) | met |
 | model against transistors, I(T) worst error | 1 % | | 0.072; 0.112 (ff_hot) | met |
 | drift at typical (stretch) | 100 ppm/C | 98 | 89 | met |
-| supply rejection at 1 MHz (stretch) | 40 dB | 35.6; 29.2 (ss_cold) | 29.8; 25.2 (ss_cold) | missed, pending |
-| bypass open after the enable edge, t_open (project row) | 2.5 us | 1.69; 1.75 (ff_hot) | 2.33; 2.39 (ff_hot) | met |
+| supply rejection at 1 MHz (stretch) | 40 dB | 35.4; 29.1 (ss_cold) | 29.6; 25.1 (ss_cold) | missed, pending |
+| bypass open after the enable edge, t_open (project row) | 2.5 us | 1.83; 1.86 (ss_cold) | 2.34; 2.43 (ss_cold) | met |
+| wake after a low on en of 40, 55, 70, 85 or 100 ns, to 1 % of the DC current (project row) | 2 us | 1.41; 1.86 (ff_hot) | 1.52; 1.72 (ff_hot) | met |
 | recovery from a 20 us dip to 1.2 V (project row) | 2 us | 1.11; 1.10 (ff_hot) | 1.19; 1.25 (ff_hot) | met |
-| every mismatch sample within 5 to 20 uA (50, ss_cold; project row) | 5 to 20 uA | 9.59 to 13.51 | 9.47 to 12.66 | met |
+| every mismatch sample within 5 to 20 uA (50, ss_cold; project row) | 5 to 20 uA | 9.58 to 13.49 | 9.86 to 13.10 | met |
 | ZTC point of the MNz geometry (project row) | 0.6 to 1.2 V | 0.907; 0.893 to 0.922 | 0.907; 0.893 to 0.922 | met |
 | vg's steepest slope (project row) | -0.183 to -0.051 mV/K | -0.117; -0.082 (ss_cold) | -0.118; -0.082 (ss_cold) | met |
 | ratio error, each code against (3 + code)/4 times code 1 (project row) | +-1 % | 0.007; 0.020 (ss_cold) | 0.0065; 0.020 (ss_cold) | met |
 | every output at every code (project row) | 5 to 20 uA | 7.47 to 14.93; 6.73 (ff_hot, code 0) to 16.89 (ss_cold, code 3) | 7.37 to 14.74; 6.64 (ff_hot, code 0) to 16.66 (ss_cold, code 3) | met |
 | supply current at codes 0 and 3 (project row) | 150 uA | 127.6; 141.8 (ss_cold) | 125.3; 139.1 (ss_cold) | met |
 | mode change: changed outputs within 1 % of the new current (project row) | 2 us | 0.63; 0.63 | 0.63; 0.63 (ss_cold) | met |
-| mode change: unchanged outputs throughout (project row) | 2 % | 1.34; 1.60 (ff_hot) | 1.48; 1.92 (ff_hot) | met |
-| mode change: unchanged outputs within 1 % (project row) | 2 us | 0.40; 0.41 (ff_hot) | 0.43; 0.45 (ff_hot) | met |
-| mode change: bypass open after the tx edge (project row) | 2.5 us | 1.46; 1.49 (ff_hot) | 1.80; 1.84 (ff_hot) | met |
-| a 10 ns low pulse on en, awake (project row) | 2 % | 0.009; 0.015 (ff_hot) | 0.011; 0.014 (ff_hot) | met |
-| supply step of 10 %, outputs within 1 % (project row) | 5 us | 5.4 ns; 5.4 ns | 7.0 ns; 23.2 ns (ss_cold) | met |
+| mode change: unchanged outputs throughout (project row) | 2 % | 1.34; 1.60 (ff_hot) | 1.47; 1.95 (ff_hot) | met |
+| mode change: unchanged outputs within 1 % (project row) | 2 us | 0.40; 0.41 (ff_hot) | 0.44; 0.45 (ff_hot) | met |
+| mode change: bypass open after the tx edge (project row) | 2.5 us | 1.46; 1.49 (ff_hot) | 1.81; 1.84 (ff_hot) | met |
+| a 10 ns low pulse on en, awake (project row) | 2 % | 0.009; 0.015 (ff_hot) | 0.011; 0.013 (ff_hot) | met |
+| supply step of 10 %, outputs within 1 % (project row) | 5 us | 5.4 ns; 5.4 ns | 7.0 ns; 27.9 ns (ss_cold) | met |
 | supply rejection 10 to 300 kHz, psrr_band (project row) | 40 dB | 39.5; 32.1 (ss_cold) | 33.9; 28.9 (ss_cold) | missed, pending |
 | supply sensitivity, steepest local slope (project row) | 4 %/V | 1.80; 2.86 (ss_cold) | 1.79; 2.75 (ss_cold) | met |
 | each output's capacitance, load removed (project row) | 16 fF | 6.94; 7.52 (ss_cold) | 14.1; 15.3 (ff_hot) | met |
-| code-3 to code-1 ratio, 3 sigma (50 samples, ss_cold; project row) | 3 % | 0.87 | 1.02 | met |
+| code-3 to code-1 ratio, 3 sigma (50 samples, ss_cold; project row) | 3 % | 0.95 | 0.92 | met |
 
 On the schematics the startup row misses at tt: the settle timer is set for the drawn macro's
-slower wiring (signoff/pending, schematic_startup).
+slower wiring, and the run from every net at vdd starts with the restart delay timed out
+(signoff/pending, schematic_startup).
+
+After any low on en that gets through the deglitch (from about 30 ns at ff_hot, 55 ns at tt and
+70 ns at ss_cold), the bypass stays closed until the window's delay and bowti_settle's restart
+delay have both run: on the drawn macro every low of 40 to 100 ns opens it 2.2 to 2.3 us after
+en's rising edge, and the outputs stay within 0.47 % of their DC current from there
+(`signoff sim signoff/bowti.toml shortlow --corner tt,ss_cold,ff_hot`, extracted).
 
 ## Curves
 
-The curves below were drawn by `make datasheet` (benches/plots.py) from runs of this revision at
-code 1, receive (hold 0), and each title names its run; the model's curves come from `make model`
-(after `make mc`).
+The curves below were drawn by `make datasheet` (benches/plots.py) at code 1, receive (hold 0), and
+each title names its run; the model's curves come from `make model` (after `make mc`). The wake
+curve and the layout are of this revision (benches/plots.py on this revision's wake run at tt and
+its layout); the drift, noise, supply-rejection and Monte Carlo curves are from the revision before
+bowti_settle's restart delay, which acts only in the 2.5 us after a wake: this revision's CI run
+gives the same drift (88.7, 189.9 and 175.4 ppm/C) and noise (1.76 pA/rtHz), and psrr_band within
+0.03 dB.
 
 ![Output current against temperature](img/iout_temp.png)
 
@@ -109,7 +121,7 @@ noise sets the floor, 1.1 pA/rtHz (1.76 pA/rtHz at 100 kHz).
 
 The wake at tt (`signoff sim signoff/bowti.toml wake --corner tt`, extracted): iout0 after the en
 edge, the bypass signal fast, the +-1 % band around the DC current and the instant the bypass
-opens (within 1 % after 1.51 us, t_open 2.32 us).
+opens (within 1 % after 1.53 us, t_open 2.34 us).
 
 ![Supply rejection](img/psrr.png)
 
@@ -127,41 +139,41 @@ crossings/bowti_mc.toml mismatch`, schematic leaves, code 1): mean 11.25 uA, sig
 ![Layout](img/layout.png)
 
 The drawn top (`make layout`, mag/bowti.tcl over the eight leaves), drawn by KLayout from Magic's
-GDS: 177.1 x 157.0 um.
+GDS: 190.1 x 157.0 um.
 
 ## Spread, wake, supply current and area
 
-- Across process: 8.88 uA (ff_hot) to 11.12 uA (ss_cold) at code 1 on the drawn macro; over codes,
+- Across process: 8.87 uA (ff_hot) to 11.12 uA (ss_cold) at code 1 on the drawn macro; over codes,
   6.64 uA (code 0, ff_hot) to 16.66 uA (code 3, ss_cold). Across mismatch at ss, 1.62 V, -40 C
   (`signoff sim signoff/bowti.toml mismatch --corner ss_cold`, 50 samples, as CI runs it) every
-  output lies within 9.47 to 12.66 uA at code 1, 7.10 to 9.51 uA at code 0 and 14.19 to 18.97 uA
-  at code 3 (extracted); on the schematics 9.59 to 13.51, 7.21 to 10.14 and 14.38 to 20.21 uA,
+  output lies within 9.86 to 13.10 uA at code 1, 7.40 to 9.83 uA at code 0 and 14.86 to 19.66 uA
+  at code 3 (extracted); on the schematics 9.58 to 13.49, 7.21 to 10.14 and 14.38 to 20.21 uA,
   4 of the 200 code-3 outputs above 20 uA. `make mc` (200 samples, schematic leaves): sigma/mean
   6.21 % against the 5 % target (6.12 % on the receive-only macro), code 1 within 9.55 to 13.51 uA,
   code 3 up to 20.21 uA (8 of 800 outputs above 20 uA); `make model`'s 10,000-sample estimate
   5.93 %. `make crossings` at sf, 1.62 V, -40 C (100 samples, extracted): code 1 within 6.58
   to 9.59 uA, code 0 down to 4.91 uA (6 of 400 outputs below 5 uA). The outputs are not a
   precision current: a user that needs 10 uA within a few percent must trim.
-- Branch matching: 3 sigma of iout0/iout1 2.34 % and of iout2/iout3 1.75 % in 50 samples at
-  ss_cold (extracted); the code-3 to code-1 ratio within 1.02 % at 3 sigma.
+- Branch matching: 3 sigma of iout0/iout1 2.27 % and of iout2/iout3 2.17 % in 50 samples at
+  ss_cold (extracted); the code-3 to code-1 ratio within 0.92 % at 3 sigma.
 - Output compliance at code 3: 1.34 V at ss, 1.62 V, -40 C, 1.50 V at tt (drawn mirror).
 - Transmit mode: every code within 0.02 % of (3 + code)/4 times the output's code-1 current; a code
   change reaches 1 % of the new current within 0.63 us of the tx edge, the unchanged outputs stay
-  within 1.92 % and are back within 1 % by 0.45 us, and the bypass opens within 1.84 us, at 8 and
+  within 1.95 % and are back within 1 % by 0.45 us, and the bypass opens within 1.84 us, at 8 and
   50 MHz of the control logic's clock (extracted, every corner).
-- Supply current: 125.5 uA enabled at tt, the same at every code within 0.1 uA (139.1 at
+- Supply current: 125.4 uA enabled at tt, the same at every code within 0.1 uA (139.1 at
   ss_cold); 19.8 nA asleep at ff, 1.98 V, 85 C.
-- Supply: a 10 % step in 10 ns leaves every output within 1 % after 23.2 ns at worst (ss_cold); a 10 ns low
-  pulse on en moves them by 0.014 % at worst; the supply knee lies at 1.60 V at ss, -40 C
+- Supply: a 10 % step in 10 ns leaves every output within 1 % after 27.9 ns at worst (ss_cold); a
+  10 ns low pulse on en moves them by 0.013 % at worst; the supply knee lies at 1.60 V at ss, -40 C
   (schematic, `signoff sim signoff/bowti_probes.toml knee --corner ss_cold`).
-- Area: 177.1 x 157.0 um, 27,800 um2 (`signoff run signoff/bowti_top.toml`); the eight leaves alone
-  22,931 um2.
+- Area: 190.1 x 157.0 um, 29,840 um2 (`signoff run signoff/bowti_top.toml`); the eight leaves alone
+  23,262 um2.
 
 ## Not met
 
 signoff/pending lists every figure not met, each with its reason and attempts: the five rows of the
 control logic (not built yet), psrr_band (33.9 dB at tt, 28.9 at ss_cold against 40, extracted),
-the stretch row at 1 MHz (29.8 dB), the iref sink's headroom (0.071 V against 0.1), the knee at
+the stretch row at 1 MHz (29.6 dB), the iref sink's headroom (0.071 V against 0.1), the knee at
 ss, -40 C (1.60 V against 1.50), the supply current at ss_cold (139.1 uA against a 130 uA target),
 t_open against its 2 us target, gp's capacitance budget, the wake's shape (the margins step), the
 spread under mismatch (6.21 % against 5 %), the crossing misses (transmit mode's codes 0 and 3, the

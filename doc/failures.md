@@ -633,14 +633,15 @@ gate bar whole (7.40 uA at tt); the settle fault narrows the timer's current sou
 
 ## The settle timer set for the drawn macro opens early on the schematics (open)
 
-MPt 2.5/10 brings t_open on the drawn macro to 2.33 to 2.39 us. On the schematics, whose wiring is
-lighter, the same timer opens the bypass at 1.69 to 1.75 us, and the start from every net at vdd
-at tt (its timer current a copy of the overshooting iref) opens it 0.99 us after the start: that
-run ends 2.0 % above the zero-current run, and the wake at ff_hot takes 1.88 us
-(`signoff sim signoff/bowti.toml startup wake --corner tt,ff_hot --schematic`). The drawn macro,
-which is what is signed off, starts at every corner and wakes in 1.71 us at worst. The fixed
-delay cannot sit far from both the loop's settling and the 2.5 us row; a timer that follows the
-loop's own settling, or a shorter fast wire on the top, is the margins step's.
+MPt 2.5/10 brings the window's delay on the drawn macro to 2.33 to 2.39 us after the wake. On the
+schematics, whose wiring is lighter, the same timer runs out at 1.69 to 1.75 us; since the restart
+delay (below) the bypass opens there at 1.76 to 1.86 us, and the wake at ff_hot takes 1.60 us (1.88
+before). The start from every net at vdd at tt starts with both delays timed out (its timer current
+a copy of the overshooting iref) and opens the bypass 0.97 us after the start: that run ends 2.19 %
+above the zero-current run (`signoff sim signoff/bowti.toml startup --corner tt --schematic`). The
+drawn macro, which is what is signed off, starts at every corner. The fixed delay cannot sit far
+from both the loop's settling and the 2.5 us row; a timer that follows the loop's own settling, or
+a shorter fast wire on the top, is the margins step's.
 
 ## A low on en of 40 to 85 ns opened the bypass before the loop had settled
 
@@ -650,35 +651,51 @@ nanoseconds. On the rising edge the loop restarted with its start-up overshoot, 
 iref through the closed bypass. bowti_settle's window, which compares the output copy on gp with a
 lagged copy of the same diode, was entered at once. After a full sleep the window is entered only
 once gp has come down from vdd. The window's delay then opened the bypass during the loop's
-restart tail. The new shortlow bench (lows of 40 to 100 ns, 12 us after the rising edge, wake_short
-row) read this on the drawn macro (`signoff sim signoff/bowti.toml shortlow --corner tt,ss_cold,ff_hot`):
+restart tail.
+
+The shortlow bench (lows of 40 to 100 ns, 12 us after the rising edge; row wake_short) read this on
+the drawn macro (`signoff sim signoff/bowti.toml shortlow --corner tt,ss_cold,ff_hot`):
 
 - tt: a 55 ns low opened the bypass 1.72 us after the edge, and the outputs stayed +1.2 % off 13 us
   later.
 - ff_hot: a 40 ns low opened it at 1.81 us, with +2.05 % at 2 us and +1.68 % at 13 us.
 - ss_cold: passed.
 
-Attempts, each run on the schematics at the three corners with the shortlow and wake benches:
+Attempts, on the schematics at the three corners (shortlow and wake):
 
-1. A second delay from the wake edge, on a copy of iref. The bypass then opened after
-   1.87 us (short low) against 2.53 us (full wake). iref overshoots after a short low and is held
-   up by gp's charge after a full sleep, so its copy times the two cases differently.
-2. The same delay on a copy of the loop's vbp (0.42/5). It was consistent between short and full
-   wakes, 7.9 us before rescaling, but its corners spread 1.5 to 1. A stack of 0.42/1 copies
-   tracked the loop, but the start-up injector's pull on vbp advanced it by up to 0.86 us at
-   ff_hot, and ff_hot failed.
-3. A copy of the Sooch diode's vcp (L 4, MPs's own length): the pull was smaller. A capacitor to
-   vdd lost its value near vdd - |Vtp| at ss_cold, so the capacitor went over an n-well at vss, as
-   MPct's does.
+1. A second delay from the wake edge on a copy of iref. The bypass opened after 1.87 us (short
+   low) against 2.53 us (full wake). iref overshoots after a short low and is held up by gp's
+   charge after a full sleep, so its copy times the two differently.
+2. On a copy of the loop's vbp (0.42/5). It was consistent between short and full wakes, but its
+   corners spread 1.5 to 1. A stack of 0.42/1 copies tracked the loop, but the start-up injector's
+   pull on vbp advanced it by up to 0.86 us at ff_hot, and ff_hot failed.
+3. On a copy of the Sooch diode's vcp (L 4, MPs's own length, or one 0.42/20). The pull is smaller.
+   A capacitor to vdd lost its value near vdd - |Vtp| at ss_cold, so the capacitor went over an
+   n-well at vss, as MPct's does.
 
-Fix: the restart delay (MPte 0.42/20 on vcp, MPce 8/6.6, cleared by a 2/0.15 device whenever enb
-rises, an inverter with a PMOS four times its NMOS). Its output edb holds the short delay's
-capacitor empty, in place of enb, so after every wake the short delay and the bypass wait for it
-as well as for the window.
+Fix: the restart delay (MPte 0.42/20 on vcp into MPce, cleared by MNtez 2/0.15 whenever enb rises,
+and an inverter). Its output edb holds the short delay's capacitor empty, in place of enb. After
+every wake the short delay, and so the bypass, waits for it as well as for the window.
 
-On the drawn macro every low opens the bypass 2.23 to 2.35 us after the edge. The outputs are
-within 0.48 % 13 us after it, and wake_short is met at every corner: 1.52 / 1.39 / 1.72 us at
-tt / ss_cold / ff_hot. t_open is 2.35 / 2.39 / 2.36 us.
+Its sizes were set on the drawn macro, where vcp's wiring takes much of the injector's pull and
+the delay runs about 0.45 us longer than on the schematics:
 
-The devices sit at bowti_settle's far end. The leaf and the macro grow by 15.4 um (192.5 x 157.0
-um): there was no room in its rows, and a separate leaf would have added a block.
+- MPce 8/8 opened at 2.6 us at tt.
+- MPce 8/6.3 with a PMOS twice the NMOS failed wake_short on the schematics at ff_hot (7.2 us).
+- MPce 8/6.6 with a PMOS twice the NMOS put t_open at sf, 1.8 V, 27 C 3 ns over its row.
+- MPce 8/6.6 with MPe1 1.26/0.5 (three times the NMOS) meets both.
+
+A first route of vcp in the top ran beside holdi's jog. It kicked vcp in a mode change, and
+mode_kept read 2.35 / 2.53 % at tt / ff_hot. MPte now sits in the PMOS row's gap beside the
+mirror's vcp pin, and vcp crosses under the jogs in metal3: 1.47 / 1.95 %.
+
+The leaf and the macro grow by 12.8 um (190.1 x 157.0 um): the rows had no room, and a separate
+leaf would have added a block.
+
+On the drawn macro every low now opens the bypass 2.2 to 2.3 us after the edge, and the outputs
+are within 0.47 % 13 us later. wake_short reads 1.52 / 1.39 / 1.72 us at tt / ss_cold / ff_hot,
+and t_open 2.34 / 2.43 / 2.36 us.
+
+The startup bench now lists te (high, timed out) and edb (low) with the other internal nets. Its
+runs from every net at vdd therefore start with the restart delay timed out. Those runs still
+miss, as before, on the schematics at tt and at two crossings.
