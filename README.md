@@ -185,7 +185,8 @@ ff, 1.62 V, 85 C, t_open at sf, 1.62 V, -40 C and, at code 0 there, 6 of 400 out
 (4.91 uA at least). On this revision the crossings' wake and startup benches were run again
 (`signoff sim crossings/bowti_crossings.toml wake startup --corner sf,fs,ff_low,sf_cold`,
 extracted): the same misses, t_open 2.71 us at sf, 1.62 V, -40 C and 2.50 us (met) at sf, 1.8 V,
-27 C; the rest of `make crossings` and `make mc` were not. signoff/pending lists every row and
+27 C; its new shortlow bench misses at ff, 1.62 V, 85 C (a 70 ns low leaves the outputs +1.02 %
+off); the rest of `make crossings` and `make mc` were not run again. signoff/pending lists every row and
 design target not met, with its best figure, its reason and where its attempts are recorded.
 
 ## Use

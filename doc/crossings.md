@@ -23,6 +23,13 @@ These are runs of the transmit-mode macro's drawn top (extracted). The wake and 
 the worst of the receive run and the runs at codes 0 and 3. t_open at sf, 1.8 V, 27 C is met with
 4 ns to spare: there the restart delay runs out about as late as the window's delay.
 
+The wake after a low on en of 40 to 100 ns (the shortlow bench, row wake_short, `signoff sim
+crossings/bowti_crossings.toml shortlow --corner sf,fs,ff_low,sf_cold`, extracted) meets its 2 us at
+sf, 1.8 V, 27 C (1.81 us), fs (1.37 us) and sf, 1.62 V, -40 C (1.80 us), where the bypass opens 2.19
+to 2.38 us after the rising edge. At ff, 1.62 V, 85 C it opens at 1.92 to 1.99 us, and after a
+70 ns low the outputs stay +1.02 % off 12.9 us later (the other lows end within 0.91 %): missed,
+signoff/pending (crossing_wake_short_ff_low).
+
 Mismatch at sf, 1.62 V, -40 C, 100 samples (`signoff sim crossings/bowti_crossings.toml mismatch`,
 extracted, with the mismatch bench that applies the codes in its transient): every output lies
 within 6.58 to 9.59 uA at code 1 (row 5 to 20 uA) and every sample opened its bypass; at code 0 the
@@ -34,8 +41,8 @@ The probes (schematic leaves): injector after start at most 8e-6 uA; the loop ke
 mirror's stacks 0.103 V at sf, 1.62 V, -40 C; the iref sink under the mirror's input keeps 0.062 V,
 below its 0.1 V row there as at the specification's corners (bowti_probes:spec:headroom_iref).
 
-Three rows miss at the crossings, all outside the specification's three corners, and all stay in
-signoff/pending:
+Four rows miss at the crossings, all outside the specification's three corners, and all stay in
+signoff/pending (the wake after a short low at ff, 1.62 V, 85 C is above; the others):
 
 - t_open at sf, 1.62 V, -40 C: 2.71 us against 2.5 us (2.69 us before the restart delay, 2.59 us
   on the receive-only macro). The drawn settle leaf's wiring adds about 0.2 us everywhere

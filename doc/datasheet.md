@@ -177,5 +177,6 @@ the stretch row at 1 MHz (29.6 dB), the iref sink's headroom (0.071 V against 0.
 ss, -40 C (1.60 V against 1.50), the supply current at ss_cold (139.1 uA against a 130 uA target),
 t_open against its 2 us target, gp's capacitance budget, the wake's shape (the margins step), the
 spread under mismatch (6.21 % against 5 %), the crossing misses (transmit mode's codes 0 and 3, the
-start from vdd at sf and at ff, 1.62 V, 85 C, t_open at sf, 1.62 V, -40 C), the schematics'
+start from vdd at sf and at ff, 1.62 V, 85 C, t_open at sf, 1.62 V, -40 C, the wake after a short
+low on en at ff, 1.62 V, 85 C), the schematics'
 startup miss at tt and the bypass's opening step, which no bench prints yet.

@@ -699,3 +699,8 @@ and t_open 2.34 / 2.43 / 2.36 us.
 The startup bench now lists te (high, timed out) and edb (low) with the other internal nets. Its
 runs from every net at vdd therefore start with the restart delay timed out. Those runs still
 miss, as before, on the schematics at tt and at two crossings.
+
+At the crossings (shortlow added to crossings/bowti_crossings.toml) the row is met at sf, fs and sf,
+1.62 V, -40 C. At ff, 1.62 V, 85 C the delay runs out at 1.92 to 1.99 us, because its inverter's
+threshold falls with the supply, while the loop restarts slowly. A 70 ns low then leaves the outputs
++1.02 % off. It stays listed: a longer delay takes t_open at sf, 1.8 V, 27 C over its row.
