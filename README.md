@@ -10,7 +10,7 @@ nfet_01v8 and pfet_01v8 only: no resistor, no capacitor device, no bipolar devic
 | pin | dir | domain | meaning |
 |---|---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V | one supply, one ground |
-| en | in | vdd CMOS | 1 runs, 0 sleeps; a low shorter than 10 ns is ignored, one of 100 ns or more sleeps fully |
+| en | in | vdd CMOS | 1 runs, 0 sleeps; a low shorter than the deglitch's delay (32 ns at ff_hot, 44 at tt, 68 at ss_cold) is ignored; any longer low is a sleep, and the wake from it meets the wake row (run after lows of 40 to 100 ns and from a long sleep: bowti_enbuf's leaf bench, the shortlow and wake benches, extracted; doc/datasheet.md) |
 | hold | in | vdd CMOS (a logic high down to 0.36 V below vdd) | 1 holds the filter's bypass closed while the codes change; after it falls the bypass opens about 0.4 us later |
 | code0[1:0] .. code3[1:0] | in | as hold | output k carries (3 + codek) quarters of the receive current: code 1 is receive (10 uA), 0 to 3 give 0.75 to 1.5 times; change a code only while hold is 1 |
 | iout0..iout3 | out | sourced | 10 uA each at code 1 into the next stage's NMOS diode: 0 LNA, 1 mixer, 2 VCO buffer, 3 baseband |
@@ -161,7 +161,8 @@ code bit by the ratio error, 60 %), bowti_widlar (loop current against the runni
 0.30 %, within +-0.78 %), bowti_ztc (vg's slope -0.082 mV/K), bowti_corr (iref sink against the
 running macro's 0.86 %, at most 1.1 %), bowti_casbias (vcp against the running macro's +0.55 mV,
 within -14 to +6 mV), bowti_enbuf (en's wake edge 5.98 ns at ss_cold, at most 9; a 10 ns low pulse
-moves ena and enb 0.03 %; a low sleeps after at least 31.8 ns and fully within 69.0 ns),
+moves ena and enb 0.03 %; a low reaches ena and enb after at least 31.8 ns, and they are at their
+sleep levels within 69.0 ns),
 bowti_inbuf (each input to its output 2.05 ns at worst, at most 10, into the drawn top's wire loads; 0.65 nA supply current
 asleep) and bowti_settle (window entry to the bypass opening 1.64 us at worst, at least 0.5, the
 restart delay now the later of the two in the leaf bench, which prints it: 1.68 to 2.10 us from the

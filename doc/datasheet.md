@@ -17,7 +17,7 @@ capacitor or bipolar device.
 |---|---|---|---|
 | vdd | supply | 1.62 to 1.98 V | the one supply |
 | vss | ground | 0 V | the one ground (and the substrate) |
-| en | input | vdd CMOS | 1 runs, 0 sleeps; a low pulse of 10 ns or less changes nothing, a low of 100 ns or more sleeps fully; driven by SoC logic (the benches drive it through 2 kOhm with 1 ns edges) |
+| en | input | vdd CMOS | 1 runs, 0 sleeps; a low shorter than the deglitch's delay (31.8 ns at ff_hot, 43.6 ns at tt, 67.5 ns at ss_cold) is ignored; any longer low is a sleep, and the wake from it meets the wake row at tt, ss_cold and ff_hot (run after lows of 40 to 100 ns and from a long sleep; below); driven by SoC logic (the benches drive it through 2 kOhm with 1 ns edges) |
 | hold | input | CMOS, a high down to 0.36 V below vdd | 1 keeps the filter's bypass closed; raise it before a code changes, lower it once the codes are set: the bypass opens about 0.4 us after it falls |
 | code0[1:0] .. code3[1:0] | input | as hold | output k's code: (3 + code) quarter-units, 0.75 to 1.5 times the receive current; 1 is receive; change only while hold is 1 |
 | iout0 | output, sourced | 10 uA at code 1 | LNA |
@@ -88,11 +88,23 @@ On the schematics the startup row misses at tt: the settle timer is set for the 
 slower wiring, and the run from every net at vdd starts with the restart delay timed out
 (signoff/pending, schematic_startup).
 
-After any low on en that gets through the deglitch (from about 30 ns at ff_hot, 55 ns at tt and
-70 ns at ss_cold), the bypass stays closed until the window's delay and bowti_settle's restart
-delay have both run: on the drawn macro every low of 40 to 100 ns opens it 2.2 to 2.3 us after
-en's rising edge, and the outputs stay within 0.47 % of their DC current from there
-(`signoff sim signoff/bowti.toml shortlow --corner tt,ss_cold,ff_hot`, extracted).
+A low on en gets through the deglitch once it lasts about as long as bowti_enbuf's sleep delay, en's
+driver edge to ena and enb at half the supply: 31.8 ns at ff_hot, 43.6 ns at tt and 67.5 ns at
+ss_cold (`signoff run signoff/bowti_enbuf.toml`, extracted leaf). A shorter low is ignored: a 10 ns
+low moves the outputs by 0.013 % at most (glitch bench); after a 40 ns low at tt and ss_cold and a
+55 ns low at ss_cold the bypass stays open and the outputs are within 0.0001 % 2 us and 13 us after
+the edge (shortlow bench). Any low that gets through is a sleep.
+One of 100 ns is not yet a full sleep: the filtered gate line gp keeps much of its charge, and the
+loop restarts from there (doc/failures.md). After every such low the bypass stays closed until the
+window's delay and bowti_settle's restart delay have both run: on the drawn macro every low of 40
+to 100 ns that got through opens it 2.20 to 2.35 us after en's rising edge; the outputs are within
+1 % from 1.72 us at worst to the end of the run, and within 0.47 % 13 us after the edge (`signoff
+sim signoff/bowti.toml shortlow --corner tt,ss_cold,ff_hot`, extracted). At ff, 1.62 V, 85 C, a
+crossing outside the signed-off corners, a 70 ns low leaves the outputs +1.02 % off 12.9 us after
+the edge: missed, signoff/pending (crossing_wake_short_ff_low; doc/crossings.md). The wake row
+itself is timed from the DC sleep state (wake bench), and the sleep bench reads the asleep supply
+current 18 to 20 us after en falls; no run wakes the macro after a low between 100 ns and a long
+sleep.
 
 ## Curves
 

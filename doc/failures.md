@@ -692,7 +692,7 @@ mirror's vcp pin, and vcp crosses under the jogs in metal3: 1.47 / 1.95 %.
 The leaf and the macro grow by 12.8 um (190.1 x 157.0 um): the rows had no room, and a separate
 leaf would have added a block.
 
-On the drawn macro every low now opens the bypass 2.2 to 2.3 us after the edge, and the outputs
+On the drawn macro every low now opens the bypass 2.20 to 2.35 us after the edge, and the outputs
 are within 0.47 % 13 us later. wake_short reads 1.52 / 1.39 / 1.72 us at tt / ss_cold / ff_hot,
 and t_open 2.34 / 2.43 / 2.36 us.
 
@@ -704,3 +704,15 @@ At the crossings (shortlow added to crossings/bowti_crossings.toml) the row is m
 1.62 V, -40 C. At ff, 1.62 V, 85 C the delay runs out at 1.92 to 1.99 us, because its inverter's
 threshold falls with the supply, while the loop restarts slowly. A 70 ns low then leaves the outputs
 +1.02 % off. It stays listed: a longer delay takes t_open at sf, 1.8 V, 27 C over its row.
+
+## The en pin rows claimed that a low of 100 ns or more sleeps fully
+
+The README's and the datasheet's rows for en said that a low of 10 ns or less changes nothing and
+one of 100 ns or more sleeps fully, and gave nothing between. 100 ns is the limit of
+bowti_enbuf's sleep_full row, which times ena and enb only. The macro's own nodes take longer:
+after a 100 ns low gp keeps much of its charge and the loop restarts from there. The rows read the
+leaf's row as the macro's.
+
+Fix: both rows now give the deglitch's delay from the leaf bench (31.8 / 43.6 / 67.5 ns at ff_hot /
+tt / ss_cold) as the boundary, call any longer low a sleep whose wake meets the wake row (the
+shortlow bench), and no longer say when a sleep is full: no run times that.
