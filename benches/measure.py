@@ -538,6 +538,13 @@ def bench_wake(folder):
     return lines, status
 
 
+def operating_point(folder, stem, where):
+    """The deck's DC operating point (stem_op.txt): the currents, their iout_ua lines, and why they
+    lie outside the output row (None when inside)."""
+    dc = read_point(os.path.join(folder, f"{stem}_op.txt"), OUTPUTS)
+    return dc, figures("iout_ua", dc, UA), outside(dc, where)
+
+
 def wake_run(folder, stem, code):
     vdd = supply()
     dc = read_point(os.path.join(folder, f"{stem}_op.txt"), OUTPUTS)
@@ -563,9 +570,7 @@ def wake_run(folder, stem, code):
 
 def bench_brownout(folder):
     vdd = supply()
-    dc = read_point(os.path.join(folder, "brownout_op.txt"), OUTPUTS)
-    lines = figures("iout_ua", dc, UA)
-    reason = outside(dc, "at the DC operating point")
+    dc, lines, reason = operating_point(folder, "brownout", "at the DC operating point")
     if reason:
         return halted(lines, reason)
     t, found = read_table(os.path.join(folder, "brownout.txt"), ("supply",) + OUTPUTS + ("fast",), "time")
@@ -1044,9 +1049,7 @@ def bench_shortlow(folder):
     """A low on en of 40 to 100 ns, then high again: each output's wake from the rising edge to
     within 1 % of the DC current, judged by the wake row."""
     vdd = supply()
-    dc = read_point(os.path.join(folder, "shortlow_op.txt"), OUTPUTS)
-    lines = figures("iout_ua", dc, UA)
-    reason = outside(dc, "at the DC operating point with en high")
+    dc, lines, reason = operating_point(folder, "shortlow", "at the DC operating point with en high")
     if reason:
         return halted(lines, reason)
     status = 0
@@ -1091,9 +1094,8 @@ def bench_supplystep(folder):
     current at the new supply."""
     lines, status = [], 0
     for stem, before, after in STEPS:
-        dc = read_point(os.path.join(folder, f"{stem}_op.txt"), OUTPUTS)
-        lines += [f"note: {stem}: {before:g} to {after:g} V"] + figures("iout_ua", dc, UA)
-        reason = outside(dc, f"at the DC operating point at {after:g} V")
+        dc, point, reason = operating_point(folder, stem, f"at the DC operating point at {after:g} V")
+        lines += [f"note: {stem}: {before:g} to {after:g} V"] + point
         if reason:
             return halted(lines, reason)
         t, found = read_table(os.path.join(folder, f"{stem}.txt"), ("supply",) + OUTPUTS + ("fast",), "time")
