@@ -1039,14 +1039,15 @@ def bench_glitch(folder):
     return lines, 0
 
 
-# the short lows on en: (file stem, width in ns); each from the settled, awake macro
-SHORT_LOWS = tuple((f"shortlow_{width}", width) for width in (40, 55, 70, 85, 100))
+# the short lows on en: (file stem, width in ns); each from the settled, awake macro, from below the
+# deglitch's delay to a sleep of 1 us
+SHORT_LOWS = tuple((f"shortlow_{width}", width) for width in (40, 55, 70, 85, 100, 150, 300, 1000))
 # a run must last this long after the rising edge, so an error the filter holds is seen
-SHORT_AFTER = 8 * US
+SHORT_AFTER = 12 * US
 
 
 def bench_shortlow(folder):
-    """A low on en of 40 to 100 ns, then high again: each output's wake from the rising edge to
+    """A low on en of 40 ns to 1 us, then high again: each output's wake from the rising edge to
     within 1 % of the DC current, judged by the wake row."""
     vdd = supply()
     dc, lines, reason = operating_point(folder, "shortlow", "at the DC operating point with en high")

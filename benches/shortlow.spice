@@ -1,4 +1,4 @@
-* BOWTI short low on en: from the settled, awake macro en goes low for 40 to 100 ns and high again;
+* BOWTI short low on en: from the settled, awake macro en goes low for 40 ns to 1 us and high again;
 * the output currents after the rising edge against the DC current of the same deck (the wake row)
 
 * --- includes ---
@@ -50,12 +50,12 @@ let i3 = i(vs3)
 let fast = v(xdut.fast)
 wrdata shortlow_op.txt i0 i1 i2 i3 fast
 
-* each low from the settled state (the transient's own operating point), then 12 us after the rising
-* edge, so that an error the filter holds is seen
-foreach width 40 55 70 85 100
+* each low from the settled state (the transient's own operating point), then at least 13 us after
+* the rising edge, so that an error the filter holds is seen
+foreach width 40 55 70 85 100 150 300 1000
   alterparam tw={$width}n
   reset
-  tran 1n 14u 0 5n
+  tran 1n 15u 0 5n
   let ven = v(en_drv)
   let i0 = i(vs0)
   let i1 = i(vs1)

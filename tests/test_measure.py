@@ -108,10 +108,11 @@ def case_wake(folder, currents=RUN, edge=EDGE, stop=25 * US, opens=1.5 * US, dc=
               [t, ven, *[factor * i for i in outputs], fast])
 
 
-SHORT_WIDTHS = (40, 55, 70, 85, 100)
+SHORT_WIDTHS = (40, 55, 70, 85, 100, 150, 300, 1000)
+SHORT_TAUS = (0.2, 0.3, 0.4, 0.5, 0.6, 0.25, 0.35, 0.45)
 
 
-def case_shortlow(folder, currents=RUN, taus=(0.2, 0.3, 0.4, 0.5, 0.6), kicks=(0.5, 0.5, 0.5, 0.5),
+def case_shortlow(folder, currents=RUN, taus=SHORT_TAUS, kicks=(0.5, 0.5, 0.5, 0.5),
                   frozen=(0.0, 0.0, 0.0, 0.0), widths=SHORT_WIDTHS, after=13 * US, opens=2.2 * US, closes=True):
     """From the settled state en's driver falls at 1 us for each width (1 ns edges); after its rise
     output k is its DC current times (1 + kicks[k] exp(-t / tau) + frozen[k]), tau in us a width; fast
@@ -456,7 +457,7 @@ def test_shortlow_known_wakes(tmp_path):
     case_shortlow(tmp_path)
     result = run("shortlow", tmp_path)
     assert result.returncode == 0, result.stderr
-    expected = [tau * math.log(50) for tau in (0.2, 0.3, 0.4, 0.5, 0.6) for _ in range(4)]
+    expected = [tau * math.log(50) for tau in SHORT_TAUS for _ in range(4)]
     assert figures(result, "t_wake_us") == pytest.approx(expected, rel=2e-3)
     assert "opened 2.2 us after the edge" in result.stdout
 
@@ -466,8 +467,9 @@ def test_shortlow_frozen_error_never_settles(tmp_path):
     case_shortlow(tmp_path, frozen=(0.0, 0.015, 0.0, 0.0))
     result = run("shortlow", tmp_path)
     wake = figures(result, "t_wake_us")
-    assert [wake[k] for k in range(1, 20, 4)] == pytest.approx([13.0] * 5, rel=1e-3)
-    assert max(wake[k] for k in range(20) if k % 4 != 1) < 3
+    count = 4 * len(SHORT_WIDTHS)
+    assert [wake[k] for k in range(1, count, 4)] == pytest.approx([13.0] * len(SHORT_WIDTHS), rel=1e-3)
+    assert max(wake[k] for k in range(count) if k % 4 != 1) < 3
 
 
 @pytest.mark.parametrize("frozen", [(0.005, -0.008, 0.0, 0.0), (-0.008, 0.005, 0.0, 0.0)])
@@ -483,8 +485,8 @@ def test_shortlow_low_that_passes_nothing(tmp_path):
     case_shortlow(tmp_path, closes=False, kicks=(0, 0, 0, 0))
     result = run("shortlow", tmp_path)
     assert result.returncode == 0
-    assert figures(result, "t_wake_us") == [0.0] * 20
-    assert result.stdout.count("stayed open") == 5
+    assert figures(result, "t_wake_us") == [0.0] * (4 * len(SHORT_WIDTHS))
+    assert result.stdout.count("stayed open") == len(SHORT_WIDTHS)
 
 
 def test_shortlow_bypass_never_opened_fails(tmp_path):
@@ -496,11 +498,11 @@ def test_shortlow_bypass_never_opened_fails(tmp_path):
 
 def test_shortlow_errors(tmp_path):
     # a low of the wrong width, a run too short after the edge, a missing width
-    case_shortlow(tmp_path, widths=(40, 55, 70, 85, 90))
+    case_shortlow(tmp_path, widths=(40, 55, 70, 85, 90, 150, 300, 1000))
     (tmp_path / "shortlow_90.txt").rename(tmp_path / "shortlow_100.txt")
     result = run("shortlow", tmp_path)
     assert result.returncode == 2 and "not 100 ns" in result.stderr
-    case_shortlow(tmp_path, after=6 * US)
+    case_shortlow(tmp_path, after=11.5 * US)
     assert run("shortlow", tmp_path).returncode == 2
     case_shortlow(tmp_path)
     (tmp_path / "shortlow_85.txt").unlink()

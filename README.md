@@ -190,6 +190,13 @@ extracted): the same misses, t_open 2.71 us at sf, 1.62 V, -40 C and 2.50 us (me
 off); the rest of `make crossings` and `make mc` were not run again. signoff/pending lists every row and
 design target not met, with its best figure, its reason and where its attempts are recorded.
 
+The wake row is also judged, in CI, at every crossing of the supply's and the temperature's
+extremes (1.62 and 1.98 V with -40 and 85 C) with typical, slow and fast transistors:
+`signoff run signoff/bowti_wake_corners.toml` runs the wake bench (from a long sleep) and the
+shortlow bench (lows on en of 40 ns to 1 us) on the extracted macro at those twelve corners. It
+misses after lows of 55 to 150 ns at ff, 1.62 V, 85 C (13.70 us at worst, after 70 ns; signoff/pending)
+and meets the row at the other eleven (1.76 us at worst).
+
 ## Use
 
 Two commands do all the set-up on a fresh machine, from the repository root:
@@ -223,7 +230,7 @@ means that all that failed is on the pending list.
 | spice/bowti.spice | the top, joining the leaves: the drawn top's LVS reference, with no wire estimate (the extraction of mag/bowti.tcl gives the wires) |
 | benches/ | one ngspice deck a bench, the output load, and measure.py, which turns each bench's data into figures; benches/model/ the model's block benches; plots.py and layout_png.py, which draw the datasheet's plots |
 | model/ | the Python model: the loop's crossing from block curves, the outputs, mismatch and noise (doc/model.md); `python3 -m model bench` is the model bench's command |
-| signoff/ | the configurations (the macro's rows; the DC probes; one a drawn leaf; the drawn top), the leaves' shared corners with the running macro's levels (bowti_leaf.corners.toml), the copy of the specification's limits, and the pending list |
+| signoff/ | the configurations (the macro's rows; the DC probes; the wake at every crossing of supply and temperature; one a drawn leaf; the drawn top), the leaves' shared corners with the running macro's levels (bowti_leaf.corners.toml), the copy of the specification's limits, and the pending list |
 | crossings/ | the configurations for the skewed corners and the 200-sample mismatch run, outside CI |
 | tests/ | tests of measure.py, of the model, of the plots' readers and of the stab bench's netlist; tests/faults holds the planted faults |
 | doc/ | the datasheet, the model, ZTC table, design review, noise by device, crossings, failures |
