@@ -2,7 +2,7 @@
 # their pins by hand-placed paths and via stacks, as spice/bowti.spice connects them.
 # Run from build/mag: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
 #
-# Floor plan (um, the macro's lower left corner at the origin; 190.1 x 157.0):
+# Floor plan (um, the macro's lower left corner at the origin; 198.3 x 157.0):
 #   bowti_settle along the top, turned over so that its PMOS row (on vdd) faces the mirror, whose gate
 #   line gp leaves its array at the top: gp runs straight up into bowti_settle's track over the array's
 #   top dummy row and a metal3 plate on vdd, and no vss metal crosses gp or the filter chain.
@@ -148,10 +148,10 @@ proc vdd_column {x args} {
 }
 
 # --- placement ---
-# W: the macro's width before the move right by DW (bowti_settle's restart delay, 12.82 um past its
+# W: the macro's width before the move right by DW (bowti_settle's restart delay, 21.05 um past its
 # old end, on the left); the top edge H
 set W 177.065
-set DW 13.0
+set DW 21.25
 set H 157.0
 place bowti_settle xset 176.8 [expr {$H - 9.575}] 180
 place bowti_outmir xout 93.03 82.915
@@ -410,7 +410,7 @@ foreach k {0 1 2 3} y {-14.025 4.475 22.975 41.475} {
 }
 
 # --- everything right by DW; then the supply straps over the new width ---
-box values [u -20] [u -5] [u [expr {$W + 5}]] [u [expr {$H + 5}]]
+box values [u -30] [u -5] [u [expr {$W + 5}]] [u [expr {$H + 5}]]
 select area
 move e [u $DW]
 select clear

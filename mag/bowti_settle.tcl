@@ -6,14 +6,14 @@
 #   (MNlag), the hi side (MNhx, MNhz, MNn1), the window's sinks dummy | MNh MNd MNl | dummy (one
 #   orientation), the lo side (MNil, MNlx), MNfl, the fast driver (MNfh in series under MNf), the
 #   logic, the timer, the Schmitt trigger, the hold timer (MNthd, MNthz, MPcs, its two inverters),
-#   and at the right end the restart delay's clear MNtez, its inverter's MNe1 and its capacitor
-#   MPce; MPct, MPcs and MPce (PMOS whose n-wells are held at vss) sit in this row, each in a well
-#   of its own. The PMOS row above in one n-well, gate contacts below, each group over its NMOS
+#   and at the right end the restart delay's clear MNtez, its inverter's MNe1 and its capacitors
+#   MNce and MPce; MPct, MPcs and MPce (PMOS whose n-wells are held at vss) sit in this row, each in
+#   a well of its own. The PMOS row above in one n-well, gate contacts below, each group over its NMOS
 #   partners ("to" starts a group no left of an NMOS device): MPt, the lag's MPrz and MPlag, the
 #   NOR's series devices, dummy | MPh MPd MPl | dummy, the lo side, the restart delay's source MPte
 #   (0.42/20, in the gap over MNlx and MNfl, its gate on vcp next to the mirror's vcp pin in the
 #   top), the driver (MPf, MPfh), the timer, the Schmitt trigger, the hold timer (MPth, MPtsh, the
-#   inverters), then MPe1. The restart delay's devices beyond the hold timer make the leaf 12.8 um
+#   inverters), then MPe1. The restart delay's devices beyond the hold timer make the leaf 21.05 um
 #   longer than the other leaves' extent in the top (mag/bowti.tcl widens the macro by that).
 #   Between the rows a channel of metal3 tracks; nets that do not meet share a track end to end, and
 #   the slow nets (hi, lo, fast, tim, ird, nd, tsh) have no neighbour beside them over their length.
@@ -65,8 +65,9 @@ set nrow {
     mnq1  nfet 0.42 0.5  - tsh tshb
     mnq2  nfet 0.42 0.5  - tshb hd
     mntez nfet 2    0.15 - enb te
-    mne1  nfet 0.42 0.5  - te edb
-    mpce  pfet 8    6.6  - te -
+    mne1  nfet 8    0.5  - te edb
+    mnce  nfet 8    9.4  - te -
+    mpce  pfet 8    3.1  - te -
 }
 set prow {
     mpt   pfet 2.5  10   - iref tp
@@ -101,7 +102,7 @@ set prow {
     mptsh pfet 0.42 0.5  tq hold tsh
     mpq1  pfet 0.42 0.5  - tsh tshb
     mpq2  pfet 0.42 0.5  - tshb hd
-    mpe1  pfet 1.26 0.5  - te edb
+    mpe1  pfet 0.42 0.5  - te edb
 }
 # the channel's metal3 tracks, bottom to top, 0.7 apart; nets on one track lie end to end. The
 # slow nets come first, each with an empty track or a net that does not overlap it on either side;

@@ -407,7 +407,7 @@ C {lab_pin.sym} 20 990 0 1 {name=l246 lab=vdd}
 C {lab_pin.sym} 20 1050 0 1 {name=l247 lab=te}
 N 20 1020 60 1020 {lab=vdd}
 C {lab_pin.sym} 60 1020 0 1 {name=l248 lab=vdd}
-T {0.42/20: a copy of the Sooch diode MPs (vcp, the loop's current) about 1/40 of its 5 uA: charges te after the wake; vcp stays at vdd until the loop runs, and every corner's loop current is alike, so the delay is too} 80 1000 0 0 0.2 0.2 {}
+T {0.42/20: a copy of the Sooch diode MPs (vcp, the loop's current) about 1/40 of its 5 uA: charges te after the wake; vcp stays at vdd until the loop runs, and every corner's loop current is alike, so the delay's spread across corners is set by MNce and the inverter} 80 1000 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 440 1020 0 0 {name=MNtez W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 1020 0 0 {name=l249 lab=enb}
 C {lab_pin.sym} 460 990 0 1 {name=l250 lab=te}
@@ -415,24 +415,31 @@ C {lab_pin.sym} 460 1050 0 1 {name=l251 lab=vss}
 N 460 1020 500 1020 {lab=vss}
 C {lab_pin.sym} 500 1020 0 1 {name=l252 lab=vss}
 T {2/0.15: empties te within a few ns of enb rising, so a sleep that gets through the deglitch at all restarts the whole delay (the loop's own sleep switches are 1/0.15)} 520 1000 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 880 1020 0 0 {name=MPce W=8 L=6.6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 880 1020 0 0 {name=MPce W=8 L=3.1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 860 1020 0 0 {name=l253 lab=te}
 C {lab_pin.sym} 900 990 0 1 {name=l254 lab=vss}
 C {lab_pin.sym} 900 1050 0 1 {name=l255 lab=vss}
 N 900 1020 940 1020 {lab=vss}
 C {lab_pin.sym} 940 1020 0 1 {name=l256 lab=vss}
-T {8/6.6: the delay's capacitor, as MPct (gate over an n-well at vss, about 0.45 pF): the bypass opens 2.2 to 2.3 us after en's edge on the drawn macro, past the loop's restart at ff_hot and inside t_open's 2.5 us} 960 1000 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1320 1020 0 0 {name=MPe1 W=1.26 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {8/3.1: the delay's fixed capacitance, as MPct (gate over an n-well at vss, about 0.2 pF); with MNce it sets the delay: on the drawn macro the bypass opens 2.2 to 2.8 us after a short low at every crossing of supply and temperature, and t_open stays under 2.5 us at tt, ss_cold and ff_hot} 960 1000 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1320 1020 0 0 {name=MPe1 W=0.42 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1300 1020 0 0 {name=l257 lab=te}
 C {lab_pin.sym} 1340 990 0 1 {name=l258 lab=vdd}
 C {lab_pin.sym} 1340 1050 0 1 {name=l259 lab=edb}
 N 1340 1020 1380 1020 {lab=vdd}
 C {lab_pin.sym} 1380 1020 0 1 {name=l260 lab=vdd}
-T {1.26/0.5: inverter on te, three times the NMOS so its threshold rises with the supply, as the loop's restart lengthens at ff_hot; more would stretch the delay at slow NMOS, fast PMOS past t_open's row} 1400 1000 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1760 1020 0 0 {name=MNe1 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {0.42/0.5: inverter on te, its PMOS a nineteenth of the NMOS, so its threshold sits near the NMOS threshold and rises only about 0.04 V from 1.62 to 1.98 V: the delay no longer ends earlier at low supply} 1400 1000 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1760 1020 0 0 {name=MNe1 W=8 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1740 1020 0 0 {name=l261 lab=te}
 C {lab_pin.sym} 1780 990 0 1 {name=l262 lab=edb}
 C {lab_pin.sym} 1780 1050 0 1 {name=l263 lab=vss}
 N 1780 1020 1820 1020 {lab=vss}
 C {lab_pin.sym} 1820 1020 0 1 {name=l264 lab=vss}
-T {0.42/0.5: inverter, edb = 1 while te is below its threshold} 1840 1000 0 0 0.2 0.2 {}
+T {8/0.5: inverter, edb = 1 while te is below its threshold; wide so the threshold follows the NMOS, not the supply} 1840 1000 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 1020 0 0 {name=MNce W=8 L=9.4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2180 1020 0 0 {name=l265 lab=te}
+C {lab_pin.sym} 2220 990 0 1 {name=l266 lab=vss}
+C {lab_pin.sym} 2220 1050 0 1 {name=l267 lab=vss}
+N 2220 1020 2260 1020 {lab=vss}
+C {lab_pin.sym} 2260 1020 0 1 {name=l268 lab=vss}
+T {8/9.4: the delay's inversion capacitor (gate over the substrate, about 0.65 pF once inverted): it takes charge only once te passes the NMOS threshold, so the delay is longest at fast process and 85 C, where the loop restarts slowest, and shortest at slow NMOS and -40 C, where the loop restarts fastest} 2280 1000 0 0 0.2 0.2 {}

@@ -10,7 +10,7 @@ nfet_01v8 and pfet_01v8 only: no resistor, no capacitor device, no bipolar devic
 | pin | dir | domain | meaning |
 |---|---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V | one supply, one ground |
-| en | in | vdd CMOS | 1 runs, 0 sleeps; a low shorter than the deglitch's delay (32 ns at ff_hot, 44 at tt, 68 at ss_cold) is ignored; any longer low is a sleep, and the wake from it meets the wake row (run after lows of 40 to 100 ns and from a long sleep: bowti_enbuf's leaf bench, the shortlow and wake benches, extracted; doc/datasheet.md) |
+| en | in | vdd CMOS | 1 runs, 0 sleeps; a low shorter than the deglitch's delay (32 ns at ff_hot, 44 at tt, 68 at ss_cold) is ignored, though one within a few ns of it can get part way (40 ns at tt: the bypass closes and opens again 1.86 us later, the outputs within 0.1 %); any longer low is a sleep, and the wake from it meets the wake row, 1.79 us at worst, at every crossing of 1.62 and 1.98 V with -40 and 85 C at tt, ss and ff and at tt, ss_cold and ff_hot (run after lows of 40 ns to 1 us and from a long sleep: bowti_enbuf's leaf bench, the shortlow and wake benches, extracted; doc/datasheet.md) |
 | hold | in | vdd CMOS (a logic high down to 0.36 V below vdd) | 1 holds the filter's bypass closed while the codes change; after it falls the bypass opens about 0.4 us later |
 | code0[1:0] .. code3[1:0] | in | as hold | output k carries (3 + codek) quarters of the receive current: code 1 is receive (10 uA), 0 to 3 give 0.75 to 1.5 times; change a code only while hold is 1 |
 | iout0..iout3 | out | sourced | 10 uA each at code 1 into the next stage's NMOS diode: 0 LNA, 1 mixer, 2 VCO buffer, 3 baseband |
@@ -64,11 +64,14 @@ trigger) lets the loop settle, then fast falls slowly so the switches give their
 the diode. Leaving the window clears the delay at once. While hold = 1 fast stays 1; when hold
 falls a short delay (about 0.4 us) covers the steering step's last part and the bypass opens,
 without the long window-entry delay. After every wake the short delay also waits for a restart
-delay, a PMOS capacitor charged from en's edge by a copy of the Sooch diode's current (vcp, the
-loop's own current) and emptied whenever enb rises. So the bypass opens only once the loop has
-restarted and settled, whatever state the sleep before left gp in: a low on en that gets through
-the deglitch but leaves gp near its level lets the window be entered at once, and without this
-delay the bypass opened during the loop's restart tail.
+delay: from en's edge a copy of the Sooch diode's current (vcp, the loop's own current) charges a
+fixed MOS capacitor and an NMOS inversion capacitor, both emptied whenever enb rises, until an
+inverter whose threshold follows the NMOS threshold, not the supply, trips. The inversion
+capacitor takes charge only above the NMOS threshold, so the delay is longest at fast process and
+85 C, where the loop restarts slowest. So the bypass opens only once the loop has restarted and
+settled, whatever state the sleep before left gp in and at either end of the supply range: a low
+on en that gets through the deglitch but leaves gp near its level lets the window be entered at
+once, and without this delay the bypass opened during the loop's restart tail.
 
 doc/ztc.md gives the ZTC table and the R9 go/no-go, doc/design_review.rst the review findings
 and the run that answers each, doc/noise.md the noise by device, doc/crossings.md the skewed
@@ -112,8 +115,8 @@ curves.
 | model against transistors, I(T) worst error | 1 % | | 0.072; 0.112 (ff_hot) | met |
 | drift at typical (stretch) | 100 ppm/C | 98 | 89 | met |
 | supply rejection at 1 MHz (stretch) | 40 dB | 35.4; 29.1 (ss_cold) | 29.6; 25.1 (ss_cold) | missed, pending |
-| bypass open after the enable edge, t_open (project row) | 2.5 us | 1.83; 1.86 (ss_cold) | 2.34; 2.43 (ss_cold) | met |
-| wake after a low on en of 40, 55, 70, 85 or 100 ns, to 1 % of the DC current (project row) | 2 us | 1.41; 1.86 (ff_hot) | 1.52; 1.72 (ff_hot) | met |
+| bypass open after the enable edge, t_open (project row) | 2.5 us | 1.94; 1.94 | 2.44; 2.44 | met |
+| wake after a low on en of 40 ns to 1 us, to 1 % of the DC current (project row) | 2 us | 1.41; 1.61 (ff_hot) | 1.53; 1.72 (ff_hot) | met |
 | recovery from a 20 us dip to 1.2 V (project row) | 2 us | 1.11; 1.10 (ff_hot) | 1.19; 1.25 (ff_hot) | met |
 | every mismatch sample within 5 to 20 uA (50, ss_cold; project row) | 5 to 20 uA | 9.58 to 13.49 | 9.86 to 13.10 | met |
 | ZTC point of the MNz geometry (project row) | 0.6 to 1.2 V | 0.907; 0.893 to 0.922 | 0.907; 0.893 to 0.922 | met |
@@ -134,14 +137,14 @@ curves.
 
 On the schematics the settle timer, set for the drawn leaves' slower wiring, runs out earlier: the
 start from every net at vdd at tt, which starts with the restart delay timed out as well, opens the
-bypass 0.97 us after the start and ends 2.19 % above the zero-current run (the startup row missed on
+bypass 0.98 us after the start and ends 2.18 % above the zero-current run (the startup row missed on
 the schematic); on the drawn, extracted macro, which is what is signed off, it holds
 (signoff/pending, schematic_startup; doc/failures.md).
 
 That run caught its four planted faults: a via left out of the MNg array (12.96 uA at tt); a lost
 finger of the correction device MNc (7.40 uA at tt); the settle timer's current source a sixth of
-its width (t_open 4.37 us at tt); the restart delay's source five times too wide (wake_short 12.9 us
-at tt and ff_hot, the outputs held 1.2 and 1.8 % off). The five rows of the control logic (bowti_ctrl, not yet built), psrr_band
+its width (t_open 4.37 us at tt); the restart delay's source five times too wide (wake_short 13.9 us
+at tt and 14.0 us at ff_hot, the outputs held 1.1 and 1.7 % off). The five rows of the control logic (bowti_ctrl, not yet built), psrr_band
 and the stretch row at 1 MHz are on signoff/pending; with them listed, the run ends SIGNOFF OPEN.
 
 The device probes (`signoff run signoff/bowti_probes.toml`, schematic leaves at tt, ss_cold, ss at
@@ -164,18 +167,18 @@ within -14 to +6 mV), bowti_enbuf (en's wake edge 5.98 ns at ss_cold, at most 9;
 moves ena and enb 0.03 %; a low reaches ena and enb after at least 31.8 ns, and they are at their
 sleep levels within 69.0 ns),
 bowti_inbuf (each input to its output 2.05 ns at worst, at most 10, into the drawn top's wire loads; 0.65 nA supply current
-asleep) and bowti_settle (window entry to the bypass opening 1.64 us at worst, at least 0.5, the
-restart delay now the later of the two in the leaf bench, which prints it: 1.68 to 2.10 us from the
+asleep) and bowti_settle (window entry to the bypass opening 1.58 us at worst, at least 0.5, the
+restart delay now the later of the two in the leaf bench, which prints it: 1.62 to 2.19 us from the
 wake; hold's fall to the opening 0.41 to 0.44 us, within 0.2 to 0.6). signoff/bowti_top.toml signs off the drawn
 top alone: DRC, LVS against spice/bowti.spice over the leaves (326 devices and 177 nets as netgen
 counts them, 16 ports), and the output current at every corner on the extracted macro (9.84, 11.12
 and 8.87 uA).
 
-Area (`signoff run signoff/bowti_top.toml`): the top 190.1 x 157.0 um, 29,840 um2 (the receive-only
-top 32,408 um2); the leaves 23,262 um2: bowti_outmir 7,123, bowti_widlar 4,937, bowti_settle 4,909,
+Area (`signoff run signoff/bowti_top.toml`): the top 198.3 x 157.0 um, 31,135 um2 (the receive-only
+top 32,408 um2); the leaves 23,474 um2: bowti_outmir 7,123, bowti_widlar 4,937, bowti_settle 5,121,
 bowti_corr 3,363, bowti_casbias 1,731, bowti_ztc 772, bowti_inbuf 240, bowti_enbuf 189. The restart
-delay's devices lengthen bowti_settle by 12.8 um beyond the other leaves' extent, so the macro is
-13.0 um wider than before, with that strip under bowti_settle's end empty.
+delay's devices lengthen bowti_settle by 21.05 um beyond the other leaves' extent, so the macro is
+21.25 um wider than they need, with that strip under bowti_settle's end empty.
 
 The skewed corners and the mismatch spread are run outside CI (`make crossings`, `make mc`;
 doc/crossings.md, doc/design_review.rst). On the revision before the restart delay `make mc` (200
@@ -183,19 +186,20 @@ samples at ss, 1.62 V, -40 C, schematic leaves) gave sigma/mean 6.21 % against t
 branches 2.01 and 2.05 % at 3 sigma, and at code 3 8 of the 800 outputs above 20 uA (20.21 uA at
 most); `make crossings` (extracted) missed the start from every net at vdd at sf, 1.8 V, 27 C and at
 ff, 1.62 V, 85 C, t_open at sf, 1.62 V, -40 C and, at code 0 there, 6 of 400 outputs below 5 uA
-(4.91 uA at least). On this revision the crossings' wake and startup benches were run again
-(`signoff sim crossings/bowti_crossings.toml wake startup --corner sf,fs,ff_low,sf_cold`,
-extracted): the same misses, t_open 2.71 us at sf, 1.62 V, -40 C and 2.50 us (met) at sf, 1.8 V,
-27 C; its new shortlow bench misses at ff, 1.62 V, 85 C (a 70 ns low leaves the outputs +1.02 %
-off); the rest of `make crossings` and `make mc` were not run again. signoff/pending lists every row and
+(4.91 uA at least). On this revision the crossings' shortlow, wake and startup benches were run
+again (`signoff sim crossings/bowti_crossings.toml shortlow wake startup --corner
+sf,fs,ff_low,sf_cold`, extracted): the wake and the wake after every low meet the row at all four
+(1.83 us at worst, sf); the start from every net at vdd misses, as before, at sf, 1.8 V, 27 C and at
+ff, 1.62 V, 85 C; t_open is 2.71 us at sf, 1.62 V, -40 C and 2.58 us at sf, 1.8 V, 27 C, both
+over the project's 2.5 us and listed; the rest of `make crossings` and `make mc` were not run again. signoff/pending lists every row and
 design target not met, with its best figure, its reason and where its attempts are recorded.
 
 The wake row is also judged, in CI, at every crossing of the supply's and the temperature's
 extremes (1.62 and 1.98 V with -40 and 85 C) with typical, slow and fast transistors:
 `signoff run signoff/bowti_wake_corners.toml` runs the wake bench (from a long sleep) and the
-shortlow bench (lows on en of 40 ns to 1 us) on the extracted macro at those twelve corners. It
-misses after lows of 55 to 150 ns at ff, 1.62 V, 85 C (13.70 us at worst, after 70 ns; signoff/pending)
-and meets the row at the other eleven (1.76 us at worst).
+shortlow bench (lows on en of 40 ns to 1 us) on the extracted macro at those twelve corners:
+SIGNOFF PASS, 1.79 us at worst at ff, 1.62 V, 85 C, both after a long sleep and after a 70 to
+100 ns low.
 
 ## Use
 
@@ -245,6 +249,6 @@ plate on vdd, and no vss metal crosses gp or the filter chain; vss and vdd come 
 along the bottom and top edges. signoff/bowti_top.toml signs it off alone (DRC, LVS against
 spice/bowti.spice over the leaves' schematics, extraction, and the every-corner output current on
 the extracted macro); signoff/bowti.toml simulates its extraction in every bench. The top is
-190.1 x 157.0 um (29,840 um2; the receive-only top was 164.45 x 197.07 um, 32,408 um2):
-bowti_settle's restart delay at its far end reaches 12.8 um past the other leaves, over an empty
+198.3 x 157.0 um (31,135 um2; the receive-only top was 164.45 x 197.07 um, 32,408 um2):
+bowti_settle's restart delay at its far end reaches 21.05 um past the other leaves, over an empty
 strip on the left edge.

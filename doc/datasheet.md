@@ -17,7 +17,7 @@ capacitor or bipolar device.
 |---|---|---|---|
 | vdd | supply | 1.62 to 1.98 V | the one supply |
 | vss | ground | 0 V | the one ground (and the substrate) |
-| en | input | vdd CMOS | 1 runs, 0 sleeps; a low shorter than the deglitch's delay (31.8 ns at ff_hot, 43.6 ns at tt, 67.5 ns at ss_cold) is ignored; any longer low is a sleep, and the wake from it meets the wake row at tt, ss_cold and ff_hot (run after lows of 40 to 100 ns and from a long sleep; below); driven by SoC logic (the benches drive it through 2 kOhm with 1 ns edges) |
+| en | input | vdd CMOS | 1 runs, 0 sleeps; a low shorter than the deglitch's delay (31.8 ns at ff_hot, 43.6 ns at tt, 67.5 ns at ss_cold) is ignored, though one within a few ns of it can get part way (40 ns at tt: the bypass closes and opens again 1.86 us later, the outputs within 0.1 %); any longer low is a sleep, and the wake from it meets the wake row, 1.79 us at worst, at every crossing of 1.62 and 1.98 V with -40 and 85 C at tt, ss and ff and at tt, ss_cold and ff_hot (run after lows of 40 ns to 1 us and from a long sleep; below); driven by SoC logic (the benches drive it through 2 kOhm with 1 ns edges) |
 | hold | input | CMOS, a high down to 0.36 V below vdd | 1 keeps the filter's bypass closed; raise it before a code changes, lower it once the codes are set: the bypass opens about 0.4 us after it falls |
 | code0[1:0] .. code3[1:0] | input | as hold | output k's code: (3 + code) quarter-units, 0.75 to 1.5 times the receive current; 1 is receive; change only while hold is 1 |
 | iout0 | output, sourced | 10 uA at code 1 | LNA |
@@ -64,8 +64,8 @@ runs it on this revision. Schematic: `signoff sim signoff/bowti.toml BENCH
 | model against transistors, I(T) worst error | 1 % | | 0.072; 0.112 (ff_hot) | met |
 | drift at typical (stretch) | 100 ppm/C | 98 | 89 | met |
 | supply rejection at 1 MHz (stretch) | 40 dB | 35.4; 29.1 (ss_cold) | 29.6; 25.1 (ss_cold) | missed, pending |
-| bypass open after the enable edge, t_open (project row) | 2.5 us | 1.83; 1.86 (ss_cold) | 2.34; 2.43 (ss_cold) | met |
-| wake after a low on en of 40, 55, 70, 85 or 100 ns, to 1 % of the DC current (project row) | 2 us | 1.41; 1.86 (ff_hot) | 1.52; 1.72 (ff_hot) | met |
+| bypass open after the enable edge, t_open (project row) | 2.5 us | 1.94; 1.94 | 2.44; 2.44 | met |
+| wake after a low on en of 40 ns to 1 us, to 1 % of the DC current (project row) | 2 us | 1.41; 1.61 (ff_hot) | 1.53; 1.72 (ff_hot) | met |
 | recovery from a 20 us dip to 1.2 V (project row) | 2 us | 1.11; 1.10 (ff_hot) | 1.19; 1.25 (ff_hot) | met |
 | every mismatch sample within 5 to 20 uA (50, ss_cold; project row) | 5 to 20 uA | 9.58 to 13.49 | 9.86 to 13.10 | met |
 | ZTC point of the MNz geometry (project row) | 0.6 to 1.2 V | 0.907; 0.893 to 0.922 | 0.907; 0.893 to 0.922 | met |
@@ -91,20 +91,28 @@ slower wiring, and the run from every net at vdd starts with the restart delay t
 A low on en gets through the deglitch once it lasts about as long as bowti_enbuf's sleep delay, en's
 driver edge to ena and enb at half the supply: 31.8 ns at ff_hot, 43.6 ns at tt and 67.5 ns at
 ss_cold (`signoff run signoff/bowti_enbuf.toml`, extracted leaf). A shorter low is ignored: a 10 ns
-low moves the outputs by 0.013 % at most (glitch bench); after a 40 ns low at tt and ss_cold and a
-55 ns low at ss_cold the bypass stays open and the outputs are within 0.0001 % 2 us and 13 us after
-the edge (shortlow bench). Any low that gets through is a sleep.
+low moves the outputs by 0.013 % at most (glitch bench); after a 40 ns low at ss_cold and a 55 ns
+low at ss_cold the bypass stays open and the outputs are within 0.0001 % 2 us and 13 us after the
+edge (shortlow bench). A 40 ns low at tt lies at the deglitch's edge: enb rises part way (to 1.58
+V), the window's delay starts again and the bypass closes and opens 1.86 us after the edge, the
+outputs within 0.1 %. Any low that gets through is a sleep.
 One of 100 ns is not yet a full sleep: the filtered gate line gp keeps much of its charge, and the
 loop restarts from there (doc/failures.md). After every such low the bypass stays closed until the
-window's delay and bowti_settle's restart delay have both run: on the drawn macro every low of 40
-to 100 ns that got through opens it 2.20 to 2.35 us after en's rising edge; the outputs are within
-1 % from 1.72 us at worst to the end of the run, and within 0.47 % 13 us after the edge (`signoff
-sim signoff/bowti.toml shortlow --corner tt,ss_cold,ff_hot`, extracted). At ff, 1.62 V, 85 C, a
-crossing outside the signed-off corners, a 70 ns low leaves the outputs +1.02 % off 12.9 us after
-the edge: missed, signoff/pending (crossing_wake_short_ff_low; doc/crossings.md). The wake row
-itself is timed from the DC sleep state (wake bench), and the sleep bench reads the asleep supply
-current 18 to 20 us after en falls; no run wakes the macro after a low between 100 ns and a long
-sleep.
+window's delay and bowti_settle's restart delay have both run. On the drawn macro every low of 55 ns
+to 1 us that got through opens it 2.23 to 2.43 us after en's rising edge at tt, ss_cold and ff_hot,
+and the outputs are within 1 % from 1.72 us at worst to the end of the run and within 0.37 % 13 us
+after the edge (`signoff sim signoff/bowti.toml shortlow --corner tt,ss_cold,ff_hot`, extracted).
+The same holds at every crossing of 1.62 and 1.98 V with -40 and 85 C at tt, ss and ff (`signoff run
+signoff/bowti_wake_corners.toml`, extracted, SIGNOFF PASS): the bypass opens 2.16 to 2.76 us after
+the edge (later after lows at the deglitch's edge: 2.95 us after 55 ns at tt, 1.62 V, 85 C and 3.5
+us after 40 ns at ss, 1.98 V, 85 C), the wake to 1 % takes 1.79 us at worst (ff, 1.62 V, 85 C, after
+a 70 to 100 ns low) and the outputs are within 0.44 % 13 us after the edge. The restart delay runs
+on a copy of the loop's own current into an NMOS inversion capacitor, with an inverter whose
+threshold follows the NMOS threshold, so it ends no earlier at 1.62 V than at 1.98 V and lasts
+longest at fast process and 85 C, where the loop restarts slowest. The wake row itself is timed from
+the DC sleep state (wake bench: 1.79 us at worst at the same twelve crossings), and the sleep bench
+reads the asleep supply current 18 to 20 us after en falls; no run wakes the macro after a low
+between 1 us and a long sleep.
 
 ## Curves
 
@@ -133,7 +141,7 @@ noise sets the floor, 1.1 pA/rtHz (1.76 pA/rtHz at 100 kHz).
 
 The wake at tt (`signoff sim signoff/bowti.toml wake --corner tt`, extracted): iout0 after the en
 edge, the bypass signal fast, the +-1 % band around the DC current and the instant the bypass
-opens (within 1 % after 1.53 us, t_open 2.34 us).
+opens (within 1 % after 1.53 us, t_open 2.43 us).
 
 ![Supply rejection](img/psrr.png)
 
@@ -151,7 +159,7 @@ crossings/bowti_mc.toml mismatch`, schematic leaves, code 1): mean 11.25 uA, sig
 ![Layout](img/layout.png)
 
 The drawn top (`make layout`, mag/bowti.tcl over the eight leaves), drawn by KLayout from Magic's
-GDS: 190.1 x 157.0 um.
+GDS: 198.3 x 157.0 um.
 
 ## Spread, wake, supply current and area
 
@@ -178,8 +186,8 @@ GDS: 190.1 x 157.0 um.
 - Supply: a 10 % step in 10 ns leaves every output within 1 % after 27.9 ns at worst (ss_cold); a
   10 ns low pulse on en moves them by 0.013 % at worst; the supply knee lies at 1.60 V at ss, -40 C
   (schematic, `signoff sim signoff/bowti_probes.toml knee --corner ss_cold`).
-- Area: 190.1 x 157.0 um, 29,840 um2 (`signoff run signoff/bowti_top.toml`); the eight leaves alone
-  23,262 um2.
+- Area: 198.3 x 157.0 um, 31,135 um2 (`signoff run signoff/bowti_top.toml`); the eight leaves alone
+  23,474 um2.
 
 ## Not met
 
@@ -189,6 +197,6 @@ the stretch row at 1 MHz (29.6 dB), the iref sink's headroom (0.071 V against 0.
 ss, -40 C (1.60 V against 1.50), the supply current at ss_cold (139.1 uA against a 130 uA target),
 t_open against its 2 us target, gp's capacitance budget, the wake's shape (the margins step), the
 spread under mismatch (6.21 % against 5 %), the crossing misses (transmit mode's codes 0 and 3, the
-start from vdd at sf and at ff, 1.62 V, 85 C, t_open at sf, 1.62 V, -40 C, the wake after a short
-low on en at ff, 1.62 V, 85 C), the schematics'
+start from vdd at sf and at ff, 1.62 V, 85 C, t_open at sf at 1.62 V, -40 C and at 1.8 V, 27 C),
+the schematics'
 startup miss at tt and the bypass's opening step, which no bench prints yet.

@@ -705,6 +705,50 @@ At the crossings (shortlow added to crossings/bowti_crossings.toml) the row is m
 threshold falls with the supply, while the loop restarts slowly. A 70 ns low then leaves the outputs
 +1.02 % off. It stays listed: a longer delay takes t_open at sf, 1.8 V, 27 C over its row.
 
+## The wake after a low on en of 55 to 150 ns missed at ff, 1.62 V, 85 C
+
+signoff/bowti_wake_corners.toml runs the wake and shortlow benches at the twelve crossings of 1.62
+and 1.98 V with -40 and 85 C at tt, ss and ff. On the drawn macro it read, at ff, 1.62 V, 85 C, a
+wake of 8.09, 13.70, 7.46, 7.52 and 8.13 us after lows of 55, 70, 85, 100 and 150 ns: the bypass
+opened 1.92 to 1.99 us after the rising edge with the outputs +1.1 to +1.3 % off, and the filter
+held +0.9 to +1.0 % for more than 10 us. The other eleven crossings met the row (1.76 us at worst).
+
+Cause: bowti_settle's restart delay ended when te, charged by MPte (a copy of vcp) on MPce 8/6.6,
+reached the threshold of its inverter (MPe1 1.26/0.5 over MNe1 0.42/0.5), about 0.43 of the
+supply: edb fell 1.32 us after the edge there, 1.48 us at ff_hot. The short delay and fast's fall
+that follow edb are also proportional to the supply, 0.61 us against 0.77. With the bypass held
+closed (hold = 1) the loop is within 0.3 % only 2.06 us after a 100 ns low at ff, 1.62 V, 85 C,
+and 2.07 us at ff_hot, against 1.51 to 1.61 us at ss, -40 C: it restarts slowest with fast PMOS
+and at 85 C (2.17 us at sf, 1.8 V, 27 C). At 1.98 V the loop's start-up pulls vcp almost to vss
+for about 0.1 us, which gives te a head start; the inverter's rising threshold took that back and
+more, so the delay ended earlier at low supply.
+
+Attempts, on the extracted macro's netlist with the leaf's devices edited (the short lows at ff,
+1.62 V, 85 C and ff_hot, the wake at tt, ss_cold and ff_hot):
+
+1. MPce longer, 8/7.6 and 8/8.6: the opening at ff, 1.62 V, 85 C moved to 2.17 and 2.38 us and
+   the wake met, but t_open went to 2.57 to 2.66 and 2.80 to 2.84 us at tt, ss_cold and ff_hot. A
+   longer delay moves every corner alike.
+2. MPte on iref in place of vcp: iref's copy comes up much later after a long sleep than after a
+   short low, so t_open went to 2.80 us at ss_cold and 3.31 at ff_hot while the short low at ff,
+   1.62 V, 85 C still opened at 2.06 us (MPte 0.42/12).
+3. A sink from te on the Widlar loop's v1 (0.42/16): v1 carries the loop's current, so the sink
+   is a copy that moves every corner by about 0.2 us (0.18 to 0.23).
+4. MNe1 8/0.5 under MPe1 0.42/0.5, whose threshold rises only about 0.04 V from 1.62 to 1.98 V,
+   and an NMOS inversion capacitor (8/13.5) in place of MPce, which takes charge only once te is
+   past the NMOS threshold: the delay ends no earlier at low supply and lasts longest at fast
+   process and 85 C. All twelve crossings met (1.79 us) with t_open 2.34 / 2.38 / 2.38 us, but at
+   sf, 1.62 V, -40 C (slow NMOS, but fast PMOS, where the loop restarts slowly too) a 100 to 150 ns
+   low opened the bypass at 2.06 us and the wake took 2.23 us, where it had met (1.81 us).
+
+Fix: attempt 4 with part of the capacitance left fixed: MNce 8/9.4 (inversion) beside MPce 8/3.1
+(over an n-well at vss, as before). On the drawn macro the twelve crossings meet the row (1.79 us
+at worst, at ff, 1.62 V, 85 C, after a long sleep and after a 70 to 100 ns low; SIGNOFF PASS),
+tt, ss_cold and ff_hot read wake_short 1.53 / 1.40 / 1.72 us and t_open 2.44 / 2.38 / 2.37 us,
+and sf, 1.62 V, -40 C meets it again (1.82 us). t_open at sf, 1.8 V, 27 C went from 2.50 to
+2.58 us, over the project's row there; it is listed (crossing_t_open_sf). The leaf and the macro
+grow by 8.25 um (198.3 x 157.0 um).
+
 ## The en pin rows claimed that a low of 100 ns or more sleeps fully
 
 The README's and the datasheet's rows for en said that a low of 10 ns or less changes nothing and
