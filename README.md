@@ -104,7 +104,7 @@ curves.
 | output current, every corner | 5 to 20 uA | 9.98; 9.00 (ff_hot), 11.28 (ss_cold) | 9.84; 8.87 (ff_hot), 11.12 (ss_cold) | met |
 | drift, box, -40 to 85 C | 600 ppm/C | 98; 211 (ss_cold) | 89; 190 (ss_cold) | met |
 | wake to 1 % of the DC current, codes 0, 1 and 3 | 2 us | 1.41; 1.60 (ff_hot) | 1.53; 1.71 (ff_hot) | met |
-| mismatch 3 sigma, iout0/iout1, iout2/iout3 (50 samples, ss_cold) | 3 % | 2.22, 2.16 | 2.27, 2.17 | met |
+| mismatch 3 sigma, iout0/iout1, iout2/iout3 (50 samples, ss_cold) | 3 % | 2.22, 2.16 | 2.07, 1.72 | met |
 | every mismatch sample starts (50, ss_cold) | all | all | all | met |
 | supply sensitivity, 1.62 to 1.98 V | 4 %/V | 1.42; 1.99 (ss_cold) | 1.43; 1.98 (ss_cold) | met |
 | output noise at 100 kHz (tt) | 5 pA/rtHz | 1.79 | 1.76 | met |
@@ -114,11 +114,11 @@ curves.
 | loop gain margin | 3 dB | 8.36; 7.81 (ss_cold) | 8.42; 7.87 (ss_cold) | met |
 | model against transistors, I(T) worst error | 1 % | | 0.072; 0.112 (ff_hot) | met |
 | drift at typical (stretch) | 100 ppm/C | 98 | 89 | met |
-| supply rejection at 1 MHz (stretch) | 40 dB | 35.4; 29.1 (ss_cold) | 29.6; 25.1 (ss_cold) | missed, pending |
+| supply rejection at 1 MHz (stretch) | 40 dB | 35.4; 29.1 (ss_cold) | 29.6; 25.0 (ss_cold) | missed, pending |
 | bypass open after the enable edge, t_open (project row) | 2.5 us | 1.94; 1.94 | 2.44; 2.44 | met |
 | wake after a low on en of 40 ns to 1 us, to 1 % of the DC current (project row) | 2 us | 1.41; 1.61 (ff_hot) | 1.53; 1.72 (ff_hot) | met |
 | recovery from a 20 us dip to 1.2 V (project row) | 2 us | 1.11; 1.10 (ff_hot) | 1.19; 1.25 (ff_hot) | met |
-| every mismatch sample within 5 to 20 uA (50, ss_cold; project row) | 5 to 20 uA | 9.58 to 13.49 | 9.86 to 13.10 | met |
+| every mismatch sample within 5 to 20 uA (50, ss_cold; project row) | 5 to 20 uA | 9.58 to 13.50 | 9.43 to 12.79 | met |
 | ZTC point of the MNz geometry (project row) | 0.6 to 1.2 V | 0.907; 0.893 to 0.922 | 0.907; 0.893 to 0.922 | met |
 | vg's steepest slope (project row) | -0.183 to -0.051 mV/K | -0.117; -0.082 (ss_cold) | -0.118; -0.082 (ss_cold) | met |
 | ratio error, each code against (3 + code)/4 times code 1 (project row) | +-1 % | 0.007; 0.020 (ss_cold) | 0.0065; 0.020 (ss_cold) | met |
@@ -133,7 +133,7 @@ curves.
 | supply rejection 10 to 300 kHz, psrr_band (project row) | 40 dB | 39.5; 32.1 (ss_cold) | 33.9; 28.9 (ss_cold) | missed, pending |
 | supply sensitivity, steepest local slope (project row) | 4 %/V | 1.80; 2.86 (ss_cold) | 1.79; 2.75 (ss_cold) | met |
 | each output's capacitance, load removed (project row) | 16 fF | 6.94; 7.52 (ss_cold) | 14.1; 15.3 (ff_hot) | met |
-| code-3 to code-1 ratio, 3 sigma (50 samples, ss_cold; project row) | 3 % | 0.95 | 0.92 | met |
+| code-3 to code-1 ratio, 3 sigma (50 samples, ss_cold; project row) | 3 % | 0.93 | 0.91 | met |
 
 On the schematics the settle timer, set for the drawn leaves' slower wiring, runs out earlier: the
 start from every net at vdd at tt, which starts with the restart delay timed out as well, opens the
@@ -170,7 +170,7 @@ bowti_inbuf (each input to its output 2.05 ns at worst, at most 10, into the dra
 asleep) and bowti_settle (window entry to the bypass opening 1.58 us at worst, at least 0.5, the
 restart delay now the later of the two in the leaf bench, which prints it: 1.62 to 2.19 us from the
 wake; hold's fall to the opening 0.41 to 0.44 us, within 0.2 to 0.6). signoff/bowti_top.toml signs off the drawn
-top alone: DRC, LVS against spice/bowti.spice over the leaves (326 devices and 177 nets as netgen
+top alone: DRC, LVS against spice/bowti.spice over the leaves (327 devices and 177 nets as netgen
 counts them, 16 ports), and the output current at every corner on the extracted macro (9.84, 11.12
 and 8.87 uA).
 

@@ -53,7 +53,7 @@ runs it on this revision. Schematic: `signoff sim signoff/bowti.toml BENCH
 | output current, every corner | 5 to 20 uA | 9.98; 9.00 (ff_hot), 11.28 (ss_cold) | 9.84; 8.87 (ff_hot), 11.12 (ss_cold) | met |
 | drift, box, -40 to 85 C | 600 ppm/C | 98; 211 (ss_cold) | 89; 190 (ss_cold) | met |
 | wake to 1 % of the DC current, codes 0, 1 and 3 | 2 us | 1.41; 1.60 (ff_hot) | 1.53; 1.71 (ff_hot) | met |
-| mismatch 3 sigma, iout0/iout1, iout2/iout3 (50 samples, ss_cold) | 3 % | 2.22, 2.16 | 2.27, 2.17 | met |
+| mismatch 3 sigma, iout0/iout1, iout2/iout3 (50 samples, ss_cold) | 3 % | 2.22, 2.16 | 2.07, 1.72 | met |
 | every mismatch sample starts (50, ss_cold) | all | all | all | met |
 | supply sensitivity, 1.62 to 1.98 V | 4 %/V | 1.42; 1.99 (ss_cold) | 1.43; 1.98 (ss_cold) | met |
 | output noise at 100 kHz (tt) | 5 pA/rtHz | 1.79 | 1.76 | met |
@@ -63,11 +63,11 @@ runs it on this revision. Schematic: `signoff sim signoff/bowti.toml BENCH
 | loop gain margin | 3 dB | 8.36; 7.81 (ss_cold) | 8.42; 7.87 (ss_cold) | met |
 | model against transistors, I(T) worst error | 1 % | | 0.072; 0.112 (ff_hot) | met |
 | drift at typical (stretch) | 100 ppm/C | 98 | 89 | met |
-| supply rejection at 1 MHz (stretch) | 40 dB | 35.4; 29.1 (ss_cold) | 29.6; 25.1 (ss_cold) | missed, pending |
+| supply rejection at 1 MHz (stretch) | 40 dB | 35.4; 29.1 (ss_cold) | 29.6; 25.0 (ss_cold) | missed, pending |
 | bypass open after the enable edge, t_open (project row) | 2.5 us | 1.94; 1.94 | 2.44; 2.44 | met |
 | wake after a low on en of 40 ns to 1 us, to 1 % of the DC current (project row) | 2 us | 1.41; 1.61 (ff_hot) | 1.53; 1.72 (ff_hot) | met |
 | recovery from a 20 us dip to 1.2 V (project row) | 2 us | 1.11; 1.10 (ff_hot) | 1.19; 1.25 (ff_hot) | met |
-| every mismatch sample within 5 to 20 uA (50, ss_cold; project row) | 5 to 20 uA | 9.58 to 13.49 | 9.86 to 13.10 | met |
+| every mismatch sample within 5 to 20 uA (50, ss_cold; project row) | 5 to 20 uA | 9.58 to 13.50 | 9.43 to 12.79 | met |
 | ZTC point of the MNz geometry (project row) | 0.6 to 1.2 V | 0.907; 0.893 to 0.922 | 0.907; 0.893 to 0.922 | met |
 | vg's steepest slope (project row) | -0.183 to -0.051 mV/K | -0.117; -0.082 (ss_cold) | -0.118; -0.082 (ss_cold) | met |
 | ratio error, each code against (3 + code)/4 times code 1 (project row) | +-1 % | 0.007; 0.020 (ss_cold) | 0.0065; 0.020 (ss_cold) | met |
@@ -82,7 +82,7 @@ runs it on this revision. Schematic: `signoff sim signoff/bowti.toml BENCH
 | supply rejection 10 to 300 kHz, psrr_band (project row) | 40 dB | 39.5; 32.1 (ss_cold) | 33.9; 28.9 (ss_cold) | missed, pending |
 | supply sensitivity, steepest local slope (project row) | 4 %/V | 1.80; 2.86 (ss_cold) | 1.79; 2.75 (ss_cold) | met |
 | each output's capacitance, load removed (project row) | 16 fF | 6.94; 7.52 (ss_cold) | 14.1; 15.3 (ff_hot) | met |
-| code-3 to code-1 ratio, 3 sigma (50 samples, ss_cold; project row) | 3 % | 0.95 | 0.92 | met |
+| code-3 to code-1 ratio, 3 sigma (50 samples, ss_cold; project row) | 3 % | 0.93 | 0.91 | met |
 
 On the schematics the startup row misses at tt: the settle timer is set for the drawn macro's
 slower wiring, and the run from every net at vdd starts with the restart delay timed out
@@ -166,16 +166,16 @@ GDS: 198.3 x 157.0 um.
 - Across process: 8.87 uA (ff_hot) to 11.12 uA (ss_cold) at code 1 on the drawn macro; over codes,
   6.64 uA (code 0, ff_hot) to 16.66 uA (code 3, ss_cold). Across mismatch at ss, 1.62 V, -40 C
   (`signoff sim signoff/bowti.toml mismatch --corner ss_cold`, 50 samples, as CI runs it) every
-  output lies within 9.86 to 13.10 uA at code 1, 7.40 to 9.83 uA at code 0 and 14.86 to 19.66 uA
-  at code 3 (extracted); on the schematics 9.58 to 13.49, 7.21 to 10.14 and 14.38 to 20.21 uA,
+  output lies within 9.43 to 12.79 uA at code 1, 7.08 to 9.62 uA at code 0 and 14.17 to 19.20 uA
+  at code 3 (extracted); on the schematics 9.58 to 13.50, 7.21 to 10.14 and 14.38 to 20.21 uA,
   4 of the 200 code-3 outputs above 20 uA. `make mc` (200 samples, schematic leaves): sigma/mean
   6.21 % against the 5 % target (6.12 % on the receive-only macro), code 1 within 9.55 to 13.51 uA,
   code 3 up to 20.21 uA (8 of 800 outputs above 20 uA); `make model`'s 10,000-sample estimate
   5.93 %. `make crossings` at sf, 1.62 V, -40 C (100 samples, extracted): code 1 within 6.58
   to 9.59 uA, code 0 down to 4.91 uA (6 of 400 outputs below 5 uA). The outputs are not a
   precision current: a user that needs 10 uA within a few percent must trim.
-- Branch matching: 3 sigma of iout0/iout1 2.27 % and of iout2/iout3 2.17 % in 50 samples at
-  ss_cold (extracted); the code-3 to code-1 ratio within 0.92 % at 3 sigma.
+- Branch matching: 3 sigma of iout0/iout1 2.07 % and of iout2/iout3 1.72 % in 50 samples at
+  ss_cold (extracted); the code-3 to code-1 ratio within 0.91 % at 3 sigma.
 - Output compliance at code 3: 1.34 V at ss, 1.62 V, -40 C, 1.50 V at tt (drawn mirror).
 - Transmit mode: every code within 0.02 % of (3 + code)/4 times the output's code-1 current; a code
   change reaches 1 % of the new current within 0.63 us of the tx edge, the unchanged outputs stay
